@@ -1,0 +1,131 @@
+Design review
+=============
+
+The plan of the library went through one design review before any design work began. Three reviewers each hunted one kind of failure (ordinary operation, limits and mode changes, and budgets) and worked concrete cases. Their findings R1 to R15 are in the first table. A second review of the plan came in later as issue 6, and its four cases S1 to S4 are in the second table.
+
+The last column names the test or run that covers each finding now. Where that part is not built yet, it says "planned" and names the part. ``signoff/pending`` lists every planned part with its reason.
+
+Findings of the design review
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 26 8 26 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - R1. MODOUT makes the 4/5 prescaler divide by 4 or 6
+     - With MODOUT defined as MODIN re-timed to CLK, the last stage's MODIN (tied to 1) keeps the first stage swallowing a period in every cycle, so MODE = 1 divides by 6.
+     - high
+     - MODOUT follows the end-of-cycle logic of A family of low-power truly modular programmable dividers in standard 0.35-um CMOS technology, Section II, and is high for one CLK period per output cycle.
+     - planned: the ratio bench on two chained extracted 2/3 stages, plain and hardened, at both corners (spec rows for 4, for 5 and for a toggling MODE), and the Icarus test of the Verilog chain.
+   * - R2. The kit platform's settings override the block's site, ties and taps
+     - The flow reads the platform's ``config.mk`` after the design's, and its plain assignments give rows of the kit's own site, the kit's tie cells and no ``bd33_tap_1``.
+     - high
+     - The design's ``config.mk`` sets these with ``override``, a project ``TAPCELL_TCL`` places ``bd33_tap_1`` at both row ends, and the site LEF is read first.
+     - planned: the routed block ``prescaler45`` with a test that every floorplan row uses ``bd33_site``, and signoff's routed check.
+   * - R3. CI does not finish in 60 minutes on 2 cores
+     - The Qcrit runs and the characterisation of the first plan already exceed 60 minutes on 2 cores.
+     - medium
+     - Merged with R11 and R12, and the budget is kept in core-minutes.
+     - planned: the measured 2-core CI run of the full plan (``taskset -c 0,1 bash .ci/run``) against the core-minute budget.
+   * - R4. The LEF size would come from a GDS without an outline
+     - The layout export draws no boundary, and the NWell and thick-oxide marker reach past the cell, so a size taken from the layout's extent is too large.
+     - medium
+     - The generator draws the outline on 189/4, and the LEF writer takes SIZE and ORIGIN from it alone and stops when it is missing or off the site grid.
+     - ``tests/test_lef.py`` (a missing outline, and an outline one database unit off the site grid, must both fail), and signoff's lef check.
+   * - R5. Pins miss the routing grid
+     - The thick-oxide transistor columns do not meet the 0.48 um grid and their pins are too narrow for an on-grid Via1, so an off-track landing blocks two Metal2 tracks.
+     - low
+     - The generator widens each pin's Metal1 until it covers two routing grid points.
+     - ``tests/test_cells.py`` (every pin of every cell covers two routing grid points). planned: the routed block.
+   * - R6. A hardened node can lose to the plain node at the slow corner
+     - When y stores 1 and is struck, the wider feedback PMOS and the split transmission gate speed the pull-up of x that completes the upset, and with sizes chosen by habit h15 and h20 fell below plain at the slow corner.
+     - high
+     - A schematic sizing sweep fixes the base widths and ``parallel_pmos_width`` before the layout is final, with a target of 5% over plain at both corners. The widths are provisional now, one line each in ``blaze_divider.latch``. The planted fault targets a row that passes on a clean copy.
+     - planned: the sizing sweep (``doc/sizing.rst``) and the divide-by-2 Qcrit spec rows at both corners.
+   * - R7. MODOUT gives 4 or 6, and nothing checks the ratio
+     - The same fault as R1, found independently.
+     - high
+     - As R1.
+     - planned: as R1.
+   * - R8. An operating point cannot set a TSPC state
+     - With CLK low a TSPC node floats, and an operating point settles it near the other level, so the bench would strike a cell that has already flipped.
+     - medium
+     - States are set by clocking or by ``.ic`` held through the operating point, the strike comes 1 ns after the last edge, and a control run with no strike must hold the state.
+     - planned: the Qcrit bench and its unit tests (a node that flips with no charge fails the bench), and ``make qcrit-all`` for the TSPC nodes.
+   * - R9. The search has no defined result at its ends
+     - A plain node that already reads the other state gets a near-zero bracket that every hardened node beats, two nodes censored at 2,000 fC give an undefined margin that could print as 0 and pass, and a 2/3 stage read at OUT alone can hide a flipped end-of-cycle latch.
+     - medium
+     - A no-strike control that must hold, a read-out of every latch's storage nets, and defined outcomes for censored brackets, where two censored nodes are listed as open and never passed.
+     - planned: the unit tests of the Qcrit search (a node that flips at zero charge, one that never flips, and both orders of one censored and one finite bracket).
+   * - R10. The four (Q, CLK) states never reach the 2/3 stage's swallow cycle
+     - With P and MODIN held at 0 the end-of-cycle latches store 0 in every state, so a strike that turns a divide-by-5 cycle into a divide-by-4 is never measured.
+     - medium
+     - The swallow-cycle states join the Qcrit states and the pass mark, and the setup and hold arcs of P and MODIN carry ``when`` conditions.
+     - planned: the 2/3 family's Qcrit spec rows, and signoff's arcs check on the 2/3 stage's Liberty.
+   * - R11. The Qcrit study overruns CI and signoff's bench limit
+     - Searching every node in every state from scratch takes about 115 core-minutes, and the two corners' commands hold both of signoff's core slots.
+     - high
+     - Only storage nodes in storing states run in CI, plain searches start from [0, 200] fC, hardened searches start above the plain bracket, every search stops at the larger of 0.2 fC and 1%, one bench runs per family, and the process pool is sized by cores over corners.
+     - planned: the Qcrit benches' run counts in the CI log, and the measured 2-core CI run.
+   * - R12. The fault reruns the whole flow and the whole study
+     - The fault's copy would run ``make`` in full, recharacterising and rerouting, and then a second full study.
+     - high
+     - The fault rebuilds with ``make cells extract`` only, targets one family's bench, and the Qcrit report is written from signoff's figures with no new simulation.
+     - planned: the ``no_parallel_pmos`` fault and its time in the CI log. The ``cells`` and ``extract`` targets that it will use exist now.
+   * - R13. Full setup and hold tables cost too much
+     - Five by five constraint tables on the 2/3 stage need thousands of runs, about 150 core-minutes.
+     - medium
+     - Three by three constraint tables, each search started from its neighbour's result.
+     - planned: the characteriser's run count in the CI log.
+   * - R14. The abutment sample leaves the same junctions unchecked on every landing
+     - With the full library, signoff lays at most 500 junctions outside a release with a fixed seed, so the same pairs are never laid.
+     - medium
+     - CI also runs ``signoff run --only abutment`` on group configurations that together lay every pair.
+     - planned: the abutment group configurations. The eight cells built now make fewer than 500 junctions, so signoff's abutment check lays every pair on each run.
+   * - R15. Steps exceed the 10-minute foreground limit
+     - A full ``make`` and a CI cycle take far longer than one foreground command may run, so a session could not see them finish.
+     - low
+     - Targets of under 10 minutes each, long runs in the background, views written through a temporary file and renamed, and ``signoff run --only`` while working.
+     - The Makefile's targets ``cells``, ``extract`` and ``test``, each of which must finish within 10 minutes on 2 cores. planned: ``liberty-typ``, ``liberty-slow``, ``block`` and ``report``.
+
+Cases of the second review
+--------------------------
+
+The four cases were found by reading the plan, with no simulation. None of them has been simulated here yet, because the Qcrit bench (S1 to S3) and the TSPC cell (S4) do not exist. Each planned part must follow the rule in the last column, and each case has its own row in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 26 16 12 32
+
+   * - Case
+     - Failing case
+     - Where in the plan
+     - Status
+     - Rule for the planned part
+   * - S1. A strike on the local clock toggles a hardened divider
+     - A strike that pulls ``clkb`` low for a few hundred picoseconds opens the slave's input gate and cuts its feedback while the master holds the opposite value, so Q toggles with no CLK edge, and none of the hardening steps protects the clock buffer.
+     - Critical charge (States, Pass mark), Hardening steps
+     - not built yet
+     - The bench strikes every internal drain net, including the local clock nets ``clkb`` and ``clkp`` and the split feedback node (``m_f``, ``s_f``), at both CLK levels, with a pass row for each.
+   * - S2. A strike that the latch survives sends a false clock edge to the next divider
+     - A slave node struck just below its Qcrit recovers, but the pulse it puts on Q clocks the next divider in a chain, while the bench reads only the struck cell's own latches.
+     - Critical charge (States, Search), Block
+     - not built yet
+     - The bench lets Q clock a following divider and counts a change of that divider's state as a flip, and the pass mark includes the nodes of the transparent slave.
+   * - S3. The clock stands still during each strike
+     - A strike on the transparent master shortly before CLK rises is captured by the closing edge, but the bench strikes 1 ns after the last edge and reads back with no edge in between, so the most exposed moment reads as immune.
+     - Critical charge (States, and the transparent-latch nodes in ``make qcrit-all``)
+     - not built yet
+     - CLK keeps running, the strike time is swept up to each latch's closing edge, and the later phase is compared with an unstruck run, with a pass row for the worst time.
+   * - S4. The TSPC divider has no stated longest clock period
+     - The TSPC cell keeps its state on floating nodes that leak, so a slow or stopped clock loses the phase while Liberty, the Verilog model and every planned row show a working divider.
+     - Cells (``bd33_div2t_1``), Characterisation
+     - not built yet
+     - The TSPC cell gets a measured longest CLK high time and low time at the leakiest supported condition. The datasheet states them, and the Verilog model reports a longer time.
+
+Note that S1 applies to ``clkp`` as well as ``clkb``, because the built divider buffers its clock twice.

@@ -1,0 +1,194 @@
+bd33 user guide
+===============
+
+bd33 is a library of 3.3 V clock-divider cells for IHP SG13G2. Every transistor is a thick-oxide device (sg13_hv_nmos, sg13_hv_pmos). The central cells are static master-slave divide-by-2 dividers, built plain and in hardened variants that are meant to keep their phase after a particle strike. You place them in rows of the library's own site, together with the tap and fill cells that close and fill a row.
+
+The row
+-------
+
+Every cell is drawn on the bd33 canvas. The numbers below are the library's specification, and a change to any of them is a design change.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Item
+     - Value
+   * - Site
+     - ``bd33_site``, CLASS CORE, SYMMETRY Y, 0.48 um by 6.72 um
+   * - Cell height
+     - 6.72 um, 16 Metal1 tracks of 0.42 um
+   * - Cell width
+     - a whole number of sites (0.48 um, the Metal2 pitch)
+   * - Cell outline
+     - drawn on the kit's boundary layer (189/4) from (0, 0) to (width, 6.72 um)
+   * - Rails
+     - Metal1, VSS at the bottom edge and VDD at the top edge, 1.22 um wide inside the cell
+   * - NWell lower edge
+     - 2.94 um above the cell's bottom edge
+   * - Gate length
+     - 0.45 um for both sg13_hv_nmos and sg13_hv_pmos
+   * - Routing grid
+     - x = 0.24 + 0.48 i um and y = 0.21 + 0.42 j um from the cell origin
+   * - Pins
+     - Metal1, each covering at least two routing grid points where a Via1 fits with the kit's enclosures
+   * - Taps
+     - every cell ties the substrate under VSS and the NWell under VDD along its whole width, so no diffusion is more than 3.5 um from a tap, and ``bd33_tap_1`` closes both ends of every row
+   * - Supply
+     - 3.3 V nominal, 3.0 V at the slow corner
+
+The routing grid passes through the site centres, so a flipped cell keeps its grid. Use the same offsets for the routing tracks of Metal1 to Metal5 in your block. The cells leave Metal2 and above to the router.
+
+The NWell and the thick-oxide marker reach past the outline. The outline shape alone gives a cell's size, and the LEF abstracts take SIZE and ORIGIN from it.
+
+The rail taps of every cell run the full width of the cell, so abutted cells join their taps as well as their rails. The tap rule is much tighter than the kit's latch-up rule (LU.a allows 20 um) because latch-up from a heavy ion is a real hazard where these cells fly. It costs no extra cells inside a row, but you must place ``bd33_tap_1`` at both ends of every row.
+
+Placing the cells
+-----------------
+
+Read ``lef/bd33_site.lef`` before ``lef/bd33.lef``, because the cell abstracts refer to the site. Every row of your floorplan must use ``bd33_site``. Every second row can be flipped, as usual for standard cells.
+
+The files that describe the cells are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 50 20
+
+   * - Path
+     - Contents
+     - Committed
+   * - ``spice/CELL.spice``
+     - schematic, written from the generator's circuit
+     - yes
+   * - ``lef/bd33.lef``, ``lef/bd33_site.lef``
+     - cell abstracts and the site
+     - yes
+   * - ``verilog/bd33.v``
+     - functional models
+     - yes
+   * - ``build/gds/CELL.gds``
+     - layout
+     - never
+   * - ``build/extracted/CELL.spice``
+     - extracted netlist, written by ``make extract``
+     - never
+
+Run ``make`` to create the files under ``build/``.
+
+Cells built so far
+------------------
+
+Every cell also has the supply ports VDD and VSS.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 50 20
+
+   * - Cell
+     - Function
+     - Ports
+   * - ``bd33_div2_1``
+     - static master-slave divide-by-2, plain
+     - CLK, Q
+   * - ``bd33_div2h10_1``
+     - the same divider with all three switches of the hardening steps set and the lower-latch PMOS at 1.0 times the plain width
+     - CLK, Q
+   * - ``bd33_div2h15_1``
+     - as ``bd33_div2h10_1``, lower-latch PMOS at 1.5 times
+     - CLK, Q
+   * - ``bd33_div2h20_1``
+     - as ``bd33_div2h10_1``, lower-latch PMOS at 2.0 times
+     - CLK, Q
+   * - ``bd33_tap_1``
+     - substrate and well tie, row end
+     - none
+   * - ``bd33_fill_1``, ``bd33_fill_2``, ``bd33_fill_4``
+     - rails and rail taps only
+     - none
+
+The four dividers have the same ports and function, so you can exchange them in a netlist without other changes.
+
+The divide-by-2 dividers
+------------------------
+
+Q toggles on each rising edge of CLK, so it runs at half the clock frequency. The dividers have no reset, and their phase after power-up is undefined. The Verilog model starts from Q = 0, and the Liberty files will take the same state 0 when they are written. If your design needs a known phase, do not rely on the power-up state.
+
+The Verilog model in ``verilog/bd33.v`` is functional. Its delays will be read from the typical Liberty file once that file exists.
+
+Each divider contains a local clock buffer, two latches and an output inverter. The buffer makes ``clkb`` (the inverse of CLK) and ``clkp`` (the inverse of ``clkb``). The master latch is open while CLK is low and takes Q through a transmission gate. The slave latch is open while CLK is high and takes ``m_y`` from the master. Each latch has an input transmission gate into its node x, an upper inverter from x to y, and a clocked feedback path from y back to x that is enabled while the latch is shut. The output inverter drives Q from ``s_y``, so the load you connect to Q never sits on a storage node.
+
+The internal nets have the same names in every variant, so you can compare a hardened node with the plain node of the same name.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 50 25
+
+   * - Net
+     - Node
+     - Present in
+   * - ``m_x``, ``s_x``
+     - latch input node of the master and the slave (storage)
+     - every divider
+   * - ``m_y``, ``s_y``
+     - upper inverter output of the master and the slave (storage)
+     - every divider
+   * - ``clkb``, ``clkp``
+     - local clock phases
+     - every divider
+   * - ``m_fn``, ``m_fp``, ``s_fn``, ``s_fp``
+     - inner nodes of the clocked tri-state feedback inverter
+     - ``split_feedback`` off
+   * - ``m_f``, ``s_f``
+     - output of the split feedback inverter
+     - ``split_feedback`` on
+   * - ``m_fs``, ``s_fs``
+     - node between the stacked feedback NMOS devices
+     - ``stacked_nmos`` on
+
+The hardening steps
+-------------------
+
+The hardening steps come from Improving Soft Error Tolerance of Flip-Flops in a 130 nm Process, Section 5.1. Each step is a parameter of ``LatchSpec`` in ``blaze_divider.latch``, and it changes both latches of a divider alike.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 20 55
+
+   * - Parameter
+     - Values
+     - Circuit change
+   * - ``lower_pmos_ratio``
+     - 1.0, 1.5, 2.0
+     - the width of the feedback PMOS devices, as a multiple of the plain cell's (Section 5.1.1)
+   * - ``split_feedback``
+     - False, True
+     - the clocked tri-state inverter in the feedback path becomes an inverter and a transmission gate, so its clocked devices are in parallel (Section 5.1.2)
+   * - ``parallel_pmos``
+     - False, True
+     - a second PMOS in parallel with the upper inverter's PMOS, with the same gate (Section 5.1.3)
+   * - ``stacked_nmos``
+     - False, True
+     - a second NMOS in series with the feedback inverter's NMOS, with the same gate and width (Section 5.1.3)
+   * - ``parallel_pmos_width``
+     - um
+     - the width of the PMOS that ``parallel_pmos`` adds
+
+The plain cell has every step at its first value. The released hardened cells set all three switches and take the three ratios.
+
+The device widths are provisional. They are set in ``blaze_divider.latch`` (``BASE_WIDTHS`` and ``PARALLEL_PMOS_WIDTH``, one line each) and will be fixed by a schematic sizing sweep. The steps pull against each other on the upper inverter's node, because a wider feedback PMOS and the split transmission gate both speed the pull-up that completes an upset there, and only the parallel PMOS resists it. The critical charge of the cells has not been measured yet. Until it has, do not assume that a hardened node beats the plain node of the same name.
+
+Generating a variant
+--------------------
+
+``make cells`` regenerates every cell of the library. Any other combination of the hardening steps can be generated for a study. Run the generator from the project's ``.venv`` (``make`` creates it) with ``PDK_ROOT`` set. This command lists what it can generate and how to ask for it:
+
+.. code-block:: sh
+
+   python -m blaze_divider.generate --help
+
+The generator stops with a message and writes nothing on bad input. This happens for a ratio other than 1.0, 1.5 and 2.0, an unknown cell or step, a kit other than ihp-sg13g2, or a missing ``PDK_ROOT``. Every view is written to a temporary file and then renamed, so a stopped run leaves no half-written view.
+
+What is not built yet
+---------------------
+
+The library is not finished. Liberty files, Verilog delays, the inverter, buffer and tie cells, the TSPC divider, the 2/3 prescaler stages, the critical-charge and ratio benches, the routed block and the datasheet are still to come. ``signoff/pending`` lists every open item with its reason, and the last line of ``signoff run signoff/bd33.toml`` tells you whether the library is signed off (SIGNOFF PASS) or still open (SIGNOFF OPEN).

@@ -1,0 +1,88 @@
+"""ActiveColumnsCell with set transistor widths"""
+
+from c4m.flexcell import activecolumnscell as acc
+
+
+class WidthError(ValueError):
+    """A transistor does not fit the row"""
+
+
+class SizedConstraints(acc._Constraints):
+    """Constraints that size each transistor from the cell's width table.
+
+    c4m-flexcell sizes a transistor only to its least or greatest width, so
+    the divider's ratios need this one override.
+    """
+
+    def _size_transistors(self) -> None:
+        cell = self.cell
+        canvas = cell.canvas
+        ac_canvas = cell.ac_canvas
+        active = canvas._active
+
+        nact_top = canvas._well_edge_height - ac_canvas._min_nact_nwell_space
+        pact_bottom = canvas._well_edge_height + ac_canvas._min_pact_nwell_enclosure
+        if self._n_polyrows > 0:
+            contact = canvas._contact
+            space = canvas._min_active_poly_space
+            space = max(
+                space,
+                cell.tech.computed.min_space(primitive1=active, primitive2=contact)
+                - 0.5 * (ac_canvas._polyrow_width - contact.width),
+            )
+            nact_top = min(nact_top, self._poly_bottom - space)
+            pact_bottom = max(pact_bottom, self._poly_top + space)
+        w_nmos_max = nact_top - ac_canvas._nact_bottom
+        w_pmos_max = ac_canvas._pact_top - pact_bottom
+        self.width_limits = (w_nmos_max, w_pmos_max)
+
+        for actcol in self.activecolumns:
+            for mos, w_max, place in (
+                (actcol._nmos, w_nmos_max, "bottom"),
+                (actcol._pmos, w_pmos_max, "top"),
+            ):
+                if mos is None:
+                    continue
+                w = cell.widths[mos.name]
+                if w > w_max + 1e-6:
+                    raise WidthError(
+                        f"{cell.name}: {mos.name} is {w} um wide, the row leaves {w_max:.3f} um"
+                    )
+                mos._set_w(w=w)
+                act_bb = mos._unplaced.bounds(mask=active.mask)
+                if place == "bottom":
+                    mos._y = ac_canvas._nact_bottom - act_bb.bottom
+                else:
+                    mos._y = ac_canvas._pact_top - act_bb.top
+
+
+    def _size_sd(self) -> None:
+        super()._size_sd()
+
+        # Give room for a step in the diffusion between unequal transistors
+        widths = self.cell.widths
+        columns = self.activecolumns
+        for i in range(1, len(columns) - 1):
+            left, right = columns[i - 1], columns[i + 1]
+            for left_mos, right_mos in (
+                (left._nmos, right._nmos), (left._pmos, right._pmos),
+            ):
+                if left_mos is None or right_mos is None:
+                    continue
+                left_w, right_w = widths[left_mos.name], widths[right_mos.name]
+                if right_w > left_w + 1e-6:
+                    columns[i]._leftjog = True
+                elif left_w > right_w + 1e-6:
+                    columns[i]._rightjog = True
+
+
+class SizedCell(acc.ActiveColumnsCell):
+    """An ActiveColumnsCell whose transistors take widths from `widths`"""
+
+    widths: dict = {}
+
+    def constraints(self, *, activecolumns, polyrows, m1rows, m1columns):
+        return SizedConstraints(
+            cell=self, activecolumns=activecolumns, polyrows=polyrows,
+            m1rows=m1rows, m1columns=m1columns,
+        )

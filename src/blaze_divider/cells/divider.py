@@ -1,0 +1,39 @@
+"""Static master-slave divide-by-2"""
+
+from ..canvas import Canvas
+from ..circuit import Circuit
+from ..latch import LatchSpec, add_latch
+
+# Provisional widths in um of the clock buffer and the output inverter
+CLOCK_WIDTHS = {"n": 0.76, "p": 0.76}
+OUTPUT_WIDTHS = {"n": 0.76, "p": 0.76}
+
+PORTS = ["CLK", "Q", "VDD", "VSS"]
+STORAGE_NETS = ("m_x", "m_y", "s_x", "s_y")
+
+VARIANTS = {
+    "bd33_div2_1": LatchSpec(),
+    "bd33_div2h10_1": LatchSpec.hardened(1.0),
+    "bd33_div2h15_1": LatchSpec.hardened(1.5),
+    "bd33_div2h20_1": LatchSpec.hardened(2.0),
+}
+
+
+def divider_circuit(name: str, spec: LatchSpec, canvas: Canvas) -> Circuit:
+    """Q toggles on each rising CLK edge; the master is open while CLK is low"""
+    circuit = Circuit(name=name, ports=list(PORTS), length=canvas.gate_length)
+
+    # local clock phases
+    circuit.nmos("clkb_n", "clkb", "CLK", "VSS", CLOCK_WIDTHS["n"])
+    circuit.pmos("clkb_p", "clkb", "CLK", "VDD", CLOCK_WIDTHS["p"])
+    circuit.nmos("clkp_n", "clkp", "clkb", "VSS", CLOCK_WIDTHS["n"])
+    circuit.pmos("clkp_p", "clkp", "clkb", "VDD", CLOCK_WIDTHS["p"])
+
+    # master takes Q while CLK is low, slave takes m_y while CLK is high
+    add_latch(circuit, "m", spec, data="Q", open_n="clkb", open_p="clkp")
+    add_latch(circuit, "s", spec, data="m_y", open_n="clkp", open_p="clkb")
+
+    # output inverter keeps the load off the storage nodes
+    circuit.nmos("q_n", "Q", "s_y", "VSS", OUTPUT_WIDTHS["n"])
+    circuit.pmos("q_p", "Q", "s_y", "VDD", OUTPUT_WIDTHS["p"])
+    return circuit

@@ -1,0 +1,296 @@
+"""Divider layout on c4m-flexcell's active columns"""
+
+from .columns import SizedCell
+
+
+class DividerLayout(SizedCell):
+    """Static divide-by-2 laid out as one row of active columns.
+
+    A hardened layout has all three switches of LatchSpec set: the feedback
+    node PREFIX_f joins its NMOS and PMOS drains (split_feedback), a second
+    NMOS PREFIX_fb_n2 sits under the feedback NMOS (stacked_nmos), and the
+    parallel PMOS is drawn as extra width of the upper inverter's PMOS, which
+    LVS merges with the schematic's two parallel devices.
+    """
+
+    def __init__(self, *, name, fab, widths, hardened):
+        self.widths = widths
+        self.hardened = hardened
+        super().__init__(name=name, fab=fab)
+
+    def build_generator(self):
+        ckt = self.circuit
+        hard = self.hardened
+
+        def net(name, external=False):
+            return ckt.new_net(name=name, external=external)
+
+        def mos(name, gate, kind):
+            make = self.nmos if kind == "n" else self.pmos
+            return make(name=name, net=gate, w_size="min")
+
+        def sds(name, node, contact=True):
+            return (
+                self.signal_nsd(name=f"{name}_nsd", net=node, with_contact=contact),
+                self.signal_psd(name=f"{name}_psd", net=node, with_contact=contact),
+            )
+
+        def column(name, *elements, connect=False, left=()):
+            return self.activecolumn(name=name, connect=connect, elements=elements, left=left)
+
+        def supply(name):
+            return column(name, self.vss_sd(name=f"{name}_vss"), self.vdd_sd(name=f"{name}_vdd"))
+
+        pad, knot, pknot = self.polypad, self.m1knot, self.polyknot
+        prow, mrow, mcol = self.polyrow, self.m1row, self.m1column
+
+        clk, q = net("CLK", True), net("Q", True)
+        clkb, clkp = net("clkb"), net("clkp")
+        m_x, m_y, s_x, s_y = net("m_x"), net("m_y"), net("s_x"), net("s_y")
+
+        # transistors
+        clkb_n, clkb_p = mos("clkb_n", clk, "n"), mos("clkb_p", clk, "p")
+        clkp_n, clkp_p = mos("clkp_n", clkb, "n"), mos("clkp_p", clkb, "p")
+        q_n, q_p = mos("q_n", s_y, "n"), mos("q_p", s_y, "p")
+        m_in_n, m_in_p = mos("m_in_n", clkb, "n"), mos("m_in_p", clkp, "p")
+        m_fc_n, m_fc_p = mos("m_fc_n", clkp, "n"), mos("m_fc_p", clkb, "p")
+        m_fb_n, m_fb_p = mos("m_fb_n", m_y, "n"), mos("m_fb_p", m_y, "p")
+        m_up_n, m_up_p = mos("m_up_n", m_x, "n"), mos("m_up_p", m_x, "p")
+        s_in_n, s_in_p = mos("s_in_n", clkp, "n"), mos("s_in_p", clkb, "p")
+        s_fc_n, s_fc_p = mos("s_fc_n", clkb, "n"), mos("s_fc_p", clkp, "p")
+        s_fb_n, s_fb_p = mos("s_fb_n", s_y, "n"), mos("s_fb_p", s_y, "p")
+        s_up_n, s_up_p = mos("s_up_n", s_x, "n"), mos("s_up_p", s_x, "p")
+
+        # source/drain regions
+        clkb_nsd, clkb_psd = sds("clkb", clkb)
+        clkp_nsd, clkp_psd = sds("clkp", clkp)
+        q_nsd, q_psd = sds("q", q)
+        mx_nsd, mx_psd = sds("mx", m_x)
+        my_nsd, my_psd = sds("my", m_y)
+        sx_nsd, sx_psd = sds("sx", s_x)
+        sy_nsd, sy_psd = sds("sy", s_y)
+        if hard:
+            m_f, s_f = net("m_f"), net("s_f")
+            mf_nsd, mf_psd = sds("mf", m_f)
+            sf_nsd, sf_psd = sds("sf", s_f)
+        else:
+            mf_nsd = self.signal_nsd(name="mf_nsd", net=net("m_fn"), with_contact=False)
+            mf_psd = self.signal_psd(name="mf_psd", net=net("m_fp"), with_contact=False)
+            sf_nsd = self.signal_nsd(name="sf_nsd", net=net("s_fn"), with_contact=False)
+            sf_psd = self.signal_psd(name="sf_psd", net=net("s_fp"), with_contact=False)
+
+        # CLK input and the clkb inverter
+        clk_npad, clk_ppad = pad(name="clk_npad", net=clk), pad(name="clk_ppad", net=clk)
+        col_clkb_sd = column("col_clkb_sd", clkb_nsd, clkb_psd)
+        col_clkb = column("col_clkb", clkb_n, clkb_p)
+        clk_nrow = prow(name="clk_nrow", elements=(clkb_n, clk_npad))
+        clk_prow = prow(name="clk_prow", elements=(clkb_p, clk_ppad))
+        clk_pin = self.m1pin(name="clk_pin", elements=(clk_npad, clk_ppad))
+
+        # clkp inverter
+        clkb_pad0 = pad(name="clkb_pad0", net=clkb)
+        clkb_knot = pknot(name="clkb_knot", net=clkb)
+        col_clkp = column("col_clkp", clkp_n, clkb_knot, clkp_p, connect=True,
+                          left=(clk_npad, clk_ppad))
+        clkb_m1col0 = mcol(name="clkb_m1col0", elements=(clkb_nsd, clkb_pad0, clkb_psd))
+        clkp_knot = knot(name="clkp_knot", net=clkp)
+        clkp_pad0 = pad(name="clkp_pad0", net=clkp, left=col_clkp)
+        col_clkp_sd = column("col_clkp_sd", clkp_nsd, clkp_psd)
+        clkp_sdm1col = mcol(name="clkp_sdm1col", elements=(clkp_nsd, clkp_knot, clkp_psd))
+        clkp_m1row = mrow(name="clkp_m1row", elements=(clkp_knot, clkp_pad0))
+
+        gap = column("gap")
+
+        # output inverter, gate s_y
+        col_q = column("col_q", q_n, q_p)
+        qg_npad = pad(name="qg_npad", net=s_y, left=clkp_pad0)
+        qg_ppad = pad(name="qg_ppad", net=s_y, left=clkp_pad0)
+        sy_lpad = pad(name="sy_lpad", net=s_y, left=clkp_pad0)
+        q_nrow = prow(name="q_nrow", elements=(qg_npad, q_n))
+        q_prow = prow(name="q_prow", elements=(qg_ppad, q_p))
+        qg_m1col = mcol(name="qg_m1col", elements=(qg_npad, sy_lpad, qg_ppad))
+        col_q_sd = column("col_q_sd", q_nsd, q_psd)
+        q_pin = self.m1pin(name="q_pin", elements=(q_nsd, q_psd))
+
+        # master input gate
+        col_m_in = column("col_m_in", m_in_n, m_in_p)
+        col_mx_sd = column("col_mx_sd", mx_nsd, mx_psd)
+        clkb_npad1 = pad(name="clkb_npad1", net=clkb, left=(col_m_in,))
+        clkb_pad1 = pad(name="clkb_pad1", net=clkb)
+        m_in_nrow = prow(name="m_in_nrow", elements=(clkb_npad1, m_in_n))
+        clkb_m1col1 = mcol(name="clkb_m1col1", elements=(clkb_npad1, clkb_pad1))
+        clkp_pad1 = pad(name="clkp_pad1", net=clkp)
+        clkp_ppad0 = pad(name="clkp_ppad0", net=clkp, left=(col_m_in,))
+        clkp_pknot0 = knot(name="clkp_pknot0", net=clkp)
+        m_in_prow = prow(name="m_in_prow", elements=(m_in_p, clkp_ppad0))
+        clkp_pm1row0 = mrow(name="clkp_pm1row0", elements=(clkp_ppad0, clkp_pknot0))
+        clkp_pm1col0 = mcol(name="clkp_pm1col0", elements=(clkp_pad1, clkp_pknot0))
+
+        # master feedback clocked pair
+        col_m_fc = column("col_m_fc", m_fc_n, m_fc_p, left=(clkb_npad1, clkp_ppad0))
+
+        # m_x leaves its column on the PMOS row; a hardened latch takes it
+        # under the feedback node in poly, because that node's drains are joined
+        mx_knot0, mx_knot1, mx_knot2 = (knot(name=f"mx_knot{i}", net=m_x) for i in range(3))
+        mx_nsdrow = mrow(name="mx_nsdrow", elements=(mx_nsd, mx_knot0))
+        mx_m1col0 = mcol(name="mx_m1col0", elements=(mx_knot0, mx_knot1))
+        hop_rows, hop_cols, mx_psdrows = [], [], []
+        if hard:
+            mx_knota, mx_knotb = knot(name="mx_knota", net=m_x), knot(name="mx_knotb", net=m_x)
+            mx_hopl = pad(name="mx_hopl", net=m_x, left=col_m_fc)
+            mx_hopcol_l = mcol(name="mx_hopcol_l", elements=(mx_hopl, mx_knota))
+            col_mf = column("col_mf", mf_nsd, mf_psd, left=(mx_hopcol_l,))
+            mf_m1col = mcol(name="mf_m1col", elements=(mf_nsd, mf_psd))
+            mx_hopr = pad(name="mx_hopr", net=m_x, left=(mf_m1col,))
+            mx_hopcol_r = mcol(name="mx_hopcol_r", elements=(mx_hopr, mx_knotb))
+            hop_rows.append(prow(name="mx_hop", elements=(mx_hopl, mx_hopr)))
+            hop_cols += [mx_hopcol_l, mf_m1col, mx_hopcol_r]
+            mx_psdrows += [
+                mrow(name="mx_psdrow", elements=(mx_psd, mx_knot1, mx_knota)),
+                mrow(name="mx_psdrowb", elements=(mx_knotb, mx_knot2)),
+            ]
+            fb_left = (mx_hopr,)
+        else:
+            col_mf = column("col_mf", mf_nsd, mf_psd)
+            mx_psdrows.append(mrow(name="mx_psdrow", elements=(mx_psd, mx_knot1, mx_knot2)))
+            fb_left = ()
+
+        # master feedback inverter, gate m_y
+        col_m_fb = column("col_m_fb", m_fb_n, m_fb_p, left=fb_left)
+        my_npad = pad(name="my_npad", net=m_y, left=col_m_fb)
+        my_ppad = pad(name="my_ppad", net=m_y, left=col_m_fb)
+        m_fb_prow = prow(name="m_fb_prow", elements=(m_fb_p, my_ppad))
+        master_cols = [col_m_fb]
+        if hard:
+            m_fb_n2 = mos("m_fb_n2", m_y, "n")
+            m_fs = net("m_fs")
+            col_mfs = column("col_mfs", self.signal_nsd(name="mfs_nsd", net=m_fs, with_contact=False),
+                             self.vdd_sd(name="mfs_vdd"))
+            col_m_fb2 = column("col_m_fb2", m_fb_n2, self.vdd_sd(name="mfb2_vdd"), left=(my_npad,))
+            master_cols += [col_mfs, col_m_fb2]
+            m_fb_nrow = prow(name="m_fb_nrow", elements=(m_fb_n, my_npad, m_fb_n2))
+        else:
+            m_fb_nrow = prow(name="m_fb_nrow", elements=(m_fb_n, my_npad))
+
+        # master upper inverter, gate m_x
+        mx_npad = pad(name="mx_npad", net=m_x, left=(master_cols[-1], my_npad))
+        mx_ppad = pad(name="mx_ppad", net=m_x, left=(master_cols[-1], my_ppad))
+        mx_m1col1 = mcol(name="mx_m1col1", elements=(mx_npad, mx_ppad, mx_knot2))
+        m_up_nrow = prow(name="m_up_nrow", elements=(mx_npad, m_up_n))
+        m_up_prow = prow(name="m_up_prow", elements=(mx_ppad, m_up_p))
+        col_m_up = column("col_m_up", m_up_n, m_up_p, left=(my_npad, my_ppad))
+
+        # m_y
+        my_knot0 = knot(name="my_knot0", net=m_y)
+        col_my_sd = column("col_my_sd", my_nsd, my_psd, left=(mx_npad, mx_ppad))
+        my_nsdrow = mrow(name="my_nsdrow", elements=(my_knot0, my_nsd))
+        my_m1col0 = mcol(name="my_m1col0", elements=(my_knot0, my_npad, my_ppad))
+        my_m1col1 = mcol(name="my_m1col1", elements=(my_nsd, my_psd))
+
+        # slave input gate
+        col_s_in = column("col_s_in", s_in_n, s_in_p, left=(clkb_pad1,))
+        col_sx_sd = column("col_sx_sd", sx_nsd, sx_psd)
+
+        # clkp to the slave's feedback PMOS
+        clkp_pad2 = pad(name="clkp_pad2", net=clkp, left=my_m1col1)
+        clkp_ppad1 = pad(name="clkp_ppad1", net=clkp, left=col_s_in)
+        clkp_pknot1 = knot(name="clkp_pknot1", net=clkp)
+        clkp_pm1row1 = mrow(name="clkp_pm1row1", elements=(clkp_pknot1, clkp_ppad1))
+        clkp_pm1col1 = mcol(name="clkp_pm1col1", elements=(clkp_pad2, clkp_pknot1))
+        clkp_row = prow(name="clkp_row", elements=(clkp_pad0, clkp_pad1, m_fc_n, s_in_n, clkp_pad2))
+
+        # clkb to the slave's feedback NMOS
+        clkb_pad2 = pad(name="clkb_pad2", net=clkb)
+        clkb_npad2 = pad(name="clkb_npad2", net=clkb, left=col_s_in)
+        col_s_fc = column("col_s_fc", s_fc_n, s_fc_p)
+        s_fc_nrow = prow(name="s_fc_nrow", elements=(s_fc_n, clkb_npad2))
+        s_fc_prow = prow(name="s_fc_prow", elements=(clkp_ppad1, s_fc_p))
+        clkb_m1col2 = mcol(name="clkb_m1col2", elements=(clkb_npad2, clkb_pad2))
+        clkb_row = prow(name="clkb_row", elements=(
+            clkb_pad0, clkb_knot, clkb_pad1, m_fc_p, s_in_p, clkb_pad2,
+        ))
+
+        # s_x runs to the slave's upper inverter in poly
+        sx_knot0, sx_knot1 = knot(name="sx_knot0", net=s_x), knot(name="sx_knot1", net=s_x)
+        sx_knot = pknot(name="sx_knot", net=s_x)
+        sx_pad = pad(name="sx_pad", net=s_x, left=clkb_pad2)
+        sx_prow = prow(name="sx_prow", elements=(sx_pad, sx_knot))
+        sx_nsdrow = mrow(name="sx_nsdrow", elements=(sx_nsd, sx_knot0))
+        sx_psdrow = mrow(name="sx_psdrow", elements=(sx_psd, sx_knot1))
+        sx_m1col = mcol(name="sx_m1col", elements=(sx_knot0, sx_pad, sx_knot1))
+
+        # slave feedback
+        slave_cols = []
+        if hard:
+            col_sf = column("col_sf", sf_nsd, sf_psd, left=(sx_m1col,))
+            sf_m1col = mcol(name="sf_m1col", elements=(sf_nsd, sf_psd))
+            hop_cols_s = [sf_m1col]
+        else:
+            col_sf = column("col_sf", sf_nsd, sf_psd)
+            hop_cols_s = []
+        col_s_fb = column("col_s_fb", s_fb_n, s_fb_p, left=(clkb_pad2,) + tuple(hop_cols_s))
+        slave_cols.append(col_s_fb)
+
+        # s_y
+        sy_knot0, sy_knot1 = knot(name="sy_knot0", net=s_y), knot(name="sy_knot1", net=s_y)
+        if hard:
+            s_fb_n2 = mos("s_fb_n2", s_y, "n")
+            s_fs = net("s_fs")
+            col_sfs = column("col_sfs", self.signal_nsd(name="sfs_nsd", net=s_fs, with_contact=False),
+                             self.vdd_sd(name="sfs_vdd"))
+            sy_npad = pad(name="sy_npad", net=s_y, left=(sx_m1col, clkb_npad2, col_s_fb))
+            col_s_fb2 = column("col_s_fb2", s_fb_n2, self.vdd_sd(name="sfb2_vdd"), left=(sy_npad,))
+            slave_cols += [col_sfs, col_s_fb2]
+            s_fb_nrow = prow(name="s_fb_nrow", elements=(s_fb_n, sy_npad, s_fb_n2))
+            sy_ppad = pad(name="sy_ppad", net=s_y, left=(sx_m1col, clkb_pad2, col_s_fb))
+            sy_rpad = pad(name="sy_rpad", net=s_y, left=(sx_m1col, col_s_fb))
+        else:
+            sy_npad = pad(name="sy_npad", net=s_y, left=(sx_m1col, clkb_npad2, col_s_fc))
+            sy_ppad = pad(name="sy_ppad", net=s_y, left=(sx_m1col, clkb_pad2, col_s_fc))
+            sy_rpad = pad(name="sy_rpad", net=s_y, left=(sx_m1col, col_s_fc))
+            s_fb_nrow = prow(name="s_fb_nrow", elements=(sy_npad, s_fb_n))
+        s_fb_prow = prow(name="s_fb_prow", elements=(sy_ppad, s_fb_p))
+        col_sy_sd = column("col_sy_sd", sy_nsd, sy_psd, left=sx_pad)
+        sy_nsdrow = mrow(name="sy_nsdrow", elements=(sy_knot0, sy_nsd))
+        sy_psdrow = mrow(name="sy_psdrow", elements=(sy_knot1, sy_psd))
+        sy_m1col = mcol(name="sy_m1col", elements=(sy_knot0, sy_npad, sy_rpad, sy_ppad, sy_knot1))
+        sy_row = prow(name="sy_row", elements=(sy_lpad, sy_rpad))
+
+        # slave upper inverter, gate s_x
+        col_s_up = column("col_s_up", s_up_n, sx_knot, s_up_p, connect=True,
+                          left=(sy_npad, sy_ppad))
+
+        return self.constraints(
+            activecolumns=(
+                col_clkb_sd, col_clkb, supply("vv0"), col_clkp, col_clkp_sd, gap,
+                supply("vv1"), col_q, col_q_sd, col_m_in, col_mx_sd, col_m_fc, col_mf,
+                *master_cols, supply("vv2"), col_m_up, col_my_sd, col_s_in, col_sx_sd,
+                col_s_fc, col_sf, *slave_cols, supply("vv3"), col_s_up, col_sy_sd,
+            ),
+            polyrows=(
+                self.multipolyrow(name="prow0", rows=(
+                    q_nrow, m_in_nrow, m_fb_nrow, m_up_nrow, s_fc_nrow, s_fb_nrow, clk_nrow,
+                )),
+                self.multipolyrow(name="prow1", rows=(clkp_row, sx_prow)),
+                self.multipolyrow(name="prow2", rows=(sy_row,)),
+                self.multipolyrow(name="prow3", rows=(clkb_row,)),
+                self.multipolyrow(name="prow4", rows=(
+                    clk_prow, q_prow, m_in_prow, *hop_rows, m_fb_prow, m_up_prow, s_fc_prow,
+                    s_fb_prow,
+                )),
+            ),
+            m1rows=(
+                self.multim1row(name="nsdrow", rows=(mx_nsdrow, my_nsdrow, sx_nsdrow)),
+                self.multim1row(name="nsdrowmax", rows=sy_nsdrow),
+                clkp_m1row.multim1row,
+                self.multim1row(name="pm1row", rows=(clkp_pm1row0, clkp_pm1row1)),
+                self.multim1row(name="psdrow", rows=(*mx_psdrows, sx_psdrow)),
+                self.multim1row(name="psdrowmax", rows=sy_psdrow),
+            ),
+            m1columns=tuple(c.multim1column for c in (
+                clkb_m1col0, clk_pin, clkp_sdm1col, qg_m1col, q_pin,
+                clkb_m1col1, clkp_pm1col0, mx_m1col0, *hop_cols, my_m1col0,
+                mx_m1col1, my_m1col1, clkp_pm1col1, clkb_m1col2,
+                sx_m1col, *hop_cols_s, sy_m1col,
+            )),
+        )

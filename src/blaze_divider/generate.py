@@ -1,0 +1,188 @@
+"""Cell generator"""
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+from .canvas import CANVASES
+
+DIVIDER_PORTS = {
+    "CLK": ("INPUT", "CLOCK"), "Q": ("OUTPUT", "SIGNAL"),
+    "VDD": ("INOUT", "POWER"), "VSS": ("INOUT", "GROUND"),
+}
+SUPPLY_PORTS = {"VDD": ("INOUT", "POWER"), "VSS": ("INOUT", "GROUND")}
+
+
+class GenerateError(Exception):
+    """Bad input: the generator stops and writes nothing"""
+
+
+def check_kit(canvas, kit):
+    """Refuse a kit other than the canvas's and a missing PDK_ROOT"""
+    if kit != canvas.kit:
+        raise GenerateError(f"kit {kit} is not supported; bd33 is drawn for {canvas.kit}")
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise GenerateError("PDK_ROOT is not set; point it at the folder that holds ihp-sg13g2")
+    if not (Path(root) / canvas.kit).is_dir():
+        raise GenerateError(f"PDK_ROOT {root} holds no {canvas.kit}")
+
+
+def divider_widths(circuit):
+    """Layout widths: the parallel PMOS is drawn as extra width of the upper PMOS"""
+    widths = {}
+    for device in circuit.devices:
+        widths[device.name] = device.width
+    for prefix in ("m", "s"):
+        extra = widths.pop(f"{prefix}_up_p2", None)
+        if extra is not None:
+            widths[f"{prefix}_up_p"] = round(widths[f"{prefix}_up_p"] + extra, 3)
+    return widths
+
+
+def plan(names, library):
+    """Check every requested cell before anything is built"""
+    from .cells import basic, divider
+
+    known = {**divider.VARIANTS, **basic.CELLS}
+    unknown = [name for name in names if name not in known]
+    if unknown:
+        raise GenerateError(
+            f"unknown cell {', '.join(unknown)}; the cells are {', '.join(known)}"
+        )
+    return [name for name in known if name in names]
+
+
+def build(names, canvas, out, views):
+    """Generate the cells, then write every view"""
+    from .cells import basic, divider
+    from .cells.divider_layout import DividerLayout
+    from .cells.factory import factory
+    from .views import gds, lef, spice, verilog
+
+    fab = factory(canvas)
+    layouts, lef_cells, models = {}, [], []
+
+    # lay out every cell before any file is written
+    for name in names:
+        if name in divider.VARIANTS:
+            spec = divider.VARIANTS[name]
+            circuit = divider.divider_circuit(name, spec, canvas)
+            cell = fab.getcreate_cell(
+                name=name, cell_class=DividerLayout,
+                widths=divider_widths(circuit), hardened=not spec.is_plain,
+            )
+            ports, kind, taps = DIVIDER_PORTS, "div2", True
+        else:
+            kind, sites = basic.CELLS[name]
+            circuit = None
+            cell = fab.getcreate_cell(name=name, cell_class=basic.layout_class(kind), sites=sites)
+            ports, taps = SUPPLY_PORTS, kind == "tap"
+        layouts[name] = (gds.export(cell, canvas, ports, taps), circuit, ports, kind)
+
+    # write the views
+    gds_dir = Path(out) / "gds"
+    for name, (layout, circuit, ports, kind) in layouts.items():
+        gds.write(layout, gds_dir / f"{name}.gds")
+        if circuit is None:
+            circuit = supply_circuit(name, canvas)
+        spice.write(Path(views) / "spice" / f"{name}.spice", circuit, canvas)
+        lef_cells.append((name, gds_dir / f"{name}.gds", ports))
+        models.append((name, kind))
+    lef.write_library(
+        lef_cells, canvas,
+        Path(views) / "lef" / f"{canvas.library}.lef",
+        Path(views) / "lef" / f"{canvas.site}.lef",
+    )
+    verilog.write(Path(views) / "verilog" / f"{canvas.library}.v", models)
+
+
+def parse_steps(text):
+    """Read STEP=VALUE pairs, such as lower_pmos_ratio=1.5,split_feedback=1"""
+    from .latch import LatchSpec
+
+    steps = {}
+    for item in filter(None, (part.strip() for part in text.split(","))):
+        if "=" not in item:
+            raise GenerateError(f"step {item} has no value; write STEP=VALUE")
+        key, value = (part.strip() for part in item.split("=", 1))
+        try:
+            if key in ("split_feedback", "parallel_pmos", "stacked_nmos"):
+                if value not in ("0", "1"):
+                    raise ValueError(f"{key} takes 0 or 1, not {value}")
+                steps[key] = value == "1"
+            else:
+                steps[key] = float(value)
+        except ValueError as error:
+            raise GenerateError(str(error)) from None
+    try:
+        return LatchSpec.from_steps(**steps)
+    except ValueError as error:
+        raise GenerateError(str(error)) from None
+
+
+def write_study(name, steps, canvas, views):
+    """Write the schematic of a latch combination for the sizing study"""
+    from .cells import divider
+    from .views import spice
+
+    spec = parse_steps(steps)
+    if not name.startswith(f"{canvas.library}_"):
+        raise GenerateError(f"variant {name} must start with {canvas.library}_")
+    circuit = divider.divider_circuit(name, spec, canvas)
+    spice.write(Path(views) / "spice" / f"{name}.spice", circuit, canvas)
+
+
+def supply_circuit(name, canvas):
+    from .circuit import Circuit
+
+    return Circuit(name=name, ports=["VDD", "VSS"], length=canvas.gate_length)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(
+        prog="python -m blaze_divider.generate",
+        description="Generate bd33 cells: schematics, GDS, LEF and Verilog.",
+        epilog=(
+            "Cells: bd33_div2_1 (plain), bd33_div2h10_1, bd33_div2h15_1, bd33_div2h20_1"
+            " (all three switches set, lower-latch PMOS at 1.0, 1.5, 2.0), bd33_tap_1,"
+            " bd33_fill_1, bd33_fill_2, bd33_fill_4. Steps for --steps:"
+            " lower_pmos_ratio=1.0|1.5|2.0, split_feedback=0|1, parallel_pmos=0|1,"
+            " stacked_nmos=0|1, parallel_pmos_width=UM. A --variant writes only its"
+            " schematic, for the sizing study; layouts exist for the released cells."
+        ),
+    )
+    parser.add_argument("--library", default="bd33", help="row canvas (bd33)")
+    parser.add_argument("--kit", default="ihp-sg13g2", help="process kit under PDK_ROOT")
+    parser.add_argument("--out", default="build", help="folder for GDS (default build)")
+    parser.add_argument("--views", default=".", help="folder for spice/, lef/ and verilog/")
+    parser.add_argument("--variant", help="name of a study divider, with --steps")
+    parser.add_argument("--steps", default="", help="STEP=VALUE,... of the study divider")
+    parser.add_argument("cells", nargs="*", help="cells to build (default: all)")
+    args = parser.parse_args(argv)
+
+    try:
+        if args.library not in CANVASES:
+            raise GenerateError(f"unknown library {args.library}; the libraries are {', '.join(CANVASES)}")
+        canvas = CANVASES[args.library]
+        check_kit(canvas, args.kit)
+        if args.variant:
+            write_study(args.variant, args.steps, canvas, args.views)
+            print(f"generate: {args.variant} (schematic)")
+            return 0
+        if args.steps:
+            raise GenerateError("--steps needs --variant")
+        from .cells import basic, divider
+        names = plan(args.cells or [*divider.VARIANTS, *basic.CELLS], canvas.library)
+        build(names, canvas, args.out, args.views)
+    except GenerateError as error:
+        print(f"generate: {error}", file=sys.stderr)
+        return 2
+    for name in names:
+        print(f"generate: {name}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

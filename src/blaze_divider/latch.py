@@ -1,0 +1,103 @@
+"""Latch circuit and hardening steps"""
+
+from dataclasses import dataclass, fields
+
+from .circuit import Circuit
+
+# Provisional device widths in um, fixed later by the sizing sweep
+BASE_WIDTHS = {
+    "input_n": 0.76, "input_p": 0.76,
+    "upper_n": 0.76, "upper_p": 0.76,
+    "feedback_n": 0.76, "feedback_p": 0.76,
+}
+PARALLEL_PMOS_WIDTH = 0.76
+
+RATIOS = (1.0, 1.5, 2.0)
+STEPS = ("lower_pmos_ratio", "split_feedback", "parallel_pmos", "stacked_nmos")
+
+
+@dataclass(frozen=True)
+class LatchSpec:
+    """The four hardening steps of one latch, and the added PMOS width"""
+
+    lower_pmos_ratio: float = 1.0
+    split_feedback: bool = False
+    parallel_pmos: bool = False
+    stacked_nmos: bool = False
+    parallel_pmos_width: float = PARALLEL_PMOS_WIDTH
+
+    def __post_init__(self):
+        if not any(abs(self.lower_pmos_ratio - r) < 1e-9 for r in RATIOS):
+            raise ValueError(
+                f"lower_pmos_ratio {self.lower_pmos_ratio} is not one of {RATIOS}"
+            )
+        for name in ("split_feedback", "parallel_pmos", "stacked_nmos"):
+            if not isinstance(getattr(self, name), bool):
+                raise ValueError(f"{name} must be True or False")
+        if not self.parallel_pmos_width > 0:
+            raise ValueError("parallel_pmos_width must be above 0 um")
+
+    @classmethod
+    def from_steps(cls, **steps):
+        """Build a spec from step names, refusing unknown ones"""
+        known = {f.name for f in fields(cls)}
+        unknown = sorted(set(steps) - known)
+        if unknown:
+            raise ValueError(
+                f"unknown hardening step {', '.join(unknown)}; the steps are {', '.join(STEPS)}"
+            )
+        return cls(**steps)
+
+    @classmethod
+    def hardened(cls, ratio: float):
+        """All three switches set, at one lower-latch PMOS ratio"""
+        return cls(lower_pmos_ratio=ratio, split_feedback=True,
+                   parallel_pmos=True, stacked_nmos=True)
+
+    @property
+    def is_plain(self) -> bool:
+        return self == LatchSpec(parallel_pmos_width=self.parallel_pmos_width)
+
+    @property
+    def is_released(self) -> bool:
+        """Plain, or all three switches set"""
+        return self.is_plain or (
+            self.split_feedback and self.parallel_pmos and self.stacked_nmos
+        )
+
+
+def add_latch(circuit: Circuit, prefix: str, spec: LatchSpec, data: str,
+              open_n: str, open_p: str):
+    """Add one static latch: transmission gate, upper inverter, clocked feedback.
+
+    The latch is transparent while open_n is high (and open_p low). Its nodes
+    are PREFIX_x, the latch input, and PREFIX_y, the upper inverter output.
+    """
+    x, y = f"{prefix}_x", f"{prefix}_y"
+    widths = BASE_WIDTHS
+    feedback_p = round(widths["feedback_p"] * spec.lower_pmos_ratio, 3)
+
+    # input transmission gate
+    circuit.nmos(f"{prefix}_in_n", data, open_n, x, widths["input_n"])
+    circuit.pmos(f"{prefix}_in_p", data, open_p, x, widths["input_p"])
+
+    # upper inverter
+    circuit.nmos(f"{prefix}_up_n", y, x, "VSS", widths["upper_n"])
+    circuit.pmos(f"{prefix}_up_p", y, x, "VDD", widths["upper_p"])
+    if spec.parallel_pmos:
+        circuit.pmos(f"{prefix}_up_p2", y, x, "VDD", spec.parallel_pmos_width)
+
+    # feedback, enabled while the input gate is shut
+    if spec.split_feedback:
+        inner_n = inner_p = f"{prefix}_f"
+    else:
+        inner_n, inner_p = f"{prefix}_fn", f"{prefix}_fp"
+    circuit.pmos(f"{prefix}_fb_p", inner_p, y, "VDD", feedback_p)
+    circuit.pmos(f"{prefix}_fc_p", x, open_n, inner_p, feedback_p)
+    circuit.nmos(f"{prefix}_fc_n", x, open_p, inner_n, widths["feedback_n"])
+    if spec.stacked_nmos:
+        circuit.nmos(f"{prefix}_fb_n", inner_n, y, f"{prefix}_fs", widths["feedback_n"])
+        circuit.nmos(f"{prefix}_fb_n2", f"{prefix}_fs", y, "VSS", widths["feedback_n"])
+    else:
+        circuit.nmos(f"{prefix}_fb_n", inner_n, y, "VSS", widths["feedback_n"])
+    return x, y

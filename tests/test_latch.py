@@ -1,0 +1,42 @@
+"""LatchSpec"""
+
+import pytest
+
+from blaze_divider.latch import RATIOS, LatchSpec
+
+
+@pytest.mark.parametrize("ratio", RATIOS)
+def test_allowed_ratios(ratio):
+    assert LatchSpec(lower_pmos_ratio=ratio).lower_pmos_ratio == ratio
+
+
+@pytest.mark.parametrize("ratio", [1.7, 0.9, 2.01, 1.49])
+def test_ratio_just_off_fails(ratio):
+    with pytest.raises(ValueError, match="lower_pmos_ratio"):
+        LatchSpec(lower_pmos_ratio=ratio)
+
+
+def test_unknown_step_fails():
+    with pytest.raises(ValueError, match="unknown hardening step thick_oxide"):
+        LatchSpec.from_steps(thick_oxide=True)
+
+
+def test_switch_must_be_boolean():
+    with pytest.raises(ValueError):
+        LatchSpec(split_feedback=1)
+
+
+def test_parallel_width_must_be_positive():
+    with pytest.raises(ValueError):
+        LatchSpec(parallel_pmos=True, parallel_pmos_width=0.0)
+
+
+def test_hardened_sets_every_switch():
+    spec = LatchSpec.hardened(1.5)
+    assert spec.split_feedback and spec.parallel_pmos and spec.stacked_nmos
+    assert spec.lower_pmos_ratio == 1.5 and spec.is_released and not spec.is_plain
+
+
+def test_plain_and_study_variants():
+    assert LatchSpec().is_plain and LatchSpec().is_released
+    assert not LatchSpec(split_feedback=True).is_released

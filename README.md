@@ -1,0 +1,43 @@
+# blaze-divider
+
+bd33 is a library of 3.3 V clock-divider cells for IHP SG13G2, built on the thick-oxide devices (sg13_hv_nmos, sg13_hv_pmos). Its static divide-by-2 cells come plain and hardened against single-event upsets, and the tap and fill cells complete a row. The Python package `blaze_divider` generates every cell's schematic, layout, LEF and Verilog from one circuit description.
+
+## Build and test
+
+On a fresh machine, run these two commands from the repository's root:
+
+```
+make        # the main job: generates the cells and extracts them
+make test   # the unit tests, then signoff run signoff/bd33.toml
+```
+
+Both set themselves up, `.venv` included. `make cells` and `make extract` run one step of the main job each.
+
+The library is signed off only when the last line of `signoff run signoff/bd33.toml` reads SIGNOFF PASS. SIGNOFF OPEN means that everything that fails stands in `signoff/pending` with its reason, so the library is not finished yet. Read that file to see what is open.
+
+## Tools
+
+The project needs these on the machine:
+
+- Python 3.11
+- the `signoff` command
+- KLayout, Magic, Netgen and ngspice
+- the IHP SG13G2 kit under `PDK_ROOT` (`$PDK_ROOT/ihp-sg13g2`)
+- GNU make
+- Icarus Verilog
+
+The routed block, which is not built yet, will also need OpenROAD-flow-scripts. `.ci/run` installs the Debian and Python packages that it uses, runs `make` and `make test` with an empty HOME, and prints `signoff/pending`.
+
+The Python packages are pinned in `pyproject.toml`, and each was served at the pinned version:
+
+| Package | Version |
+|---|---|
+| PDKMaster | 0.12.1 |
+| c4m-flexcell | 0.4.7 |
+| c4m-pdk-ihpsg13g2 | 0.1.3 |
+| klayout | 0.30.12 |
+
+## Documents
+
+- `doc/guide.rst` is the user guide: the row, the cells, the divider's behaviour, the hardening steps and how to generate a variant.
+- `doc/design_review.rst` lists every finding of the plan's design review with its fix and the test or run that covers it.
