@@ -96,7 +96,7 @@ Findings of the design review
 Cases of the second review
 --------------------------
 
-The four cases were found by reading the plan, with no simulation. None of them has been simulated here yet, because the Qcrit bench (S1 to S3) and the TSPC cell (S4) do not exist. Each planned part must follow the rule in the last column, and each case has its own row in ``signoff/pending``.
+The four cases were found by reading the plan, with no simulation. S1 to S3 were then tried once each on the built dividers with the strike probe ``tests/cases/strike_probe.py`` (extracted netlists from ``signoff extract``, typical corner, CLK at 100 MHz, the double-exponential pulse with tr = 10 ps and tf = 50 ps, and a second divider clocked by Q). The figures below come from those probe runs of 2026-12-19 on the provisional widths. The probe has no pass mark and gates nothing. The Qcrit bench that must carry each rule does not exist yet, so every case has its own row in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -110,17 +110,17 @@ The four cases were found by reading the plan, with no simulation. None of them 
    * - S1. A strike on the local clock toggles a hardened divider
      - A strike that pulls ``clkb`` low for a few hundred picoseconds opens the slave's input gate and cuts its feedback while the master holds the opposite value, so Q toggles with no CLK edge, and none of the hardening steps protects the clock buffer.
      - Critical charge (States, Pass mark), Hardening steps
-     - not built yet
+     - still open: the case holds. With CLK low, a strike on ``clkb`` changes the phase of ``bd33_div2h20_1`` at 71.9 to 72.7 fC and of ``bd33_div2_1`` at 71.1 to 71.9 fC, about the same as the hardened ``s_y`` (71.9 to 72.7 fC), so hardening did not raise it.
      - The bench strikes every internal drain net, including the local clock nets ``clkb`` and ``clkp`` and the split feedback node (``m_f``, ``s_f``), at both CLK levels, with a pass row for each.
    * - S2. A strike that the latch survives sends a false clock edge to the next divider
      - A slave node struck just below its Qcrit recovers, but the pulse it puts on Q clocks the next divider in a chain, while the bench reads only the struck cell's own latches.
      - Critical charge (States, Search), Block
-     - not built yet
+     - still open: the case holds for the transparent slave. With CLK high, 100 fC on ``s_x`` or 200 fC on ``s_y`` of ``bd33_div2h20_1`` leaves its own phase but changes the next divider's. With CLK low, 71 fC on the storing ``s_y`` (just below its 71.9 fC) left both phases alone.
      - The bench lets Q clock a following divider and counts a change of that divider's state as a flip, and the pass mark includes the nodes of the transparent slave.
    * - S3. The clock stands still during each strike
      - A strike on the transparent master shortly before CLK rises is captured by the closing edge, but the bench strikes 1 ns after the last edge and reads back with no edge in between, so the most exposed moment reads as immune.
      - Critical charge (States, and the transparent-latch nodes in ``make qcrit-all``)
-     - not built yet
+     - still open: the case holds. A strike on the transparent ``m_x`` 60 ps before the rising CLK edge crosses mid-supply changes the phase at 49.2 to 50.0 fC in ``bd33_div2h20_1`` (43.0 to 43.8 fC plain), below the same node storing with CLK high (59.4 to 60.2 fC).
      - CLK keeps running, the strike time is swept up to each latch's closing edge, and the later phase is compared with an unstruck run, with a pass row for the worst time.
    * - S4. The TSPC divider has no stated longest clock period
      - The TSPC cell keeps its state on floating nodes that leak, so a slow or stopped clock loses the phase while Liberty, the Verilog model and every planned row show a working divider.

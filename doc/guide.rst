@@ -103,10 +103,43 @@ Every cell also has the supply ports VDD and VSS.
      - substrate and well tie, row end
      - none
    * - ``bd33_fill_1``, ``bd33_fill_2``, ``bd33_fill_4``
-     - rails and rail taps only
+     - rails only, with the wells and the tap implant under the rails so that the neighbours' taps stay enclosed
      - none
 
 The four dividers have the same ports and function, so you can exchange them in a netlist without other changes.
+
+The areas below are the figures ``CELL.area_um2`` of the sign-off run ``signoff run signoff/bd33.toml`` made on 2026-12-19 from the generator as committed with this guide.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Cell
+     - Width (um)
+     - Sites
+     - Area (um2)
+   * - ``bd33_div2_1``
+     - 11.04
+     - 23
+     - 74.19
+   * - ``bd33_div2h10_1``, ``bd33_div2h15_1``, ``bd33_div2h20_1``
+     - 14.40
+     - 30
+     - 96.77
+   * - ``bd33_tap_1``, ``bd33_fill_1``
+     - 0.48
+     - 1
+     - 3.23
+   * - ``bd33_fill_2``
+     - 0.96
+     - 2
+     - 6.45
+   * - ``bd33_fill_4``
+     - 1.92
+     - 4
+     - 12.90
+
+A hardened divider is 30% larger than the plain one. The three hardened cells share one width, because the wider feedback PMOS devices fit the row's height without another column.
 
 The divide-by-2 dividers
 ------------------------
@@ -175,12 +208,14 @@ The hardening steps come from Improving Soft Error Tolerance of Flip-Flops in a 
 
 The plain cell has every step at its first value. The released hardened cells set all three switches and take the three ratios.
 
+In the layouts, the parallel PMOS is drawn as extra width of the upper inverter's PMOS, which is the same device electrically. LVS merges the two parallel devices of the schematic and compares their total width. The stacked NMOS is a device of its own, and the split feedback node joins its NMOS and PMOS drains in Metal1. The layouts come from c4m-flexcell's active-column generator on the bd33 canvas. Each layout exists for the plain and the fully hardened latches only; any other combination is a schematic for the sizing study.
+
 The device widths are provisional. They are set in ``blaze_divider.latch`` (``BASE_WIDTHS`` and ``PARALLEL_PMOS_WIDTH``, one line each) and will be fixed by a schematic sizing sweep. The steps pull against each other on the upper inverter's node, because a wider feedback PMOS and the split transmission gate both speed the pull-up that completes an upset there, and only the parallel PMOS resists it. The critical charge of the cells has not been measured yet. Until it has, do not assume that a hardened node beats the plain node of the same name.
 
 Generating a variant
 --------------------
 
-``make cells`` regenerates every cell of the library. Any other combination of the hardening steps can be generated for a study. Run the generator from the project's ``.venv`` (``make`` creates it) with ``PDK_ROOT`` set. This command lists what it can generate and how to ask for it:
+``make cells`` regenerates every cell of the library. Any other combination of the hardening steps can be generated as a schematic for a study, with ``--variant NAME --steps STEP=VALUE,...``. Run the generator from the project's ``.venv`` (``make`` creates it) with ``PDK_ROOT`` set. This command lists what it can generate and how to ask for it:
 
 .. code-block:: sh
 
