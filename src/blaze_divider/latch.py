@@ -4,7 +4,9 @@ from dataclasses import dataclass, fields
 
 from .circuit import Circuit
 
-# Provisional device widths in um, fixed later by the sizing sweep
+# Provisional device widths in um, fixed later by the sizing sweep. The row
+# leaves room for an NMOS of 0.81 um and a PMOS of 1.57 um (the upper PMOS and
+# the parallel one together), and the layout generator stops on a wider device.
 BASE_WIDTHS = {
     "input_n": 0.76, "input_p": 0.76,
     "upper_n": 0.76, "upper_p": 0.76,
