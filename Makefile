@@ -21,7 +21,7 @@ cells: $(VENV)/installed
 extract: cells
 	$(SIGNOFF) extract $(CONFIG)
 
-test: cells
+test: extract
 	$(PY) -m pytest -q
 	$(SIGNOFF) run $(CONFIG)
 

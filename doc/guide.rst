@@ -146,7 +146,7 @@ The divide-by-2 dividers
 
 Q toggles on each rising edge of CLK, so it runs at half the clock frequency. The dividers have no reset, and their phase after power-up is undefined. The Verilog model starts from Q = 0, and the Liberty files will take the same state 0 when they are written. If your design needs a known phase, do not rely on the power-up state.
 
-The Verilog model in ``verilog/bd33.v`` is functional. Its delays will be read from the typical Liberty file once that file exists.
+The unit test ``tests/test_function.py`` simulates each divider's extracted netlist at the typical and the slow corner, with 10 fF on Q, and requires Q to reach a rail, toggle on each rising CLK edge and hold over each falling one. The Verilog model in ``verilog/bd33.v`` is functional. Its delays will be read from the typical Liberty file once that file exists.
 
 Each divider contains a local clock buffer, two latches and an output inverter. The buffer makes ``clkb`` (the inverse of CLK) and ``clkp`` (the inverse of ``clkb``). The master latch is open while CLK is low and takes Q through a transmission gate. The slave latch is open while CLK is high and takes ``m_y`` from the master. Each latch has an input transmission gate into its node x, an upper inverter from x to y, and a clocked feedback path from y back to x that is enabled while the latch is shut. The output inverter drives Q from ``s_y``, so the load you connect to Q never sits on a storage node.
 
