@@ -6,7 +6,8 @@ from pathlib import Path
 
 import klayout.db as db
 
-from .grid import via_fits
+from .grid import pin_grid_points
+from .lef import port_regions, region_of
 
 DBU = 0.001
 ACTIVE = (1, 0)
@@ -98,27 +99,6 @@ def name_ports(layout, top, ports):
         raise ValueError(f"{top.name}: no label for {', '.join(sorted(missing))}")
 
 
-def port_region(layout, top, name):
-    """The merged Metal1 that the port's label touches"""
-    metal = db.Region(top.shapes(layout.layer(*METAL1)))
-    metal.merge()
-    for shape in top.shapes(layout.layer(*METAL1_LABEL)).each():
-        if shape.text.string == name:
-            point = shape.text.trans.disp
-            touched = metal.interacting(db.Region(db.Box(point, point).enlarged(1, 1)))
-            if touched.is_empty():
-                raise ValueError(f"{top.name}: label {name} lies on no Metal1")
-            return touched, metal
-    raise ValueError(f"{top.name}: no label {name}")
-
-
-def grid_points(region, width, canvas):
-    return [
-        (x, y) for x in canvas.grid_xs(width * DBU) for y in canvas.grid_ys()
-        if via_fits(region, x, y)
-    ]
-
-
 def pad_candidates(region, width, canvas):
     """Metal1 pads, each joining the pin to two grid points on one track, nearest first"""
     box = region.bbox()
@@ -153,9 +133,9 @@ def widen_pins(layout, top, width, canvas, ports):
     for name, (direction, use) in ports.items():
         if use in ("POWER", "GROUND"):
             continue
-        pin, metal = port_region(layout, top, name)
-        if len(grid_points(pin, width, canvas)) < 2:
-            others = metal - pin
+        pin = port_regions(layout, top, top.name)[name]
+        if len(pin_grid_points(pin, canvas, width * DBU)) < 2:
+            others = region_of(layout, top, METAL1).merged() - pin
             inside = db.Region(db.Box(EDGE_SPACE, 0, width - EDGE_SPACE, um(canvas.cell_height)))
             for pad in pad_candidates(pin, width, canvas):
                 if not (pad - inside).is_empty():
@@ -163,7 +143,7 @@ def widen_pins(layout, top, width, canvas, ports):
                 if not (pad - pin).sized(PAD_SPACE).interacting(others).is_empty():
                     continue
                 grown = (pin + pad).merged()
-                if len(grid_points(grown, width, canvas)) >= 2:
+                if len(pin_grid_points(grown, canvas, width * DBU)) >= 2:
                     top.shapes(metal_layer).insert(pad)
                     pin = grown
                     break

@@ -26,7 +26,7 @@ The project needs these on the machine:
 - GNU make
 - Icarus Verilog
 
-The routed block, which is not built yet, will also need OpenROAD-flow-scripts. `.ci/run` installs the Debian and Python packages that it uses, runs `make` and `make test` with an empty HOME, and prints `signoff/pending`.
+The routed block, which is not built yet, will also need OpenROAD-flow-scripts. `.ci/run` installs the Debian and Python packages that it uses, runs `make` and `make test`, and prints `signoff/pending`. It passes with an empty HOME.
 
 The Python packages are pinned in `pyproject.toml`, and each was served at the pinned version:
 
