@@ -208,9 +208,9 @@ The hardening steps come from Improving Soft Error Tolerance of Flip-Flops in a 
 
 The plain cell has every step at its first value. The released hardened cells set all three switches and take the three ratios.
 
-In the layouts, the parallel PMOS is drawn as extra width of the upper inverter's PMOS, which is the same device electrically. LVS merges the two parallel devices of the schematic and compares their total width. The stacked NMOS is a device of its own, and the split feedback node joins its NMOS and PMOS drains in Metal1. The layouts come from c4m-flexcell's active-column generator on the bd33 canvas. Each layout exists for the plain and the fully hardened latches only; any other combination is a schematic for the sizing study.
+In the layouts, the parallel PMOS is drawn as extra width of the upper inverter's PMOS, which is the same device electrically. LVS merges the two parallel devices of the schematic and compares their total width. The stacked NMOS is a device of its own, and the split feedback node joins its NMOS and PMOS drains in Metal1. The layouts come from c4m-flexcell's active-column generator on the bd33 canvas. Layouts exist for the plain and the fully hardened latches only. Any other combination is a schematic for the sizing study.
 
-The device widths are provisional. They are set in ``blaze_divider.latch`` (``BASE_WIDTHS`` and ``PARALLEL_PMOS_WIDTH``, one line each) and will be fixed by a schematic sizing sweep. The steps pull against each other on the upper inverter's node, because a wider feedback PMOS and the split transmission gate both speed the pull-up that completes an upset there, and only the parallel PMOS resists it. The critical charge of the cells has not been measured yet. Until it has, do not assume that a hardened node beats the plain node of the same name.
+The device widths are provisional. They are set in ``blaze_divider.latch`` (``BASE_WIDTHS`` and ``PARALLEL_PMOS_WIDTH``, one line each) and will be fixed by a schematic sizing sweep. The steps pull against each other on the upper inverter's node, because a wider feedback PMOS and the split transmission gate both speed the pull-up that completes an upset there, and only the parallel PMOS resists it. The plan's critical-charge bench does not exist yet. The only figures so far come from the strike probe of the second review (see the design review), which found ``s_x`` of ``bd33_div2h20_1`` no better than plain at the typical corner. Until the bench has run, do not assume that a hardened node beats the plain node of the same name.
 
 Generating a variant
 --------------------

@@ -5,6 +5,7 @@ import re
 import shutil
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -13,7 +14,8 @@ from blaze_divider.cells.divider import VARIANTS
 
 ROOT = Path(__file__).resolve().parent.parent
 TEMPLATE = ROOT / "tests" / "cases" / "div2_toggle.sp"
-CORNERS = {"tt": (3.3, 25), "ss": (3.0, 125)}
+LIMITS = tomllib.loads((ROOT / "signoff" / "bd33.limits.toml").read_text())
+CORNERS = {corner["process"]: (corner["vdd"], corner["temp"]) for corner in LIMITS["corner"]}
 SAMPLES = ["high0"] + [f"{phase}{n}" for n in range(1, 7) for phase in ("high", "low")]
 
 

@@ -8,9 +8,11 @@ import re
 import subprocess
 import sys
 import tempfile
+import tomllib
 
 USAGE = "usage: strike_probe.py CELL CORNER NET STRIKE_NS [CHARGE_FC]  (run from the project's root after make extract)"
-CORNERS = {"tt": (3.3, 25), "ss": (3.0, 125)}
+with open("signoff/bd33.limits.toml", "rb") as limits:
+    CORNERS = {c["process"]: (c["vdd"], c["temp"]) for c in tomllib.load(limits)["corner"]}
 RISE, FALL = 10e-12, 50e-12
 
 
