@@ -24,6 +24,8 @@ class Canvas:
     gate_length: float
     nmos_min_width: float
     pmos_min_width: float
+    nmos_max_width: float
+    pmos_max_width: float
     outline_layer: tuple
     vdd_typ: float
     vdd_slow: float
@@ -51,7 +53,9 @@ class Canvas:
         return count
 
 
-# The gate length is 0.45 um for both devices, the kit's least for the thick-oxide NMOS
+# The gate length is 0.45 um for both devices, the kit's least for the thick-oxide NMOS.
+# The greatest widths are what one active column of the 6.72 um row holds; a wider
+# device will need fingers in adjacent columns.
 bd33 = Canvas(
     library="bd33",
     kit="ihp-sg13g2",
@@ -70,6 +74,8 @@ bd33 = Canvas(
     gate_length=0.45,
     nmos_min_width=0.76,
     pmos_min_width=0.76,
+    nmos_max_width=0.81,
+    pmos_max_width=1.57,
     outline_layer=(189, 4),
     vdd_typ=3.3,
     vdd_slow=3.0,
