@@ -301,8 +301,8 @@ def site_text(canvas):
     )
 
 
-def write_library(cells, canvas, lef_path, site_path):
-    """Write the cell LEF and the site LEF; cells is a list of (name, gds_path, ports)"""
+def library_texts(cells, canvas):
+    """The cell LEF and the site LEF as text; cells is a list of (name, gds_path, ports)"""
     names = [name for name, _, _ in cells]
     if not cells:
         raise LefError("no cell to write")
@@ -318,8 +318,12 @@ def write_library(cells, canvas, lef_path, site_path):
             raise LefError(f"{gds_path}: top cell is {macro.name}, expected {name}")
         macros.append(macro)
 
-    # Write both files
     body = "".join("\n" + macro_text(macro, canvas) for macro in macros)
-    write_atomic(lef_path, preamble() + body + "\nEND LIBRARY\n")
-    write_atomic(site_path, site_text(canvas))
-    return macros
+    return preamble() + body + "\nEND LIBRARY\n", site_text(canvas)
+
+
+def write_library(cells, canvas, lef_path, site_path):
+    """Write the cell LEF and the site LEF"""
+    lef_text, site = library_texts(cells, canvas)
+    write_atomic(lef_path, lef_text)
+    write_atomic(site_path, site)

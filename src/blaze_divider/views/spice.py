@@ -20,5 +20,9 @@ def subckt(circuit: Circuit, canvas: Canvas) -> str:
     return "\n".join(lines) + "\n"
 
 
+def text(circuit: Circuit, canvas: Canvas) -> str:
+    return HEADER + subckt(circuit, canvas)
+
+
 def write(path, circuit: Circuit, canvas: Canvas):
-    write_atomic(path, HEADER + subckt(circuit, canvas))
+    write_atomic(path, text(circuit, canvas))

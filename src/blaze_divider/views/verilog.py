@@ -34,8 +34,8 @@ endmodule
 """
 
 
-def write(path, models) -> None:
-    """Write the functional model of every cell; models is a list of (cell name, kind)"""
+def text(models) -> str:
+    """The functional model of every cell; models is a list of (cell name, kind)"""
     names = [name for name, _ in models]
     if not models:
         raise ValueError("no cell to model")
@@ -52,4 +52,8 @@ def write(path, models) -> None:
             raise ValueError(f"{name}: kind {kind!r} is not one of {', '.join(KINDS)}")
         modules.append(divider_module(name) if kind == "div2" else supply_module(name))
 
-    write_atomic(path, HEADER + "\n`timescale 1ns/1ps\n\n" + "\n".join(modules))
+    return HEADER + "\n`timescale 1ns/1ps\n\n" + "\n".join(modules)
+
+
+def write(path, models) -> None:
+    write_atomic(path, text(models))
