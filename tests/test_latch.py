@@ -26,9 +26,10 @@ def test_switch_must_be_boolean():
         LatchSpec(split_feedback=1)
 
 
-def test_parallel_width_must_be_positive():
-    with pytest.raises(ValueError):
-        LatchSpec(parallel_pmos=True, parallel_pmos_width=0.0)
+@pytest.mark.parametrize("width", [0.0, -0.1, float("inf"), float("nan")])
+def test_parallel_width_must_be_a_width(width):
+    with pytest.raises(ValueError, match="parallel_pmos_width"):
+        LatchSpec(parallel_pmos=True, parallel_pmos_width=width)
 
 
 def test_hardened_sets_every_switch():

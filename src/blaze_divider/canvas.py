@@ -31,6 +31,10 @@ class Canvas:
     vdd_slow: float
 
     @property
+    def max_widths(self) -> dict:
+        return {"nmos": self.nmos_max_width, "pmos": self.pmos_max_width}
+
+    @property
     def m1_tracks(self) -> int:
         return round(self.cell_height / self.m1_pitch)
 

@@ -1,5 +1,6 @@
 """Transistor netlists"""
 
+import math
 from dataclasses import dataclass, field
 
 
@@ -16,18 +17,23 @@ class Device:
 
 @dataclass
 class Circuit:
-    """A flat transistor netlist with its ports in order"""
+    """A flat transistor netlist with its ports in order; max_width bounds each kind"""
 
     name: str
     ports: list
     length: float
+    max_width: dict
     devices: list = field(default_factory=list)
 
     def _add(self, name, kind, drain, gate, source, width):
         if any(d.name == name for d in self.devices):
             raise ValueError(f"device {name} added twice to {self.name}")
-        if width <= 0:
-            raise ValueError(f"device {name} has width {width}")
+        limit = self.max_width[kind]
+        if not (math.isfinite(width) and 0 < width <= limit + 1e-9):
+            raise ValueError(
+                f"device {name} of {self.name} is {width} um wide; "
+                f"an {kind.upper()} takes above 0 and up to {limit} um"
+            )
         self.devices.append(Device(name, kind, drain, gate, source, round(width, 3), self.length))
 
     def nmos(self, name, drain, gate, source, width):

@@ -1,12 +1,13 @@
 """Latch circuit and hardening steps"""
 
+import math
 from dataclasses import dataclass, fields
 
 from .circuit import Circuit
 
-# Provisional device widths in um, fixed later by the sizing sweep. The row
-# leaves room for an NMOS of 0.81 um and a PMOS of 1.57 um (the upper PMOS and
-# the parallel one together), and the layout generator stops on a wider device.
+# Provisional device widths in um, fixed later by the sizing sweep. The canvas
+# states the greatest widths that one column holds (0.81 um NMOS, 1.57 um PMOS),
+# and the upper PMOS and the parallel one together count as one PMOS there.
 BASE_WIDTHS = {
     "input_n": 0.76, "input_p": 0.76,
     "upper_n": 0.76, "upper_p": 0.76,
@@ -36,8 +37,10 @@ class LatchSpec:
         for name in ("split_feedback", "parallel_pmos", "stacked_nmos"):
             if not isinstance(getattr(self, name), bool):
                 raise ValueError(f"{name} must be True or False")
-        if not self.parallel_pmos_width > 0:
-            raise ValueError("parallel_pmos_width must be above 0 um")
+        if not (math.isfinite(self.parallel_pmos_width) and self.parallel_pmos_width > 0):
+            raise ValueError(
+                f"parallel_pmos_width must be a width above 0 um, not {self.parallel_pmos_width}"
+            )
 
     @classmethod
     def from_steps(cls, **steps):
@@ -87,6 +90,14 @@ def add_latch(circuit: Circuit, prefix: str, spec: LatchSpec, data: str,
     circuit.nmos(f"{prefix}_up_n", y, x, "VSS", widths["upper_n"])
     circuit.pmos(f"{prefix}_up_p", y, x, "VDD", widths["upper_p"])
     if spec.parallel_pmos:
+        # Bound the sum, because the layout draws both as one wider PMOS
+        drawn = widths["upper_p"] + spec.parallel_pmos_width
+        limit = circuit.max_width["pmos"]
+        if drawn > limit + 1e-9:
+            raise ValueError(
+                f"the upper PMOS and the parallel PMOS of {circuit.name} come to "
+                f"{drawn:.3f} um, above the {limit} um that one column holds"
+            )
         circuit.pmos(f"{prefix}_up_p2", y, x, "VDD", spec.parallel_pmos_width)
 
     # feedback, enabled while the input gate is shut
