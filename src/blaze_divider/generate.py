@@ -2,7 +2,10 @@
 
 import argparse
 import os
+import re
+import shutil
 import sys
+import tempfile
 from pathlib import Path
 
 from .canvas import CANVASES
@@ -12,6 +15,9 @@ DIVIDER_PORTS = {
     "VDD": ("INOUT", "POWER"), "VSS": ("INOUT", "GROUND"),
 }
 SUPPLY_PORTS = {"VDD": ("INOUT", "POWER"), "VSS": ("INOUT", "GROUND")}
+
+# A study variant's name after the library prefix; a path or a space has no place in it
+VARIANT_TAIL = re.compile(r"[A-Za-z0-9_]+")
 
 
 class GenerateError(Exception):
@@ -55,16 +61,18 @@ def plan(names, library):
 
 
 def build(names, canvas, out, views):
-    """Generate the cells, then write every view"""
+    """Generate the cells and render every view, then write them all"""
     from .cells import basic, divider
     from .cells.divider_layout import DividerLayout
     from .cells.factory import factory
     from .views import gds, lef, spice, verilog
+    from .views.files import replace_atomic, write_atomic
 
     fab = factory(canvas)
-    layouts, lef_cells, models = {}, [], []
+    out, views = Path(out), Path(views)
+    cells = []
 
-    # lay out every cell before any file is written
+    # Lay out every cell
     for name in names:
         if name in divider.VARIANTS:
             spec = divider.VARIANTS[name]
@@ -76,26 +84,38 @@ def build(names, canvas, out, views):
             ports, kind, taps = DIVIDER_PORTS, "div2", True
         else:
             kind, sites = basic.CELLS[name]
-            circuit = None
+            circuit = supply_circuit(name, canvas)
             cell = fab.getcreate_cell(name=name, cell_class=basic.layout_class(kind), sites=sites)
             ports, taps = SUPPLY_PORTS, kind == "tap"
-        layouts[name] = (gds.export(cell, canvas, ports, taps), circuit, ports, kind)
+        cells.append((name, gds.export(cell, canvas, ports, taps), circuit, ports, kind))
 
-    # write the views
-    gds_dir = Path(out) / "gds"
-    for name, (layout, circuit, ports, kind) in layouts.items():
-        gds.write(layout, gds_dir / f"{name}.gds")
-        if circuit is None:
-            circuit = supply_circuit(name, canvas)
-        spice.write(Path(views) / "spice" / f"{name}.spice", circuit, canvas)
-        lef_cells.append((name, gds_dir / f"{name}.gds", ports))
-        models.append((name, kind))
-    lef.write_library(
-        lef_cells, canvas,
-        Path(views) / "lef" / f"{canvas.library}.lef",
-        Path(views) / "lef" / f"{canvas.site}.lef",
-    )
-    verilog.write(Path(views) / "verilog" / f"{canvas.library}.v", models)
+    # Stage the layouts, because the LEF is read back from GDS
+    out.mkdir(parents=True, exist_ok=True)
+    with tempfile.TemporaryDirectory(prefix=".staging.", dir=out) as folder:
+        staging = Path(folder)
+        for name, layout, *_ in cells:
+            layout.write(str(staging / f"{name}.gds"))
+
+        # Render every view before any is written
+        texts = {}
+        for name, _, circuit, _, _ in cells:
+            texts[views / "spice" / f"{name}.spice"] = spice.text(circuit, canvas)
+        lef_text, site_text = lef.library_texts(
+            [(name, staging / f"{name}.gds", ports) for name, _, _, ports, _ in cells], canvas,
+        )
+        texts[views / "lef" / f"{canvas.library}.lef"] = lef_text
+        texts[views / "lef" / f"{canvas.site}.lef"] = site_text
+        texts[views / "verilog" / f"{canvas.library}.v"] = verilog.text(
+            [(name, kind) for name, _, _, _, kind in cells]
+        )
+
+        # Write the set
+        for name, *_ in cells:
+            staged = staging / f"{name}.gds"
+            replace_atomic(out / "gds" / f"{name}.gds",
+                           lambda temporary: shutil.copyfile(staged, temporary))
+        for path, text in texts.items():
+            write_atomic(path, text)
 
 
 def parse_steps(text):
@@ -122,22 +142,40 @@ def parse_steps(text):
         raise GenerateError(str(error)) from None
 
 
-def write_study(name, steps, canvas, views):
+def check_variant(name, canvas):
+    """Refuse a study name that is a library cell's or that is no plain cell name"""
+    from .cells import basic, divider
+
+    prefix = f"{canvas.library}_"
+    if not name.startswith(prefix) or not VARIANT_TAIL.fullmatch(name[len(prefix):]):
+        raise GenerateError(
+            f"variant {name!r} must be {prefix} followed by letters, digits and underscores"
+        )
+    if name in divider.VARIANTS or name in basic.CELLS:
+        raise GenerateError(f"variant {name} is a library cell; give the study its own name")
+
+
+def write_study(name, steps, canvas, folder):
     """Write the schematic of a latch combination for the sizing study"""
     from .cells import divider
     from .views import spice
 
+    check_variant(name, canvas)
     spec = parse_steps(steps)
-    if not name.startswith(f"{canvas.library}_"):
-        raise GenerateError(f"variant {name} must start with {canvas.library}_")
-    circuit = divider.divider_circuit(name, spec, canvas)
-    spice.write(Path(views) / "spice" / f"{name}.spice", circuit, canvas)
+    try:
+        circuit = divider.divider_circuit(name, spec, canvas)
+    except ValueError as error:
+        raise GenerateError(str(error)) from None
+    path = Path(folder) / "spice" / f"{name}.spice"
+    spice.write(path, circuit, canvas)
+    return path
 
 
 def supply_circuit(name, canvas):
     from .circuit import Circuit
 
-    return Circuit(name=name, ports=["VDD", "VSS"], length=canvas.gate_length)
+    return Circuit(name=name, ports=["VDD", "VSS"], length=canvas.gate_length,
+                   max_width=canvas.max_widths)
 
 
 def main(argv=None):
@@ -150,13 +188,16 @@ def main(argv=None):
             " bd33_fill_1, bd33_fill_2, bd33_fill_4. Steps for --steps:"
             " lower_pmos_ratio=1.0|1.5|2.0, split_feedback=0|1, parallel_pmos=0|1,"
             " stacked_nmos=0|1, parallel_pmos_width=UM. A --variant writes only its"
-            " schematic, for the sizing study; layouts exist for the released cells."
+            " schematic, into OUT/study/spice, for the sizing study; layouts exist for"
+            " the released cells. Every width is bounded by one column of the row"
+            " (0.81 um NMOS, 1.57 um PMOS, the upper and the parallel PMOS together)."
         ),
     )
     parser.add_argument("--library", default="bd33", help="row canvas (bd33)")
     parser.add_argument("--kit", default="ihp-sg13g2", help="process kit under PDK_ROOT")
-    parser.add_argument("--out", default="build", help="folder for GDS (default build)")
-    parser.add_argument("--views", default=".", help="folder for spice/, lef/ and verilog/")
+    parser.add_argument("--out", default="build",
+                        help="folder for gds/ and study/ (default build)")
+    parser.add_argument("--views", help="folder for spice/, lef/ and verilog/ (default OUT/views)")
     parser.add_argument("--variant", help="name of a study divider, with --steps")
     parser.add_argument("--steps", default="", help="STEP=VALUE,... of the study divider")
     parser.add_argument("cells", nargs="*", help="cells to build (default: all)")
@@ -168,14 +209,14 @@ def main(argv=None):
         canvas = CANVASES[args.library]
         check_kit(canvas, args.kit)
         if args.variant:
-            write_study(args.variant, args.steps, canvas, args.views)
-            print(f"generate: {args.variant} (schematic)")
+            path = write_study(args.variant, args.steps, canvas, Path(args.out) / "study")
+            print(f"generate: {args.variant} (schematic {path})")
             return 0
         if args.steps:
             raise GenerateError("--steps needs --variant")
         from .cells import basic, divider
         names = plan(args.cells or [*divider.VARIANTS, *basic.CELLS], canvas.library)
-        build(names, canvas, args.out, args.views)
+        build(names, canvas, args.out, args.views or Path(args.out) / "views")
     except GenerateError as error:
         print(f"generate: {error}", file=sys.stderr)
         return 2
