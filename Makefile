@@ -4,8 +4,14 @@ VENV := .venv
 PY := $(VENV)/bin/python
 SIGNOFF ?= signoff
 CONFIG := signoff/bd33.toml
+LIBRARY := bd33
 
-.PHONY: all cells extract test clean
+# Each step leaves a stamp, so that make test after make builds nothing again
+SOURCES := $(shell find src -name '*.py') pyproject.toml
+CELLS_DONE := build/cells.done
+EXTRACT_DONE := build/extract.done
+
+.PHONY: all cells extract views test clean
 
 all: cells extract
 
@@ -15,13 +21,26 @@ $(VENV)/installed: pyproject.toml
 	$(PY) -m pip install --quiet --disable-pip-version-check -e '.[test]'
 	touch $@
 
-cells: $(VENV)/installed
-	$(PY) -m blaze_divider.generate --out build --views .
+cells: $(CELLS_DONE)
 
-extract: cells
+$(CELLS_DONE): $(VENV)/installed $(SOURCES)
+	$(PY) -m blaze_divider.generate --out build --views build/views
+	touch $@
+
+# Extract the committed schematics' cells, which signoff matches against the layouts
+extract: $(EXTRACT_DONE)
+
+$(EXTRACT_DONE): $(CELLS_DONE) $(CONFIG) $(wildcard spice/*.spice)
 	$(SIGNOFF) extract $(CONFIG)
+	touch $@
 
-test: extract
+# Copy the built views into the tree for a commit
+views: $(CELLS_DONE)
+	cp build/views/spice/*.spice spice/
+	cp build/views/lef/$(LIBRARY).lef build/views/lef/$(LIBRARY)_site.lef lef/
+	cp build/views/verilog/$(LIBRARY).v verilog/
+
+test: $(EXTRACT_DONE)
 	$(PY) -m pytest -q
 	$(SIGNOFF) run $(CONFIG)
 
