@@ -11,7 +11,9 @@ make        # the main job: generates the cells and extracts them
 make test   # the unit tests, then signoff run signoff/bd33.toml
 ```
 
-Both set themselves up, `.venv` included. `make cells` and `make extract` run one step of the main job each.
+Both set themselves up, `.venv` included, and `make test` after `make` builds nothing again. `make cells` and `make extract` run one step of the main job each.
+
+The build writes every view under `build/`: layouts in `build/gds/`, and schematics, LEF and Verilog in `build/views/`. The committed copies in `spice/`, `lef/` and `verilog/` change only through `make views`, which copies the built set into the tree. Run it after every change to the generator and commit the views with the change, because signoff's rebuilt check fails when a committed view differs from the one just built.
 
 The library is signed off only when the last line of `signoff run signoff/bd33.toml` reads SIGNOFF PASS. SIGNOFF OPEN means that everything that fails stands in `signoff/pending` with its reason, so the library is not finished yet. Read that file to see what is open.
 
@@ -19,14 +21,14 @@ The library is signed off only when the last line of `signoff run signoff/bd33.t
 
 The project needs these on the machine:
 
-- Python 3.11
+- Python 3.11 or newer, with venv
 - the `signoff` command
-- KLayout, Magic, Netgen and ngspice
+- KLayout, Magic, Netgen, ngspice and Yosys
 - the IHP SG13G2 kit under `PDK_ROOT` (`$PDK_ROOT/ihp-sg13g2`)
 - GNU make
 - Icarus Verilog
 
-The routed block, which is not built yet, will also need OpenROAD-flow-scripts. `.ci/run` installs the Debian and Python packages that it uses, runs `make` and `make test`, and prints `signoff/pending`. It passes with an empty HOME.
+The routed block, which is not built yet, will also need OpenROAD-flow-scripts. `.ci/run` first checks that every tool it calls is there and stops with the name of any that is missing. It installs only make and Icarus Verilog, from Debian and only when they are not on PATH, then runs `make` and `make test` and prints `signoff/pending`. It passes with an empty HOME.
 
 The Python packages are pinned in `pyproject.toml`, and each was served at the pinned version:
 
@@ -35,6 +37,7 @@ The Python packages are pinned in `pyproject.toml`, and each was served at the p
 | PDKMaster | 0.12.1 |
 | c4m-flexcell | 0.4.7 |
 | c4m-pdk-ihpsg13g2 | 0.1.3 |
+| pdkmaster-io-klayout | 0.1.8 |
 | klayout | 0.30.12 |
 
 ## Documents
