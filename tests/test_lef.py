@@ -6,6 +6,7 @@ import klayout.db as db
 import pytest
 
 from blaze_divider.canvas import bd33
+from blaze_divider.cells import divider
 from blaze_divider.views import grid, lef
 from blaze_divider.views.lef import LefError
 
@@ -17,12 +18,24 @@ PORTS = {
     "VSS": ("INOUT", "GROUND"),
 }
 METAL1, METAL2, VIA1, LABEL, PIN, NWELL = (8, 0), (10, 0), (19, 0), (8, 25), (8, 2), (31, 0)
+ACTIVE, POLY, CONTACT = (1, 0), (5, 0), (6, 0)
 OUTLINE = bd33.outline_layer
 
 # Pin A covers the grid points (0.24, 1.89) and (0.24, 2.31), pin Y (0.72, 3.57) and (0.72, 3.99)
 PIN_A = (135, 1745, 345, 2455)
 PIN_Y = (615, 3425, 825, 4135)
 WIRE = (135, 2800, 825, 3200)
+
+# Pin A drives a 0.15 um gate strip across 0.80 um of Activ through a contact on a poly pad
+ACTIVE_A = (450, 1400, 900, 2200)
+GATE_A = (600, 1300, 750, 2300)
+POLY_PAD_A = (200, 2250, 750, 2450)
+CONTACT_A = (210, 2310, 340, 2440)
+
+# Pin Y contacts the Activ right of a gate strip, 0.35 um by 0.50 um
+ACTIVE_Y = (300, 3500, 900, 4000)
+GATE_Y = (400, 3400, 550, 4100)
+CONTACT_Y = (650, 3700, 780, 3830)
 
 
 class Drawing:
@@ -56,8 +69,9 @@ class Drawing:
         return path
 
 
-def cell(width=960, height=6720, outline=True, name=NAME):
-    """The test cell: rails, two pins, one inner wire, NWell past the outline"""
+def cell(width=960, height=6720, outline=True, name=NAME, devices=False):
+    """The test cell: rails, two pins, one inner wire, NWell past the outline; devices adds
+    the gate that A drives and the diffusion that Y contacts"""
     drawing = Drawing(name)
     if outline:
         drawing.box(OUTLINE, 0, 0, width, height)
@@ -67,6 +81,9 @@ def cell(width=960, height=6720, outline=True, name=NAME):
     drawing.port("Y", PIN_Y)
     drawing.box(METAL1, *WIRE)
     drawing.box(NWELL, -310, 2940, width + 310, 7030)
+    if devices:
+        drawing.box(ACTIVE, *ACTIVE_A).box(POLY, *GATE_A).box(POLY, *POLY_PAD_A).box(CONTACT, *CONTACT_A)
+        drawing.box(ACTIVE, *ACTIVE_Y).box(POLY, *GATE_Y).box(CONTACT, *CONTACT_Y)
     return drawing
 
 
@@ -99,11 +116,11 @@ def region_of(corners):
 # LEF writer
 
 def test_good_cell_gives_size_pins_and_obs(tmp_path):
-    drawing = cell().box(METAL2, 200, 2000, 400, 4000).box(VIA1, 205, 2160, 335, 2290)
+    drawing = cell(devices=True).box(METAL2, 200, 2000, 400, 4000).box(VIA1, 205, 2160, 335, 2290)
     gds = drawing.save(tmp_path / f"{NAME}.gds")
     lef_path, site_path = tmp_path / "lef" / "bd33.lef", tmp_path / "lef" / "bd33_site.lef"
 
-    lef.write_library([(NAME, gds, PORTS)], bd33, lef_path, site_path)
+    lef.write_library([(NAME, gds, PORTS, "CORE")], bd33, lef_path, site_path)
     text = lef_path.read_text()
     print(text)
 
@@ -139,9 +156,9 @@ def test_good_cell_gives_size_pins_and_obs(tmp_path):
 
 
 def test_all_metal1_lies_under_pin_or_obs(tmp_path):
-    gds = cell().save(tmp_path / f"{NAME}.gds")
+    gds = cell(devices=True).save(tmp_path / f"{NAME}.gds")
     lef_path = tmp_path / "bd33.lef"
-    lef.write_library([(NAME, gds, PORTS)], bd33, lef_path, tmp_path / "site.lef")
+    lef.write_library([(NAME, gds, PORTS, "CORE")], bd33, lef_path, tmp_path / "site.lef")
 
     # Compare the drawn Metal1 with everything the abstract names
     layout = db.Layout()
@@ -156,12 +173,12 @@ def test_all_metal1_lies_under_pin_or_obs(tmp_path):
 
 
 def test_bent_pin_is_written_as_rectangles(tmp_path):
-    drawing = cell()
+    drawing = cell(devices=True)
     bend = [(615, 4135), (615, 4500), (135, 4500), (135, 4710), (825, 4710), (825, 4135)]
     drawing.polygon(METAL1, bend)
     gds = drawing.save(tmp_path / f"{NAME}.gds")
     lef_path = tmp_path / "bd33.lef"
-    lef.write_library([(NAME, gds, PORTS)], bd33, lef_path, tmp_path / "site.lef")
+    lef.write_library([(NAME, gds, PORTS, "CORE")], bd33, lef_path, tmp_path / "site.lef")
 
     text = lef_path.read_text()
     block = re.search(r"^  PIN Y\n(.*?)^  END Y$", text, re.M | re.S)[1]
@@ -282,9 +299,9 @@ def test_metal_past_the_outline_fails(tmp_path):
 
 
 def test_top_cell_named_otherwise_fails(tmp_path):
-    gds = cell(name="bd33_other_2").save(tmp_path / "cell.gds")
+    gds = cell(name="bd33_other_2", devices=True).save(tmp_path / "cell.gds")
     with pytest.raises(LefError, match="top cell is bd33_other_2"):
-        lef.write_library([(NAME, gds, PORTS)], bd33, tmp_path / "a.lef", tmp_path / "b.lef")
+        lef.write_library([(NAME, gds, PORTS, "CORE")], bd33, tmp_path / "a.lef", tmp_path / "b.lef")
     assert not (tmp_path / "a.lef").exists()
 
 
@@ -295,6 +312,176 @@ def test_garbled_and_missing_gds_fail(tmp_path):
         lef.read_macro(garbled, bd33, PORTS)
     with pytest.raises(LefError, match="no such GDS"):
         lef.read_macro(tmp_path / "absent.gds", bd33, PORTS)
+
+
+# Antennas and classes
+
+SUPPLY = {"VDD": PORTS["VDD"], "VSS": PORTS["VSS"]}
+
+
+def pin_block(text, macro, pin):
+    body = re.search(rf"^MACRO {macro}\n(.*?)^END {macro}$", text, re.M | re.S)[1]
+    return re.search(rf"^  PIN {pin}\n(.*?)^  END {pin}$", body, re.M | re.S)[1]
+
+
+def antenna(block, keyword):
+    """The um2 value of one antenna statement on Metal1, or None"""
+    found = re.findall(rf"^\s+{keyword} (\S+) LAYER Metal1 ;$", block, re.M)
+    assert len(found) <= 1, block
+    return found[0] if found else None
+
+
+def rails_only(name, width=480):
+    drawing = Drawing(name)
+    drawing.box(OUTLINE, 0, 0, width, 6720)
+    return drawing.port("VSS", (0, 0, width, 1220)).port("VDD", (0, 5500, width, 6720))
+
+
+def library(tmp_path, drawing, ports=PORTS, cell_class="CORE"):
+    gds = drawing.save(tmp_path / f"{drawing.top.name}.gds")
+    return lef.library_text([(drawing.top.name, gds, ports, cell_class)], bd33)[0]
+
+
+def test_antenna_areas_of_drawn_devices(tmp_path):
+    text = library(tmp_path, cell(devices=True))
+
+    # Work out the areas from the drawn boxes
+    gate = (GATE_A[2] - GATE_A[0]) * (ACTIVE_A[3] - ACTIVE_A[1])
+    drain = (ACTIVE_Y[2] - GATE_Y[2]) * (ACTIVE_Y[3] - ACTIVE_Y[1])
+    print(f"gate {gate} nm2, drain {drain} nm2")
+    assert (gate, drain) == (150 * 800, 350 * 500)
+
+    block_a, block_y = pin_block(text, NAME, "A"), pin_block(text, NAME, "Y")
+    print(block_a + block_y)
+    assert "    DIRECTION INPUT ;\n    USE SIGNAL ;\n    ANTENNAMODEL OXIDE1 ;\n" in block_a
+    assert float(antenna(block_a, "ANTENNAGATEAREA")) == pytest.approx(gate * 1e-6, abs=1e-9)
+    assert float(antenna(block_y, "ANTENNADIFFAREA")) == pytest.approx(drain * 1e-6, abs=1e-9)
+    assert antenna(block_a, "ANTENNADIFFAREA") is None
+    assert antenna(block_y, "ANTENNAGATEAREA") is None
+    for rail in ("VDD", "VSS"):
+        assert "ANTENNA" not in pin_block(text, NAME, rail)
+
+
+@pytest.mark.parametrize("left, area", [(749, "0.000800"), (750, None)])
+def test_gate_just_inside_and_on_the_activ_edge(tmp_path, left, area):
+    drawing = cell()
+    drawing.box(ACTIVE, left, ACTIVE_A[1], *ACTIVE_A[2:]).box(POLY, *GATE_A)
+    drawing.box(POLY, *POLY_PAD_A).box(CONTACT, *CONTACT_A)
+    drawing.box(ACTIVE, *ACTIVE_Y).box(POLY, *GATE_Y).box(CONTACT, *CONTACT_Y)
+    print(f"Activ from x = {left} nm, strip to x = {GATE_A[2]} nm")
+    if area is None:
+        with pytest.raises(LefError, match="input A reaches no gate"):
+            library(tmp_path, drawing)
+    else:
+        assert antenna(pin_block(library(tmp_path, drawing), NAME, "A"), "ANTENNAGATEAREA") == area
+
+
+def test_input_without_contact_to_its_gate_fails(tmp_path):
+    drawing = cell()
+    drawing.box(ACTIVE, *ACTIVE_A).box(POLY, *GATE_A).box(POLY, *POLY_PAD_A)
+    drawing.box(ACTIVE, *ACTIVE_Y).box(POLY, *GATE_Y).box(CONTACT, *CONTACT_Y)
+    with pytest.raises(LefError, match="input A reaches no gate"):
+        library(tmp_path, drawing)
+
+
+def test_output_without_contact_to_diffusion_fails(tmp_path):
+    drawing = cell()
+    drawing.box(ACTIVE, *ACTIVE_A).box(POLY, *GATE_A).box(POLY, *POLY_PAD_A).box(CONTACT, *CONTACT_A)
+    drawing.box(ACTIVE, *ACTIVE_Y).box(POLY, *GATE_Y)
+    with pytest.raises(LefError, match="output Y contacts no source or drain"):
+        library(tmp_path, drawing)
+
+
+def test_output_on_activ_under_gatpoly_fails(tmp_path):
+    drawing = cell()
+    drawing.box(ACTIVE, *ACTIVE_A).box(POLY, *GATE_A).box(POLY, *POLY_PAD_A).box(CONTACT, *CONTACT_A)
+    drawing.box(ACTIVE, *ACTIVE_Y).box(POLY, *ACTIVE_Y).box(CONTACT, *CONTACT_Y)
+    with pytest.raises(LefError, match="output Y contacts no source or drain"):
+        library(tmp_path, drawing)
+
+
+@pytest.mark.parametrize("joined", [True, False])
+def test_net_runs_through_a_contacted_diffusion(tmp_path, joined):
+    # Reach gate A from pin A through one Activ, the inner wire and a longer gate strip
+    drawing = cell().box(ACTIVE, *ACTIVE_Y).box(POLY, *GATE_Y).box(CONTACT, *CONTACT_Y)
+    drawing.box(ACTIVE, *ACTIVE_A).box(POLY, 600, 1300, 750, 3180).box(CONTACT, 610, 2950, 740, 3080)
+    drawing.box(ACTIVE, 150, 1800, 330, 3000).box(CONTACT, 185, 1850, 315, 1980)
+    if joined:
+        drawing.box(CONTACT, 185, 2850, 315, 2980)
+    print(f"diffusion joined to the inner wire: {joined}")
+    if joined:
+        assert antenna(pin_block(library(tmp_path, drawing), NAME, "A"), "ANTENNAGATEAREA") == "0.120000"
+    else:
+        with pytest.raises(LefError, match="input A reaches no gate"):
+            library(tmp_path, drawing)
+
+
+@pytest.mark.parametrize("cell_class", ["SPACER", "CORE FILLER", "core", "CORE  SPACER", "BLOCK"])
+def test_unknown_class_fails(tmp_path, cell_class):
+    gds = rails_only("bd33_fill_1").save(tmp_path / "fill.gds")
+    print(f"class {cell_class!r}")
+    with pytest.raises(LefError, match="is not one of CORE, CORE SPACER, CORE WELLTAP"):
+        lef.write_library([("bd33_fill_1", gds, SUPPLY, cell_class)], bd33, tmp_path / "a.lef", tmp_path / "b.lef")
+    assert not (tmp_path / "a.lef").exists() and not (tmp_path / "b.lef").exists()
+
+
+def test_cell_without_class_fails(tmp_path):
+    gds = rails_only("bd33_fill_1").save(tmp_path / "fill.gds")
+    with pytest.raises(LefError, match="not \\(name, gds_path, ports, class\\)"):
+        lef.library_text([("bd33_fill_1", gds, SUPPLY)], bd33)
+
+
+def test_classes_are_written(tmp_path):
+    cells = [
+        (NAME, cell(devices=True).save(tmp_path / "pins.gds"), PORTS, "CORE"),
+        ("bd33_tap_1", rails_only("bd33_tap_1").save(tmp_path / "tap.gds"), SUPPLY, "CORE WELLTAP"),
+        ("bd33_fill_2", rails_only("bd33_fill_2", 960).save(tmp_path / "fill.gds"), SUPPLY, "CORE SPACER"),
+    ]
+    lef_path, site_path = tmp_path / "bd33.lef", tmp_path / "site.lef"
+    written = lef.write_library(cells, bd33, lef_path, site_path)
+    text = lef_path.read_text()
+    for name, _, _, cell_class in cells:
+        body = re.search(rf"^MACRO {name}\n  CLASS (.*) ;\n", text, re.M)
+        print(f"{name}: CLASS {body[1]}")
+        assert body[1] == cell_class
+    assert written == (text, site_path.read_text())
+
+
+def test_library_text_writes_nothing(tmp_path):
+    gds = cell(devices=True).save(tmp_path / f"{NAME}.gds")
+    cell_text, site = lef.library_text([(NAME, gds, PORTS, "CORE")], bd33)
+    print(sorted(path.name for path in tmp_path.iterdir()))
+    assert [path.name for path in tmp_path.iterdir()] == [f"{NAME}.gds"]
+    assert f"MACRO {NAME}" in cell_text and "SITE bd33_site" in site
+
+
+def test_generated_divider_antennas(built):
+    text = (built / "lef" / "bd33.lef").read_text()
+
+    # Add the gates of clkb_n and clkb_p, the two devices that CLK drives
+    length = round(bd33.gate_length * 1000)
+    widths = [round(divider.CLOCK_WIDTHS[kind] * 1000) for kind in ("n", "p")]
+    expected = sum(width * length for width in widths)
+    print(f"CLK drives {widths} nm by {length} nm, {expected} nm2")
+    assert expected == 2 * 760 * 450
+
+    for name in divider.VARIANTS:
+        clock, output = pin_block(text, name, "CLK"), pin_block(text, name, "Q")
+        print(f"{name}: CLK gate {antenna(clock, 'ANTENNAGATEAREA')}, Q diffusion {antenna(output, 'ANTENNADIFFAREA')}")
+        assert float(antenna(clock, "ANTENNAGATEAREA")) == pytest.approx(expected * 1e-6, abs=1e-9)
+        assert float(antenna(output, "ANTENNADIFFAREA")) > 0
+        assert antenna(clock, "ANTENNADIFFAREA") is None and antenna(output, "ANTENNAGATEAREA") is None
+
+
+def test_generated_classes(built):
+    text = (built / "lef" / "bd33.lef").read_text()
+    classes = dict(re.findall(r"^MACRO (\S+)\n  CLASS (.*) ;$", text, re.M))
+    print(classes)
+    assert {name: classes[name] for name in ("bd33_tap_1", "bd33_fill_1", "bd33_fill_2", "bd33_fill_4")} == {
+        "bd33_tap_1": "CORE WELLTAP", "bd33_fill_1": "CORE SPACER",
+        "bd33_fill_2": "CORE SPACER", "bd33_fill_4": "CORE SPACER",
+    }
+    assert all(classes[name] == "CORE" for name in divider.VARIANTS)
 
 
 # Pin grid

@@ -88,7 +88,8 @@ def build(names, canvas, out, views):
         if circuit is None:
             circuit = supply_circuit(name, canvas)
         spice.write(Path(views) / "spice" / f"{name}.spice", circuit, canvas)
-        lef_cells.append((name, gds_dir / f"{name}.gds", ports))
+        cell_class = {"div2": "CORE", "tap": "CORE WELLTAP", "fill": "CORE SPACER"}[kind]
+        lef_cells.append((name, gds_dir / f"{name}.gds", ports, cell_class))
         models.append((name, kind))
     lef.write_library(
         lef_cells, canvas,
