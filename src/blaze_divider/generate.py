@@ -15,6 +15,7 @@ DIVIDER_PORTS = {
     "VDD": ("INOUT", "POWER"), "VSS": ("INOUT", "GROUND"),
 }
 SUPPLY_PORTS = {"VDD": ("INOUT", "POWER"), "VSS": ("INOUT", "GROUND")}
+LEF_CLASSES = {"div2": "CORE", "tap": "CORE WELLTAP", "fill": "CORE SPACER"}
 
 # A study variant's name after the library prefix; a path or a space has no place in it
 VARIANT_TAIL = re.compile(r"[A-Za-z0-9_]+")
@@ -100,8 +101,10 @@ def build(names, canvas, out, views):
         texts = {}
         for name, _, circuit, _, _ in cells:
             texts[views / "spice" / f"{name}.spice"] = spice.text(circuit, canvas)
-        lef_text, site_text = lef.library_texts(
-            [(name, staging / f"{name}.gds", ports) for name, _, _, ports, _ in cells], canvas,
+        lef_text, site_text = lef.library_text(
+            [(name, staging / f"{name}.gds", ports, LEF_CLASSES[kind])
+             for name, _, _, ports, kind in cells],
+            canvas,
         )
         texts[views / "lef" / f"{canvas.library}.lef"] = lef_text
         texts[views / "lef" / f"{canvas.site}.lef"] = site_text
