@@ -360,6 +360,36 @@ def test_pin_grid_points_refuse_a_width_off_the_grid():
         grid.pin_grid_points(region_of(PIN_A), bd33, 0.961)
 
 
+# A bar along the row y = 1.89 um that holds a Via1 on the tracks x = 0.24 and 0.72 um
+BAR = (95, 1785, 865, 1995)
+
+
+def test_two_points_on_one_track_give_one_track():
+    print(grid.pin_grid_points(region_of(PIN_A), bd33, 0.96))
+    assert grid.pin_tracks(region_of(PIN_A), bd33, 0.96) == [0.24]
+    assert grid.pin_tracks(region_of(PIN_Y), bd33, 0.96) == [0.72]
+
+
+@pytest.mark.parametrize(
+    "corners, tracks",
+    [
+        (BAR, [0.24, 0.72]),
+        ((BAR[0] + 1, *BAR[1:]), [0.72]),
+        ((*BAR[:2], BAR[2] - 1, BAR[3]), [0.24]),
+        ((BAR[0], BAR[1] + 1, *BAR[2:]), []),
+    ],
+)
+def test_pin_tracks_of_a_bar(corners, tracks):
+    print(f"bar {corners}")
+    assert grid.pin_tracks(region_of(corners), bd33, 0.96) == tracks
+
+
+def test_landing_boxes_put_the_endcap_along_x_first():
+    across, along = grid.landing_boxes(0.24, 1.89)
+    assert (across.left, across.bottom, across.right, across.top) == ACROSS
+    assert (along.left, along.bottom, along.right, along.top) == ALONG
+
+
 def test_pin_regions_of_the_test_cell(tmp_path):
     regions = grid.pin_regions(cell().save(tmp_path / "cell.gds"))
     print(sorted(regions))
@@ -378,14 +408,27 @@ def test_pin_regions_of_garbled_or_unlabelled_gds_fail(tmp_path):
         grid.pin_regions(drawing.save(tmp_path / "bare.gds"))
 
 
-def test_short_pins(tmp_path):
-    assert grid.short_pins(cell().save(tmp_path / "good.gds"), bd33, PORTS) == {}
-
-    # Shrink Y to one grid point
+def bar_cell(a_bar, y_bar):
+    """A one-track-pitch cell whose pins A and Y are bars along the rows 1.89 and 3.57 um"""
     drawing = Drawing()
     drawing.box(OUTLINE, 0, 0, 960, 6720)
     drawing.port("VSS", (0, 0, 960, 1220)).port("VDD", (0, 5500, 960, 6720))
-    drawing.port("A", PIN_A).port("Y", (615, 3425, 825, 3715))
+    return drawing.port("A", a_bar).port("Y", y_bar)
+
+
+def test_short_pins(tmp_path):
+    y_bar = (95, 3465, 865, 3675)
+    good = bar_cell(BAR, y_bar).save(tmp_path / "good.gds")
+    assert grid.short_pins(good, bd33, PORTS) == {}
+
+    # Shorten Y by 1 nm to one track
+    drawing = bar_cell(BAR, (*y_bar[:2], y_bar[2] - 1, y_bar[3]))
     short = grid.short_pins(drawing.save(tmp_path / "short.gds"), bd33, PORTS)
     print(short)
-    assert short == {"Y": [(0.72, 3.57)]}
+    assert short == {"Y": [0.24]}
+
+
+def test_short_pins_counts_tracks_not_points(tmp_path):
+    short = grid.short_pins(cell().save(tmp_path / "columns.gds"), bd33, PORTS)
+    print(short)
+    assert short == {"A": [0.24], "Y": [0.72]}

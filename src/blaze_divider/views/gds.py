@@ -6,7 +6,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from .grid import pin_grid_points
+from .grid import LEAST_TRACKS, landing_boxes, pin_tracks
 from .lef import port_regions, region_of
 
 DBU = 0.001
@@ -23,7 +23,7 @@ EDGE_SPACE = 90
 
 
 class PinError(ValueError):
-    """A pin cannot reach two routing grid points"""
+    """A pin cannot reach two Metal2 tracks"""
 
 
 def um(value: float) -> int:
@@ -100,56 +100,87 @@ def name_ports(layout, top, ports):
 
 
 def pad_candidates(region, width, canvas):
-    """Metal1 pads, each joining the pin to two grid points on one track, nearest first"""
+    """Metal1 bars that join the pin to a Via1 landing on each track it lacks, nearest first.
+
+    A bar runs along x at the height of a grid row, as tall as the landing, so the Via1's
+    endcap lies along the bar. Nearness is the area of Metal1 the bar adds.
+    """
+    taken = pin_tracks(region, canvas, width * DBU)
     box = region.bbox()
-    half_w, half_h = 105, 145
     found = []
     for x in canvas.grid_xs(width * DBU):
-        gx = um(x)
-        if gx < box.left - um(canvas.site_width) or gx > box.right + um(canvas.site_width):
+        if x in taken:
             continue
-        ys = [um(y) for y in canvas.grid_ys()]
-        for lower, upper in zip(ys, ys[1:]):
-            pad = db.Region(db.Box(gx - half_w, lower - half_h, gx + half_w, upper + half_h))
-            # Bridge the pad to the pin at the height of its landing
-            reach = region & db.Region(db.Box(box.left, lower - half_h, box.right, upper + half_h))
+        for y in canvas.grid_ys():
+            landing = landing_boxes(x, y)[0]
+
+            # Bridge the landing to the pin's metal in the same row
+            reach = region & db.Region(db.Box(box.left, landing.bottom, box.right, landing.top))
             if reach.is_empty():
                 continue
             span = reach.bbox()
-            bridge = db.Box(min(span.left, gx - half_w), lower - half_h,
-                            max(span.right, gx + half_w), upper + half_h)
-            pad += db.Region(bridge)
-            distance = 0 if span.left <= gx <= span.right else min(
-                abs(gx - span.left), abs(gx - span.right))
-            found.append((distance, gx, lower, pad))
-    found.sort(key=lambda item: (item[0], item[1], item[2]))
-    return [pad for *_, pad in found]
+            bar = db.Region(db.Box(
+                min(span.left, landing.left), landing.bottom,
+                max(span.right, landing.right), landing.top,
+            ))
+            found.append(((bar - region).area(), landing.center().x, landing.center().y, bar))
+    found.sort(key=lambda item: item[:3])
+    return [bar for *_, bar in found]
+
+
+def bar_fault(added, others, inside):
+    """Why new Metal1 cannot be drawn, or None when it keeps its spaces"""
+    if not (added - inside).is_empty():
+        return f"comes within {EDGE_SPACE * DBU:.3f} um of the cell's side"
+    if not added.interacting(others).is_empty():
+        return "touches other Metal1"
+    near = added.separation_check(others, PAD_SPACE)
+    if not near.is_empty():
+        least = min(pair.distance() for pair in near.each())
+        return f"lies {least * DBU:.3f} um from other Metal1, under {PAD_SPACE * DBU:.3f} um"
+    return None
 
 
 def widen_pins(layout, top, width, canvas, ports):
-    """Give every signal pin two routing grid points where a Via1 lands"""
+    """Give every signal pin a Via1 landing on two Metal2 tracks"""
     metal_layer = layout.layer(*METAL1)
     pin_layer = layout.layer(*METAL1_PIN)
+    inside = db.Region(db.Box(EDGE_SPACE, 0, width - EDGE_SPACE, um(canvas.cell_height)))
     for name, (direction, use) in ports.items():
         if use in ("POWER", "GROUND"):
             continue
         pin = port_regions(layout, top, top.name)[name]
-        if len(pin_grid_points(pin, canvas, width * DBU)) < 2:
-            others = region_of(layout, top, METAL1).merged() - pin
-            inside = db.Region(db.Box(EDGE_SPACE, 0, width - EDGE_SPACE, um(canvas.cell_height)))
-            for pad in pad_candidates(pin, width, canvas):
-                if not (pad - inside).is_empty():
+        others = region_of(layout, top, METAL1).merged() - pin
+
+        # Add the nearest clean bar until the pin reaches enough tracks
+        tracks = pin_tracks(pin, canvas, width * DBU)
+        while len(tracks) < LEAST_TRACKS:
+            refusals = []
+            for bar in pad_candidates(pin, width, canvas):
+                fault = bar_fault(bar - pin, others, inside)
+                if fault:
+                    refusals.append((bar, fault))
                     continue
-                if not (pad - pin).sized(PAD_SPACE).interacting(others).is_empty():
-                    continue
-                grown = (pin + pad).merged()
-                if len(pin_grid_points(grown, canvas, width * DBU)) >= 2:
-                    top.shapes(metal_layer).insert(pad)
-                    pin = grown
-                    break
+                grown = (pin + bar).merged()
+                top.shapes(metal_layer).insert(bar)
+                pin, tracks = grown, pin_tracks(grown, canvas, width * DBU)
+                break
             else:
-                raise PinError(f"{top.name}: pin {name} cannot reach two routing grid points")
-        # Mark the whole pin, pads included
+                reached = ", ".join(f"{x:g}" for x in tracks) or "none"
+                nearest = "pin has no bar to another track"
+                if refusals:
+                    bar, fault = refusals[0]
+                    end = bar.bbox()
+                    nearest = (
+                        f"nearest bar, x = {end.left * DBU:.3f} to {end.right * DBU:.3f} um "
+                        f"at y = {end.center().y * DBU:.3f} um, {fault}"
+                    )
+                raise PinError(
+                    f"{top.name}: pin {name} takes a Via1 on {len(tracks)} Metal2 tracks "
+                    f"(x = {reached} um), not {LEAST_TRACKS}. The {nearest}"
+                )
+
+        # Mark the whole pin, bars included
         pin_shapes = top.shapes(pin_layer)
         for shape in list(pin_shapes.each()):
             if not db.Region(shape.polygon).interacting(pin).is_empty():

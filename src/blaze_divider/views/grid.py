@@ -4,18 +4,23 @@ import klayout.db as db
 
 from .lef import DBU, RAILS, LefError, pin_regions, read_macro
 
-__all__ = ["LefError", "pin_grid_points", "pin_regions", "short_pins", "via_fits"]
+__all__ = [
+    "LefError", "landing_boxes", "pin_grid_points", "pin_regions", "pin_tracks", "short_pins",
+    "via_fits",
+]
 
 # Via1 size and Metal1 enclosures in database units, from rules V1.a, V1.c and V1.c1 of the
 # kit's maximal DRC deck. V1.c1 lets the 0.05 um endcap lie on either pair of opposite sides.
 VIA1 = 190
 ENCLOSURE = 10
 ENDCAP = 50
-LEAST_POINTS = 2
+
+# Two tracks, so that one blocked Metal2 track leaves the pin reachable
+LEAST_TRACKS = 2
 
 
 def landing_boxes(x: float, y: float):
-    """The two Metal1 boxes that hold a Via1 centred on (x, y) um"""
+    """The two Metal1 boxes that hold a Via1 centred on (x, y) um, endcap along x first"""
     cx, cy = round(x / DBU), round(y / DBU)
     half = VIA1 // 2
     wide, narrow = half + ENDCAP, half + ENCLOSURE
@@ -41,17 +46,22 @@ def pin_grid_points(region, canvas, width: float) -> list:
     ]
 
 
-def short_pins(gds_path, canvas, ports, least: int = LEAST_POINTS) -> dict:
-    """Map each signal port that covers fewer than least grid points to the points it covers"""
+def pin_tracks(region, canvas, width: float) -> list:
+    """The Metal2 tracks, by x in um, on which a Via1 lands on region at some grid point"""
+    return sorted({x for x, _ in pin_grid_points(region, canvas, width)})
+
+
+def short_pins(gds_path, canvas, ports, least: int = LEAST_TRACKS) -> dict:
+    """Map each signal port that reaches fewer than least Metal2 tracks to the tracks it reaches"""
     macro = read_macro(gds_path, canvas, ports)
     width = round(macro.width * DBU, 6)
 
-    # Count the points of signal pins only
+    # Count the tracks of signal pins only
     short = {}
     for pin in macro.pins:
         if pin.use in RAILS:
             continue
-        points = pin_grid_points(pin.shapes, canvas, width)
-        if len(points) < least:
-            short[pin.name] = points
+        tracks = pin_tracks(pin.shapes, canvas, width)
+        if len(tracks) < least:
+            short[pin.name] = tracks
     return short
