@@ -150,7 +150,10 @@ def read_pin(block, source):
                 raise ReadError(f"{source}: {line.strip()!r} is no rectangle on a layer")
             if layer == "Metal1":
                 rects.append((left, bottom, right, top))
-        elif words[:1] in (["DIRECTION"], ["SHAPE"]) and len(words) == 3 and words[2] == ";":
+        elif words[:1] in (["DIRECTION"], ["SHAPE"], ["ANTENNAMODEL"]) and len(words) == 3 and words[2] == ";":
+            continue
+        elif (words[:1] in (["ANTENNAGATEAREA"], ["ANTENNADIFFAREA"]) and len(words) == 5
+              and words[2] == "LAYER" and words[4] == ";"):
             continue
         elif words in (["PORT"], ["END"]):
             continue
@@ -309,6 +312,8 @@ MACRO bd33_pins_2
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.684000 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 0.095 1.785 0.865 1.995 ;
@@ -338,6 +343,7 @@ def test_small_lef_reads(tmp_path):
         ("END bd33_pins_2\n", "", "every MACRO closed"),
         ("  SIZE 0.960 BY 6.720 ;\n", "", "0 SIZE"),
         ("LAYER Metal1 ;", "LAYER Metal1", "unreadable line"),
+        ("ANTENNAGATEAREA 0.684000 LAYER Metal1 ;", "ANTENNAGATEAREA 0.684000 ;", "unreadable line"),
     ],
 )
 def test_garbled_lef_fails(tmp_path, old, new, message):
