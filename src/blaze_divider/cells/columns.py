@@ -16,20 +16,28 @@ class SizedConstraints(acc._Constraints):
 
     def _size_transistors(self) -> None:
         cell = self.cell
+        tech = cell.tech
         canvas = cell.canvas
         ac_canvas = cell.ac_canvas
         active = canvas._active
 
+        # Bound the diffusion by the well edge and the poly rows
         nact_top = canvas._well_edge_height - ac_canvas._min_nact_nwell_space
         pact_bottom = canvas._well_edge_height + ac_canvas._min_pact_nwell_enclosure
         if self._n_polyrows > 0:
             contact = canvas._contact
             space = canvas._min_active_poly_space
-            space = max(
-                space,
-                cell.tech.computed.min_space(primitive1=active, primitive2=contact)
-                - 0.5 * (ac_canvas._polyrow_width - contact.width),
-            )
+
+            # PDKMaster raises AttributeError when the kit has no active to
+            # contact space, so only the active to poly space applies then
+            try:
+                contact_space = tech.computed.min_space(primitive1=active, primitive2=contact)
+            except AttributeError:
+                pass
+            else:
+                space = max(
+                    space, contact_space - 0.5 * (ac_canvas._polyrow_width - contact.width),
+                )
             nact_top = min(nact_top, self._poly_bottom - space)
             pact_bottom = max(pact_bottom, self._poly_top + space)
         w_nmos_max = nact_top - ac_canvas._nact_bottom
