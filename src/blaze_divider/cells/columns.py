@@ -2,9 +2,25 @@
 
 from c4m.flexcell import activecolumnscell as acc
 
+# Widths closer than this in um are taken as equal
+WIDTH_TOLERANCE = 1e-6
+
 
 class WidthError(ValueError):
     """A transistor does not fit the row"""
+
+
+def jogs(left_width: float, right_width: float) -> tuple:
+    """Left and right jog of a source/drain column between two transistors.
+
+    The column's diffusion takes the wider transistor's height, so it steps
+    down on the side of the narrower one. Equal widths need no step.
+    """
+    if right_width > left_width + WIDTH_TOLERANCE:
+        return (True, False)
+    if left_width > right_width + WIDTH_TOLERANCE:
+        return (False, True)
+    return (False, False)
 
 
 class SizedConstraints(acc._Constraints):
@@ -77,11 +93,9 @@ class SizedConstraints(acc._Constraints):
             ):
                 if left_mos is None or right_mos is None:
                     continue
-                left_w, right_w = widths[left_mos.name], widths[right_mos.name]
-                if right_w > left_w + 1e-6:
-                    columns[i]._leftjog = True
-                elif left_w > right_w + 1e-6:
-                    columns[i]._rightjog = True
+                left_jog, right_jog = jogs(widths[left_mos.name], widths[right_mos.name])
+                columns[i]._leftjog = columns[i]._leftjog or left_jog
+                columns[i]._rightjog = columns[i]._rightjog or right_jog
 
 
 class SizedCell(acc.ActiveColumnsCell):
