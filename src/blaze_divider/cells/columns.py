@@ -1,5 +1,7 @@
 """ActiveColumnsCell with set transistor widths"""
 
+import math
+
 from c4m.flexcell import activecolumnscell as acc
 
 # Widths closer than this in um are taken as equal
@@ -7,7 +9,7 @@ WIDTH_TOLERANCE = 1e-6
 
 
 class WidthError(ValueError):
-    """A transistor does not fit the row"""
+    """A transistor has no usable width or does not fit the row"""
 
 
 def jogs(left_width: float, right_width: float) -> tuple:
@@ -21,6 +23,18 @@ def jogs(left_width: float, right_width: float) -> tuple:
     if left_width > right_width + WIDTH_TOLERANCE:
         return (False, True)
     return (False, False)
+
+
+def check_width(cell_name: str, name: str, widths: dict, w_max: float) -> float:
+    """A transistor's width from the table, refused unless it fits the row"""
+    if name not in widths:
+        raise WidthError(f"{cell_name}: {name} has no width")
+    w = widths[name]
+    if isinstance(w, bool) or not isinstance(w, (int, float)) or not math.isfinite(w) or w <= 0:
+        raise WidthError(f"{cell_name}: {name} has width {w!r}, not a positive number of um")
+    if w > w_max + WIDTH_TOLERANCE:
+        raise WidthError(f"{cell_name}: {name} is {w} um wide, the row leaves {w_max:.3f} um")
+    return w
 
 
 class SizedConstraints(acc._Constraints):
@@ -60,6 +74,9 @@ class SizedConstraints(acc._Constraints):
         w_pmos_max = ac_canvas._pact_top - pact_bottom
         self.width_limits = (w_nmos_max, w_pmos_max)
 
+        # Size and place each transistor
+        widths = cell.widths
+        sized = set()
         for actcol in self.activecolumns:
             for mos, w_max, place in (
                 (actcol._nmos, w_nmos_max, "bottom"),
@@ -67,11 +84,8 @@ class SizedConstraints(acc._Constraints):
             ):
                 if mos is None:
                     continue
-                w = cell.widths[mos.name]
-                if w > w_max + 1e-6:
-                    raise WidthError(
-                        f"{cell.name}: {mos.name} is {w} um wide, the row leaves {w_max:.3f} um"
-                    )
+                w = check_width(cell.name, mos.name, widths, w_max)
+                sized.add(mos.name)
                 mos._set_w(w=w)
                 act_bb = mos._unplaced.bounds(mask=active.mask)
                 if place == "bottom":
@@ -79,6 +93,10 @@ class SizedConstraints(acc._Constraints):
                 else:
                     mos._y = ac_canvas._pact_top - act_bb.top
 
+        # Refuse widths that name no transistor of the cell
+        unused = sorted(set(widths) - sized)
+        if unused:
+            raise WidthError(f"{cell.name}: no transistor named {', '.join(unused)}")
 
     def _size_sd(self) -> None:
         super()._size_sd()
@@ -99,12 +117,17 @@ class SizedConstraints(acc._Constraints):
 
 
 class SizedCell(acc.ActiveColumnsCell):
-    """An ActiveColumnsCell whose transistors take widths from `widths`"""
+    """An ActiveColumnsCell whose transistors take widths from `widths`.
+
+    The constraints that laid the cell out stay in `layout_constraints`.
+    """
 
     widths: dict = {}
+    layout_constraints = None
 
     def constraints(self, *, activecolumns, polyrows, m1rows, m1columns):
-        return SizedConstraints(
+        self.layout_constraints = SizedConstraints(
             cell=self, activecolumns=activecolumns, polyrows=polyrows,
             m1rows=m1rows, m1columns=m1columns,
         )
+        return self.layout_constraints
