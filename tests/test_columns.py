@@ -145,7 +145,7 @@ def test_kit_without_active_contact_space_keeps_poly_space():
     nmos_max, pmos_max = sized_alone(no_rule)
     assert len(asked) == 1
 
-    # the kit's active to contact rule gives no more than its active to poly space
+    # the kit's active to contact rule adds nothing to its active to poly space
     assert abs(nmos_max - bd33.nmos_max_width) <= 0.001
     assert abs(pmos_max - bd33.pmos_max_width) <= 0.001
 

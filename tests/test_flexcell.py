@@ -54,9 +54,10 @@ def constraints(fab):
 
 def test_pins_match_the_installed_packages():
     pyproject = tomllib.loads((Path(__file__).parents[1] / "pyproject.toml").read_text())
-    pins = dict(
-        dependency.split("==") for dependency in pyproject["project"]["dependencies"]
-    )
+    dependencies = pyproject["project"]["dependencies"]
+    unpinned = [dependency for dependency in dependencies if dependency.count("==") != 1]
+    assert not unpinned, f"not pinned to one version: {unpinned}"
+    pins = dict(dependency.split("==") for dependency in dependencies)
     assert "pdkmaster-io-klayout" in pins
     for name, version in pins.items():
         print(f"{name} pinned at {version}")
