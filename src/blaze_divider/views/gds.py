@@ -1,9 +1,5 @@
 """GDS export and row finishing"""
 
-import os
-import tempfile
-from pathlib import Path
-
 import klayout.db as db
 
 from .grid import LEAST_TRACKS, landing_boxes, pin_tracks
@@ -187,17 +183,3 @@ def widen_pins(layout, top, width, canvas, ports):
                 pin_shapes.erase(shape)
         pin_shapes.insert(pin)
 
-
-def write(layout, path):
-    """Write through a temporary file and rename it"""
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    handle, temporary = tempfile.mkstemp(dir=path.parent, prefix=f".{path.name}.", suffix=".gds")
-    os.close(handle)
-    try:
-        layout.write(temporary)
-        os.replace(temporary, path)
-    except BaseException:
-        if os.path.exists(temporary):
-            os.unlink(temporary)
-        raise
