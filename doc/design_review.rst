@@ -40,8 +40,8 @@ Findings of the design review
    * - R5. Pins miss the routing grid
      - The thick-oxide transistor columns do not meet the 0.48 um grid and their pins are too narrow for an on-grid Via1, so an off-track landing blocks two Metal2 tracks.
      - low
-     - The generator widens each pin's Metal1 until it covers two routing grid points.
-     - ``tests/test_cells.py`` (every pin of every cell covers two routing grid points). planned: the routed block.
+     - The generator adds a Metal1 bar along a grid row until each signal pin takes a Via1 on two different Metal2 tracks, so one blocked track does not cut a pin off.
+     - ``tests/test_pins.py`` (each pin of the written LEF, against the Via1 rules read from the kit's DRC deck) and signoff's drc on the widened pins. planned: the routed block.
    * - R6. A hardened node can lose to the plain node at the slow corner
      - When y stores 1 and is struck, the wider feedback PMOS and the split transmission gate speed the pull-up of x that completes the upset, and with sizes chosen by habit h15 and h20 fell below plain at the slow corner.
      - high

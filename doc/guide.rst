@@ -31,22 +31,59 @@ Every cell is drawn on the bd33 canvas. The numbers below are the library's spec
    * - Routing grid
      - x = 0.24 + 0.48 i um and y = 0.21 + 0.42 j um from the cell origin
    * - Pins
-     - Metal1, each covering at least two routing grid points where a Via1 fits with the kit's enclosures
+     - Metal1, each taking a Via1 with the kit's Metal1 enclosures wholly inside it on at least two different Metal2 tracks of the routing grid
    * - Taps
-     - every cell ties the substrate under VSS and the NWell under VDD along its whole width, so no diffusion is more than 3.5 um from a tap, and ``bd33_tap_1`` closes both ends of every row
+     - every cell that contains diffusion ties the substrate under VSS and the NWell under VDD along its whole width, so no diffusion is more than 3.5 um from a tap, and ``bd33_tap_1`` closes both ends of every row
    * - Supply
      - 3.3 V nominal, 3.0 V at the slow corner
 
 The routing grid passes through the site centres, so a flipped cell keeps its grid. Use the same offsets for the routing tracks of Metal1 to Metal5 in your block. The cells leave Metal2 and above to the router.
 
+Each signal pin is reachable from two Metal2 tracks, so a pin is not lost when the router has used one of them. Where c4m-flexcell's pin is too narrow, the generator adds a horizontal Metal1 bar along a grid row, 0.21 um tall, from the pin to the next track. The bar holds a 0.19 um Via1 with 0.01 um of Metal1 above and below and 0.05 um at both ends (rules V1.a, V1.c and V1.c1). Every bar keeps 0.22 um from other Metal1 and 0.09 um from the cell's sides. In every divider of ``lef/bd33.lef`` as committed with this guide, CLK takes a Via1 on the tracks at x = 0.72 um and 1.20 um, and Q on those at x = 3.12 um and 3.60 um, each at y = 1.89 um.
+
 The NWell and the thick-oxide marker reach past the outline. The outline shape alone gives a cell's size, and the LEF abstracts take SIZE and ORIGIN from it.
 
-The rail taps of every cell run the full width of the cell, so abutted cells join their taps as well as their rails. The tap rule is much tighter than the kit's latch-up rule (LU.a allows 20 um) because latch-up from a heavy ion is a real hazard where these cells fly. It costs no extra cells inside a row, but you must place ``bd33_tap_1`` at both ends of every row.
+The rail taps of every divider and of the tap cell run the full width of the cell, so abutted cells join their taps as well as their rails. The fill cells contain no diffusion, so they need no tie, and they carry the wells and the tap implant under the rails so that a neighbour's tap stays enclosed. The tap rule is much tighter than the kit's latch-up rule (LU.a allows 20 um) because latch-up from a heavy ion is a real hazard where these cells fly. It costs no extra cells inside a row, but you must place ``bd33_tap_1`` at both ends of every row.
 
 Placing the cells
 -----------------
 
 Read ``lef/bd33_site.lef`` before ``lef/bd33.lef``, because the cell abstracts refer to the site. Every row of your floorplan must use ``bd33_site``. Every second row can be flipped, as usual for standard cells.
+
+The LEF gives each cell the class that placement tools expect, as the kit's own LEF does.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Cells
+     - LEF class
+     - Placed by
+   * - dividers
+     - CORE
+     - the placer
+   * - ``bd33_tap_1``
+     - CORE WELLTAP
+     - the tap placement at each row end
+   * - ``bd33_fill_1``, ``_2``, ``_4``
+     - CORE SPACER
+     - the filler placement
+
+Every input pin carries ANTENNAGATEAREA and every output pin ANTENNADIFFAREA, in um2 on Metal1, worked out from the drawn layout. The gate area is the poly over diffusion of every gate that the pin's net reaches, and the diffusion area is the source and drain diffusion that the net contacts. The kit's technology LEF defines only the antenna model OXIDE1, so the pins use it, although every device here is thick-oxide. Your router therefore judges these gates by the thin-oxide ratios, which is the stricter case. Signoff does not judge antennas.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Pin
+     - Statement
+     - Area in every divider of ``lef/bd33.lef`` as committed with this guide (um2)
+   * - CLK
+     - ANTENNAGATEAREA
+     - 0.684 (two 0.76 um by 0.45 um gates)
+   * - Q
+     - ANTENNADIFFAREA
+     - 0.5776
 
 The files that describe the cells are listed below.
 
@@ -69,11 +106,14 @@ The files that describe the cells are listed below.
    * - ``build/gds/CELL.gds``
      - layout
      - never
+   * - ``build/views/``
+     - the schematics, LEF and Verilog as the generator has just built them
+     - never
    * - ``build/extracted/CELL.spice``
      - extracted netlist, written by ``make extract``
      - never
 
-Run ``make`` to create the files under ``build/``.
+Run ``make`` to create the files under ``build/``. The committed views in ``spice/``, ``lef/`` and ``verilog/`` are copies of ``build/views/``. ``make views`` copies the set into the tree, and signoff's rebuilt check fails while a committed view differs from the one just built, so a stale view cannot reach a release.
 
 Cells built so far
 ------------------
@@ -146,7 +186,7 @@ The divide-by-2 dividers
 
 Q toggles on each rising edge of CLK, so it runs at half the clock frequency. The dividers have no reset, and their phase after power-up is undefined. The Verilog model starts from Q = 0, and the Liberty files will take the same state 0 when they are written. If your design needs a known phase, do not rely on the power-up state.
 
-The unit test ``tests/test_function.py`` simulates each divider's extracted netlist at the typical and the slow corner, with 10 fF on Q, and requires Q to reach a rail, toggle on each rising CLK edge and hold over each falling one. The Verilog model in ``verilog/bd33.v`` is functional. Its delays will be read from the typical Liberty file once that file exists.
+The function of each extracted divider is judged by signoff's logic check, which compares the transistors in ngspice with the Verilog model and the Liberty function. That check needs the Liberty files, so it stays open in ``signoff/pending`` until they exist. The Verilog model in ``verilog/bd33.v`` is functional. Its delays will be read from the typical Liberty file.
 
 Each divider contains a local clock buffer, two latches and an output inverter. The buffer makes ``clkb`` (the inverse of CLK) and ``clkp`` (the inverse of ``clkb``). The master latch is open while CLK is low and takes Q through a transmission gate. The slave latch is open while CLK is high and takes ``m_y`` from the master. Each latch has an input transmission gate into its node x, an upper inverter from x to y, and a clocked feedback path from y back to x that is enabled while the latch is shut. The output inverter drives Q from ``s_y``, so the load you connect to Q never sits on a storage node.
 
@@ -215,13 +255,15 @@ The device widths are provisional. They are set in ``blaze_divider.latch`` (``BA
 Generating a variant
 --------------------
 
-``make cells`` regenerates every cell of the library. Any other combination of the hardening steps can be generated as a schematic for a study, with ``--variant NAME --steps STEP=VALUE,...``. Run the generator from the project's ``.venv`` (``make`` creates it) with ``PDK_ROOT`` set. This command lists what it can generate and how to ask for it:
+``make cells`` regenerates every cell of the library into ``build/``. Any other combination of the hardening steps can be generated as a schematic for a study, with ``--variant NAME --steps STEP=VALUE,...``. The schematic is written to ``build/study/spice/NAME.spice``, apart from the library's views, so ``make views`` never copies it into the tree. NAME is ``bd33_`` followed by letters, digits and underscores, and it must not be the name of a library cell. Run the generator from the project's ``.venv`` (``make`` creates it) with ``PDK_ROOT`` set. This command lists what it can generate and how to ask for it:
 
 .. code-block:: sh
 
    python -m blaze_divider.generate --help
 
-The generator stops with a message and writes nothing on bad input. This happens for a ratio other than 1.0, 1.5 and 2.0, an unknown cell or step, a kit other than ihp-sg13g2, or a missing ``PDK_ROOT``. Every view is written to a temporary file and then renamed, so a stopped run leaves no half-written view.
+Every device width must fit one active column of the row, which holds an NMOS of up to 0.81 um and a PMOS of up to 1.57 um. The upper PMOS and the parallel PMOS count as one device there, because the layout draws them as one, so ``parallel_pmos_width`` can be at most 0.81 um with today's 0.76 um upper PMOS. A device that needs more will be drawn as fingers in adjacent columns.
+
+The generator stops with a message and writes nothing on bad input. This happens for a ratio other than 1.0, 1.5 and 2.0, an unknown cell or step, a width past its bound or one that is no number, a study name that is a library cell's or not a plain cell name, a kit other than ihp-sg13g2, or a missing ``PDK_ROOT``. It lays out every cell and renders every view before it writes any file, so a failure at any step leaves the files as they were. Each file is written to a temporary file and then renamed, with mode 0644, so a stopped run leaves no half-written view and every user of a shared install can read the views.
 
 What is not built yet
 ---------------------
