@@ -261,7 +261,7 @@ Generating a variant
 
    python -m blaze_divider.generate --help
 
-Every device width must fit one active column of the row, which holds an NMOS of up to 0.81 um and a PMOS of up to 1.57 um. The upper PMOS and the parallel PMOS count as one device there, because the layout draws them as one, so ``parallel_pmos_width`` can be at most 0.81 um with today's 0.76 um upper PMOS. A device that needs more will be drawn as fingers in adjacent columns.
+Every device width must be at least the kit's 0.30 um and fit one active column of the row, which holds an NMOS of up to 0.81 um and a PMOS of up to 1.57 um. The upper PMOS and the parallel PMOS count as one device there, because the layout draws them as one, so ``parallel_pmos_width`` can be at most 0.81 um with today's 0.76 um upper PMOS. A device that needs more will be drawn as fingers in adjacent columns.
 
 The generator stops with a message and writes nothing on bad input. This happens for a ratio other than 1.0, 1.5 and 2.0, an unknown cell or step, a width past its bound or one that is no number, a study name that is a library cell's or not a plain cell name, a kit other than ihp-sg13g2, or a missing ``PDK_ROOT``. It lays out every cell and renders every view before it writes any file, so a failure at any step leaves the files as they were. Each file is written to a temporary file and then renamed, with mode 0644, so a stopped run leaves no half-written view and every user of a shared install can read the views.
 

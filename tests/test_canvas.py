@@ -19,6 +19,15 @@ def test_row_numbers():
     assert (bd33.nmos, bd33.pmos) == ("sg13g2_hv_nmos", "sg13g2_hv_pmos")
 
 
+def test_least_width_is_the_kits():
+    from c4m.pdk.ihpsg13g2 import tech
+
+    for device in (bd33.nmos, bd33.pmos):
+        least = tech.primitives[device].computed.min_w
+        print(f"{device}: kit least width {least} um")
+        assert least == pytest.approx(bd33.device_least_width, abs=1e-9)
+
+
 def test_routing_grid():
     assert bd33.grid_xs(0.96) == [0.24, 0.72]
     ys = bd33.grid_ys()

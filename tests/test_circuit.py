@@ -11,7 +11,7 @@ from blaze_divider.latch import BASE_WIDTHS, LatchSpec, add_latch
 
 def circuit():
     return Circuit(name="bd33_test_1", ports=["A", "VDD", "VSS"], length=0.45,
-                   max_width=bd33.max_widths)
+                   width_bounds=bd33.width_bounds)
 
 
 def test_device_named_twice_fails():
@@ -22,21 +22,21 @@ def test_device_named_twice_fails():
     assert len(netlist.devices) == 1
 
 
-@pytest.mark.parametrize("kind,width", [("nmos", 0.81), ("pmos", 1.57), ("nmos", 0.001)])
-def test_widths_up_to_the_column_pass(kind, width):
+@pytest.mark.parametrize("kind,width", [("nmos", 0.81), ("pmos", 1.57), ("nmos", 0.30), ("pmos", 0.30)])
+def test_widths_from_the_kit_least_to_the_column_pass(kind, width):
     netlist = circuit()
     getattr(netlist, kind)("m1", "y", "A", "VSS", width)
     assert netlist.devices[0].width == width
 
 
 @pytest.mark.parametrize("kind,width", [
-    ("nmos", 0.82), ("pmos", 1.58), ("nmos", 0.0), ("pmos", -0.76),
-    ("nmos", math.inf), ("pmos", math.nan),
+    ("nmos", 0.82), ("pmos", 1.58), ("nmos", 0.29), ("pmos", 0.29), ("nmos", 0.0),
+    ("pmos", -0.76), ("nmos", math.inf), ("pmos", math.nan),
 ])
-def test_widths_past_the_column_or_not_a_width_fail(kind, width):
+def test_widths_past_a_bound_or_not_a_width_fail(kind, width):
     netlist = circuit()
     print(f"{kind} {width} um")
-    with pytest.raises(ValueError, match="takes above 0 and up to"):
+    with pytest.raises(ValueError, match=r"takes 0.3 to (0.81|1.57) um"):
         getattr(netlist, kind)("m1", "y", "A", "VSS", width)
     assert netlist.devices == []
 

@@ -5,8 +5,8 @@ import stat
 
 import pytest
 
-from blaze_divider.cells import divider
-from blaze_divider.generate import main
+from blaze_divider.cells import basic, divider
+from blaze_divider.generate import LEF_CLASSES, main
 from blaze_divider.views import lef, verilog
 from blaze_divider.views.lef import LefError
 
@@ -145,3 +145,9 @@ def test_storage_nets_in_written_schematics(built, name):
     nets = set(text.split())
     assert set(divider.STORAGE_NETS) <= nets
     assert f".subckt {name} CLK Q VDD VSS" in text
+
+
+def test_every_cell_kind_has_a_lef_class():
+    kinds = {"div2"} | {kind for kind, _ in basic.CELLS.values()}
+    print(f"kinds {sorted(kinds)}")
+    assert kinds == set(LEF_CLASSES)

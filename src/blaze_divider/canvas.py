@@ -26,13 +26,18 @@ class Canvas:
     pmos_min_width: float
     nmos_max_width: float
     pmos_max_width: float
+    device_least_width: float
     outline_layer: tuple
     vdd_typ: float
     vdd_slow: float
 
     @property
-    def max_widths(self) -> dict:
-        return {"nmos": self.nmos_max_width, "pmos": self.pmos_max_width}
+    def width_bounds(self) -> dict:
+        """Least and greatest width in um of each device kind"""
+        return {
+            "nmos": (self.device_least_width, self.nmos_max_width),
+            "pmos": (self.device_least_width, self.pmos_max_width),
+        }
 
     @property
     def m1_tracks(self) -> int:
@@ -59,7 +64,7 @@ class Canvas:
 
 # The gate length is 0.45 um for both devices, the kit's least for the thick-oxide NMOS.
 # The greatest widths are what one active column of the 6.72 um row holds; a wider
-# device will need fingers in adjacent columns.
+# device will need fingers in adjacent columns. The least is the kit's for both devices.
 bd33 = Canvas(
     library="bd33",
     kit="ihp-sg13g2",
@@ -80,6 +85,7 @@ bd33 = Canvas(
     pmos_min_width=0.76,
     nmos_max_width=0.81,
     pmos_max_width=1.57,
+    device_least_width=0.30,
     outline_layer=(189, 4),
     vdd_typ=3.3,
     vdd_slow=3.0,

@@ -17,22 +17,22 @@ class Device:
 
 @dataclass
 class Circuit:
-    """A flat transistor netlist with its ports in order; max_width bounds each kind"""
+    """A flat transistor netlist with its ports in order; width_bounds gives each kind's range"""
 
     name: str
     ports: list
     length: float
-    max_width: dict
+    width_bounds: dict
     devices: list = field(default_factory=list)
 
     def _add(self, name, kind, drain, gate, source, width):
         if any(d.name == name for d in self.devices):
             raise ValueError(f"device {name} added twice to {self.name}")
-        limit = self.max_width[kind]
-        if not (math.isfinite(width) and 0 < width <= limit + 1e-9):
+        least, greatest = self.width_bounds[kind]
+        if not (math.isfinite(width) and least - 1e-9 <= width <= greatest + 1e-9):
             raise ValueError(
                 f"device {name} of {self.name} is {width} um wide; "
-                f"an {kind.upper()} takes above 0 and up to {limit} um"
+                f"an {kind.upper()} takes {least} to {greatest} um"
             )
         self.devices.append(Device(name, kind, drain, gate, source, round(width, 3), self.length))
 

@@ -178,7 +178,7 @@ def supply_circuit(name, canvas):
     from .circuit import Circuit
 
     return Circuit(name=name, ports=["VDD", "VSS"], length=canvas.gate_length,
-                   max_width=canvas.max_widths)
+                   width_bounds=canvas.width_bounds)
 
 
 def main(argv=None):
@@ -193,7 +193,8 @@ def main(argv=None):
             " stacked_nmos=0|1, parallel_pmos_width=UM. A --variant writes only its"
             " schematic, into OUT/study/spice, for the sizing study; layouts exist for"
             " the released cells. Every width is bounded by one column of the row"
-            " (0.81 um NMOS, 1.57 um PMOS, the upper and the parallel PMOS together)."
+            " (0.81 um NMOS, 1.57 um PMOS, the upper and the parallel PMOS together)"
+            " and is at least the kit's 0.30 um."
         ),
     )
     parser.add_argument("--library", default="bd33", help="row canvas (bd33)")

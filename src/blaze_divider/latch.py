@@ -92,7 +92,7 @@ def add_latch(circuit: Circuit, prefix: str, spec: LatchSpec, data: str,
     if spec.parallel_pmos:
         # Bound the sum, because the layout draws both as one wider PMOS
         drawn = widths["upper_p"] + spec.parallel_pmos_width
-        limit = circuit.max_width["pmos"]
+        limit = circuit.width_bounds["pmos"][1]
         if drawn > limit + 1e-9:
             raise ValueError(
                 f"the upper PMOS and the parallel PMOS of {circuit.name} come to "

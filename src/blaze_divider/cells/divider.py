@@ -22,7 +22,7 @@ VARIANTS = {
 def divider_circuit(name: str, spec: LatchSpec, canvas: Canvas) -> Circuit:
     """Q toggles on each rising CLK edge; the master is open while CLK is low"""
     circuit = Circuit(name=name, ports=list(PORTS), length=canvas.gate_length,
-                      max_width=canvas.max_widths)
+                      width_bounds=canvas.width_bounds)
 
     # local clock phases
     circuit.nmos("clkb_n", "clkb", "CLK", "VSS", CLOCK_WIDTHS["n"])
