@@ -131,7 +131,7 @@ def test_a_failing_step_changes_no_file(tmp_path, monkeypatch, target):
     def fail(*args, **kwargs):
         raise LefError("planted failure") if target == "lef" else ValueError("planted failure")
 
-    monkeypatch.setattr(lef, "read_macro", fail)
+    monkeypatch.setattr(lef, "macro_of", fail)
     monkeypatch.setattr(verilog, "text", fail if target == "verilog" else verilog.text)
     with pytest.raises((LefError, ValueError), match="planted failure"):
         main(["--out", str(out / "build"), "--views", str(out), *SMALL])

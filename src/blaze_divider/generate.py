@@ -182,6 +182,7 @@ def supply_circuit(name, canvas):
 
 
 def main(argv=None):
+    default = CANVASES["bd33"]
     parser = argparse.ArgumentParser(
         prog="python -m blaze_divider.generate",
         description="Generate bd33 cells: schematics, GDS, LEF and Verilog.",
@@ -193,8 +194,9 @@ def main(argv=None):
             " stacked_nmos=0|1, parallel_pmos_width=UM. A --variant writes only its"
             " schematic, into OUT/study/spice, for the sizing study; layouts exist for"
             " the released cells. Every width is bounded by one column of the row"
-            " (0.81 um NMOS, 1.57 um PMOS, the upper and the parallel PMOS together)"
-            " and is at least the kit's 0.30 um."
+            f" ({default.nmos_max_width} um NMOS, {default.pmos_max_width} um PMOS, the upper"
+            " and the parallel PMOS together) and is at least the kit's"
+            f" {default.device_least_width:.2f} um."
         ),
     )
     parser.add_argument("--library", default="bd33", help="row canvas (bd33)")

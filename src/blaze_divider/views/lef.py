@@ -183,6 +183,11 @@ def read_macro(gds_path, canvas, ports):
     """Read one cell's GDS into a Macro; ports maps each name to (direction, use)"""
     source = Path(gds_path)
     layout, cell = load(source)
+    return macro_of(layout, cell, canvas, ports, source)
+
+
+def macro_of(layout, cell, canvas, ports, source):
+    """One loaded cell as a Macro"""
     width, height = read_outline(layout, cell, canvas, source)
 
     # Match labels and ports
@@ -277,10 +282,8 @@ def pin_nets(layout, cell, pins, source):
     return found
 
 
-def read_antennas(gds_path, macro):
+def add_antennas(layout, cell, macro, source):
     """Set the gate area of every input pin and the diffusion area of every output pin"""
-    source = Path(gds_path)
-    layout, cell = load(source)
     nets = pin_nets(layout, cell, macro.pins, source)
     gates = region_of(layout, cell, ACTIVE) & region_of(layout, cell, GATE_POLY)
 
@@ -421,11 +424,13 @@ def library_text(cells, canvas):
     # Read every cell before any text is made
     macros = []
     for name, gds_path, ports, cell_class in cells:
-        macro = read_macro(gds_path, canvas, ports)
+        source = Path(gds_path)
+        layout, cell = load(source)
+        macro = macro_of(layout, cell, canvas, ports, source)
         if macro.name != name:
             raise LefError(f"{gds_path}: top cell is {macro.name}, expected {name}")
         macro.cell_class = cell_class
-        macros.append(read_antennas(gds_path, macro))
+        macros.append(add_antennas(layout, cell, macro, source))
 
     body = "".join("\n" + macro_text(macro, canvas) for macro in macros)
     return preamble() + body + "\nEND LIBRARY\n", site_text(canvas)
