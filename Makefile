@@ -11,7 +11,7 @@ SOURCES := $(shell find src -name '*.py') pyproject.toml
 CELLS_DONE := build/cells.done
 EXTRACT_DONE := build/extract.done
 
-.PHONY: all cells extract views test clean
+.PHONY: all cells extract views test report qcrit-all sizing clean
 
 all: cells extract
 
@@ -43,6 +43,23 @@ views: $(CELLS_DONE)
 test: $(EXTRACT_DONE)
 	$(PY) -m pytest -q
 	$(SIGNOFF) run $(CONFIG)
+
+# Write doc/qcrit.rst from the figures of the last signoff run; it simulates nothing
+report:
+	$(PY) -m blaze_divider.report
+
+# Strike the open latch's nodes too, at both corners, outside signoff
+qcrit-all: $(EXTRACT_DONE)
+	mkdir -p build/qcrit-all
+	cat build/extracted/bd33_div2*_1.spice > build/qcrit-all/cells.spice
+	for corner in typ slow; do \
+	  $(PY) -m blaze_divider.qcrit.bench --all --own --corner $$corner --corners 1 \
+	    --netlist build/qcrit-all/cells.spice --dir build/qcrit-all/$$corner || exit 1; \
+	done
+
+# Sizing sweep of the hardening steps on the schematics; writes doc/sizing.rst
+sizing: $(VENV)/installed
+	$(PY) -m blaze_divider.qcrit.sweep
 
 clean:
 	rm -rf build

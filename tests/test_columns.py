@@ -42,6 +42,7 @@ def test_layout_limits_match_the_canvas(variant):
     ("bd33_div2_1", "q_n", 0.82),
     ("bd33_div2_1", "q_p", 1.58),
     ("bd33_div2h20_1", "m_fb_n2", 0.82),
+    ("bd33_div2h20_1", "s_fb_nb", 0.82),
     ("bd33_div2h20_1", "m_fb_p", 1.58),
 ])
 def test_width_past_the_limit_fails(variant, device, width):
@@ -53,6 +54,7 @@ def test_width_past_the_limit_fails(variant, device, width):
     ("bd33_div2_1", "q_n", 0.81),
     ("bd33_div2_1", "q_p", 1.57),
     ("bd33_div2h20_1", "m_fb_n2", 0.81),
+    ("bd33_div2h20_1", "s_fb_nb", 0.81),
     ("bd33_div2h20_1", "m_fb_p", 1.57),
 ])
 def test_width_at_the_limit_is_drawn(variant, device, width):

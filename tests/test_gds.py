@@ -203,3 +203,24 @@ def test_tap_within_half_a_micron_of_the_side(bottom, top, passes):
     else:
         with pytest.raises(ValueError, match="found 1 rail taps, not 2"):
             gds.run_taps(drawing.layout, drawing.top, width, HEIGHT)
+
+
+# Implant band of the fill cells
+
+def psd_bands(root, name):
+    """Merged pSD shapes that touch the cell's bottom rail, in um"""
+    layout = db.Layout()
+    layout.read(str(root / "build" / "gds" / f"{name}.gds"))
+    top = layout.top_cell()
+    region = db.Region(top.begin_shapes_rec(layout.layer(14, 0))).merged()
+    return [shape.bbox().to_dtype(layout.dbu) for shape in region.each() if shape.bbox().bottom <= 0]
+
+
+@pytest.mark.parametrize("fill", ["bd33_fill_1", "bd33_fill_2", "bd33_fill_4"])
+def test_fill_implant_reaches_the_tap_implant(built, fill):
+    # A lower band left a notch between two taps' implants across bd33_fill_1
+    tap, = psd_bands(built, "bd33_tap_1")
+    band, = psd_bands(built, fill)
+    print(f"{fill}: pSD to {band.top} um, tap's to {tap.top} um")
+    assert band.top == pytest.approx(tap.top, abs=0.001)
+    assert band.left <= 0 and band.bottom <= 0

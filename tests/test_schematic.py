@@ -6,7 +6,8 @@ import pytest
 
 from blaze_divider.canvas import bd33
 from blaze_divider.cells.divider import STORAGE_NETS, VARIANTS, divider_circuit
-from blaze_divider.latch import BASE_WIDTHS, PARALLEL_PMOS_WIDTH, LatchSpec
+from blaze_divider.latch import BASE_WIDTHS, PARALLEL_PMOS_WIDTH, STACKED_SIZES, LatchSpec, add_latch
+from blaze_divider.circuit import Circuit
 
 
 def devices(spec):
@@ -38,20 +39,48 @@ def test_parallel_pmos_adds_one_pmos_per_latch():
     assert difference(PLAIN, hard) == []
 
 
-def test_stacked_nmos_adds_one_nmos_per_latch():
+def test_stacked_nmos_adds_a_second_stack_per_latch():
     hard = devices(LatchSpec(stacked_nmos=True))
-    w = BASE_WIDTHS["feedback_n"]
-    assert difference(hard, PLAIN) == [
-        ("m_fb_n", "nmos", "m_fn", "m_y", "m_fs", w),
-        ("m_fb_n2", "nmos", "m_fs", "m_y", "VSS", w),
-        ("s_fb_n", "nmos", "s_fn", "s_y", "s_fs", w),
-        ("s_fb_n2", "nmos", "s_fs", "s_y", "VSS", w),
-    ]
+    w, clocked = STACKED_SIZES["stack_n"], STACKED_SIZES["clocked_n"]
+    assert STACKED_SIZES["stack_fingers"] == 2
+    added = []
+    for p in ("m", "s"):
+        added += [
+            (f"{p}_fb_n", "nmos", f"{p}_fn", f"{p}_y", f"{p}_fs", w),
+            (f"{p}_fb_n2", "nmos", f"{p}_fs", f"{p}_y", "VSS", w),
+            (f"{p}_fb_n2b", "nmos", f"{p}_fsb", f"{p}_y", "VSS", w),
+            (f"{p}_fb_nb", "nmos", f"{p}_fn", f"{p}_y", f"{p}_fsb", w),
+        ]
+    clock = {"m": "clkp", "s": "clkb"}
+    added += [(f"{p}_fc_n", "nmos", f"{p}_x", clock[p], f"{p}_fn", clocked) for p in ("m", "s")]
+    assert difference(hard, PLAIN) == sorted(added)
+
     # the feedback NMOS keeps its place and moves its source onto the stack
-    assert difference(PLAIN, hard) == [
-        ("m_fb_n", "nmos", "m_fn", "m_y", "VSS", w),
-        ("s_fb_n", "nmos", "s_fn", "s_y", "VSS", w),
-    ]
+    base = BASE_WIDTHS["feedback_n"]
+    assert difference(PLAIN, hard) == sorted(
+        [(f"{p}_fb_n", "nmos", f"{p}_fn", f"{p}_y", "VSS", base) for p in ("m", "s")]
+        + [(f"{p}_fc_n", "nmos", f"{p}_x", clock[p], f"{p}_fn", base) for p in ("m", "s")]
+    )
+
+
+@pytest.mark.parametrize("fingers, count", [(1, 2), (2, 4)])
+def test_stack_fingers_are_parallel_stacks(fingers, count):
+    circuit = Circuit(name="bd33_latch", ports=["VDD", "VSS"], length=0.45, width_bounds=bd33.width_bounds)
+    add_latch(circuit, "m", LatchSpec(stacked_nmos=True), "d", "on", "off", sizes={"stack_fingers": fingers})
+    stack = [d for d in circuit.devices if d.name.startswith("m_fb_n")]
+    assert len(stack) == count
+    assert sum(d.source == "VSS" for d in stack) == fingers
+
+
+@pytest.mark.parametrize("sizes, message", [
+    ({"stack_fingers": 3}, "stack_fingers"),
+    ({"stack_fingers": 0}, "stack_fingers"),
+    ({"stack_width": 0.81}, "unknown size stack_width"),
+])
+def test_bad_stack_sizes_fail(sizes, message):
+    circuit = Circuit(name="bd33_latch", ports=["VDD", "VSS"], length=0.45, width_bounds=bd33.width_bounds)
+    with pytest.raises(ValueError, match=message):
+        add_latch(circuit, "m", LatchSpec(stacked_nmos=True), "d", "on", "off", sizes=sizes)
 
 
 def test_split_feedback_adds_no_device_and_joins_the_drains():
@@ -75,10 +104,11 @@ def test_ratio_widens_only_the_feedback_pmos(ratio):
     assert difference(PLAIN, hard) and {n for n, *_ in difference(PLAIN, hard)} == wider
 
 
-def test_released_variants_add_four_devices():
+def test_released_variants_add_eight_devices():
+    # per latch: the parallel PMOS, the stacked NMOS and the stack's second finger
     for name, spec in VARIANTS.items():
         count = len(divider_circuit(name, spec, bd33).devices)
-        assert count == (22 if spec.is_plain else 26), name
+        assert count == (22 if spec.is_plain else 30), name
 
 
 def test_storage_nets_are_the_same_in_every_variant():

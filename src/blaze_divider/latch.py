@@ -5,15 +5,22 @@ from dataclasses import dataclass, fields
 
 from .circuit import Circuit
 
-# Provisional device widths in um, fixed later by the sizing sweep. The canvas
-# states the greatest widths that one column holds (0.81 um NMOS, 1.57 um PMOS),
-# and the upper PMOS and the parallel one together count as one PMOS there.
+# Device widths in um. The canvas states the greatest widths that one column
+# holds (0.81 um NMOS, 1.57 um PMOS), and the upper PMOS and the parallel one
+# together count as one PMOS there.
 BASE_WIDTHS = {
     "input_n": 0.76, "input_p": 0.76,
     "upper_n": 0.76, "upper_p": 0.76,
     "feedback_n": 0.76, "feedback_p": 0.76,
 }
-PARALLEL_PMOS_WIDTH = 0.76
+# The sizing sweep fills the column with the parallel PMOS
+PARALLEL_PMOS_WIDTH = 0.81
+
+# The stacked NMOS puts a third device in the pull-down of x, so the stack and
+# its clocked NMOS take their own sizes. A second finger of the stack is a
+# second stack in parallel, with its own inner node PREFIX_fsb.
+STACKED_SIZES = {"stack_n": 0.81, "stack_fingers": 2, "clocked_n": 0.81}
+STACK_FINGERS = (1, 2)
 
 RATIOS = (1.0, 1.5, 2.0)
 STEPS = ("lower_pmos_ratio", "split_feedback", "parallel_pmos", "stacked_nmos")
@@ -72,14 +79,22 @@ class LatchSpec:
 
 
 def add_latch(circuit: Circuit, prefix: str, spec: LatchSpec, data: str,
-              open_n: str, open_p: str):
+              open_n: str, open_p: str, sizes: dict = None):
     """Add one static latch: transmission gate, upper inverter, clocked feedback.
 
     The latch is transparent while open_n is high (and open_p low). Its nodes
     are PREFIX_x, the latch input, and PREFIX_y, the upper inverter output.
+    sizes replaces entries of BASE_WIDTHS and STACKED_SIZES, for the sizing
+    sweep.
     """
     x, y = f"{prefix}_x", f"{prefix}_y"
-    widths = BASE_WIDTHS
+    widths = {**BASE_WIDTHS, **STACKED_SIZES}
+    unknown = sorted(set(sizes or {}) - set(widths))
+    if unknown:
+        raise ValueError(f"unknown size {', '.join(unknown)}; the sizes are {', '.join(widths)}")
+    widths.update(sizes or {})
+    if widths["stack_fingers"] not in STACK_FINGERS:
+        raise ValueError(f"stack_fingers is {widths['stack_fingers']}, not one of {STACK_FINGERS}")
     feedback_p = round(widths["feedback_p"] * spec.lower_pmos_ratio, 3)
 
     # input transmission gate
@@ -107,10 +122,13 @@ def add_latch(circuit: Circuit, prefix: str, spec: LatchSpec, data: str,
         inner_n, inner_p = f"{prefix}_fn", f"{prefix}_fp"
     circuit.pmos(f"{prefix}_fb_p", inner_p, y, "VDD", feedback_p)
     circuit.pmos(f"{prefix}_fc_p", x, open_n, inner_p, feedback_p)
-    circuit.nmos(f"{prefix}_fc_n", x, open_p, inner_n, widths["feedback_n"])
     if spec.stacked_nmos:
-        circuit.nmos(f"{prefix}_fb_n", inner_n, y, f"{prefix}_fs", widths["feedback_n"])
-        circuit.nmos(f"{prefix}_fb_n2", f"{prefix}_fs", y, "VSS", widths["feedback_n"])
+        circuit.nmos(f"{prefix}_fc_n", x, open_p, inner_n, widths["clocked_n"])
+        for finger in ("", "b")[:widths["stack_fingers"]]:
+            inner = f"{prefix}_fs{finger}"
+            circuit.nmos(f"{prefix}_fb_n{finger}", inner_n, y, inner, widths["stack_n"])
+            circuit.nmos(f"{prefix}_fb_n2{finger}", inner, y, "VSS", widths["stack_n"])
     else:
+        circuit.nmos(f"{prefix}_fc_n", x, open_p, inner_n, widths["feedback_n"])
         circuit.nmos(f"{prefix}_fb_n", inner_n, y, "VSS", widths["feedback_n"])
     return x, y

@@ -30,18 +30,22 @@ class FillLayout(StdCellT):
         canvas = fab.canvas
         self.set_width(width=sites * canvas._cell_horplacement_grid)
 
-        # implants under the rails; the kit draws only pSD, so nimplant is None
+        # Implants under the rails; the kit draws only pSD, so nimplant is None.
+        # The band is as tall as a rail tap's implant, because a lower one left a
+        # 0.30 um notch between two taps' implants across a one-site fill.
         height = canvas._cell_height
-        for implant, bottom in (
-            (canvas._pimplant, 0.0),
-            (canvas._nimplant, None),
+        tap_top = (0.5 * canvas._min_active_space + canvas._ac_canvas._actcont_width
+                   + canvas._min_active_pimplant_enc.wide().max())
+        for implant, bottom, top in (
+            (canvas._pimplant, 0.0, tap_top),
+            (canvas._nimplant, None, height),
         ):
             if implant is None:
                 continue
             if bottom is None:
                 bottom = height - implant.min_width
             self.layouter.add_portless(prim=implant, shape=geometry.Rect(
-                left=0.0, right=self.width, bottom=bottom, top=bottom + implant.min_width,
+                left=0.0, right=self.width, bottom=bottom, top=max(top, bottom + implant.min_width),
             ))
 
 

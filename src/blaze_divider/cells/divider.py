@@ -19,7 +19,7 @@ VARIANTS = {
 }
 
 
-def divider_circuit(name: str, spec: LatchSpec, canvas: Canvas) -> Circuit:
+def divider_circuit(name: str, spec: LatchSpec, canvas: Canvas, sizes: dict = None) -> Circuit:
     """Q toggles on each rising CLK edge; the master is open while CLK is low"""
     circuit = Circuit(name=name, ports=list(PORTS), length=canvas.gate_length,
                       width_bounds=canvas.width_bounds)
@@ -31,8 +31,8 @@ def divider_circuit(name: str, spec: LatchSpec, canvas: Canvas) -> Circuit:
     circuit.pmos("clkp_p", "clkp", "clkb", "VDD", CLOCK_WIDTHS["p"])
 
     # master takes Q while CLK is low, slave takes m_y while CLK is high
-    add_latch(circuit, "m", spec, data="Q", open_n="clkb", open_p="clkp")
-    add_latch(circuit, "s", spec, data="m_y", open_n="clkp", open_p="clkb")
+    add_latch(circuit, "m", spec, data="Q", open_n="clkb", open_p="clkp", sizes=sizes)
+    add_latch(circuit, "s", spec, data="m_y", open_n="clkp", open_p="clkb", sizes=sizes)
 
     # output inverter keeps the load off the storage nodes
     circuit.nmos("q_n", "Q", "s_y", "VSS", OUTPUT_WIDTHS["n"])

@@ -18,6 +18,40 @@ class DividerLayout(SizedCell):
         self.hardened = hardened
         super().__init__(name=name, fab=fab)
 
+    def _finger(self, prefix, gate_net, f_net, knot_f):
+        """The stack's second finger: columns after the VSS column and a Metal1 join.
+
+        Return the two gates, the columns (second stack, a second feedback
+        diffusion, a diffusion break and a supply column for the upper
+        inverter), the Metal1 row that joins the feedback node at knot_f, and
+        the Metal1 column of the second feedback diffusion.
+        """
+        ckt = self.circuit
+        fsb = ckt.new_net(name=f"{prefix}_fsb", external=False)
+        n2b = self.nmos(name=f"{prefix}_fb_n2b", net=gate_net, w_size="min")
+        nb = self.nmos(name=f"{prefix}_fb_nb", net=gate_net, w_size="min")
+        f2_nsd = self.signal_nsd(name=f"{prefix}f2_nsd", net=f_net, with_contact=True)
+        columns = [
+            self.activecolumn(name=f"col_{prefix}_fb2b", connect=False,
+                              elements=(n2b, self.vdd_sd(name=f"{prefix}fb2b_vdd")), left=()),
+            self.activecolumn(name=f"col_{prefix}fsb", connect=False, elements=(
+                self.signal_nsd(name=f"{prefix}fsb_nsd", net=fsb, with_contact=False),
+                self.vdd_sd(name=f"{prefix}fsb_vdd"),
+            ), left=()),
+            self.activecolumn(name=f"col_{prefix}_fbb", connect=False,
+                              elements=(nb, self.vdd_sd(name=f"{prefix}fbb_vdd")), left=()),
+            self.activecolumn(name=f"col_{prefix}f2", connect=False,
+                              elements=(f2_nsd, self.vdd_sd(name=f"{prefix}f2_vdd")), left=()),
+            self.activecolumn(name=f"{prefix}_fgap", connect=False, elements=(), left=()),
+            self.activecolumn(name=f"{prefix}_fvv", connect=False, elements=(
+                self.vss_sd(name=f"{prefix}_fvv_vss"), self.vdd_sd(name=f"{prefix}_fvv_vdd"),
+            ), left=()),
+        ]
+        knot_f2 = self.m1knot(name=f"{prefix}f2_knot", net=f_net)
+        column = self.m1column(name=f"{prefix}f2_m1col", elements=(f2_nsd, knot_f2))
+        row = self.m1row(name=f"{prefix}f_frow", elements=(knot_f, knot_f2))
+        return [n2b, nb], columns, row, column
+
     def build_generator(self):
         ckt = self.circuit
         hard = self.hardened
@@ -140,7 +174,8 @@ class DividerLayout(SizedCell):
             mx_hopl = pad(name="mx_hopl", net=m_x, left=col_m_fc)
             mx_hopcol_l = mcol(name="mx_hopcol_l", elements=(mx_hopl, mx_knota))
             col_mf = column("col_mf", mf_nsd, mf_psd, left=(mx_hopcol_l,))
-            mf_m1col = mcol(name="mf_m1col", elements=(mf_nsd, mf_psd))
+            mf_knot = knot(name="mf_knot", net=m_f)
+            mf_m1col = mcol(name="mf_m1col", elements=(mf_nsd, mf_knot, mf_psd))
             mx_hopr = pad(name="mx_hopr", net=m_x, left=(mf_m1col,))
             mx_hopcol_r = mcol(name="mx_hopcol_r", elements=(mx_hopr, mx_knotb))
             hop_rows.append(prow(name="mx_hop", elements=(mx_hopl, mx_hopr)))
@@ -157,24 +192,33 @@ class DividerLayout(SizedCell):
 
         # master feedback inverter, gate m_y
         col_m_fb = column("col_m_fb", m_fb_n, m_fb_p, left=fb_left)
-        my_npad = pad(name="my_npad", net=m_y, left=col_m_fb)
-        my_ppad = pad(name="my_ppad", net=m_y, left=col_m_fb)
-        m_fb_prow = prow(name="m_fb_prow", elements=(m_fb_p, my_ppad))
-        master_cols = [col_m_fb]
+        master_cols, after_vv2, f_rows = [col_m_fb], [], []
         if hard:
             m_fb_n2 = mos("m_fb_n2", m_y, "n")
             m_fs = net("m_fs")
             col_mfs = column("col_mfs", self.signal_nsd(name="mfs_nsd", net=m_fs, with_contact=False),
                              self.vdd_sd(name="mfs_vdd"))
-            col_m_fb2 = column("col_m_fb2", m_fb_n2, self.vdd_sd(name="mfb2_vdd"), left=(my_npad,))
+            col_m_fb2 = column("col_m_fb2", m_fb_n2, self.vdd_sd(name="mfb2_vdd"))
             master_cols += [col_mfs, col_m_fb2]
-            m_fb_nrow = prow(name="m_fb_nrow", elements=(m_fb_n, my_npad, m_fb_n2))
+
+            # The second stack mirrors the first about the VSS column, and its
+            # feedback node joins the first in Metal1 between the poly rows
+            extra, after_vv2, mf2_row, mf2_m1col = self._finger("m", m_y, m_f, mf_knot)
+            f_rows.append(mf2_row)
+            hop_cols.append(mf2_m1col)
+            my_npad = pad(name="my_npad", net=m_y, left=(after_vv2[2], mf2_m1col))
+            my_ppad = pad(name="my_ppad", net=m_y, left=(after_vv2[2], mf2_m1col))
+            m_fb_nrow = prow(name="m_fb_nrow", elements=(m_fb_n, m_fb_n2, *extra, my_npad))
         else:
+            my_npad = pad(name="my_npad", net=m_y, left=col_m_fb)
+            my_ppad = pad(name="my_ppad", net=m_y, left=col_m_fb)
             m_fb_nrow = prow(name="m_fb_nrow", elements=(m_fb_n, my_npad))
+        m_fb_prow = prow(name="m_fb_prow", elements=(m_fb_p, my_ppad))
 
         # master upper inverter, gate m_x
-        mx_npad = pad(name="mx_npad", net=m_x, left=(master_cols[-1], my_npad))
-        mx_ppad = pad(name="mx_ppad", net=m_x, left=(master_cols[-1], my_ppad))
+        m_last = after_vv2[2] if after_vv2 else master_cols[-1]
+        mx_npad = pad(name="mx_npad", net=m_x, left=(m_last, my_npad))
+        mx_ppad = pad(name="mx_ppad", net=m_x, left=(m_last, my_ppad))
         mx_m1col1 = mcol(name="mx_m1col1", elements=(mx_npad, mx_ppad, mx_knot2))
         m_up_nrow = prow(name="m_up_nrow", elements=(mx_npad, m_up_n))
         m_up_prow = prow(name="m_up_prow", elements=(mx_ppad, m_up_p))
@@ -223,7 +267,8 @@ class DividerLayout(SizedCell):
         slave_cols = []
         if hard:
             col_sf = column("col_sf", sf_nsd, sf_psd, left=(sx_m1col,))
-            sf_m1col = mcol(name="sf_m1col", elements=(sf_nsd, sf_psd))
+            sf_knot = knot(name="sf_knot", net=s_f)
+            sf_m1col = mcol(name="sf_m1col", elements=(sf_nsd, sf_knot, sf_psd))
             hop_cols_s = [sf_m1col]
         else:
             col_sf = column("col_sf", sf_nsd, sf_psd)
@@ -233,17 +278,22 @@ class DividerLayout(SizedCell):
 
         # s_y
         sy_knot0, sy_knot1 = knot(name="sy_knot0", net=s_y), knot(name="sy_knot1", net=s_y)
+        after_vv3 = []
         if hard:
             s_fb_n2 = mos("s_fb_n2", s_y, "n")
             s_fs = net("s_fs")
             col_sfs = column("col_sfs", self.signal_nsd(name="sfs_nsd", net=s_fs, with_contact=False),
                              self.vdd_sd(name="sfs_vdd"))
-            sy_npad = pad(name="sy_npad", net=s_y, left=(sx_m1col, clkb_npad2, col_s_fb))
-            col_s_fb2 = column("col_s_fb2", s_fb_n2, self.vdd_sd(name="sfb2_vdd"), left=(sy_npad,))
+            col_s_fb2 = column("col_s_fb2", s_fb_n2, self.vdd_sd(name="sfb2_vdd"))
             slave_cols += [col_sfs, col_s_fb2]
-            s_fb_nrow = prow(name="s_fb_nrow", elements=(s_fb_n, sy_npad, s_fb_n2))
-            sy_ppad = pad(name="sy_ppad", net=s_y, left=(sx_m1col, clkb_pad2, col_s_fb))
-            sy_rpad = pad(name="sy_rpad", net=s_y, left=(sx_m1col, col_s_fb))
+            extra, after_vv3, sf2_row, sf2_m1col = self._finger("s", s_y, s_f, sf_knot)
+            f_rows.append(sf2_row)
+            hop_cols_s.append(sf2_m1col)
+            last = (after_vv3[2], sf2_m1col)
+            sy_npad = pad(name="sy_npad", net=s_y, left=(sx_m1col, clkb_npad2, *last))
+            s_fb_nrow = prow(name="s_fb_nrow", elements=(s_fb_n, s_fb_n2, *extra, sy_npad))
+            sy_ppad = pad(name="sy_ppad", net=s_y, left=(sx_m1col, clkb_pad2, *last))
+            sy_rpad = pad(name="sy_rpad", net=s_y, left=(sx_m1col, *last))
         else:
             sy_npad = pad(name="sy_npad", net=s_y, left=(sx_m1col, clkb_npad2, col_s_fc))
             sy_ppad = pad(name="sy_ppad", net=s_y, left=(sx_m1col, clkb_pad2, col_s_fc))
@@ -264,8 +314,9 @@ class DividerLayout(SizedCell):
             activecolumns=(
                 col_clkb_sd, col_clkb, supply("vv0"), col_clkp, col_clkp_sd, gap,
                 supply("vv1"), col_q, col_q_sd, col_m_in, col_mx_sd, col_m_fc, col_mf,
-                *master_cols, supply("vv2"), col_m_up, col_my_sd, col_s_in, col_sx_sd,
-                col_s_fc, col_sf, *slave_cols, supply("vv3"), col_s_up, col_sy_sd,
+                *master_cols, supply("vv2"), *after_vv2, col_m_up, col_my_sd, col_s_in,
+                col_sx_sd, col_s_fc, col_sf, *slave_cols, supply("vv3"), *after_vv3, col_s_up,
+                col_sy_sd,
             ),
             polyrows=(
                 self.multipolyrow(name="prow0", rows=(
@@ -283,6 +334,7 @@ class DividerLayout(SizedCell):
                 self.multim1row(name="nsdrow", rows=(mx_nsdrow, my_nsdrow, sx_nsdrow)),
                 self.multim1row(name="nsdrowmax", rows=sy_nsdrow),
                 clkp_m1row.multim1row,
+                *([self.multim1row(name="fm1row", rows=tuple(f_rows))] if f_rows else []),
                 self.multim1row(name="pm1row", rows=(clkp_pm1row0, clkp_pm1row1)),
                 self.multim1row(name="psdrow", rows=(*mx_psdrows, sx_psdrow)),
                 self.multim1row(name="psdrowmax", rows=sy_psdrow),

@@ -1,0 +1,1 @@
+"""Critical charge of storage nodes"""

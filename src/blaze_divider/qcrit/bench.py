@@ -1,0 +1,176 @@
+"""Critical-charge bench of the divide-by-2 family"""
+
+import argparse
+import csv
+import os
+import sys
+from pathlib import Path
+
+from . import divider, search
+from .ngspice import SimulationError
+from .run import Job, run_all, workers
+
+PLAIN = "bd33_div2_1"
+HARDENED = ("bd33_div2h10_1", "bd33_div2h15_1", "bd33_div2h20_1")
+PULSE_NAMES = ("study", "dexp")
+COLUMNS = ("corner", "cell", "node", "compared", "q", "clk", "level", "pulse",
+           "low_fc", "high_fc", "runs", "start_fc")
+
+
+def tag(cell: str) -> str:
+    """Short name of a hardened cell in figure names, such as h15"""
+    return cell.removeprefix("bd33_div2").removesuffix("_1")
+
+
+def plain_jobs(netlist, header, vdd, folder, pulses, nodes_for):
+    jobs = []
+    for clk in (1, 0):
+        for node in nodes_for(PLAIN, clk):
+            for state in divider.states_of(node):
+                for pulse in pulses:
+                    jobs.append(Job(netlist, header, vdd, PLAIN, node, state, pulse,
+                                    str(folder / f"{PLAIN}_{node}_q{state[0]}c{state[1]}_{pulse}")))
+    return jobs
+
+
+def hardened_jobs(netlist, header, vdd, folder, pulses, nodes_for, plain):
+    jobs = []
+    for cell in HARDENED:
+        for clk in (1, 0):
+            for node in nodes_for(cell, clk):
+                for state in divider.states_of(node):
+                    for pulse in pulses:
+                        reference = plain[(PLAIN, divider.compared(node), state, pulse)]
+                        jobs.append(Job(netlist, header, vdd, cell, node, state, pulse,
+                                        str(folder / f"{cell}_{node}_q{state[0]}c{state[1]}_{pulse}"),
+                                        start=search.start_above(reference)))
+    return jobs
+
+
+def open_jobs(netlist, header, vdd, folder, pulses, nodes_for):
+    """The open latch's nodes in every state, for the report only"""
+    jobs = []
+    for cell in (PLAIN, *HARDENED):
+        for q, clk in divider.STATES:
+            for node in nodes_for(cell, 1 - clk):
+                for pulse in pulses:
+                    jobs.append(Job(netlist, header, vdd, cell, node, (q, clk), pulse,
+                                    str(folder / f"open_{cell}_{node}_q{q}c{clk}_{pulse}")))
+    return jobs
+
+
+def margins(results: dict, pulses) -> dict:
+    """(cell, node) -> least margin over states and pulses, None where not compared"""
+    found = {}
+    for cell in HARDENED:
+        keys = sorted({(c, node) for c, node, _, _ in results if c == cell})
+        for _, node in keys:
+            values = []
+            for state in divider.states_of(node):
+                for pulse in pulses:
+                    plain = results[(PLAIN, divider.compared(node), state, pulse)]
+                    values.append(search.margin(results[(cell, node, state, pulse)], plain))
+            found[(cell, node)] = search.least(values)
+    return found
+
+
+def write_csv(path: Path, corner: str, results: dict, starts: dict):
+    """Every bracket, one row each"""
+    with open(path, "w", newline="") as stream:
+        writer = csv.writer(stream)
+        writer.writerow(COLUMNS)
+        for (cell, node, state, pulse), bracket in results.items():
+            q, clk = state
+            writer.writerow([
+                corner, cell, node, divider.compared(node) if cell != PLAIN else node, q, clk,
+                divider.levels(q, clk)[node], pulse, f"{bracket.low:.4f}",
+                "above" if bracket.censored else f"{bracket.high:.4f}", bracket.runs,
+                "" if starts.get((cell, node, state, pulse)) is None else f"{starts[(cell, node, state, pulse)]:.4f}",
+            ])
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(
+        prog="python -m blaze_divider.qcrit.bench",
+        description="Strike every storage node of the divide-by-2 cells in the states in which "
+                    "it stores, and print each hardened node's least margin over plain.")
+    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"),
+                        help="the cells' netlists (default $SIGNOFF_NETLIST)")
+    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"),
+                        help="models, temperature and vdd (default $SIGNOFF_HEADER)")
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"),
+                        help="run folder (default $SIGNOFF_DIR)")
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER"))
+    parser.add_argument("--vdd", type=float, default=os.environ.get("SIGNOFF_VDD"))
+    parser.add_argument("--corners", type=int, default=2,
+                        help="corners that run at once, which share the cores (default 2)")
+    parser.add_argument("--pulses", default=",".join(PULSE_NAMES))
+    parser.add_argument("--own", action="store_true",
+                        help="take the corner's models and vdd from signoff/bd33.limits.toml, outside signoff")
+    parser.add_argument("--all", action="store_true",
+                        help="also strike the open latch's nodes, which have no pass mark")
+    args = parser.parse_args(argv)
+
+    if args.own and args.corner:
+        try:
+            header_text, args.vdd = divider.own_header(args.corner)
+        except KeyError:
+            print(f"qcrit: no corner {args.corner} in the limits", file=sys.stderr)
+            return 2
+        args.header = str(Path(args.dir) / "header.spice") if args.dir else None
+        if args.header:
+            Path(args.dir).mkdir(parents=True, exist_ok=True)
+            Path(args.header).write_text(header_text)
+
+    missing = [name for name in ("netlist", "header", "dir", "corner", "vdd") if getattr(args, name) in (None, "")]
+    if missing:
+        print(f"qcrit: no {', '.join(missing)}; run under signoff or give them", file=sys.stderr)
+        return 2
+    pulses = [name for name in args.pulses.split(",") if name]
+    unknown = [name for name in pulses if name not in PULSE_NAMES]
+    if unknown or not pulses:
+        print(f"qcrit: unknown pulse {', '.join(unknown) or '(none)'}; the pulses are {', '.join(PULSE_NAMES)}", file=sys.stderr)
+        return 2
+
+    netlist, folder = Path(args.netlist), Path(args.dir)
+    header = Path(args.header).read_text()
+    text = netlist.read_text()
+
+    def nodes_for(cell, clk):
+        return divider.storage_nodes(text, cell, clk)
+
+    size = workers(args.corners)
+    print(f"qcrit: {args.corner}, {size} workers", file=sys.stderr)
+
+    def progress(job, bracket):
+        print(f"qcrit: {args.corner} {job.cell} {job.node} Q={job.state[0]} CLK={job.state[1]} "
+              f"{job.pulse}: {bracket} in {bracket.runs} runs", file=sys.stderr)
+
+    try:
+        first = plain_jobs(netlist, header, args.vdd, folder / "runs", pulses, nodes_for)
+        results = run_all(first, size, progress)
+        second = hardened_jobs(netlist, header, args.vdd, folder / "runs", pulses, nodes_for, results)
+        results |= run_all(second, size, progress)
+        opened = run_all(open_jobs(netlist, header, args.vdd, folder / "runs", pulses, nodes_for),
+                         size, progress) if args.all else {}
+    except (SimulationError, search.SearchError, ValueError) as error:
+        print(f"qcrit: the bench failed: {error}", file=sys.stderr)
+        return 1
+
+    starts = {job.key: job.start for job in second}
+    write_csv(folder / "qcrit_div2.csv", args.corner, results, starts)
+    if args.all:
+        write_csv(folder / "qcrit_div2_open.csv", args.corner, opened, {})
+    runs = sum(bracket.runs for bracket in (*results.values(), *opened.values()))
+    print(f"qcrit: {args.corner}: {len(results)} searches, {runs} runs", file=sys.stderr)
+    print(f"runs = {runs}")
+    for (cell, node), value in margins(results, pulses).items():
+        if value is None:
+            print(f"qcrit: {tag(cell)} {node} is above {search.CEILING:g} fC in both cells: not compared", file=sys.stderr)
+            continue
+        print(f"{tag(cell)}_{node} = {value:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

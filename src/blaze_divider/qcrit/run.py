@@ -1,0 +1,59 @@
+"""Searches fanned out over a process pool"""
+
+import os
+from concurrent.futures import ProcessPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import divider, search, strike
+
+
+@dataclass(frozen=True)
+class Job:
+    """One search: a node of a cell in a state, struck with one pulse"""
+
+    netlist: str
+    header: str
+    vdd: float
+    cell: str
+    node: str
+    state: tuple
+    pulse: str
+    folder: str
+    start: float = None
+    corner: str = ""
+
+    @property
+    def key(self) -> tuple:
+        return (self.cell, self.node, self.state, self.pulse) + ((self.corner,) if self.corner else ())
+
+
+def run_one(job: Job):
+    """Bracket one node; return the job and its bracket"""
+    target = divider.target(Path(job.netlist), job.header, job.cell, job.node, job.state, job.vdd)
+    with strike.Striker(target, job.pulse, Path(job.folder)) as striker:
+        bracket = search.search(striker.flips, start=job.start)
+    return job, bracket
+
+
+def workers(corners: int = 1) -> int:
+    """Pool size: the cores this process may use, shared by the corners that run at once"""
+    return max(1, len(os.sched_getaffinity(0)) // max(1, corners))
+
+
+def run_all(jobs: list, size: int, report=None) -> dict:
+    """Run every job; any failed search stops the lot"""
+    results = {}
+    if size == 1:
+        for job in jobs:
+            done, bracket = run_one(job)
+            results[done.key] = bracket
+            if report:
+                report(done, bracket)
+        return results
+    with ProcessPoolExecutor(max_workers=size) as pool:
+        for done, bracket in pool.map(run_one, jobs):
+            results[done.key] = bracket
+            if report:
+                report(done, bracket)
+    return results

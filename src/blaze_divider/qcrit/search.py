@@ -1,0 +1,105 @@
+"""Bracket search for the least charge that flips a node"""
+
+import math
+from dataclasses import dataclass
+
+FIRST_UPPER = 200.0  # fC
+CEILING = 2000.0  # fC
+RUN_LIMIT = 40  # runs of one search, controls included
+ABOVE = math.inf
+
+
+class SearchError(Exception):
+    """The search cannot give a bracket"""
+
+
+class NoHold(SearchError):
+    """The node flips with no strike, so its state was never set"""
+
+
+@dataclass(frozen=True)
+class Bracket:
+    """low held and high flipped, in fC; high is ABOVE when nothing up to the ceiling flipped"""
+
+    low: float
+    high: float
+    runs: int = 0
+
+    @property
+    def censored(self) -> bool:
+        return self.high == ABOVE
+
+    def __str__(self):
+        if self.censored:
+            return f"above {self.low:g} fC"
+        return f"{self.low:.2f} to {self.high:.2f} fC"
+
+
+def resolution(low: float) -> float:
+    """A search stops once its bracket is narrower than this"""
+    return max(0.2, 0.01 * low)
+
+
+def start_above(plain: Bracket) -> float:
+    """The hardened node's first charge, just above the plain node's upper end"""
+    if plain.censored:
+        return CEILING
+    return plain.high + resolution(plain.high)
+
+
+def search(flips, start: float = None, limit: int = RUN_LIMIT) -> Bracket:
+    """Bracket the least charge for which flips(charge) is True.
+
+    With no start, the bracket begins at [0, FIRST_UPPER] and doubles its upper
+    end up to CEILING. With a start, the first strike is at start.
+    """
+    runs = 0
+
+    def run(charge):
+        nonlocal runs
+        if runs >= limit:
+            raise SearchError(f"the search took more than {limit} runs")
+        runs += 1
+        return flips(charge)
+
+    # Control: with no strike the state must hold
+    if run(0.0):
+        raise NoHold("the node flipped with no strike")
+
+    # Find an upper end that flips
+    low, high = 0.0, FIRST_UPPER if start is None else min(start, CEILING)
+    if high <= 0:
+        raise SearchError(f"the first charge {high} fC is not above 0")
+    while not run(high):
+        low = high
+        if high >= CEILING:
+            return Bracket(low, ABOVE, runs)
+        high = min(high * 2, CEILING)
+
+    # Halve down to the resolution
+    while high - low >= resolution(low):
+        middle = (low + high) / 2
+        if run(middle):
+            high = middle
+        else:
+            low = middle
+    return Bracket(low, high, runs)
+
+
+def margin(hardened: Bracket, plain: Bracket):
+    """Hardened lower end minus plain upper end in fC, or None where both are censored"""
+    if hardened.censored and plain.censored:
+        return None
+    if plain.censored:
+        return hardened.low - plain.low
+    return hardened.low - plain.high
+
+
+def least(margins):
+    """The least of several margins; None, not compared, wins over any number"""
+    margins = list(margins)
+    if not margins:
+        raise SearchError("there is no margin to pick from")
+    if any(value is None for value in margins):
+        return None
+    return min(margins)

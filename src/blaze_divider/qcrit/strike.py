@@ -1,0 +1,115 @@
+"""One node struck in one state, run after run in one ngspice process"""
+
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from .ngspice import Session, SimulationError, number, prepare
+from .pulses import PULSES
+
+STRIKE = 1e-9  # s after the start of the run, with the state set by .ic
+READ = 2e-9  # s after the strike
+BEFORE = 10e-12  # s before the strike, where the set-up is checked
+MAX_STEP = "20p"
+
+
+class SetupError(SimulationError):
+    """The state read before the strike is not the one asked for"""
+
+
+class Undecided(SimulationError):
+    """A latch reads the same level on both of its nodes"""
+
+
+@dataclass
+class Target:
+    """A node to strike, the state around it, and the nets that show that state"""
+
+    name: str
+    circuit: str  # deck lines: includes, sources and instances
+    struck: str  # node path, such as xdut.m_y
+    expected: dict  # node path -> 0 or 1
+    vdd: float
+    supply: str = "VDD"
+    ground: str = "VSS"
+    pairs: list = field(default_factory=list)  # (x, y) paths that must differ
+
+    @property
+    def level(self) -> int:
+        return self.expected[self.struck]
+
+
+def deck(target: Target, pulse: str) -> str:
+    """The deck: circuit, unit pulse, strike source and initial conditions"""
+    shape = PULSES[pulse].pwl(STRIKE)
+
+    # A node at 1 is struck as an NMOS drain, a node at 0 as a PMOS drain
+    if target.level:
+        ends = f"{target.struck} {target.ground}"
+    else:
+        ends = f"{target.supply} {target.struck}"
+    held = " ".join(f"v({node})={target.vdd * level:g}" for node, level in target.expected.items())
+    return "\n".join([
+        f"* strike {target.name} {pulse}",
+        target.circuit,
+        "vcharge charge 0 0",
+        f"vshape shape 0 pwl({shape})",
+        f"bstrike {ends} i=1e-6*v(charge)*v(shape)",
+        f".ic {held}",
+        ".end",
+        "",
+    ])
+
+
+def _label(node: str) -> str:
+    return node.replace(".", "_").lower()
+
+
+class Striker:
+    """Strike one target with one pulse at any charge, in one ngspice process"""
+
+    def __init__(self, target: Target, pulse: str, folder: Path):
+        self.target, self.pulse = target, pulse
+        prepare(folder)
+        path = Path(folder) / "strike.sp"
+        path.write_text(deck(target, pulse))
+        self.session = Session(path)
+        self.runs = 0
+
+    def levels(self, charge: float) -> tuple:
+        """Volts on every expected net before the strike and at the read-out"""
+        self.runs += 1
+        before, after = STRIKE - BEFORE, STRIKE + READ
+        commands = [f"alter vcharge dc={charge:.6g}", f"tran {MAX_STEP} {after * 1e9:g}n"]
+        for node in self.target.expected:
+            commands.append(f"meas tran b_{_label(node)} find v({node}) at={before * 1e9:g}n")
+            commands.append(f"meas tran a_{_label(node)} find v({node}) at={after * 1e9:g}n")
+        values = self.session.ask(commands)
+        read = {}
+        for node in self.target.expected:
+            read[node] = (number(values, f"b_{_label(node)}"), number(values, f"a_{_label(node)}"))
+        return read
+
+    def flips(self, charge: float) -> bool:
+        """Whether this charge leaves any expected net in the other state"""
+        read = self.levels(charge)
+        half = self.target.vdd / 2
+        for node, level in self.target.expected.items():
+            if (read[node][0] > half) != bool(level):
+                raise SetupError(
+                    f"{self.target.name}: {node} reads {read[node][0]:.3f} V before the strike, "
+                    f"but the state needs {level}")
+        for x, y in self.target.pairs:
+            if (read[x][1] > half) == (read[y][1] > half):
+                raise Undecided(
+                    f"{self.target.name}: {x} and {y} both read {read[x][1]:.3f} and "
+                    f"{read[y][1]:.3f} V at {charge:.3f} fC")
+        return any((read[node][1] > half) != bool(level) for node, level in self.target.expected.items())
+
+    def close(self):
+        self.session.close()
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exception):
+        self.close()

@@ -1,0 +1,83 @@
+"""Critical-charge report"""
+
+import csv
+import json
+
+import pytest
+
+from blaze_divider import report
+from blaze_divider.qcrit.bench import COLUMNS, HARDENED, PLAIN
+from blaze_divider.qcrit.divider import levels, states_of
+
+NODES = {PLAIN: ("m_x", "m_y", "s_x", "s_y")}
+NODES |= {cell: ("m_x", "m_y", "m_f", "s_x", "s_y", "s_f") for cell in HARDENED}
+
+
+def write_run(folder, weak=None, drop=None, garble=False):
+    """A signoff run folder with its figures and a bench CSV at each corner"""
+    figures = {f"{cell}.area_um2": 74.19 if cell == PLAIN else 96.77 for cell in NODES}
+    (folder / "report.json").write_text(json.dumps({"figures": figures}))
+    for corner in report.CORNERS:
+        path = folder / "spec" / report.BENCH / corner / f"{report.BENCH}.csv"
+        path.parent.mkdir(parents=True)
+        with open(path, "w", newline="") as stream:
+            writer = csv.writer(stream)
+            writer.writerow(COLUMNS)
+            for cell, nodes in NODES.items():
+                for node in nodes:
+                    for state in states_of(node):
+                        for pulse in report.PULSES:
+                            low = 50.0 if cell == PLAIN else 60.0
+                            if weak == (corner, cell, node, state, pulse):
+                                low = 45.0
+                            if drop == (corner, cell, node, state, pulse):
+                                continue
+                            q, clk = state
+                            writer.writerow([corner, cell, node, node, q, clk, levels(q, clk)[node], pulse,
+                                             low, low + 0.5, 10, ""])
+            if garble:
+                writer.writerow([corner, PLAIN, "m_x", "m_x", 0, 1, 1, "study", "many", "more", 10, ""])
+    return folder
+
+
+def test_report_lists_every_bracket(tmp_path):
+    figures, brackets = report.read_run(write_run(tmp_path))
+    page = report.text(figures, brackets)
+    print(page[:400])
+    assert "74.19" in page and "96.77" in page
+    assert page.count("50.0-50.5") == 2 * 2 * 2 * 6  # corners, states, pulses, rows per corner and state
+    assert "+9.5" in page
+
+
+@pytest.mark.parametrize("pulse", ["study", "dexp"])
+def test_report_takes_the_least_margin_and_weakest_node(tmp_path, pulse):
+    weak = ("slow", HARDENED[2], "s_y", (1, 0), pulse)
+    _, brackets = report.read_run(write_run(tmp_path, weak=weak))
+    margins = report.corner_margins(brackets)
+    assert margins[("slow", HARDENED[2], "s_y")] == pytest.approx(45.0 - 50.5)
+    assert margins[("typ", HARDENED[2], "s_y")] == pytest.approx(60.0 - 50.5)
+    assert report.weakest(brackets)[("slow", HARDENED[2])] == (45.0, "s_y", (1, 0), pulse)
+
+
+def test_missing_csv_fails(tmp_path):
+    write_run(tmp_path)
+    (tmp_path / "spec" / report.BENCH / "slow" / f"{report.BENCH}.csv").unlink()
+    with pytest.raises(report.ReportError):
+        report.read_run(tmp_path)
+
+
+def test_garbled_csv_fails(tmp_path):
+    with pytest.raises(report.ReportError, match="garbled"):
+        report.read_run(write_run(tmp_path, garble=True))
+
+
+def test_missing_bracket_fails(tmp_path):
+    _, brackets = report.read_run(write_run(tmp_path, drop=("typ", PLAIN, "m_x", (0, 1), "dexp")))
+    with pytest.raises(report.ReportError):
+        report.text({}, brackets)
+
+
+def test_missing_figures_fail(tmp_path):
+    write_run(tmp_path)
+    (tmp_path / "report.json").write_text("{")
+    assert report.main(["--run", str(tmp_path), "--out", str(tmp_path / "qcrit.rst")]) == 1
