@@ -45,8 +45,8 @@ Findings of the design review
    * - R6. A hardened node can lose to the plain node at the slow corner
      - When y stores 1 and is struck, the wider feedback PMOS and the split transmission gate speed the pull-up of x that completes the upset, and with sizes chosen by habit h15 and h20 fell below plain at the slow corner.
      - high
-     - A schematic sizing sweep fixes the base widths and ``parallel_pmos_width`` before the layout is final, with a target of 5% over plain at both corners. The widths are provisional now, one line each in ``blaze_divider.latch``. The planted fault targets a row that passes on a clean copy.
-     - planned: the sizing sweep (``doc/sizing.rst``) and the divide-by-2 Qcrit spec rows at both corners.
+     - A schematic sizing sweep set the hardened latch's own sizes (parallel PMOS, stacked NMOS, its fingers and the clocked NMOS) against a target of 5% over plain at both corners. After extraction one stack still left ``s_x`` below plain, so the stack is drawn twice. The planted fault targets ``qcrit_h15_m_y``, which passes on a clean copy.
+     - The sizing sweep (``doc/sizing.rst``) and the 18 Qcrit spec rows, which all pass at both corners. The fault ``no_parallel_pmos`` is not caught: its row keeps 9.2 fC of margin at slow without the parallel PMOS, so it stands in ``signoff/pending``.
    * - R7. MODOUT gives 4 or 6, and nothing checks the ratio
      - The same fault as R1, found independently.
      - high
@@ -56,12 +56,12 @@ Findings of the design review
      - With CLK low a TSPC node floats, and an operating point settles it near the other level, so the bench would strike a cell that has already flipped.
      - medium
      - States are set by clocking or by ``.ic`` held through the operating point, the strike comes 1 ns after the last edge, and a control run with no strike must hold the state.
-     - planned: the Qcrit bench and its unit tests (a node that flips with no charge fails the bench), and ``make qcrit-all`` for the TSPC nodes.
+     - ``tests/test_strike.py`` (a node that discharges with no strike fails its control, and a node held away from its state fails the set-up check) and the divide-by-2 Qcrit bench, which sets each state with ``.ic``. planned: ``make qcrit-all`` for the TSPC nodes.
    * - R9. The search has no defined result at its ends
      - A plain node that already reads the other state gets a near-zero bracket that every hardened node beats, two nodes censored at 2,000 fC give an undefined margin that could print as 0 and pass, and a 2/3 stage read at OUT alone can hide a flipped end-of-cycle latch.
      - medium
      - A no-strike control that must hold, a read-out of every latch's storage nets, and defined outcomes for censored brackets, where two censored nodes are listed as open and never passed.
-     - planned: the unit tests of the Qcrit search (a node that flips at zero charge, one that never flips, and both orders of one censored and one finite bracket).
+     - ``tests/test_search.py`` (a node that flips at zero charge, one that never flips, both orders of one censored and one finite bracket, and two censored brackets, which give no margin) and the bench's read-out of every latch's storage nets.
    * - R10. The four (Q, CLK) states never reach the 2/3 stage's swallow cycle
      - With P and MODIN held at 0 the end-of-cycle latches store 0 in every state, so a strike that turns a divide-by-5 cycle into a divide-by-4 is never measured.
      - medium
@@ -71,12 +71,12 @@ Findings of the design review
      - Searching every node in every state from scratch takes about 115 core-minutes, and the two corners' commands hold both of signoff's core slots.
      - high
      - Only storage nodes in storing states run in CI, plain searches start from [0, 200] fC, hardened searches start above the plain bracket, every search stops at the larger of 0.2 fC and 1%, one bench runs per family, and the process pool is sized by cores over corners.
-     - planned: the Qcrit benches' run counts in the CI log, and the measured 2-core CI run.
+     - The divide-by-2 bench's run count at each corner in the CI log (about 900). planned: the 2/3 bench, and the 2-core CI run of the full plan.
    * - R12. The fault reruns the whole flow and the whole study
      - The fault's copy would run ``make`` in full, recharacterising and rerouting, and then a second full study.
      - high
      - The fault rebuilds with ``make cells extract`` only, targets one family's bench, and the Qcrit report is written from signoff's figures with no new simulation.
-     - planned: the ``no_parallel_pmos`` fault and its time in the CI log. The ``cells`` and ``extract`` targets that it will use exist now.
+     - The ``no_parallel_pmos`` fault, which rebuilds with ``make cells extract`` and runs only the row ``qcrit_h15_m_y``, and ``make report``, which reads signoff's figures. The fault is not caught (see R6).
    * - R13. Full setup and hold tables cost too much
      - Five by five constraint tables on the 2/3 stage need thousands of runs, about 150 core-minutes.
      - medium

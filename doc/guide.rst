@@ -43,7 +43,7 @@ Each signal pin is reachable from two Metal2 tracks, so a pin is not lost when t
 
 The NWell and the thick-oxide marker reach past the outline. The outline shape alone gives a cell's size, and the LEF abstracts take SIZE and ORIGIN from it.
 
-The rail taps of every divider and of the tap cell run the full width of the cell, so abutted cells join their taps as well as their rails. The fill cells contain no diffusion, so they need no tie, and they carry the wells and the tap implant under the rails so that a neighbour's tap stays enclosed. The tap rule is much tighter than the kit's latch-up rule (LU.a allows 20 um) because latch-up from a heavy ion is a real hazard where these cells fly. It costs no extra cells inside a row, but you must place ``bd33_tap_1`` at both ends of every row.
+The rail taps of every divider and of the tap cell run the full width of the cell, so abutted cells join their taps as well as their rails. The fill cells contain no diffusion, so they need no tie, and they carry the wells and the tap implant under the rails so that a neighbour's tap stays enclosed. That implant is as tall as the tap's, because a lower band left a 0.30 um notch between two taps' implants across ``bd33_fill_1``. The tap rule is much tighter than the kit's latch-up rule (LU.a allows 20 um) because latch-up from a heavy ion is a real hazard where these cells fly. It costs no extra cells inside a row, but you must place ``bd33_tap_1`` at both ends of every row.
 
 Placing the cells
 -----------------
@@ -148,7 +148,7 @@ Every cell also has the supply ports VDD and VSS.
 
 The four dividers have the same ports and function, so you can exchange them in a netlist without other changes.
 
-The areas below are the figures ``CELL.area_um2`` of the sign-off run ``signoff run signoff/bd33.toml`` made on 2026-12-19 from the generator as committed with this guide.
+The areas below are the figures ``CELL.area_um2`` of the sign-off run ``signoff run signoff/bd33.toml`` made on 2026-12-20 from the generator as committed with this guide.
 
 .. list-table::
    :header-rows: 1
@@ -163,9 +163,9 @@ The areas below are the figures ``CELL.area_um2`` of the sign-off run ``signoff 
      - 23
      - 74.19
    * - ``bd33_div2h10_1``, ``bd33_div2h15_1``, ``bd33_div2h20_1``
-     - 14.40
-     - 30
-     - 96.77
+     - 18.72
+     - 39
+     - 125.80
    * - ``bd33_tap_1``, ``bd33_fill_1``
      - 0.48
      - 1
@@ -179,7 +179,7 @@ The areas below are the figures ``CELL.area_um2`` of the sign-off run ``signoff 
      - 4
      - 12.90
 
-A hardened divider is 30% larger than the plain one. The three hardened cells share one width, because the wider feedback PMOS devices fit the row's height without another column.
+A hardened divider is 70% larger than the plain one. Most of the difference is the stacked feedback NMOS, which is drawn as two stacks side by side in each latch (see The hardening steps). The three hardened cells share one width, because the wider feedback PMOS devices fit the row's height without another column.
 
 The divide-by-2 dividers
 ------------------------
@@ -214,8 +214,8 @@ The internal nets have the same names in every variant, so you can compare a har
    * - ``m_f``, ``s_f``
      - output of the split feedback inverter
      - ``split_feedback`` on
-   * - ``m_fs``, ``s_fs``
-     - node between the stacked feedback NMOS devices
+   * - ``m_fs``, ``s_fs``, ``m_fsb``, ``s_fsb``
+     - node between the stacked feedback NMOS devices, in the first and the second stack
      - ``stacked_nmos`` on
 
 The hardening steps
@@ -248,9 +248,79 @@ The hardening steps come from Improving Soft Error Tolerance of Flip-Flops in a 
 
 The plain cell has every step at its first value. The released hardened cells set all three switches and take the three ratios.
 
-In the layouts, the parallel PMOS is drawn as extra width of the upper inverter's PMOS, which is the same device electrically. LVS merges the two parallel devices of the schematic and compares their total width. The stacked NMOS is a device of its own, and the split feedback node joins its NMOS and PMOS drains in Metal1. The layouts come from c4m-flexcell's active-column generator on the bd33 canvas. Layouts exist for the plain and the fully hardened latches only. Any other combination is a schematic for the sizing study.
+In the layouts, the parallel PMOS is drawn as extra width of the upper inverter's PMOS, which is the same device electrically. LVS merges the two parallel devices of the schematic and compares their total width. The split feedback node joins its NMOS and PMOS drains in Metal1. The layouts come from c4m-flexcell's active-column generator on the bd33 canvas. Layouts exist for the plain and the fully hardened latches only. Any other combination is a schematic for the sizing study.
 
-The device widths are provisional. They are set in ``blaze_divider.latch`` (``BASE_WIDTHS`` and ``PARALLEL_PMOS_WIDTH``, one line each) and will be fixed by a schematic sizing sweep. The steps pull against each other on the upper inverter's node, because a wider feedback PMOS and the split transmission gate both speed the pull-up that completes an upset there, and only the parallel PMOS resists it. The plan's critical-charge bench does not exist yet. The only figures so far come from the strike probe of the second review (see the design review), which found ``s_x`` of ``bd33_div2h20_1`` no better than plain at the typical corner. Until the bench has run, do not assume that a hardened node beats the plain node of the same name.
+The widths are set in ``blaze_divider.latch``. The plain latch keeps 0.76 um for every device (``BASE_WIDTHS``). The hardened latch's own devices take the sizes that the sizing sweep chose (``doc/sizing.rst``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Size
+     - Value in the released hardened cells
+   * - ``parallel_pmos_width``
+     - 0.81 um, which fills the column with the 0.76 um upper PMOS
+   * - stacked NMOS (``stack_n``)
+     - 0.81 um for each device of the stack
+   * - stack fingers (``stack_fingers``)
+     - 2, so each latch has two stacks in parallel
+   * - clocked NMOS of the split feedback (``clocked_n``)
+     - 0.81 um
+
+The stacked NMOS puts a third device in series in the path that restores x to 0. With one stack, ``s_x`` of ``bd33_div2h10_1`` came out 1 to 5 fC below the plain node after extraction in the bench runs of 2026-12-20 made before the second stack was drawn, both at 0.76 um and at 0.81 um, even though the schematic sweep showed a gain at 0.81 um. The second stack restores that path, and every compared node now beats the plain one at both corners. The second stack sits on the far side of the latch's VSS column and shares its diffusion, and its feedback node joins the first in Metal1 between the poly rows. The schematic states the same two stacks, so LVS compares like with like.
+
+The steps pull against each other on the upper inverter's node. A wider feedback PMOS and the split transmission gate both speed the pull-up that completes an upset of y at 1, and only the parallel PMOS resists it. In the released cells y is not the weakest node, probably because it also carries the gates of both stacks. No run has isolated that cause.
+
+Critical charge
+---------------
+
+The critical charge (Qcrit) of a storage node is the least charge of a strike that leaves the divider in the other state. The project's bench ``qcrit_div2`` measures it on the extracted netlists of the four dividers at both corners, and signoff runs the bench once per corner. Each strike is a current pulse that carries exactly the charge Q.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 45 35
+
+   * - Pulse
+     - Current
+     - Parameters
+   * - study
+     - I(t) = Q * 2/(T*sqrt(pi)) * sqrt(t/T) * exp(-t/T)
+     - T = 50 ps, from Improving Soft Error Tolerance of Flip-Flops in a 130 nm Process, Section 4.3
+   * - dexp
+     - I(t) = Q/(tf - tr) * (exp(-t/tf) - exp(-t/tr))
+     - tr = 10 ps, tf = 50 ps
+
+A node at 1 is struck as an NMOS drain, with current from the node to VSS. A node at 0 is struck as a PMOS drain, with current from VDD into the node. Each node is struck in the two (Q, CLK) states in which its latch is opaque, so the master's ``m_x``, ``m_y`` and ``m_f`` are struck with CLK high and the slave's nets with CLK low. Every storage net is set with ``.ic`` and held through the operating point, CLK is held still, and the strike comes 1 ns after the start of the run. The state is read from every latch's storage nets 2 ns after the strike, and a run counts as a flip when any of them reads the other level.
+
+Each search first runs with no strike. The state must be there before the strike and must hold, or else the bench fails. A plain node's search starts from a bracket of 0 to 200 fC and doubles the upper end up to 2,000 fC until the node flips. A hardened node's search starts just above the plain node's upper bracket, so its first strike decides the pass mark. A search stops once its bracket is narrower than 0.2 fC or 1% of its lower end, whichever is larger. All runs of one search share one ngspice process with one thread, and the searches fan out over a pool whose size is the cores the bench may use divided by the two corners.
+
+The margin of a hardened node is its lower bracket minus the plain node's upper bracket, and signoff's spec rows ``qcrit_h10_m_x`` to ``qcrit_h20_s_f`` require the least margin over states and pulses to be above 0 at both corners. ``m_f`` and ``s_f`` are held against plain ``m_x`` and ``s_x``. A hardened node that does not flip at 2,000 fC beats every finite plain node. Where both nodes hold at 2,000 fC, the margin is not printed, so the row stays open and never passes.
+
+In the sign-off run of 2026-12-20, every one of the 18 rows passed at both corners. The least margin was 6.9 fC, on ``s_x`` of ``bd33_div2h10_1`` at the slow corner. The weakest node of every divider is ``s_x`` while it stores 1, struck with the double exponential.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Cell
+     - Weakest node at typ (fC)
+     - Weakest node at slow (fC)
+   * - ``bd33_div2_1``
+     - 33.6
+     - 27.9
+   * - ``bd33_div2h10_1``
+     - 42.4
+     - 35.1
+   * - ``bd33_div2h15_1``
+     - 51.2
+     - 42.4
+   * - ``bd33_div2h20_1``
+     - 59.2
+     - 49.3
+
+The figures are lower brackets. ``doc/qcrit.rst`` lists every bracket, plain beside hardened, with each cell's area. ``make report`` writes it from the last signoff run and simulates nothing, so run it after ``make test``. ``make qcrit-all`` runs the same bench outside signoff with the open latch's nodes too, which have no pass mark. ``make sizing`` reruns the sizing sweep on the schematics and writes ``doc/sizing.rst``.
+
+The bench does not cover every way to lose the divider's phase. A strike on the local clock nets, a strike on an open latch that reaches the next divider as a false edge, and a strike shortly before the clock edge are the subject of the planned phase-slip bench (see the design review, cases S1 to S3). Until that bench has run, a margin here holds only for a strike while CLK stands still.
 
 Generating a variant
 --------------------
@@ -261,11 +331,11 @@ Generating a variant
 
    python -m blaze_divider.generate --help
 
-Every device width must be at least the kit's 0.30 um and fit one active column of the row, which holds an NMOS of up to 0.81 um and a PMOS of up to 1.57 um. The upper PMOS and the parallel PMOS count as one device there, because the layout draws them as one, so ``parallel_pmos_width`` can be at most 0.81 um with today's 0.76 um upper PMOS. A device that needs more will be drawn as fingers in adjacent columns.
+Every device width must be at least the kit's 0.30 um and fit one active column of the row, which holds an NMOS of up to 0.81 um and a PMOS of up to 1.57 um. The upper PMOS and the parallel PMOS count as one device there, because the layout draws them as one, so ``parallel_pmos_width`` can be at most 0.81 um with today's 0.76 um upper PMOS. The stacked NMOS gets more width as a second stack in parallel, not as a wider device.
 
 The generator stops with a message and writes nothing on bad input. This happens for a ratio other than 1.0, 1.5 and 2.0, an unknown cell or step, a width past its bound or one that is no number, a study name that is a library cell's or not a plain cell name, a kit other than ihp-sg13g2, or a missing ``PDK_ROOT``. It lays out every cell and renders every view before it writes any file, so a failure at any step leaves the files as they were. Each file is written to a temporary file and then renamed, with mode 0644, so a stopped run leaves no half-written view and every user of a shared install can read the views.
 
 What is not built yet
 ---------------------
 
-The library is not finished. Liberty files, Verilog delays, the inverter, buffer and tie cells, the TSPC divider, the 2/3 prescaler stages, the critical-charge and ratio benches, the routed block and the datasheet are still to come. ``signoff/pending`` lists every open item with its reason, and the last line of ``signoff run signoff/bd33.toml`` tells you whether the library is signed off (SIGNOFF PASS) or still open (SIGNOFF OPEN).
+The library is not finished. Liberty files, Verilog delays, the inverter, buffer and tie cells, the TSPC divider, the 2/3 prescaler stages with their critical-charge bench, the phase-slip and ratio benches, the routed block and the datasheet are still to come. ``signoff/pending`` lists every open item with its reason, and the last line of ``signoff run signoff/bd33.toml`` tells you whether the library is signed off (SIGNOFF PASS) or still open (SIGNOFF OPEN).
