@@ -144,3 +144,32 @@ def test_bench_compares_the_feedback_node_with_plain_x():
             results[(cell, "m_f", state, "study")] = Bracket(45.0, 45.4)
     found = margins(results, ("study",))
     assert found[(HARDENED[0], "m_f")] == pytest.approx(45.0 - 40.4)
+
+
+# The bench's own inputs
+
+def test_bench_without_its_inputs_fails(monkeypatch, capsys):
+    from blaze_divider.qcrit import bench
+
+    for name in ("SIGNOFF_NETLIST", "SIGNOFF_HEADER", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD"):
+        monkeypatch.delenv(name, raising=False)
+    assert bench.main([]) == 2
+    assert "no netlist" in capsys.readouterr().err
+
+
+def test_bench_with_an_unknown_pulse_fails(tmp_path):
+    from blaze_divider.qcrit import bench
+
+    args = ["--netlist", str(tmp_path / "cells.spice"), "--header", str(tmp_path / "header.spice"),
+            "--dir", str(tmp_path), "--corner", "typ", "--vdd", "3.3", "--pulses", "square"]
+    assert bench.main(args) == 2
+
+
+def test_bench_on_a_netlist_without_the_cells_fails(tmp_path):
+    from blaze_divider.qcrit import bench
+
+    (tmp_path / "cells.spice").write_text(".subckt nothing A\n.ends\n")
+    (tmp_path / "header.spice").write_text(".param vdd=3.3\n")
+    args = ["--netlist", str(tmp_path / "cells.spice"), "--header", str(tmp_path / "header.spice"),
+            "--dir", str(tmp_path), "--corner", "typ", "--vdd", "3.3", "--corners", "8"]
+    assert bench.main(args) == 1

@@ -86,6 +86,16 @@ def least_gain(results, sizing, variant, cells, pulses, corners):
     return search.least(values)
 
 
+def pick(gains: dict, count: int):
+    """(least gain, sizing) of the sizing whose released combinations do best, or None"""
+    scored = []
+    for index in range(count):
+        values = [gains[(index, variant)] for variant in HARDENED]
+        if None not in values:
+            scored.append((min(values), index))
+    return max(scored, default=None)
+
+
 def results_nodes(results, cell, corner):
     return sorted({key[1] for key in results if key[0] == cell and key[4] == corner})
 
@@ -165,11 +175,7 @@ def main(argv=None):
     for (index, variant) in cells:
         if variant != "plain":
             gains[(index, variant)] = least_gain(results, index, variant, cells, pulses, corners)
-    scored = []
-    for index in range(len(chosen)):
-        values = [gains[(index, variant)] for variant in HARDENED]
-        scored.append((None if None in values else min(values), index))
-    best = max((pair for pair in scored if pair[0] is not None), default=None)
+    best = pick(gains, len(chosen))
     Path(args.report).write_text(report(results, cells, gains, chosen, best, corners, pulses, runs, len(jobs)))
     print(f"sweep: {len(jobs)} searches, {runs} runs; wrote {args.report}", file=sys.stderr)
     return 0

@@ -1,0 +1,47 @@
+"""Sizing sweep's picks"""
+
+import pytest
+
+from blaze_divider.qcrit import sweep
+from blaze_divider.qcrit.search import ABOVE, CEILING, Bracket
+
+
+def test_gain_is_hardened_low_over_plain_high():
+    assert sweep.gain(Bracket(55.0, 55.5), Bracket(49.5, 50.0)) == pytest.approx(0.1)
+
+
+@pytest.mark.parametrize("hardened_censored", [True, False])
+def test_gain_with_one_censored_bracket(hardened_censored):
+    censored, finite = Bracket(CEILING, ABOVE), Bracket(100.0, 101.0)
+    if hardened_censored:
+        assert sweep.gain(censored, finite) == pytest.approx(CEILING / 101.0 - 1)
+    else:
+        assert sweep.gain(finite, censored) == pytest.approx(100.0 / CEILING - 1)
+
+
+def test_two_censored_brackets_are_not_compared():
+    assert sweep.gain(Bracket(CEILING, ABOVE), Bracket(CEILING, ABOVE)) is None
+
+
+def gains(*rows):
+    """Least gains of h10, h15 and h20 for each sizing in turn"""
+    return {(index, variant): value for index, row in enumerate(rows)
+            for variant, value in zip(sweep.HARDENED, row)}
+
+
+@pytest.mark.parametrize("rows, best", [
+    (((0.02, 0.09, 0.12), (0.06, 0.07, 0.08)), (0.06, 1)),
+    (((0.06, 0.07, 0.08), (0.02, 0.09, 0.12)), (0.06, 0)),
+    (((0.10, None, 0.12), (0.03, 0.04, 0.05)), (0.03, 1)),
+    (((None, 0.1, 0.1), (0.1, 0.1, None)), None),
+])
+def test_pick_takes_the_greatest_least_gain(rows, best):
+    assert sweep.pick(gains(*rows), len(rows)) == best
+
+
+def test_sizings_start_with_the_library_and_hold_no_repeat():
+    found = sweep.sizings()
+    own = found[0]
+    assert own["stack_fingers"] == 2 and own["parallel_pmos_width"] == 0.81
+    assert len(found) == len({tuple(sorted(sizing.items())) for sizing in found})
+    assert len(found) == 16
