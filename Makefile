@@ -48,7 +48,7 @@ test: $(EXTRACT_DONE)
 report:
 	$(PY) -m blaze_divider.report
 
-# Strike the open latch's nodes too, at both corners, outside signoff
+# Strike the open latch's nodes too, at both corners, outside signoff; writes doc/qcrit_open.rst
 qcrit-all: $(EXTRACT_DONE)
 	mkdir -p build/qcrit-all
 	cat build/extracted/bd33_div2*_1.spice > build/qcrit-all/cells.spice
@@ -56,6 +56,7 @@ qcrit-all: $(EXTRACT_DONE)
 	  $(PY) -m blaze_divider.qcrit.bench --all --own --corner $$corner --corners 1 \
 	    --netlist build/qcrit-all/cells.spice --dir build/qcrit-all/$$corner || exit 1; \
 	done
+	$(PY) -m blaze_divider.report --open build/qcrit-all --out doc/qcrit_open.rst
 
 # Sizing sweep of the hardening steps on the schematics; writes doc/sizing.rst
 sizing: $(VENV)/installed

@@ -81,3 +81,22 @@ def test_missing_figures_fail(tmp_path):
     write_run(tmp_path)
     (tmp_path / "report.json").write_text("{")
     assert report.main(["--run", str(tmp_path), "--out", str(tmp_path / "qcrit.rst")]) == 1
+
+
+def test_open_latch_page_lists_each_node(tmp_path):
+    for corner in report.CORNERS:
+        path = tmp_path / corner / f"{report.BENCH}_open.csv"
+        path.parent.mkdir()
+        with open(path, "w", newline="") as stream:
+            writer = csv.writer(stream)
+            writer.writerow(COLUMNS)
+            writer.writerow([corner, PLAIN, "s_x", "s_x", 0, 1, 0, "study", 80.0, 80.5, 9, ""])
+            writer.writerow([corner, HARDENED[0], "s_x", "s_x", 0, 1, 0, "study", 2000.0, "above", 6, ""])
+    out = tmp_path / "open.rst"
+    assert report.main(["--open", str(tmp_path), "--out", str(out)]) == 0
+    page = out.read_text()
+    assert "80.0-80.5" in page and "above 2000" in page and page.count("none") == 4
+
+
+def test_open_latch_page_without_brackets_fails(tmp_path):
+    assert report.main(["--open", str(tmp_path), "--out", str(tmp_path / "open.rst")]) == 1

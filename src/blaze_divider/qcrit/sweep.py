@@ -10,6 +10,7 @@ from pathlib import Path
 
 from ..canvas import CANVASES
 from ..cells.divider import divider_circuit
+from ..rst import table
 from ..latch import PARALLEL_PMOS_WIDTH, STACKED_SIZES, LatchSpec
 from ..views import spice
 from . import divider, search
@@ -122,6 +123,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     out = Path(args.out)
+    name = run_name()
     corners = list(divider.corners())
     pulses = list(PULSE_NAMES)
 
@@ -176,7 +178,7 @@ def main(argv=None):
         if variant != "plain":
             gains[(index, variant)] = least_gain(results, index, variant, cells, pulses, corners)
     best = pick(gains, len(chosen))
-    Path(args.report).write_text(report(results, cells, gains, chosen, best, corners, pulses, runs, len(jobs)))
+    Path(args.report).write_text(report(results, cells, gains, chosen, best, corners, pulses, runs, len(jobs), name))
     print(f"sweep: {len(jobs)} searches, {runs} runs; wrote {args.report}", file=sys.stderr)
     return 0
 
@@ -189,15 +191,9 @@ def _pct(value):
     return "not compared" if value is None else f"{value * 100:+.1f}%"
 
 
-def _table(header, rows):
-    widths = [max(len(str(cell)) for cell in column) for column in zip(header, *rows)]
-    rule = "  ".join("=" * width for width in widths)
-    lines = [rule, "  ".join(str(cell).ljust(width) for cell, width in zip(header, widths)).rstrip(), rule]
-    lines += ["  ".join(str(cell).ljust(width) for cell, width in zip(row, widths)).rstrip() for row in rows]
-    return "\n".join(lines + [rule])
 
 
-def report(results, cells, gains, chosen, best, corners, pulses, runs, searches) -> str:
+def report(results, cells, gains, chosen, best, corners, pulses, runs, searches, name) -> str:
     """doc/sizing.rst"""
     own = chosen[0]
     lines = [
@@ -213,7 +209,7 @@ def report(results, cells, gains, chosen, best, corners, pulses, runs, searches)
         "less one, and each figure below is the least gain over nodes, states, pulses and corners.",
         f"The design target is a gain of at least {TARGET * 100:.0f}% for every released combination.",
         "",
-        f"This page was written by the run at {run_name()}: {searches} searches and {runs} ngspice runs.",
+        f"This page was written by the run that started at {name}: {searches} searches and {runs} ngspice runs.",
         "",
         "Steps alone",
         "-----------",
@@ -224,7 +220,7 @@ def report(results, cells, gains, chosen, best, corners, pulses, runs, searches)
         "",
     ]
     rows = [[variant, _pct(gains[(0, variant)])] for variant in STEPS if variant != "plain"]
-    lines += [_table(["Variant", "Least gain"], rows), ""]
+    lines += [table(["Variant", "Least gain"], rows), ""]
 
     lines += ["Candidate widths", "----------------", "",
               "Widths in um of the released combinations' own devices, and the stack's fingers.",
@@ -234,7 +230,7 @@ def report(results, cells, gains, chosen, best, corners, pulses, runs, searches)
         rows.append([index, f"{sizing['parallel_pmos_width']:.2f}", f"{sizing['stack_n']:.2f}",
                      sizing["stack_fingers"], f"{sizing['clocked_n']:.2f}",
                      *(_pct(gains[(index, variant)]) for variant in HARDENED)])
-    lines += [_table(["Sizing", "Parallel PMOS", "Stack NMOS", "Fingers", "Clocked NMOS", "h10", "h15", "h20"],
+    lines += [table(["Sizing", "Parallel PMOS", "Stack NMOS", "Fingers", "Clocked NMOS", "h10", "h15", "h20"],
                      rows), ""]
     if best is None:
         lines += ["No sizing has a defined least gain.", ""]
@@ -253,7 +249,7 @@ def report(results, cells, gains, chosen, best, corners, pulses, runs, searches)
                     q, clk = state
                     rows.append([corner, variant, node, f"Q={q} CLK={clk}", divider.levels(q, clk)[node],
                                  *(_fc(results[(cell, node, state, pulse, corner)]) for pulse in pulses)])
-    lines += [_table(["Corner", "Variant", "Node", "State", "Level", *pulses], rows), ""]
+    lines += [table(["Corner", "Variant", "Node", "State", "Level", *pulses], rows), ""]
     return "\n".join(lines)
 
 
