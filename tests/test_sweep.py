@@ -45,3 +45,24 @@ def test_sizings_start_with_the_library_and_hold_no_repeat():
     assert own["stack_fingers"] == 2 and own["parallel_pmos_width"] == 0.81
     assert len(found) == len({tuple(sorted(sizing.items())) for sizing in found})
     assert len(found) == 16
+
+
+def test_page_names_the_pick_and_every_bracket():
+    chosen = sweep.sizings()[:2]
+    cells = {(0, variant): f"bd33_sw0_{variant}" for variant in sweep.STEPS}
+    cells |= {(1, variant): f"bd33_sw1_{variant}" for variant in ("plain", *sweep.HARDENED)}
+    results = {}
+    for (index, variant), cell in cells.items():
+        low = 50.0 if variant == "plain" else 50.0 + 5 * index + 1
+        for state in ((0, 1), (1, 1)):
+            results[(cell, "m_x", state, "study", "typ")] = Bracket(low, low + 0.4)
+    gains = {(index, variant): sweep.least_gain(results, index, variant, cells, ["study"], ["typ"])
+             for index, variant in cells if variant != "plain"}
+    best = sweep.pick(gains, len(chosen))
+    assert best[1] == 1
+    page = sweep.report(results, cells, gains, chosen, best, ["typ"], ["study"], 100, 10, "a test run")
+    print(page)
+    # 56.0 over 50.4, less one
+    assert "Sizing 1 has the greatest least gain, +11.1%, and meets the target." in page
+    assert "a test run: 10 searches and 100 ngspice runs" in page
+    assert page.count("50.2") == 2  # the plain bracket's mid-point in both states

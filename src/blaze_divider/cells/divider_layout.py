@@ -10,7 +10,9 @@ class DividerLayout(SizedCell):
     node PREFIX_f joins its NMOS and PMOS drains (split_feedback), a second
     NMOS PREFIX_fb_n2 sits under the feedback NMOS (stacked_nmos), and the
     parallel PMOS is drawn as extra width of the upper inverter's PMOS, which
-    LVS merges with the schematic's two parallel devices.
+    LVS merges with the schematic's two parallel devices. It also draws the
+    stack's second finger, PREFIX_fb_nb over PREFIX_fb_n2b, so the width
+    table must hold both.
     """
 
     def __init__(self, *, name, fab, widths, hardened):
