@@ -318,7 +318,7 @@ In the sign-off run of 2026-12-20, every one of the 18 rows passed at both corne
      - 59.2
      - 49.3
 
-The figures are lower brackets. ``doc/qcrit.rst`` lists every bracket, plain beside hardened, with each cell's area. ``make report`` writes it from the last signoff run and simulates nothing, so run it after ``make test``. ``make qcrit-all`` runs the same bench outside signoff with the open latch's nodes too, which have no pass mark. ``make sizing`` reruns the sizing sweep on the schematics and writes ``doc/sizing.rst``.
+The figures are lower brackets. ``doc/qcrit.rst`` lists every bracket, plain beside hardened, with each cell's area. ``make report`` writes it from the last signoff run and simulates nothing, so run it after ``make test``. ``make qcrit-all`` runs the same bench outside signoff with the open latch's nodes too, which have no pass mark, and writes them to ``doc/qcrit_open.rst``. ``make sizing`` reruns the sizing sweep on the schematics and writes ``doc/sizing.rst``.
 
 The bench does not cover every way to lose the divider's phase. A strike on the local clock nets, a strike on an open latch that reaches the next divider as a false edge, and a strike shortly before the clock edge are the subject of the planned phase-slip bench (see the design review, cases S1 to S3). Until that bench has run, a margin here holds only for a strike while CLK stands still.
 

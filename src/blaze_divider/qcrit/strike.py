@@ -48,9 +48,13 @@ def deck(target: Target, pulse: str) -> str:
     else:
         ends = f"{target.supply} {target.struck}"
     held = " ".join(f"v({node})={target.vdd * level:g}" for node, level in target.expected.items())
+
+    # Gear integration, because a strike of 1,600 fC on a driven node stopped the
+    # trapezoidal rule with a time step too small
     return "\n".join([
         f"* strike {target.name} {pulse}",
         target.circuit,
+        ".option method=gear",
         "vcharge charge 0 0",
         f"vshape shape 0 pwl({shape})",
         f"bstrike {ends} i=1e-6*v(charge)*v(shape)",

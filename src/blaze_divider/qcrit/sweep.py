@@ -88,13 +88,21 @@ def least_gain(results, sizing, variant, cells, pulses, corners):
 
 
 def pick(gains: dict, count: int):
-    """(least gain, sizing) of the sizing whose released combinations do best, or None"""
+    """(least gain, sizing) of the sizing whose released combinations do best, or None.
+
+    The least gain decides, then the next least and so on. Brackets end on a
+    coarse grid, so equal gains are common, and then the earlier sizing wins,
+    which keeps the library's own.
+    """
     scored = []
     for index in range(count):
         values = [gains[(index, variant)] for variant in HARDENED]
         if None not in values:
-            scored.append((min(values), index))
-    return max(scored, default=None)
+            scored.append((sorted(values), -index))
+    if not scored:
+        return None
+    values, index = max(scored)
+    return values[0], -index
 
 
 def results_nodes(results, cell, corner):

@@ -18,7 +18,7 @@ Three more targets serve the critical-charge study. None of them runs in `make t
 | Target | Does |
 |---|---|
 | `make report` | writes `doc/qcrit.rst` from the figures and brackets of the last `signoff run`, and simulates nothing |
-| `make qcrit-all` | runs the critical-charge bench outside signoff with the open latches' nodes too, into `build/qcrit-all/` |
+| `make qcrit-all` | runs the critical-charge bench outside signoff with the open latches' nodes too, into `build/qcrit-all/`, and writes `doc/qcrit_open.rst` |
 | `make sizing` | runs the sizing sweep on the schematics and writes `doc/sizing.rst` (about 25 minutes on 6 cores) |
 
 The build writes every view under `build/`: layouts in `build/gds/`, and schematics, LEF and Verilog in `build/views/`. The committed copies in `spice/`, `lef/` and `verilog/` change only through `make views`, which copies the built set into the tree. Run it after every change to the generator and commit the views with the change, because signoff's rebuilt check fails when a committed view differs from the one just built.
@@ -52,5 +52,6 @@ The Python packages are pinned in `pyproject.toml`, and each was served at the p
 
 - `doc/guide.rst` is the user guide: the row, the cells, the divider's behaviour, the hardening steps, the critical-charge bench and how to generate a variant.
 - `doc/qcrit.rst` gives the critical charge of every storage node, plain beside hardened. `make report` writes it.
+- `doc/qcrit_open.rst` gives the critical charge of the open latch's nodes, which have no pass mark. `make qcrit-all` writes it.
 - `doc/sizing.rst` gives the sizing sweep that set the hardened latch's widths. `make sizing` writes it.
 - `doc/design_review.rst` lists every finding of the plan's design review with its fix and the test or run that covers it.
