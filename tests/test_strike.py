@@ -146,3 +146,32 @@ def test_storage_nodes_follow_the_netlist():
     with pytest.raises(ValueError):
         divider.storage_nodes(plain, "bd33_missing", 1)
     assert divider.compared("s_f") == "s_x" and divider.compared("m_y") == "m_y"
+
+
+def stalling_ngspice(tmp_path, failures):
+    """A stand-in for ngspice whose first transients stop with a time step too small"""
+    program = tmp_path / "stalling_ngspice"
+    program.write_text(
+        "#!/bin/sh\ncount=0\nwhile read line; do\n  case \"$line\" in\n"
+        "    tran*) count=$((count + 1)); if [ $count -le " + str(failures) + " ]; then\n"
+        "      echo 'doAnalyses: TRAN:  Timestep too small; time = 1e-09'; fi ;;\n"
+        "    meas*) set -- $line; echo \"$3 = 3.3\" ;;\n"
+        "    echo*) echo \"${line#echo }\" ;;\n"
+        "    quit) exit 0 ;;\n  esac\ndone\n")
+    program.chmod(0o755)
+    return str(program)
+
+
+@pytest.mark.parametrize("failures", [1, 2])
+def test_stalled_run_is_tried_again(tmp_path, failures):
+    program = stalling_ngspice(tmp_path, failures)
+    with strike.Striker(capacitor(1), "study", tmp_path, program=program) as striker:
+        assert striker.flips(100.0) is False
+        assert striker.retries == failures
+
+
+def test_run_that_stalls_every_time_fails(tmp_path):
+    program = stalling_ngspice(tmp_path, len(strike.ATTEMPTS))
+    with strike.Striker(capacitor(1), "study", tmp_path, program=program) as striker:
+        with pytest.raises(ngspice.SimulationError, match="Timestep too small"):
+            striker.flips(100.0)

@@ -11,6 +11,11 @@ READ = 2e-9  # s after the strike
 BEFORE = 10e-12  # s before the strike, where the set-up is checked
 MAX_STEP = "20p"
 
+# Strikes of 1,600 fC and more on a driven node stopped one integration rule or
+# the other with a time step too small, so a run that stops so is tried again
+# with the next rule and step; the last failure fails the run
+ATTEMPTS = (("gear", MAX_STEP), ("trap", MAX_STEP), ("gear", "2p"))
+
 
 class SetupError(SimulationError):
     """The state read before the strike is not the one asked for"""
@@ -48,13 +53,9 @@ def deck(target: Target, pulse: str) -> str:
     else:
         ends = f"{target.supply} {target.struck}"
     held = " ".join(f"v({node})={target.vdd * level:g}" for node, level in target.expected.items())
-
-    # Gear integration, because a strike of 1,600 fC on a driven node stopped the
-    # trapezoidal rule with a time step too small
     return "\n".join([
         f"* strike {target.name} {pulse}",
         target.circuit,
-        ".option method=gear",
         "vcharge charge 0 0",
         f"vshape shape 0 pwl({shape})",
         f"bstrike {ends} i=1e-6*v(charge)*v(shape)",
@@ -71,23 +72,33 @@ def _label(node: str) -> str:
 class Striker:
     """Strike one target with one pulse at any charge, in one ngspice process"""
 
-    def __init__(self, target: Target, pulse: str, folder: Path):
+    def __init__(self, target: Target, pulse: str, folder: Path, program: str = "ngspice"):
         self.target, self.pulse = target, pulse
         prepare(folder)
         path = Path(folder) / "strike.sp"
         path.write_text(deck(target, pulse))
-        self.session = Session(path)
+        self.session = Session(path, program)
         self.runs = 0
+        self.retries = 0
 
     def levels(self, charge: float) -> tuple:
         """Volts on every expected net before the strike and at the read-out"""
         self.runs += 1
         before, after = STRIKE - BEFORE, STRIKE + READ
-        commands = [f"alter vcharge dc={charge:.6g}", f"tran {MAX_STEP} {after * 1e9:g}n"]
+        measures = []
         for node in self.target.expected:
-            commands.append(f"meas tran b_{_label(node)} find v({node}) at={before * 1e9:g}n")
-            commands.append(f"meas tran a_{_label(node)} find v({node}) at={after * 1e9:g}n")
-        values = self.session.ask(commands)
+            measures.append(f"meas tran b_{_label(node)} find v({node}) at={before * 1e9:g}n")
+            measures.append(f"meas tran a_{_label(node)} find v({node}) at={after * 1e9:g}n")
+        for number_of, (method, step) in enumerate(ATTEMPTS, 1):
+            commands = [f"option method={method}", f"alter vcharge dc={charge:.6g}",
+                        f"tran {step} {after * 1e9:g}n", *measures]
+            try:
+                values = self.session.ask(commands)
+                break
+            except SimulationError as error:
+                if "Timestep too small" not in str(error) or number_of == len(ATTEMPTS):
+                    raise
+                self.retries += 1
         read = {}
         for node in self.target.expected:
             read[node] = (number(values, f"b_{_label(node)}"), number(values, f"a_{_label(node)}"))
