@@ -56,15 +56,15 @@ def read_run(run: Path) -> tuple:
     return figures, brackets
 
 
-def run_name(run: Path) -> str:
-    """When signoff wrote its report, and the commit that the tree was at"""
-    written = datetime.datetime.fromtimestamp((run / "report.json").stat().st_mtime, datetime.timezone.utc)
+def run_name(path: Path, run: str = "the signoff run") -> str:
+    """When a run wrote the file, and the commit that the tree was at"""
+    written = datetime.datetime.fromtimestamp(path.stat().st_mtime, datetime.timezone.utc)
     try:
         commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True,
                                 check=True).stdout.strip()
     except (OSError, subprocess.CalledProcessError):
         commit = "unknown"
-    return f"the signoff run of {written:%Y-%m-%d %H:%M} UTC, with the tree at commit {commit}"
+    return f"{run} of {written:%Y-%m-%d %H:%M} UTC, with the tree at commit {commit}"
 
 
 
@@ -205,11 +205,12 @@ def main(argv=None):
             brackets = {}
             for corner in CORNERS:
                 brackets |= read_brackets(folder / corner / f"{BENCH}_open.csv")
-            Path(args.out).write_text(open_text(brackets, f"make qcrit-all in {folder}"))
+            name = run_name(folder / CORNERS[-1] / f"{BENCH}_open.csv", "the run of make qcrit-all")
+            Path(args.out).write_text(open_text(brackets, name))
             print(f"report: wrote {args.out}")
             return 0
         figures, brackets = read_run(Path(args.run))
-        Path(args.out).write_text(text(figures, brackets, run_name(Path(args.run))))
+        Path(args.out).write_text(text(figures, brackets, run_name(Path(args.run) / "report.json")))
     except (ReportError, search.SearchError) as error:
         print(f"report: {error}", file=sys.stderr)
         return 1
