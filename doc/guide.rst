@@ -296,7 +296,7 @@ Each search first runs with no strike. The state must be there before the strike
 
 The margin of a hardened node is its lower bracket minus the plain node's upper bracket, and signoff's spec rows ``qcrit_h10_m_x`` to ``qcrit_h20_s_f`` require the least margin over states and pulses to be above 0 at both corners. ``m_f`` and ``s_f`` are held against plain ``m_x`` and ``s_x``. A hardened node that does not flip at 2,000 fC beats every finite plain node. Where both nodes hold at 2,000 fC, the margin is not printed, so the row stays open and never passes.
 
-In the sign-off run of 2026-12-20, every one of the 18 rows passed at both corners. The least margin was 6.9 fC, on ``s_x`` of ``bd33_div2h10_1`` at the slow corner. The weakest node of every divider is ``s_x`` while it stores 1, struck with the double exponential.
+In the sign-off run of 2026-12-20 at 05:28 UTC (``make test`` at commit 050e75e), every one of the 18 rows passed at both corners. The least margin was 6.9 fC, on ``s_x`` of ``bd33_div2h10_1`` at the slow corner. The weakest node of every divider is ``s_x`` while it stores 1, struck with the double exponential.
 
 .. list-table::
    :header-rows: 1
@@ -315,7 +315,7 @@ In the sign-off run of 2026-12-20, every one of the 18 rows passed at both corne
      - 51.2
      - 42.4
    * - ``bd33_div2h20_1``
-     - 59.2
+     - 59.7
      - 49.3
 
 The figures are lower brackets. ``doc/qcrit.rst`` lists every bracket, plain beside hardened, with each cell's area. ``make report`` writes it from the last signoff run and simulates nothing, so run it after ``make test``. ``make qcrit-all`` runs the same bench outside signoff with the open latch's nodes too, which have no pass mark, and writes them to ``doc/qcrit_open.rst``. ``make sizing`` reruns the sizing sweep on the schematics and writes ``doc/sizing.rst``.

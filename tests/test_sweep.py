@@ -69,3 +69,16 @@ def test_page_names_the_pick_and_every_bracket():
     assert "Sizing 1 has the greatest least gain, +11.1%, and meets the target." in page
     assert "a test run: 10 searches and 100 ngspice runs" in page
     assert page.count("50.2") == 2  # the plain bracket's mid-point in both states
+
+
+def test_sweep_names_the_run_it_started_in(tmp_path, monkeypatch):
+    def run_all(jobs, size, report=None):
+        return {job.key: Bracket(50.0, 50.4, 9) for job in jobs}
+
+    monkeypatch.setattr(sweep, "run_all", run_all)
+    monkeypatch.setattr(sweep, "run_name", lambda: "commit 0000000, 2026-12-20")
+    page = tmp_path / "sizing.rst"
+    assert sweep.main(["--out", str(tmp_path / "study"), "--report", str(page), "--jobs", "1"]) == 0
+    text = page.read_text()
+    assert "started at commit 0000000, 2026-12-20:" in text
+    assert "Sizing 0 has the greatest least gain, -0.8%, and misses the target." in text

@@ -131,7 +131,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     out = Path(args.out)
-    name = run_name()
+    started = run_name()
     corners = list(divider.corners())
     pulses = list(PULSE_NAMES)
 
@@ -186,7 +186,7 @@ def main(argv=None):
         if variant != "plain":
             gains[(index, variant)] = least_gain(results, index, variant, cells, pulses, corners)
     best = pick(gains, len(chosen))
-    Path(args.report).write_text(report(results, cells, gains, chosen, best, corners, pulses, runs, len(jobs), name))
+    Path(args.report).write_text(report(results, cells, gains, chosen, best, corners, pulses, runs, len(jobs), started))
     print(f"sweep: {len(jobs)} searches, {runs} runs; wrote {args.report}", file=sys.stderr)
     return 0
 
