@@ -267,6 +267,8 @@ The widths are set in ``blaze_divider.latch``. The plain latch keeps 0.76 um for
    * - clocked NMOS of the split feedback (``clocked_n``)
      - 0.81 um
 
+In the sweep run that started at commit 5a99b11 (``make sizing``), the released sizes gave a least gain over plain of 21.9% for h10, 27.8% for h15 and 32.5% for h20 on the schematics, against a target of 5%. With one stack and the plain latch's widths, h10 gained nothing.
+
 The stacked NMOS puts a third device in series in the path that restores x to 0. With one stack, ``s_x`` of ``bd33_div2h10_1`` came out 1 to 5 fC below the plain node after extraction in the bench runs of 2026-12-20 made before the second stack was drawn, both at 0.76 um and at 0.81 um, even though the schematic sweep showed a gain at 0.81 um. The second stack restores that path, and every compared node now beats the plain one at both corners. The second stack sits on the far side of the latch's VSS column and shares its diffusion, and its feedback node joins the first in Metal1 between the poly rows. The schematic states the same two stacks, so LVS compares like with like.
 
 The steps pull against each other on the upper inverter's node. A wider feedback PMOS and the split transmission gate both speed the pull-up that completes an upset of y at 1, and only the parallel PMOS resists it. In the released cells y is not the weakest node, probably because it also carries the gates of both stacks. No run has isolated that cause.
