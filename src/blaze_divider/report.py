@@ -4,19 +4,18 @@ import argparse
 import csv
 import datetime
 import json
-import subprocess
 import sys
 from pathlib import Path
 
 from .qcrit import search
-from .rst import table
-from .qcrit.bench import HARDENED, PLAIN, tag
+from .rst import commit, table
+from .qcrit.bench import HARDENED, PLAIN, PULSE_NAMES, tag
 from .qcrit.divider import compared, states_of
 
 RUN = Path("build/signoff/bd33")
 BENCH = "qcrit_div2"
 CORNERS = ("typ", "slow")
-PULSES = ("study", "dexp")
+PULSES = PULSE_NAMES
 
 
 class ReportError(Exception):
@@ -59,12 +58,7 @@ def read_run(run: Path) -> tuple:
 def run_name(path: Path, run: str = "the signoff run") -> str:
     """When a run wrote the file, and the commit that the tree was at"""
     written = datetime.datetime.fromtimestamp(path.stat().st_mtime, datetime.timezone.utc)
-    try:
-        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True,
-                                check=True).stdout.strip()
-    except (OSError, subprocess.CalledProcessError):
-        commit = "unknown"
-    return f"{run} of {written:%Y-%m-%d %H:%M} UTC, with the tree at commit {commit}"
+    return f"{run} of {written:%Y-%m-%d %H:%M} UTC, with the tree at commit {commit()}"
 
 
 

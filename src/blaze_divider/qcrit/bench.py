@@ -8,11 +8,12 @@ from pathlib import Path
 
 from . import divider, search
 from .ngspice import SimulationError
+from .pulses import PULSES
 from .run import Job, run_all, workers
 
 PLAIN = "bd33_div2_1"
 HARDENED = ("bd33_div2h10_1", "bd33_div2h15_1", "bd33_div2h20_1")
-PULSE_NAMES = ("study", "dexp")
+PULSE_NAMES = tuple(PULSES)
 COLUMNS = ("corner", "cell", "node", "compared", "q", "clk", "level", "pulse",
            "low_fc", "high_fc", "runs", "start_fc")
 

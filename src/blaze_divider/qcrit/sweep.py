@@ -4,13 +4,12 @@ import argparse
 import csv
 import datetime
 import itertools
-import subprocess
 import sys
 from pathlib import Path
 
 from ..canvas import CANVASES
 from ..cells.divider import divider_circuit
-from ..rst import table
+from ..rst import commit, table
 from ..latch import PARALLEL_PMOS_WIDTH, STACKED_SIZES, LatchSpec
 from ..views import spice
 from . import divider, search
@@ -110,14 +109,8 @@ def results_nodes(results, cell, corner):
 
 
 def run_name() -> str:
-    try:
-        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True,
-                                text=True, check=True).stdout.strip()
-        dirty = subprocess.run(["git", "status", "--porcelain", "src"], capture_output=True,
-                               text=True, check=True).stdout.strip()
-    except (OSError, subprocess.CalledProcessError):
-        commit, dirty = "unknown", ""
-    return f"commit {commit}{' with changes to src' if dirty else ''}, {datetime.date.today().isoformat()}"
+    """The commit and the date that a sweep starts at"""
+    return f"commit {commit()}, {datetime.date.today().isoformat()}"
 
 
 def main(argv=None):
@@ -145,14 +138,15 @@ def main(argv=None):
             cells[(index, variant)] = name
             texts.append(text)
     netlist = out / "sweep_cells.spice"
-    netlist.write_text("".join(texts))
+    text = "".join(texts)
+    netlist.write_text(text)
 
     jobs = []
     for corner in corners:
         header, vdd = divider.own_header(corner)
         for (index, variant), cell in cells.items():
             for clk in (1, 0):
-                for node in divider.storage_nodes("".join(texts), cell, clk):
+                for node in divider.storage_nodes(text, cell, clk):
                     for state in divider.states_of(node):
                         for pulse in pulses:
                             jobs.append(Job(str(netlist), header, vdd, cell, node, state, pulse,
