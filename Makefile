@@ -10,10 +10,14 @@ LIBRARY := bd33
 SOURCES := $(shell find src -name '*.py') pyproject.toml
 CELLS_DONE := build/cells.done
 EXTRACT_DONE := build/extract.done
+LIB_TYP := build/views/lib/$(LIBRARY)_typ_3p30V_25C.lib
+LIB_SLOW := build/views/lib/$(LIBRARY)_slow_3p00V_125C.lib
+VERILOG := build/views/verilog/$(LIBRARY).v
+CHARACTERISE := $(PY) -m blaze_divider.characterise --lef build/views/lef/$(LIBRARY).lef
 
-.PHONY: all cells extract views test report qcrit-all sizing clean
+.PHONY: all cells extract liberty-typ liberty-slow verilog views views-models test report qcrit-all sizing clean
 
-all: cells extract
+all: cells extract liberty-typ liberty-slow verilog
 
 # Install the pinned packages once per change of pyproject.toml
 $(VENV)/installed: pyproject.toml
@@ -34,13 +38,34 @@ $(EXTRACT_DONE): $(CELLS_DONE) $(CONFIG) $(wildcard spice/*.spice)
 	$(SIGNOFF) extract $(CONFIG)
 	touch $@
 
-# Copy the built views into the tree for a commit
+# Characterise the extracted cells at each corner; each run folder is build/characterise/CORNER
+liberty-typ: $(LIB_TYP)
+
+$(LIB_TYP): $(EXTRACT_DONE)
+	$(CHARACTERISE) --corner typ --out $@
+
+liberty-slow: $(LIB_SLOW)
+
+$(LIB_SLOW): $(EXTRACT_DONE)
+	$(CHARACTERISE) --corner slow --out $@
+
+# Write the Verilog models with the delays of the typical Liberty file
+verilog: $(VERILOG)
+
+$(VERILOG): $(LIB_TYP)
+	$(PY) -m blaze_divider.views.verilog --lib $< --out $@
+
+# Copy the built views into the tree for a commit; the models follow once the schematics are in
 views: $(CELLS_DONE)
 	cp build/views/spice/*.spice spice/
 	cp build/views/lef/$(LIBRARY).lef build/views/lef/$(LIBRARY)_site.lef lef/
-	cp build/views/verilog/$(LIBRARY).v verilog/
 
-test: $(EXTRACT_DONE)
+views-models: $(LIB_TYP) $(LIB_SLOW) $(VERILOG)
+	mkdir -p lib
+	cp $(LIB_TYP) $(LIB_SLOW) lib/
+	cp $(VERILOG) verilog/
+
+test: $(EXTRACT_DONE) $(LIB_TYP) $(LIB_SLOW) $(VERILOG)
 	$(PY) -m pytest -q
 	$(SIGNOFF) run $(CONFIG)
 

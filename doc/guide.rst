@@ -100,20 +100,26 @@ The files that describe the cells are listed below.
    * - ``lef/bd33.lef``, ``lef/bd33_site.lef``
      - cell abstracts and the site
      - yes
+   * - ``lib/bd33_typ_3p30V_25C.lib``, ``lib/bd33_slow_3p00V_125C.lib``
+     - Liberty files, characterised from the extracted cells
+     - yes
    * - ``verilog/bd33.v``
-     - functional models
+     - models with the delays of the typical Liberty file
      - yes
    * - ``build/gds/CELL.gds``
      - layout
      - never
    * - ``build/views/``
-     - the schematics, LEF and Verilog as the generator has just built them
+     - the schematics, LEF, Liberty and Verilog as the build has just made them
      - never
    * - ``build/extracted/CELL.spice``
      - extracted netlist, written by ``make extract``
      - never
+   * - ``build/characterise/CORNER/``
+     - one folder for each ngspice run of the characteriser
+     - never
 
-Run ``make`` to create the files under ``build/``. The committed views in ``spice/``, ``lef/`` and ``verilog/`` are copies of ``build/views/``. ``make views`` copies the set into the tree, and signoff's rebuilt check fails while a committed view differs from the one just built, so a stale view cannot reach a release.
+Run ``make`` to create the files under ``build/``. The committed views in ``spice/``, ``lef/``, ``lib/`` and ``verilog/`` are copies of ``build/views/``. ``make views`` copies the schematics and LEF into the tree, and ``make views-models`` copies the Liberty files and Verilog that were characterised from them. signoff's rebuilt check fails while a committed view differs from the one just built (a Liberty figure by more than 1%), so a stale view cannot reach a release.
 
 Cells built so far
 ------------------
@@ -184,9 +190,9 @@ A hardened divider is 70% larger than the plain one. Most of the difference is t
 The divide-by-2 dividers
 ------------------------
 
-Q toggles on each rising edge of CLK, so it runs at half the clock frequency. The dividers have no reset, and their phase after power-up is undefined. The Verilog model starts from Q = 0, and the Liberty files will take the same state 0 when they are written. If your design needs a known phase, do not rely on the power-up state.
+Q toggles on each rising edge of CLK, so it runs at half the clock frequency. The dividers have no reset, and their phase after power-up is undefined. The Verilog model starts from Q = 0, and the Liberty files take the same state 0 (Q = 0 with CLK low). signoff's ``start`` key in ``signoff/bd33.toml`` sets each divider's latch nets to that state when its checks simulate the cell. If your design needs a known phase, do not rely on the power-up state.
 
-The function of each extracted divider is judged by signoff's logic check, which compares the transistors in ngspice with the Verilog model and the Liberty function. That check needs the Liberty files, so it stays open in ``signoff/pending`` until they exist. The Verilog model in ``verilog/bd33.v`` is functional. Its delays will be read from the typical Liberty file.
+The function of each extracted divider is judged by signoff's logic check, which compares the transistors in ngspice with the Verilog model and the Liberty function at both corners.
 
 Each divider contains a local clock buffer, two latches and an output inverter. The buffer makes ``clkb`` (the inverse of CLK) and ``clkp`` (the inverse of ``clkb``). The master latch is open while CLK is low and takes Q through a transmission gate. The slave latch is open while CLK is high and takes ``m_y`` from the master. Each latch has an input transmission gate into its node x, an upper inverter from x to y, and a clocked feedback path from y back to x that is enabled while the latch is shut. The output inverter drives Q from ``s_y``, so the load you connect to Q never sits on a storage node.
 
@@ -217,6 +223,75 @@ The internal nets have the same names in every variant, so you can compare a har
    * - ``m_fs``, ``s_fs``, ``m_fsb``, ``s_fsb``
      - node between the stacked feedback NMOS devices, in the first and the second stack
      - ``stacked_nmos`` on
+
+Timing and power models
+-----------------------
+
+The Liberty files describe each divider as a flip-flop whose next state is its own inverse (``ff (IQ, IQN)`` clocked on CLK, Q = IQ). They are written from ngspice runs on ``build/extracted/CELL.spice``, which is the netlist that signoff's checks simulate, with the kit's thick-oxide models at each corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 15 15 20 35
+
+   * - Corner
+     - Process
+     - VDD
+     - Temperature
+     - File
+   * - typ
+     - tt
+     - 3.3 V
+     - 25 C
+     - ``lib/bd33_typ_3p30V_25C.lib``
+   * - slow
+     - ss
+     - 3.0 V
+     - 125 C
+     - ``lib/bd33_slow_3p00V_125C.lib``
+
+Every figure is measured from state 0 with an ideal source on CLK whose edges are straight ramps, as signoff drives the cell. The definitions are given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Figure
+     - Definition
+   * - CLK to Q delay and slew
+     - From CLK crossing 50% of the swing to Q crossing 50%, and Q's time from 20% to 80%. The tables have five input slews (0.02, 0.1, 0.3, 0.8 and 2 ns, from 20% to 80%) by five loads on Q (2, 6, 15, 35 and 80 fF). Where a table bends by more than 10% at a point, points are added on both sides of it, up to eight on an axis.
+   * - Internal energy
+     - The energy that VDD delivers at an edge, with the standing current taken out. Q's ``rise_power`` is the CLK rise that raises Q less the load's C V\ :sup:`2`, and its ``fall_power`` is the CLK rise that lowers Q. CLK's ``fall_power`` is the falling CLK edge, which leaves Q where it is.
+   * - Pin capacitance
+     - The charge that the CLK source delivers over the swing, with a 50 ps edge and 2 fF on Q.
+   * - Leakage
+     - The DC power of the supply and CLK in each of the four states of CLK and Q, at gmin 1e-15. ``cell_leakage_power`` is their mean.
+   * - Minimum pulse width
+     - The shortest high (``rise_constraint``) and low (``fall_constraint``) CLK pulse, from 50% to 50%, after which Q has toggled and every latch net lies within 10% of its rail. It is searched from both levels of Q, and the longer is stated. Where the cell works even with a pulse as short as its edges allow, that pulse is stated.
+   * - Minimum period
+     - The shortest CLK period, at 50% duty, at which Q crosses 50% once in each of four periods and the cell settles in the right state.
+
+The pulse width and period tables have three slews (0.02, 0.3 and 2 ns) by three loads (2, 15 and 80 fF). Each search starts from the result next to it and stops within 1 ps or 2%. Q's ``max_capacitance`` is the last load, 80 fF. The tap and fill cells appear with their area and rails only, and are marked ``dont_use`` and ``dont_touch``.
+
+The table below gives each divider's figures at 0.1 ns input slew and 6 fF load. Delay is CLK to Q rise / fall. Energy is the internal energy of one CLK period (a Q toggle and a CLK fall), without the load's own. Pulse widths and periods are at 0.02 ns slew and 2 fF. The figures come from ``make liberty-typ`` and ``make liberty-slow`` at commit COMMIT.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 8 14 10 10 12 12 18
+
+   * - Cell
+     - Corner
+     - Delay (ns)
+     - Energy (pJ)
+     - Leakage (pW)
+     - High pulse (ns)
+     - Low pulse (ns)
+     - Minimum period (ns)
+ROWS
+At 100 MHz and typ, ``bd33_div2_1`` draws 54 uW from VDD with 2 fF on Q and ``bd33_div2h20_1`` draws 79 uW. A run of ``average_power`` in the characteriser package agrees with the figure built from these energies within 0.3%, and the plain cell's power with no load lies 9% above C V\ :sup:`2` f from its extracted capacitance (``tests/test_power.py``).
+
+When CLK falls, the master's input gate opens and charges ``m_x`` from Q, so Q moves away from its rail for a few hundred picoseconds. DIP The characteriser checks at every table point that Q does not cross 50% at a falling CLK edge. A light load on Q, such as the CLK pin of a following divider, sees the largest move.
+
+The Verilog models carry ``specify`` path delays ``(posedge CLK => (Q +: ~Q))``. They are the typical table's entries at 0.1 ns input slew and 6 fF load. For any other load or corner, time your design with the Liberty files.
 
 The hardening steps
 -------------------
@@ -340,4 +415,4 @@ The generator stops with a message and writes nothing on bad input. This happens
 What is not built yet
 ---------------------
 
-The library is not finished. Liberty files, Verilog delays, the inverter, buffer and tie cells, the TSPC divider, the 2/3 prescaler stages with their critical-charge bench, the phase-slip and ratio benches, the routed block and the datasheet are still to come. ``signoff/pending`` lists every open item with its reason, and the last line of ``signoff run signoff/bd33.toml`` tells you whether the library is signed off (SIGNOFF PASS) or still open (SIGNOFF OPEN).
+The library is not finished. The inverter, buffer and tie cells, the TSPC divider, the 2/3 prescaler stages with their critical-charge bench, the phase-slip and ratio benches, the routed block and the datasheet are still to come. ``signoff/pending`` lists every open item with its reason, and the last line of ``signoff run signoff/bd33.toml`` tells you whether the library is signed off (SIGNOFF PASS) or still open (SIGNOFF OPEN).

@@ -7,7 +7,7 @@ import pytest
 
 from blaze_divider.cells import basic, divider
 from blaze_divider.generate import LEF_CLASSES, main
-from blaze_divider.views import lef, verilog
+from blaze_divider.views import lef, spice
 from blaze_divider.views.lef import LefError
 
 SMALL = ["bd33_tap_1", "bd33_fill_1"]
@@ -116,23 +116,23 @@ def test_views_are_readable_by_everyone(tmp_path):
     files = [path for path in out.rglob("*") if path.is_file()]
     modes = {path.name: stat.S_IMODE(path.stat().st_mode) for path in files}
     print(modes)
-    assert len(files) == 7
+    assert len(files) == 6
     assert set(modes.values()) == {0o644}
 
 
-@pytest.mark.parametrize("target", ["lef", "verilog"])
+@pytest.mark.parametrize("target", ["lef", "spice"])
 def test_a_failing_step_changes_no_file(tmp_path, monkeypatch, target):
     status, out = run(tmp_path, *SMALL)
     assert status == 0
     before = snapshot(out)
-    assert len(before) == 7
+    assert len(before) == 6
 
-    # Fail the LEF, which is read after every layout, or the Verilog, rendered last
+    # Fail the LEF, which is read after every layout, or a schematic
     def fail(*args, **kwargs):
         raise LefError("planted failure") if target == "lef" else ValueError("planted failure")
 
-    monkeypatch.setattr(lef, "macro_of", fail)
-    monkeypatch.setattr(verilog, "text", fail if target == "verilog" else verilog.text)
+    monkeypatch.setattr(lef, "macro_of", fail if target == "lef" else lef.macro_of)
+    monkeypatch.setattr(spice, "text", fail if target == "spice" else spice.text)
     with pytest.raises((LefError, ValueError), match="planted failure"):
         main(["--out", str(out / "build"), "--views", str(out), *SMALL])
     assert snapshot(out) == before

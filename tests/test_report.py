@@ -2,6 +2,7 @@
 
 import csv
 import json
+from pathlib import Path
 
 import pytest
 
@@ -9,7 +10,10 @@ from blaze_divider import report
 from blaze_divider.qcrit.bench import COLUMNS, HARDENED, PLAIN
 from blaze_divider.qcrit.divider import levels, states_of
 
+ROOT = Path(__file__).resolve().parents[1]
 NODES = {PLAIN: ("m_x", "m_y", "s_x", "s_y")}
+MODELS = {corner: {cell: {"rise": 0.5, "fall": 0.6, "energy": 0.53, "leakage": 2.5} for cell in (PLAIN, *HARDENED)}
+          for corner in report.CORNERS}
 NODES |= {cell: ("m_x", "m_y", "m_f", "s_x", "s_y", "s_f") for cell in HARDENED}
 
 
@@ -42,7 +46,7 @@ def write_run(folder, weak=None, drop=None, garble=False):
 
 def test_report_lists_every_bracket(tmp_path):
     figures, brackets = report.read_run(write_run(tmp_path))
-    page = report.text(figures, brackets)
+    page = report.text(figures, brackets, models=MODELS)
     print(page[:400])
     assert "74.19" in page and "96.77" in page
     assert page.count("50.0-50.5") == 2 * 2 * 2 * 6  # corners, states, pulses, rows per corner and state
@@ -74,7 +78,7 @@ def test_garbled_csv_fails(tmp_path):
 def test_missing_bracket_fails(tmp_path):
     _, brackets = report.read_run(write_run(tmp_path, drop=("typ", PLAIN, "m_x", (0, 1), "dexp")))
     with pytest.raises(report.ReportError):
-        report.text({}, brackets)
+        report.text({}, brackets, models=MODELS)
 
 
 def test_missing_figures_fail(tmp_path):
@@ -100,3 +104,43 @@ def test_open_latch_page_lists_each_node(tmp_path):
 
 def test_open_latch_page_without_brackets_fails(tmp_path):
     assert report.main(["--open", str(tmp_path), "--out", str(tmp_path / "open.rst")]) == 1
+
+
+def test_report_gives_the_liberty_columns(tmp_path):
+    figures, brackets = report.read_run(write_run(tmp_path))
+    page = report.text(figures, brackets, models=MODELS)
+    print(page)
+    assert "Delay typ" in page and "0.500 / 0.600" in page and "0.530" in page
+
+
+def test_report_without_a_cell_in_liberty_fails(tmp_path):
+    figures, brackets = report.read_run(write_run(tmp_path))
+    models = {corner: dict(cells) for corner, cells in MODELS.items()}
+    del models["slow"][HARDENED[-1]]
+    with pytest.raises(report.ReportError, match="slow has no"):
+        report.text(figures, brackets, models=models)
+
+
+def test_report_without_liberty_fails(tmp_path):
+    figures, brackets = report.read_run(write_run(tmp_path))
+    with pytest.raises(report.ReportError, match="Liberty"):
+        report.text(figures, brackets)
+
+
+@pytest.mark.parametrize("content", [None, "library (x) { garbled", "library (x) {\n  time_unit : \"1ps\";\n}\n"])
+def test_missing_or_garbled_liberty_fails(tmp_path, content):
+    path = tmp_path / "typ.lib"
+    if content is not None:
+        path.write_text(content)
+    with pytest.raises(report.ReportError):
+        report.read_models({"typ": path})
+
+
+def test_committed_liberty_files_give_every_divider():
+    models = report.read_models({corner: ROOT / path for corner, path in report.LIBS.items()})
+    print(models)
+    for corner in report.CORNERS:
+        assert set(models[corner]) == {PLAIN, *HARDENED}
+        for found in models[corner].values():
+            assert 0 < found["rise"] < 5 and 0 < found["fall"] < 5
+            assert found["energy"] > 0 and found["leakage"] > 0

@@ -66,7 +66,7 @@ def build(names, canvas, out, views):
     from .cells import basic, divider
     from .cells.divider_layout import DividerLayout
     from .cells.factory import factory
-    from .views import gds, lef, spice, verilog
+    from .views import gds, lef, spice
     from .views.files import replace_atomic, write_atomic
 
     fab = factory(canvas)
@@ -108,9 +108,6 @@ def build(names, canvas, out, views):
         )
         texts[views / "lef" / f"{canvas.library}.lef"] = lef_text
         texts[views / "lef" / f"{canvas.site}.lef"] = site_text
-        texts[views / "verilog" / f"{canvas.library}.v"] = verilog.text(
-            [(name, kind) for name, _, _, _, kind in cells]
-        )
 
         # Write the set
         for name, *_ in cells:
@@ -203,7 +200,7 @@ def main(argv=None):
     parser.add_argument("--kit", default="ihp-sg13g2", help="process kit under PDK_ROOT")
     parser.add_argument("--out", default="build",
                         help="folder for gds/ and study/ (default build)")
-    parser.add_argument("--views", help="folder for spice/, lef/ and verilog/ (default OUT/views)")
+    parser.add_argument("--views", help="folder for spice/ and lef/ (default OUT/views)")
     parser.add_argument("--variant", help="name of a study divider, with --steps")
     parser.add_argument("--steps", default="", help="STEP=VALUE,... of the study divider")
     parser.add_argument("cells", nargs="*", help="cells to build (default: all)")

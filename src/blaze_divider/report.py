@@ -7,12 +7,15 @@ import json
 import sys
 from pathlib import Path
 
+from .characterise import reader
+from .characterise.grid import SLEWS, LOADS, VERILOG_POINT
 from .qcrit import search
 from .rst import commit, table
 from .qcrit.bench import HARDENED, PLAIN, PULSE_NAMES, tag
 from .qcrit.divider import compared, states_of
 
 RUN = Path("build/signoff/bd33")
+LIBS = {"typ": Path("lib/bd33_typ_3p30V_25C.lib"), "slow": Path("lib/bd33_slow_3p00V_125C.lib")}
 BENCH = "qcrit_div2"
 CORNERS = ("typ", "slow")
 PULSES = PULSE_NAMES
@@ -92,7 +95,15 @@ def weakest(brackets: dict) -> dict:
     return found
 
 
-def text(figures: dict, brackets: dict, name: str = "signoff's last run") -> str:
+def read_models(libs: dict = LIBS) -> dict:
+    """Delay, energy and leakage of each divider at each corner, from its Liberty file"""
+    try:
+        return {corner: reader.summary(path) for corner, path in libs.items()}
+    except reader.ReadError as error:
+        raise ReportError(str(error)) from None
+
+
+def text(figures: dict, brackets: dict, name: str = "signoff's last run", models: dict = None) -> str:
     cells = [PLAIN, *HARDENED]
     margins = corner_margins(brackets)
     runs = {corner: sum(b.runs for (c, *_), b in brackets.items() if c == corner) for corner in CORNERS}
@@ -111,7 +122,7 @@ def text(figures: dict, brackets: dict, name: str = "signoff's last run") -> str
         "are held against plain m_x and s_x.",
         "",
         f"The figures come from the bench qcrit_div2 in {name}: {runs['typ']} ngspice runs",
-        f"at typ and {runs['slow']} at slow. Delay, energy and leakage join the tables once the Liberty files exist.",
+        f"at typ and {runs['slow']} at slow.",
         "",
         "Cells",
         "-----",
@@ -127,6 +138,26 @@ def text(figures: dict, brackets: dict, name: str = "signoff's last run") -> str
                                              for low, node, state, pulse in weak)])
     lines += ["Area in um2, and the weakest storage node at each corner (its lower bracket in fC).", "",
               table(["Cell", "Area", "Weakest at typ", "Weakest at slow"], rows), ""]
+
+    # Cost of hardening, read from the Liberty files
+    if models is None:
+        raise ReportError("the report needs the Liberty files' figures")
+    slew, load = SLEWS[VERILOG_POINT[0]] * 1e12, LOADS[VERILOG_POINT[1]] * 1e15
+    rows = []
+    for cell in cells:
+        row = [cell]
+        for corner in CORNERS:
+            found = models.get(corner, {}).get(cell)
+            if found is None:
+                raise ReportError(f"the Liberty file of {corner} has no {cell}")
+            row += [f"{found['rise']:.3f} / {found['fall']:.3f}", f"{found['energy']:.3f}", f"{found['leakage']:.3g}"]
+        rows.append(row)
+    lines += ["The cost of hardening comes from the Liberty files. Delay is CLK to Q rise / fall in ns, at",
+              f"{slew:g} ps input slew and {load:g} fF load. Energy is the internal energy in pJ of one CLK period",
+              "(a Q toggle and a CLK fall) at the same point, without the load's own. Leakage is the mean over",
+              "the four states, in pW.", "",
+              table(["Cell", "Delay typ", "Energy typ", "Leakage typ", "Delay slow", "Energy slow", "Leakage slow"], rows),
+              ""]
 
     lines += ["Margins", "-------", "",
               "Least margin in fC over states and pulses, as signoff's spec rows judge it.", ""]
@@ -204,7 +235,8 @@ def main(argv=None):
             print(f"report: wrote {args.out}")
             return 0
         figures, brackets = read_run(Path(args.run))
-        Path(args.out).write_text(text(figures, brackets, run_name(Path(args.run) / "report.json")))
+        models = read_models()
+        Path(args.out).write_text(text(figures, brackets, run_name(Path(args.run) / "report.json"), models))
     except (ReportError, search.SearchError) as error:
         print(f"report: {error}", file=sys.stderr)
         return 1

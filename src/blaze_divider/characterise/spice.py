@@ -1,0 +1,239 @@
+"""ngspice runs of one cell"""
+
+import os
+import re
+import subprocess
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from ..qcrit import divider
+from ..qcrit.ngspice import FATAL, prepare
+
+OPTIONS = ".option noinit klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15 abstol=1e-9"
+PROBES = ("v(CLK)", "v(Q)", "i(vdd)", "i(vclk)")
+
+
+class MeasureError(Exception):
+    """A run that failed, or whose output cannot be read"""
+
+
+@dataclass(frozen=True)
+class Corner:
+    """One corner's models and supply"""
+
+    name: str
+    header: str
+    vdd: float
+
+    @classmethod
+    def named(cls, name: str, limits: Path = Path("signoff/bd33.limits.toml")) -> "Corner":
+        header, vdd = divider.own_header(name, limits)
+        return cls(name, header, vdd)
+
+
+@dataclass(frozen=True)
+class Cell:
+    """A divider's extracted netlist and the nets that hold its state"""
+
+    name: str
+    netlist: str
+    nets: tuple = field(default=())
+
+    @classmethod
+    def extracted(cls, name: str, netlist: Path) -> "Cell":
+        text = Path(netlist).read_text()
+        nets = divider.nets_of(text, name)
+        latch = tuple(sorted(net for net in divider.levels(0, 0) if net in nets))
+        if not latch:
+            raise MeasureError(f"{name} has no latch net in {netlist}")
+        return cls(name, str(Path(netlist).resolve()), latch)
+
+    def start(self, vdd: float, q: int = 0, clk: int = 0) -> list:
+        """Levels of the latch nets in one state"""
+        levels = divider.levels(q, clk)
+        return [(f"xdut.{net}", vdd * levels[net]) for net in self.nets]
+
+
+def ramp(slew: float) -> float:
+    """Full length of a straight edge whose 20% to 80% time is slew"""
+    return slew / 0.6
+
+
+def clock(edges: list, vdd: float, start: int = 0) -> str:
+    """PWL points of CLK; each edge is (time at 50%, slew), and each turns CLK over"""
+    level, points, last = start, [(0.0, vdd * start)], 0.0
+    for middle, slew in edges:
+        half = ramp(slew) / 2
+        begin = middle - half
+        if begin <= last:
+            raise MeasureError(f"CLK edges overlap near {middle * 1e9:.4g} ns")
+        points.append((begin, vdd * level))
+        level = 1 - level
+        points.append((middle + half, vdd * level))
+        last = middle + half
+    return " ".join(f"{time:.6e} {volts:.6g}" for time, volts in points)
+
+
+def deck(cell: Cell, corner: Corner, edges: list, load: float, stop: float, start=(0, 0)) -> str:
+    """A transient run from a stored state"""
+    q, clk = start
+    probes = " ".join(PROBES + tuple(f"v({net})" for net, _ in cell.start(corner.vdd)))
+    initial = " ".join(f"v({net})={volts:g}" for net, volts in cell.start(corner.vdd, q, clk))
+    return "\n".join([
+        f"* {cell.name} at {corner.name}",
+        corner.header.rstrip(),
+        f'.include "{cell.netlist}"',
+        f"vdd VDD 0 {corner.vdd:g}",
+        "vss VSS 0 0",
+        f"vclk CLK 0 pwl({clock(edges, corner.vdd, clk)})",
+        f"cload Q 0 {load:.6e}",
+        f"xdut CLK Q VDD VSS {cell.name}",
+        f".ic {initial} v(Q)={corner.vdd * q:g}",
+        OPTIONS,
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"tran {stop / 1000:.6e} {stop:.6e} 0 {stop / 100:.6e}",
+        f"wrdata waves.txt {probes}",
+        "quit",
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+def operating_point(cell: Cell, corner: Corner, q: int, clk: int) -> str:
+    """A DC run that holds one state"""
+    guesses = " ".join(f"v({net})={volts:g}" for net, volts in cell.start(corner.vdd, q, clk))
+    lines = [
+        f"* {cell.name} leakage at {corner.name}",
+        corner.header.rstrip(),
+        f'.include "{cell.netlist}"',
+        f"vdd VDD 0 {corner.vdd:g}",
+        "vss VSS 0 0",
+        f"vclk CLK 0 {corner.vdd * clk:g}",
+        f"xdut CLK Q VDD VSS {cell.name}",
+        f".nodeset {guesses} v(Q)={corner.vdd * q:g}",
+        ".option gmin=1e-15 klu",
+        ".control",
+        "set num_threads=1",
+        "op",
+        "let supply = -i(vdd)",
+        "let input = -i(vclk)",
+        "let output = v(Q)",
+        "print supply input output",
+        "quit",
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def run(text: str, folder: Path, program: str = "ngspice") -> str:
+    """Run one deck in its own folder; return ngspice's output"""
+    folder = Path(folder)
+    prepare(folder)
+    (folder / "deck.sp").write_text(text)
+    for old in folder.glob("waves.txt"):
+        old.unlink()
+    environment = dict(os.environ, PDK="ihp-sg13g2")
+    try:
+        done = subprocess.run([program, "-b", "deck.sp"], cwd=folder, env=environment,
+                              stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    except OSError as error:
+        raise MeasureError(f"cannot start {program}: {error}") from None
+    (folder / "run.log").write_text(done.stdout)
+    faults = [line.strip() for line in done.stdout.splitlines() if FATAL.search(line)]
+    if faults:
+        raise MeasureError(f"ngspice: {faults[0]}; see {folder / 'run.log'}")
+    if done.returncode:
+        raise MeasureError(f"ngspice stopped with status {done.returncode}; see {folder / 'run.log'}")
+    return done.stdout
+
+
+VALUE = re.compile(r"^([a-z_]\w*)\s+=\s+(\S+)\s*$", re.I)
+
+
+def values(output: str, names: tuple) -> dict:
+    """Printed values, each of which must be a finite number"""
+    found = {}
+    for line in output.splitlines():
+        match = VALUE.match(line.strip())
+        if match:
+            found[match[1].lower()] = match[2]
+    result = {}
+    for name in names:
+        if name not in found:
+            raise MeasureError(f"ngspice printed no value for {name}")
+        try:
+            result[name] = float(found[name])
+        except ValueError:
+            raise MeasureError(f"ngspice printed {name} = {found[name]}, which is not a number") from None
+        if not np.isfinite(result[name]):
+            raise MeasureError(f"ngspice printed {name} = {found[name]}")
+    return result
+
+
+class Waves:
+    """Columns of one transient run"""
+
+    def __init__(self, path: Path, stop: float):
+        path = Path(path)
+        if not path.is_file():
+            raise MeasureError(f"ngspice wrote no {path}")
+        lines = path.read_text().split("\n")
+        header = lines[0].split()
+        if len(header) < 2 or header[0] != "time":
+            raise MeasureError(f"{path} has no column names")
+        try:
+            data = np.array([[float(word) for word in line.split()] for line in lines[1:] if line.strip()])
+        except ValueError:
+            raise MeasureError(f"{path} holds a value that is not a number") from None
+        if data.ndim != 2 or data.shape[1] != len(header) or len(data) < 10:
+            raise MeasureError(f"{path} is short or its rows are uneven")
+        if not np.isfinite(data).all():
+            raise MeasureError(f"{path} holds nan or inf")
+        if data[-1, 0] < stop * 0.9999:
+            raise MeasureError(f"{path} ends at {data[-1, 0] * 1e9:.4g} ns, short of {stop * 1e9:.4g} ns")
+        self.time = data[:, 0]
+        self.columns = {name.lower(): data[:, k] for k, name in enumerate(header) if k}
+
+    def __getitem__(self, name: str) -> np.ndarray:
+        key = name.lower()
+        if key not in self.columns:
+            raise MeasureError(f"the run has no column {name}")
+        return self.columns[key]
+
+    def at(self, name: str, time: float) -> float:
+        return float(np.interp(time, self.time, self[name]))
+
+    def crossing(self, name: str, volts: float, rising: bool, after: float, before: float = np.inf) -> float:
+        """First time after 'after' at which the column crosses volts in one sense"""
+        wave = self[name] - volts
+        if not rising:
+            wave = -wave
+        hits = np.flatnonzero((wave[:-1] < 0) & (wave[1:] >= 0))
+        for k in hits:
+            time = self.time[k] + (self.time[k + 1] - self.time[k]) * -wave[k] / (wave[k + 1] - wave[k])
+            if after <= time < before:
+                return float(time)
+        sense = "rise" if rising else "fall"
+        raise MeasureError(f"{name} does not {sense} through {volts:.4g} V between {after * 1e9:.4g} and {before * 1e9:.4g} ns")
+
+    def crossings(self, name: str, volts: float, begin: float, end: float) -> int:
+        """How often the column crosses volts in a window, either way"""
+        inside = (self.time >= begin) & (self.time <= end)
+        side = self[name][inside] > volts
+        return int(np.count_nonzero(side[1:] != side[:-1]))
+
+    def charge(self, name: str, begin: float, end: float) -> float:
+        """What a source delivered in a window, less the current that it carries at the window's end"""
+        inside = (self.time >= begin) & (self.time <= end)
+        time = np.concatenate([[begin], self.time[inside], [end]])
+        current = -np.interp(time, self.time, self[name])
+        current = current - current[-1]
+        return float(np.sum((current[1:] + current[:-1]) / 2 * np.diff(time)))

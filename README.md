@@ -1,17 +1,24 @@
 # blaze-divider
 
-bd33 is a library of 3.3 V clock-divider cells for IHP SG13G2, built on the thick-oxide devices (sg13_hv_nmos, sg13_hv_pmos). Its static divide-by-2 cells come plain and hardened against single-event upsets, and the tap and fill cells complete a row. The Python package `blaze_divider` generates every cell's schematic, layout, LEF and Verilog from one circuit description.
+bd33 is a library of 3.3 V clock-divider cells for IHP SG13G2, built on the thick-oxide devices (sg13_hv_nmos, sg13_hv_pmos). Its static divide-by-2 cells come plain and hardened against single-event upsets, and the tap and fill cells complete a row. The Python package `blaze_divider` generates every cell's schematic, layout and LEF from one circuit description, and characterises the extracted cells into Liberty files and Verilog models with delays.
 
 ## Build and test
 
 On a fresh machine, run these two commands from the repository's root:
 
 ```
-make        # the main job: generates the cells and extracts them
+make        # the main job: generates, extracts and characterises the cells
 make test   # the unit tests, then signoff run signoff/bd33.toml
 ```
 
-Both set themselves up, `.venv` included, and `make test` after `make` builds nothing again. `make cells` and `make extract` run one step of the main job each.
+Both set themselves up, `.venv` included, and `make test` after `make` builds nothing again. Each step of the main job is a target of its own, and each finishes within 10 minutes on 2 cores.
+
+| Target | Does |
+|---|---|
+| `make cells` | generates every cell's layout, schematic and LEF |
+| `make extract` | runs `signoff extract`, which writes `build/extracted/CELL.spice` |
+| `make liberty-typ`, `make liberty-slow` | characterise the extracted cells with ngspice at one corner and write its Liberty file |
+| `make verilog` | writes the Verilog models with the delays of the typical Liberty file |
 
 Three more targets serve the critical-charge study. None of them runs in `make test`.
 
@@ -21,7 +28,7 @@ Three more targets serve the critical-charge study. None of them runs in `make t
 | `make qcrit-all` | runs the critical-charge bench outside signoff with the open latches' nodes too, into `build/qcrit-all/`, and writes `doc/qcrit_open.rst` |
 | `make sizing` | runs the sizing sweep on the schematics and writes `doc/sizing.rst` (about 25 minutes on 6 cores) |
 
-The build writes every view under `build/`: layouts in `build/gds/`, and schematics, LEF and Verilog in `build/views/`. The committed copies in `spice/`, `lef/` and `verilog/` change only through `make views`, which copies the built set into the tree. Run it after every change to the generator and commit the views with the change, because signoff's rebuilt check fails when a committed view differs from the one just built.
+The build writes every view under `build/`: layouts in `build/gds/`, and schematics, LEF, Liberty and Verilog in `build/views/`. The committed copies in `spice/`, `lef/`, `lib/` and `verilog/` change only through two targets. `make views` copies the schematics and LEF into the tree, and `make views-models` then copies the Liberty files and Verilog that were characterised from them. Run both after every change to the generator and commit the views with the change, because signoff's rebuilt check fails when a committed view differs from the one just built (for Liberty, when a figure differs by more than 1%).
 
 The library is signed off only when the last line of `signoff run signoff/bd33.toml` reads SIGNOFF PASS. SIGNOFF OPEN means that everything that fails stands in `signoff/pending` with its reason, so the library is not finished yet. Read that file to see what is open.
 
@@ -31,7 +38,7 @@ The project needs these on the machine:
 
 - Python 3.11 or newer, with venv
 - the `signoff` command
-- KLayout, Magic, Netgen, ngspice and Yosys
+- KLayout, Magic, Netgen, ngspice, Yosys and OpenSTA (`sta`), which signoff's liberty check runs
 - the IHP SG13G2 kit under `PDK_ROOT` (`$PDK_ROOT/ihp-sg13g2`)
 - GNU make
 - Icarus Verilog
@@ -47,11 +54,14 @@ The Python packages are pinned in `pyproject.toml`, and each was served at the p
 | c4m-pdk-ihpsg13g2 | 0.1.3 |
 | pdkmaster-io-klayout | 0.1.8 |
 | klayout | 0.30.12 |
+| liberty-parser | 0.0.29 |
+
+The Liberty files are written, and read back for the Verilog delays and the reports, through liberty-parser.
 
 ## Documents
 
-- `doc/guide.rst` is the user guide: the row, the cells, the divider's behaviour, the hardening steps, the critical-charge bench and how to generate a variant.
-- `doc/qcrit.rst` gives the critical charge of every storage node, plain beside hardened. `make report` writes it.
+- `doc/guide.rst` is the user guide: the row, the cells, the divider's behaviour, its timing and power models, the hardening steps, the critical-charge bench and how to generate a variant.
+- `doc/qcrit.rst` gives the critical charge of every storage node, plain beside hardened, with each divider's delay, energy and leakage from the Liberty files. `make report` writes it.
 - `doc/qcrit_open.rst` gives the critical charge of the open latch's nodes, which have no pass mark. `make qcrit-all` writes it.
 - `doc/sizing.rst` gives the sizing sweep that set the hardened latch's widths. `make sizing` writes it.
 - `doc/design_review.rst` lists every finding of the plan's design review with its fix and the test or run that covers it.
