@@ -318,6 +318,32 @@ def test_table_point_that_never_settles_fails(tmp_path, monkeypatch):
         runs.table_point(CELL, CORNER, 20e-12, 2e-15, tmp_path / "run")
 
 
+def slow_settling(tmp_path, tries):
+    """Q reaches its rail only once the span between edges has doubled tries - 1 times"""
+    first = runs.settle(2e-15, 20e-12)
+    clean = settled_waves(tmp_path)
+    late = settled_waves(tmp_path, late=True)
+
+    def make(cell, corner, edges, load, stop, folder, start=(0, 0)):
+        span = edges[1][0] - edges[0][0]
+        enough = span >= first * 2 ** (tries - 1) * 0.999
+        return (clean if enough else late)(cell, corner, edges, load, stop, folder, start)
+    return make
+
+
+def test_table_point_that_settles_on_the_last_try_passes(tmp_path, monkeypatch):
+    monkeypatch.setattr(runs, "transient", slow_settling(tmp_path, grid.SETTLE_TRIES))
+    point = runs.table_point(CELL, CORNER, 20e-12, 2e-15, tmp_path / "run")
+    print(f"settled after {point.runs} runs")
+    assert point.runs == grid.SETTLE_TRIES
+
+
+def test_table_point_that_settles_one_try_too_late_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(runs, "transient", slow_settling(tmp_path, grid.SETTLE_TRIES + 1))
+    with pytest.raises(MeasureError, match="does not settle"):
+        runs.table_point(CELL, CORNER, 20e-12, 2e-15, tmp_path / "run")
+
+
 def test_table_point_with_a_glitch_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(runs, "transient", settled_waves(tmp_path, glitch=True))
     with pytest.raises(MeasureError, match="crosses mid-supply"):
@@ -354,3 +380,53 @@ def test_leakage_states_cover_every_state():
 def test_library_name_of_each_corner():
     assert writer.library_name("typ", 3.3, 25) == "bd33_typ_3p30V_25C"
     assert writer.library_name("slow", 3.0, 125) == "bd33_slow_3p00V_125C"
+
+
+# Pulse and period tests on a model divider
+
+def model_divider(tmp_path, least_high=0.2e-9, least_period=0.6e-9):
+    """Waves of a divider that toggles 0.1 ns after a rising edge, if the high time and period allow"""
+    def make(cell, corner, edges, load, stop, folder, start=(0, 0)):
+        times = [time for time, _ in edges]
+        rises, q, toggles = times[0::2], 0, []
+        for k, rise in enumerate(rises):
+            fall = times[2 * k + 1] if 2 * k + 1 < len(times) else np.inf
+            previous = rises[k - 1] if k else -np.inf
+            if fall - rise >= least_high and rise - previous >= least_period:
+                q = 1 - q
+                toggles.append(rise + 0.1e-9)
+        rows = []
+        for time in np.linspace(0, stop, 4001):
+            level = sum(time >= toggle for toggle in toggles) % 2
+            clk = sum(time >= edge for edge in times) % 2
+            nets = [3.3 * value for value in runs.divider.levels(level, clk).values()]
+            rows.append([time, 3.3 * clk, 3.3 * level, -1e-6, 0.0, *nets])
+        header = HEADER + " " + " ".join(f"v(xdut.{net})" for net in runs.divider.levels(0, 0))
+        return Waves(write_waves(Path(folder).parent / "model.txt", header, rows), stop)
+    return make
+
+
+MODEL_CELL = spice.Cell("bd33_div2h20_1", "/nonexistent.spice", ("m_f", "m_x", "m_y", "s_f", "s_x", "s_y"))
+
+
+@pytest.mark.parametrize("before", [0, 1])
+def test_high_pulse_search_finds_the_model_limit(tmp_path, monkeypatch, before):
+    monkeypatch.setattr(runs, "transient", model_divider(tmp_path))
+
+    def works(width):
+        return runs.pulse_works(MODEL_CELL, CORNER, True, before, 20e-12, 2e-15, width, tmp_path / "run")
+
+    result = search.least(works, 0.5e-9, 40e-12, 20e-9)
+    print(result)
+    assert result.failed < 0.2e-9 <= result.passed
+
+
+def test_period_search_finds_the_model_limit(tmp_path, monkeypatch):
+    monkeypatch.setattr(runs, "transient", model_divider(tmp_path, least_high=0.0))
+
+    def works(period):
+        return runs.period_works(MODEL_CELL, CORNER, 20e-12, 2e-15, period, tmp_path / "run")
+
+    result = search.least(works, 1e-9, 80e-12, 40e-9)
+    print(result)
+    assert result.failed < 0.6e-9 <= result.passed
