@@ -81,7 +81,7 @@ Findings of the design review
      - Five by five constraint tables on the 2/3 stage need thousands of runs, about 150 core-minutes.
      - medium
      - Three by three constraint tables, each search started from its neighbour's result.
-     - planned: the characteriser's run count in the CI log.
+     - The characteriser's pulse width and period tables of the dividers are three by three, each search started from its neighbour's, and ``.ci/run`` prints its run count at each corner (644 at typ and 770 at slow in the runs that wrote the committed Liberty files). planned: the 2/3 stage's setup and hold tables.
    * - R14. The abutment sample leaves the same junctions unchecked on every landing
      - With the full library, signoff lays at most 500 junctions outside a release with a fixed seed, so the same pairs are never laid.
      - medium
@@ -91,7 +91,7 @@ Findings of the design review
      - A full ``make`` and a CI cycle take far longer than one foreground command may run, so a session could not see them finish.
      - low
      - Targets of under 10 minutes each, long runs in the background, views written through a temporary file and renamed, and ``signoff run --only`` while working.
-     - The Makefile's targets ``cells``, ``extract`` and ``test``, each of which must finish within 10 minutes on 2 cores. planned: ``liberty-typ``, ``liberty-slow``, ``block`` and ``report``.
+     - The Makefile's targets ``cells``, ``extract``, ``liberty-typ``, ``liberty-slow``, ``verilog`` and ``report``, each of which must finish within 10 minutes on 2 cores (under two cores, ``liberty-typ`` took 209 s and ``liberty-slow`` 261 s in a run of the code of commit 0dde77c less two of its log lines). planned: ``block``.
 
 Cases of the second review
 --------------------------

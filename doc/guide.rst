@@ -272,7 +272,7 @@ Every figure is measured from state 0 with an ideal source on CLK whose edges ar
 
 The pulse width and period tables have three slews (0.02, 0.3 and 2 ns) by three loads (2, 15 and 80 fF). Each search starts from the result next to it and stops within 1 ps or 2%. Q's ``max_capacitance`` is the last load, 80 fF. The tap and fill cells appear with their area and rails only, and are marked ``dont_use`` and ``dont_touch``.
 
-The table below gives each divider's figures at 0.1 ns input slew and 6 fF load. Delay is CLK to Q rise / fall. Energy is the internal energy of one CLK period (a Q toggle and a CLK fall), without the load's own. Pulse widths and periods are at 0.02 ns slew and 2 fF. The figures come from ``make liberty-typ`` and ``make liberty-slow`` at commit 0dde77c. A second run, whose code differed only in also reporting Q's move below, wrote the same files.
+The table below gives each divider's figures at 0.1 ns input slew and 6 fF load. Delay is CLK to Q rise / fall. Energy is the internal energy of one CLK period (a Q toggle and a CLK fall), without the load's own. Pulse widths and periods are at 0.02 ns slew and 2 fF. The figures come from ``make liberty-typ`` and ``make liberty-slow`` at commit 0dde77c. The committed files come from a run of the same code less its report of Q's move below, and a run of 0dde77c itself wrote the same files.
 
 .. list-table::
    :header-rows: 1
@@ -353,7 +353,7 @@ The table below gives each divider's figures at 0.1 ns input slew and 6 fF load.
 
 At 100 MHz and typ, with 0.1 ns edges and 2 fF on Q, ``bd33_div2_1`` draws 54 uW from VDD and ``bd33_div2h20_1`` draws 79 uW. These figures come from one ngspice run of each cell in ``tests/test_liberty_figures.py``, which requires them to agree with the power built from the energies above within 3% (they agreed within 0.3% at 0dde77c). ``tests/test_power.py`` holds the plain cell's power with no load against C V\ :sup:`2` f from its extracted capacitance, and the simulation lay 9% above the hand figure.
 
-When CLK falls, the master's input gate opens and charges ``m_x`` from Q, so Q moves away from its rail for a few hundred picoseconds. In that second run the largest move was 1.07 V for ``bd33_div2_1`` and 1.18 V for ``bd33_div2h20_1`` at typ, and 0.92 V and 1.01 V at slow, each with a 20 ps edge and 2 fF on Q. The characteriser checks at every table point that Q does not cross 50% at a falling CLK edge. A light load on Q, such as the CLK pin of a following divider, sees the largest move.
+When CLK falls, the master's input gate opens and charges ``m_x`` from Q, so Q moves away from its rail for a few hundred picoseconds. In the run of 0dde77c the largest move was 1.07 V for ``bd33_div2_1`` and 1.18 V for ``bd33_div2h20_1`` at typ, and 0.92 V and 1.01 V at slow, each with a 20 ps edge and 2 fF on Q. The characteriser checks at every table point that Q does not cross 50% at a falling CLK edge. A light load on Q, such as the CLK pin of a following divider, sees the largest move.
 
 The Verilog models carry ``specify`` path delays ``(posedge CLK => (Q +: ~Q))``. They are the typical table's entries at 0.1 ns input slew and 6 fF load. For any other load or corner, time your design with the Liberty files.
 

@@ -300,7 +300,8 @@ def settled_waves(tmp_path, glitch=False, late=False):
             if glitch and times[1] + 0.1e-9 <= time < times[1] + 0.2e-9:
                 q = 0.0
             rows.append([time, 3.3 * clk, q, -1e-6, 0.0])
-        return Waves(write_waves(Path(folder).parent / "fake.txt", HEADER, rows), stop)
+        Path(folder).mkdir(parents=True, exist_ok=True)
+        return Waves(write_waves(Path(folder) / "fake.txt", HEADER, rows), stop)
     return make
 
 
@@ -402,7 +403,8 @@ def model_divider(tmp_path, least_high=0.2e-9, least_period=0.6e-9):
             nets = [3.3 * value for value in runs.divider.levels(level, clk).values()]
             rows.append([time, 3.3 * clk, 3.3 * level, -1e-6, 0.0, *nets])
         header = HEADER + " " + " ".join(f"v(xdut.{net})" for net in runs.divider.levels(0, 0))
-        return Waves(write_waves(Path(folder).parent / "model.txt", header, rows), stop)
+        Path(folder).mkdir(parents=True, exist_ok=True)
+        return Waves(write_waves(Path(folder) / "model.txt", header, rows), stop)
     return make
 
 
@@ -430,3 +432,13 @@ def test_period_search_finds_the_model_limit(tmp_path, monkeypatch):
     result = search.least(works, 1e-9, 80e-12, 40e-9)
     print(result)
     assert result.failed < 0.6e-9 <= result.passed
+
+
+def test_each_run_of_a_search_gets_its_own_folder(tmp_path):
+    names = []
+    for _ in range(3):
+        folder = divider.fresh(tmp_path / "s0_l0")
+        folder.mkdir(parents=True)
+        names.append(folder.name)
+    print(names)
+    assert names == ["run00", "run01", "run02"]

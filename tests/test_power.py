@@ -49,7 +49,7 @@ def test_simulated_power_matches_the_hand_calculation(cell, tmp_path):
     hand = handcalc.hand_power(netlist, cell, "typ", FREQUENCY)
     print("\n".join(handcalc.table_lines(hand["nets"])))
     ratio = simulated["vdd_w"] / hand["vdd_w"]
-    print(f"{cell}: VDD {simulated['vdd_w'] * 1e6:.2f} uW simulated, {hand['vdd_w'] * 1e6:.2f} uW by hand "
+    print(f"{cell}: VDD {simulated['vdd_w'] * 1e6:.2f} uW simulated, {hand['vdd_w'] * 1e6:.2f} uW from C V^2 f "
           f"({hand['switched_f'] * 1e15:.2f} fF switched), ratio {ratio:.3f}; "
           f"CLK source {simulated['clk_w'] * 1e6:.2f} uW")
 
@@ -109,7 +109,7 @@ def test_hand_calculation_of_an_inverter():
     assert nets["A"]["total"] == pytest.approx(0.5e-15 + gate)
     assert nets["Y"]["total"] == pytest.approx(1.5e-15 + drains)
 
-    # Check Cox against the NMOS card's toxo of 7.4256 nm, worked out by hand
+    # Check Cox against 3.9 * eps0 / 7.4256 nm, the NMOS card's oxide
     assert nmos.cox == pytest.approx(4.6503e-3, rel=1e-4)
 
 

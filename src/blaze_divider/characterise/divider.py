@@ -73,6 +73,12 @@ def neighbour(values: dict, i: int, j: int):
     return None
 
 
+def fresh(folder: Path) -> Path:
+    """The next unused run folder inside folder"""
+    count = len(list(folder.glob("run*"))) if folder.is_dir() else 0
+    return folder / f"run{count:02d}"
+
+
 def search_chain(task: Task) -> tuple:
     """Three by three searches of one constraint, each started from its neighbour"""
     level, before = task.chain
@@ -86,14 +92,14 @@ def search_chain(task: Task) -> tuple:
                 floor, ceiling = 2 * (edge + 2e-12), 40e-9
 
                 def works(period, slew=slew, load=load, folder=folder):
-                    return runs.period_works(task.cell, task.corner, slew, load, period, folder)
+                    return runs.period_works(task.cell, task.corner, slew, load, period, fresh(folder))
 
                 guess = 1e-9 + 2 * edge
             else:
                 floor, ceiling = edge + 2e-12, 20e-9
 
                 def works(width, slew=slew, load=load, folder=folder):
-                    return runs.pulse_works(task.cell, task.corner, level == "high", before, slew, load, width, folder)
+                    return runs.pulse_works(task.cell, task.corner, level == "high", before, slew, load, width, fresh(folder))
 
                 guess = 0.3e-9 + edge
             # A neighbour's result lies close, so the first step from it is short

@@ -1,4 +1,4 @@
-"""Switching power by hand"""
+"""Hand calculation of switching power"""
 
 import os
 import re

@@ -62,7 +62,7 @@ def table_point(cell: Cell, corner: Corner, slew: float, load: float, folder: Pa
     for attempt in range(grid.SETTLE_TRIES):
         times = [lead(slew) + k * span for k in range(4)]
         stop = times[-1] + span
-        waves = transient(cell, corner, [(time, slew) for time in times], load, stop, folder)
+        waves = transient(cell, corner, [(time, slew) for time in times], load, stop, Path(folder) / f"try{attempt}")
         ends = [time - half - 5e-12 for time in times[1:]] + [stop]
         starts = [time - half - 5e-12 for time in times]
         levels = (1, 1, 0, 0)
