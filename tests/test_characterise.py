@@ -442,3 +442,11 @@ def test_each_run_of_a_search_gets_its_own_folder(tmp_path):
         names.append(folder.name)
     print(names)
     assert names == ["run00", "run01", "run02"]
+
+
+def test_average_of_a_known_wave(tmp_path):
+    waves = Waves(write_waves(tmp_path / "waves.txt", HEADER, ramp_rows()), 1e-9)
+    mean = waves.average(waves["v(Q)"], 0.3e-9, 0.5e-9)
+    print(f"mean of Q over its ramp {mean:.4f} V")
+    assert mean == pytest.approx(3.3 / 2, rel=1e-3)
+    assert waves.average(waves["v(Q)"], 0.6e-9, 0.9e-9) == pytest.approx(3.3)

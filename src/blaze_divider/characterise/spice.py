@@ -1,7 +1,6 @@
 """ngspice runs of one cell"""
 
 import os
-import re
 import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -9,13 +8,13 @@ from pathlib import Path
 import numpy as np
 
 from ..qcrit import divider
-from ..qcrit.ngspice import FATAL, prepare
+from ..qcrit.ngspice import FATAL, VALUE, SimulationError, number, prepare
 
 OPTIONS = ".option noinit klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15 abstol=1e-9"
 PROBES = ("v(CLK)", "v(Q)", "i(vdd)", "i(vclk)")
 
 
-class MeasureError(Exception):
+class MeasureError(SimulationError):
     """A run that failed, or whose output cannot be read"""
 
 
@@ -133,13 +132,12 @@ def operating_point(cell: Cell, corner: Corner, q: int, clk: int) -> str:
     return "\n".join(lines)
 
 
-def run(text: str, folder: Path, program: str = "ngspice") -> str:
+def run(text: str, folder: Path, program: str = "ngspice", output: str = "waves.txt") -> str:
     """Run one deck in its own folder; return ngspice's output"""
     folder = Path(folder)
     prepare(folder)
     (folder / "deck.sp").write_text(text)
-    for old in folder.glob("waves.txt"):
-        old.unlink()
+    (folder / output).unlink(missing_ok=True)
     environment = dict(os.environ, PDK="ihp-sg13g2")
     try:
         done = subprocess.run([program, "-b", "deck.sp"], cwd=folder, env=environment,
@@ -155,9 +153,6 @@ def run(text: str, folder: Path, program: str = "ngspice") -> str:
     return done.stdout
 
 
-VALUE = re.compile(r"^([a-z_]\w*)\s+=\s+(\S+)\s*$", re.I)
-
-
 def values(output: str, names: tuple) -> dict:
     """Printed values, each of which must be a finite number"""
     found = {}
@@ -165,17 +160,10 @@ def values(output: str, names: tuple) -> dict:
         match = VALUE.match(line.strip())
         if match:
             found[match[1].lower()] = match[2]
-    result = {}
-    for name in names:
-        if name not in found:
-            raise MeasureError(f"ngspice printed no value for {name}")
-        try:
-            result[name] = float(found[name])
-        except ValueError:
-            raise MeasureError(f"ngspice printed {name} = {found[name]}, which is not a number") from None
-        if not np.isfinite(result[name]):
-            raise MeasureError(f"ngspice printed {name} = {found[name]}")
-    return result
+    try:
+        return {name: number(found, name) for name in names}
+    except SimulationError as error:
+        raise MeasureError(str(error)) from None
 
 
 class Waves:
@@ -229,6 +217,13 @@ class Waves:
         inside = (self.time >= begin) & (self.time <= end)
         side = self[name][inside] > volts
         return int(np.count_nonzero(side[1:] != side[:-1]))
+
+    def average(self, values: np.ndarray, begin: float, end: float) -> float:
+        """Time average of values, one for each row, over a window"""
+        inside = (self.time > begin) & (self.time < end)
+        time = np.concatenate([[begin], self.time[inside], [end]])
+        wave = np.concatenate([[np.interp(begin, self.time, values)], values[inside], [np.interp(end, self.time, values)]])
+        return float(np.sum((wave[1:] + wave[:-1]) / 2 * np.diff(time)) / (end - begin))
 
     def charge(self, name: str, begin: float, end: float) -> float:
         """What a source delivered in a window, less the current that it carries at the window's end"""
