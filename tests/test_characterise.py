@@ -168,16 +168,6 @@ def test_pulse_takes_the_longer_side_state_in_either_order(first, second):
     assert table[0, 0] == first
 
 
-@pytest.mark.parametrize("states", [{(0, 0): 1.0, (1, 0): 3.0}, {(1, 0): 3.0, (0, 0): 1.0}])
-def test_worst_state_in_either_order(states):
-    assert runs.worst(states) == 3.0
-
-
-def test_worst_of_nothing_fails():
-    with pytest.raises(MeasureError):
-        runs.worst({})
-
-
 # Waves and their faults
 
 def test_delay_and_slew_of_a_known_ramp(tmp_path):

@@ -1,6 +1,7 @@
 """Characterisation of one divider at one corner"""
 
 import os
+import shutil
 from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -52,7 +53,7 @@ class Figures:
         return np.array([self.points[(slew, self.grid.loads[0])].clock_energy for slew in self.grid.slews])
 
     def pulse(self, level: str) -> np.ndarray:
-        """The least pulse width over both side states"""
+        """The longer of the two side states' least pulse widths"""
         return np.maximum(self.constraints[(level, 0)], self.constraints[(level, 1)])
 
     def period(self) -> np.ndarray:
@@ -122,8 +123,7 @@ def execute(task: Task):
     if task.kind == "leakage":
         return task, runs.leakage(task.cell, task.corner, Path(task.folder)), None
     if task.kind == "chain":
-        done, table, count = search_chain(task)
-        return done, table, count
+        return search_chain(task)
     raise MeasureError(f"unknown task {task.kind}")
 
 
@@ -190,6 +190,11 @@ def refined(old: grid.Grid, added: dict) -> grid.Grid:
 def characterise(cells: list, corner: Corner, folder: Path, size: int, report=print, rounds: int = 2) -> dict:
     """Figures of every cell at one corner"""
     figures = {cell.name: Figures(cell.name, corner.name, corner.vdd, grid.Grid()) for cell in cells}
+
+    # Clear the folders of an earlier run
+    for cell in cells:
+        shutil.rmtree(folder / cell.name, ignore_errors=True)
+
     tasks = [task for cell in cells for task in first_tasks(cell, corner, folder / cell.name)]
     pool = ProcessPoolExecutor(max_workers=size) if size > 1 else None
     try:

@@ -164,13 +164,6 @@ def pin_charge(cell: Cell, corner: Corner, folder: Path) -> Point:
     return table_point(cell, corner, grid.PIN_SLEW, grid.LOADS[0], folder)
 
 
-def worst(values_by_state: dict) -> float:
-    """The longest of the side states' figures"""
-    if not values_by_state:
-        raise MeasureError("no side state was measured")
-    return max(values_by_state.values())
-
-
 def bends(axis: tuple, values: np.ndarray, slews: np.ndarray) -> list:
     """Bend share at each inner point along the first axis of values, as signoff's arcs check reads it"""
     found = []
