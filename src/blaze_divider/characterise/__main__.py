@@ -8,6 +8,7 @@ import tomllib
 from pathlib import Path
 
 from ..qcrit.divider import corners
+from ..qcrit.run import workers
 from ..views.files import write_atomic
 from . import divider, writer
 from .spice import Cell, Corner, MeasureError
@@ -65,7 +66,7 @@ def main(argv=None) -> int:
                 raise MeasureError(f"{name} has ports {' '.join(found)}, which the characteriser does not know")
 
         # Measure the dividers
-        size = divider.workers(args.corners)
+        size = workers(args.corners)
         print(f"characterise: {corner.name}: {len(dividers)} dividers on {size} workers", flush=True)
         figures = divider.characterise(dividers, corner, folder, size, report=lambda line: print(line, flush=True))
         total = sum(one.runs for one in figures.values())

@@ -1,6 +1,5 @@
 """Characterisation of one divider at one corner"""
 
-import os
 import shutil
 from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass, field
@@ -58,11 +57,6 @@ class Figures:
 
     def period(self) -> np.ndarray:
         return self.constraints[("period", 0)]
-
-
-def workers(corners: int = 1) -> int:
-    """Pool size: the cores this process may use, shared by the corners that run at once"""
-    return max(1, len(os.sched_getaffinity(0)) // max(1, corners))
 
 
 def neighbour(values: dict, i: int, j: int):
