@@ -13,11 +13,13 @@ EXTRACT_DONE := build/extract.done
 LIB_TYP := build/views/lib/$(LIBRARY)_typ_3p30V_25C.lib
 LIB_SLOW := build/views/lib/$(LIBRARY)_slow_3p00V_125C.lib
 VERILOG := build/views/verilog/$(LIBRARY).v
+BLOCK_DONE := build/block.done
+BLOCK_SOURCES := $(wildcard flow/*.tcl flow/prescaler45/*) lef/$(LIBRARY).lef lef/$(LIBRARY)_site.lef lib/$(LIBRARY)_typ_3p30V_25C.lib
 CHARACTERISE := $(PY) -m blaze_divider.characterise --lef build/views/lef/$(LIBRARY).lef
 
-.PHONY: all cells extract liberty-typ liberty-slow verilog views views-models test report qcrit-all sizing clean
+.PHONY: all cells extract liberty-typ liberty-slow verilog block views views-models test report qcrit-all sizing clean
 
-all: cells extract liberty-typ liberty-slow verilog
+all: cells extract liberty-typ liberty-slow verilog block
 
 # Install the pinned packages once per change of pyproject.toml
 $(VENV)/installed: pyproject.toml
@@ -55,6 +57,13 @@ verilog: $(VERILOG)
 $(VERILOG): $(LIB_TYP)
 	$(PY) -m blaze_divider.views.verilog --lib $< --out $@
 
+# Place and route prescaler45 in build/block with the committed LEF and Liberty and the built GDS
+block: $(BLOCK_DONE)
+
+$(BLOCK_DONE): $(CELLS_DONE) $(BLOCK_SOURCES)
+	flow/prescaler45/run.sh
+	touch $@
+
 # Copy the built views into the tree for a commit; the models follow once the schematics are in
 views: $(CELLS_DONE)
 	cp build/views/spice/*.spice spice/
@@ -65,7 +74,7 @@ views-models: $(LIB_TYP) $(LIB_SLOW) $(VERILOG)
 	cp $(LIB_TYP) $(LIB_SLOW) lib/
 	cp $(VERILOG) verilog/
 
-test: $(EXTRACT_DONE) $(LIB_TYP) $(LIB_SLOW) $(VERILOG)
+test: $(EXTRACT_DONE) $(LIB_TYP) $(LIB_SLOW) $(VERILOG) $(BLOCK_DONE)
 	$(PY) -m pytest -q
 	$(SIGNOFF) run $(CONFIG)
 

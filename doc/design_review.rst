@@ -26,7 +26,7 @@ Findings of the design review
      - The flow reads the platform's ``config.mk`` after the design's, and its plain assignments give rows of the kit's own site, the kit's tie cells and no ``bd33_tap_1``.
      - high
      - The design's ``config.mk`` sets these with ``override``, a project ``TAPCELL_TCL`` places ``bd33_tap_1`` at both row ends, and the site LEF is read first.
-     - planned: the routed block ``prescaler45`` with a test that every floorplan row uses ``bd33_site``, and signoff's routed check.
+     - ``flow/check_rows.tcl``, which ``make block`` runs on the final database and ``tests/test_block_rows.py`` tests (a ``CoreSite`` row first or last, no rows, a missing, garbled or unnamed database), and signoff's routed check on ``prescaler45``, which also finds ``bd33_tap_1`` in the block. A floorplan run with the ``override`` taken off ``PLACE_SITE`` stopped with IFP-0018, because no kit cell LEF is loaded.
    * - R3. CI does not finish in 60 minutes on 2 cores
      - The Qcrit runs and the characterisation of the first plan already exceed 60 minutes on 2 cores.
      - medium
@@ -41,7 +41,7 @@ Findings of the design review
      - The thick-oxide transistor columns do not meet the 0.48 um grid and their pins are too narrow for an on-grid Via1, so an off-track landing blocks two Metal2 tracks.
      - low
      - The generator adds a Metal1 bar along a grid row until each signal pin takes a Via1 on two different Metal2 tracks, so one blocked track does not cut a pin off.
-     - ``tests/test_pins.py`` (each pin of the written LEF, against the Via1 rules read from the kit's DRC deck) and signoff's drc on the widened pins. planned: the routed block.
+     - ``tests/test_pins.py`` (each pin of the written LEF, against the Via1 rules read from the kit's DRC deck) and signoff's drc on the widened pins. In ``prescaler45``, the detailed router reached every signal pin with no violation, and signoff's routed check passes.
    * - R6. A hardened node can lose to the plain node at the slow corner
      - When y stores 1 and is struck, the wider feedback PMOS and the split transmission gate speed the pull-up of x that completes the upset, and with sizes chosen by habit h15 and h20 fell below plain at the slow corner.
      - high
@@ -91,7 +91,7 @@ Findings of the design review
      - A full ``make`` and a CI cycle take far longer than one foreground command may run, so a session could not see them finish.
      - low
      - Targets of under 10 minutes each, long runs in the background, views written through a temporary file and renamed, and ``signoff run --only`` while working.
-     - The Makefile's targets ``cells``, ``extract``, ``liberty-typ``, ``liberty-slow``, ``verilog`` and ``report``, each of which must finish within 10 minutes on 2 cores (under two cores, ``liberty-typ`` took 209 s and ``liberty-slow`` 261 s in a run of the code of commit 0dde77c less two of its log lines). planned: ``block``.
+     - The Makefile's targets ``cells``, ``extract``, ``liberty-typ``, ``liberty-slow``, ``verilog`` and ``report``, each of which must finish within 10 minutes on 2 cores (under two cores, ``liberty-typ`` took 209 s and ``liberty-slow`` 261 s in a run of the code of commit 0dde77c less two of its log lines), and ``block`` (BLOCK_TIME).
 
 Cases of the second review
 --------------------------

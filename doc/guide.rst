@@ -118,8 +118,152 @@ The files that describe the cells are listed below.
    * - ``build/characterise/CORNER/``
      - one folder for each ngspice run of the characteriser
      - never
+   * - ``flow/prescaler45/``
+     - the routed block's netlist, SDC, ``config.mk``, track, tap and power grid scripts, and ``run.sh``
+     - yes
+   * - ``build/block/``
+     - the routed block's flow folders, written by ``make block``
+     - never
 
 Run ``make`` to create the files under ``build/``. The committed views in ``spice/``, ``lef/``, ``lib/`` and ``verilog/`` are copies of ``build/views/``. ``make views`` copies the schematics and LEF into the tree, and ``make views-models`` copies the Liberty files and Verilog that were characterised from them. signoff's rebuilt check fails while a committed view differs from the one just built (a Liberty figure by more than 1%), so a stale view cannot reach a release.
+
+Routing in OpenROAD-flow-scripts
+--------------------------------
+
+The block ``prescaler45`` in ``flow/prescaler45/`` shows how bd33 cells are placed and routed with OpenROAD-flow-scripts on the kit's ihp-sg13g2 platform. In its first form, it chains the four static dividers from CLK, each Q driving the next divider's CLK and an output port. The flow adds ``bd33_tap_1`` at both ends of each row and fills the gaps with ``bd33_fill_1``, ``_2`` and ``_4``, so the block uses every row cell of the library. Its two 4/5 prescalers, clock buffer and tie cells follow once the 2/3 stages, buffers and tie cells exist.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 15 65
+
+   * - Port
+     - Direction
+     - Meaning
+   * - CLK
+     - in
+     - input clock, 2.5 ns in ``prescaler45.sdc``
+   * - MON[0] to MON[3]
+     - out
+     - Q of divider n (``div0`` plain, ``div1`` to ``div3`` hardened at 1.0, 1.5 and 2.0), CLK divided by 2, 4, 8 and 16
+
+``make block`` runs the flow in ``build/block/`` (BLOCK_TIME) and writes the flow's output to ``build/block/flow.txt``. The final database and layout are ``build/block/results/ihp-sg13g2/prescaler45/base/6_final.odb`` and ``6_final.gds``, which the ``[routed]`` table of ``signoff/bd33.toml`` names. After the flow, ``flow/check_rows.tcl`` reads the final database in OpenROAD and fails unless every floorplan row uses ``bd33_site``. It also fails on a database that is missing, cannot be read or has no rows.
+
+What the design's config.mk must set
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The flow reads the design's ``config.mk`` first and the platform's after it. The platform assigns the placement site, the tie cells, the minimum buffer and the ABC driver with a plain ``=``, so your file must set these with ``override``. Otherwise your rows come out on the kit's 3.78 um ``CoreSite``. Because no kit LEF other than the technology LEF is loaded, a missing override stops the floorplan with IFP-0018 (unable to find site CoreSite) rather than placing kit rows. This was seen in a run of the floorplan with the ``override`` taken off ``PLACE_SITE``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30 40
+
+   * - Variable
+     - Value in ``prescaler45``
+     - Reason
+   * - ``PLACE_SITE`` (override)
+     - ``bd33_site``
+     - the platform sets ``CoreSite``
+   * - ``TIEHI_CELL_AND_PORT``, ``TIELO_CELL_AND_PORT``, ``MIN_BUF_CELL_AND_PORTS``, ``ABC_DRIVER_CELL`` (override)
+     - ``bd33_tiehi_1 Y``, ``bd33_tielo_1 Y``, ``bd33_buf_1 A X``, ``bd33_buf_4``
+     - the platform names sg13g2 cells. These bd33 cells are planned and not built yet, and every step that would look them up is turned off (see below).
+   * - ``DONT_USE_CELLS`` (override)
+     - empty
+     - the platform appends kit cells, and none is loaded
+   * - ``SC_LEF``, ``ADDITIONAL_LEFS``
+     - ``lef/bd33_site.lef``, ``lef/bd33.lef``
+     - the site must be read before the cells. ``TECH_LEF`` stays the kit's.
+   * - ``LIB_FILES``, ``GDS_FILES``
+     - ``lib/bd33_typ_3p30V_25C.lib``, ``build/gds/bd33_*.gds``
+     - only bd33 views, so no 1.2 V sg13g2 cell can enter a 3.3 V row
+   * - ``DIE_AREA``, ``CORE_AREA``
+     - 48.00 by 33.60 um, core from (4.80, 6.72) to (43.20, 26.88)
+     - the floorplan moves the core's lower edge up to a whole row height (IFP-0028), so give it on a multiple of 6.72 um and its left edge on a multiple of 0.48 um, which keeps the tracks on the cells' grid
+   * - ``MAKE_TRACKS``
+     - ``flow/prescaler45/make_tracks.tcl``
+     - tracks at x = 0.24 + 0.48 i um and y = 0.21 + 0.42 j um on Metal1 to Metal5
+   * - ``TAPCELL_TCL``
+     - ``flow/prescaler45/tapcell.tcl``
+     - ``place_endcaps`` puts ``bd33_tap_1`` at both ends of every row. The platform's script only cuts rows.
+   * - ``PDN_TCL``
+     - ``flow/prescaler45/pdn.tcl``
+     - Metal1 followpins over the cells' rails, 1.22 um wide so that they stay inside the outer rows' rails, and TopMetal1 straps every 7.2 um, which reach the die edge and are the block's supply pins
+   * - ``FILL_CELLS``
+     - ``bd33_fill_1 bd33_fill_2 bd33_fill_4``
+     - the platform fills with sg13g2 cells
+
+Steps that are turned off
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The flow inserts buffers, tie cells and diodes in several steps, and bd33 has none of these cells yet, while a 1.2 V sg13g2 cell cannot sit in a 3.3 V row. Each such step is therefore turned off. The resizer and the clock tree have no switch in the flow, so ``flow/prescaler45/run.sh`` runs the flow's steps one by one and carries the placement past those two steps unchanged.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Step
+     - Turned off by
+     - What it would do
+   * - synthesis
+     - ``SYNTH_NETLIST_FILES``, the structural netlist taken as it is
+     - map constants to tie cells and insert buffers
+   * - tie fanout repair at floorplan
+     - ``SKIP_REPAIR_TIE_FANOUT = 1``
+     - place tie cells
+   * - timing repair at floorplan
+     - ``REMOVE_ABC_BUFFERS = 1``, which removes buffers (there are none) in place of the repair
+     - resize and buffer
+   * - port buffering
+     - ``DONT_BUFFER_PORTS = 1``
+     - buffer every port
+   * - timing-driven global placement
+     - ``GPL_TIMING_DRIVEN = 0``
+     - resize while placing; it stops with RSZ-0022 (no buffers found)
+   * - resizer after placement
+     - ``run.sh`` copies ``3_3_place_gp.odb`` to ``3_4_place_resized.odb``
+     - buffer and resize; it stops with RSZ-0022
+   * - clock tree synthesis
+     - ``run.sh`` copies ``3_place.odb`` and ``3_place.sdc`` to ``4_1_cts.odb`` and ``4_cts.sdc``
+     - build a buffered tree. CLK drives one divider and each Q the next, so no net needs one.
+   * - repair after global routing
+     - ``SKIP_INCREMENTAL_REPAIR = 1``
+     - buffer and resize
+   * - power recovery
+     - ``RECOVER_POWER = 0``
+     - swap cells for smaller ones of the same function, such as a hardened divider for a plain one
+   * - antenna repair
+     - ``SKIP_ANTENNA_REPAIR = 1``, ``SKIP_ANTENNA_REPAIR_POST_DRT = 1``
+     - insert the kit's diode cells
+   * - metal density fill
+     - ``USE_FILL`` left at 0
+     - add fill shapes, which the block does not need for signoff's checks
+
+With antenna repair off, the router's own antenna check still runs and found no violation (``5_2_route.log``). signoff's routed check does not judge the block's timing, antennas or density, and says so in its note.
+
+The block
+~~~~~~~~~
+
+These figures come from the flow's reports in CI_RUN.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Figure
+     - Value
+   * - die
+     - 48.00 um by 33.60 um, 1612.8 um2
+   * - core
+     - 38.40 um by 20.16 um (three rows), 774.1 um2
+   * - cells
+     - 36: 4 dividers, 6 ``bd33_tap_1`` and 26 fill cells
+   * - cell area without fill
+     - 470.9 um2
+   * - utilisation
+     - 60.8%
+   * - routed wire
+     - 91 um on Metal2 and Metal3, with 17 vias
+   * - DRC and LVS
+     - no violation in the kit's KLayout deck, and 112 devices matched, in signoff's routed check
 
 Cells built so far
 ------------------
@@ -479,4 +623,4 @@ The generator stops with a message and writes nothing on bad input. This happens
 What is not built yet
 ---------------------
 
-The library is not finished. The inverter, buffer and tie cells, the TSPC divider, the 2/3 prescaler stages with their critical-charge bench, the phase-slip and ratio benches, the routed block and the datasheet are still to come. ``signoff/pending`` lists every open item with its reason, and the last line of ``signoff run signoff/bd33.toml`` tells you whether the library is signed off (SIGNOFF PASS) or still open (SIGNOFF OPEN).
+The library is not finished. The inverter, buffer and tie cells, the TSPC divider, the 2/3 prescaler stages with their critical-charge bench, the phase-slip and ratio benches, the prescaler part of the routed block and the datasheet are still to come. ``signoff/pending`` lists every open item with its reason, and the last line of ``signoff run signoff/bd33.toml`` tells you whether the library is signed off (SIGNOFF PASS) or still open (SIGNOFF OPEN).

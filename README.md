@@ -1,13 +1,13 @@
 # blaze-divider
 
-bd33 is a library of 3.3 V clock-divider cells for IHP SG13G2, built on the thick-oxide devices (sg13_hv_nmos, sg13_hv_pmos). Its static divide-by-2 cells come plain and hardened against single-event upsets, and the tap and fill cells complete a row. The Python package `blaze_divider` generates every cell's schematic, layout and LEF from one circuit description, and characterises the extracted cells into Liberty files and Verilog models with delays.
+bd33 is a library of 3.3 V clock-divider cells for IHP SG13G2, built on the thick-oxide devices (sg13_hv_nmos, sg13_hv_pmos). Its static divide-by-2 cells come plain and hardened against single-event upsets, and the tap and fill cells complete a row. The Python package `blaze_divider` generates every cell's schematic, layout and LEF from one circuit description, and characterises the extracted cells into Liberty files and Verilog models with delays. OpenROAD-flow-scripts places and routes the row cells in a small block, `prescaler45`, which shows that they abut and route.
 
 ## Build and test
 
 On a fresh machine, run these two commands from the repository's root:
 
 ```
-make        # the main job: generates, extracts and characterises the cells
+make        # the main job: generates, extracts and characterises the cells, and routes the block
 make test   # the unit tests, then signoff run signoff/bd33.toml
 ```
 
@@ -19,6 +19,7 @@ Both set themselves up, `.venv` included, and `make test` after `make` builds no
 | `make extract` | runs `signoff extract`, which writes `build/extracted/CELL.spice` |
 | `make liberty-typ`, `make liberty-slow` | characterise the extracted cells with ngspice at one corner and write its Liberty file |
 | `make verilog` | writes the Verilog models with the delays of the typical Liberty file |
+| `make block` | places and routes `flow/prescaler45` in `build/block/` with OpenROAD-flow-scripts, then checks that every row is on `bd33_site` |
 
 Three more targets serve the critical-charge study. None of them runs in `make test`.
 
@@ -39,11 +40,12 @@ The project needs these on the machine:
 - Python 3.11 or newer, with venv
 - the `signoff` command
 - KLayout, Magic, Netgen, ngspice, Yosys and OpenSTA (`sta`), which signoff's liberty check runs
+- OpenROAD (`openroad`) and OpenROAD-flow-scripts with its ihp-sg13g2 platform, in `FLOW_HOME`
 - the IHP SG13G2 kit under `PDK_ROOT` (`$PDK_ROOT/ihp-sg13g2`)
 - GNU make
 - Icarus Verilog
 
-The routed block, which is not built yet, will also need OpenROAD-flow-scripts. `.ci/run` first checks that every tool it calls is there and stops with the name of any that is missing. It installs only make and Icarus Verilog, from Debian and only when they are not on PATH, then runs `make` and `make test` and prints `signoff/pending`. It passes with an empty HOME.
+`.ci/run` first checks that every tool it calls is there and stops with the name of any that is missing. It installs only make and Icarus Verilog, from Debian and only when they are not on PATH, then runs `make` and `make test`, prints the routed block's figures and prints `signoff/pending`. It passes with an empty HOME.
 
 The Python packages are pinned in `pyproject.toml`, and each was served at the pinned version:
 
@@ -60,7 +62,7 @@ The Liberty files are written, and read back for the Verilog delays and the repo
 
 ## Documents
 
-- `doc/guide.rst` is the user guide: the row, the cells, the divider's behaviour, its timing and power models, the hardening steps, the critical-charge bench and how to generate a variant.
+- `doc/guide.rst` is the user guide: the row, placing and routing the cells in OpenROAD-flow-scripts, the cells, the divider's behaviour, its timing and power models, the hardening steps, the critical-charge bench and how to generate a variant.
 - `doc/qcrit.rst` gives the critical charge of every storage node, plain beside hardened, with each divider's delay, energy and leakage from the Liberty files. `make report` writes it.
 - `doc/qcrit_open.rst` gives the critical charge of the open latch's nodes, which have no pass mark. `make qcrit-all` writes it.
 - `doc/sizing.rst` gives the sizing sweep that set the hardened latch's widths. `make sizing` writes it.
