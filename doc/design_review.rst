@@ -91,7 +91,7 @@ Findings of the design review
      - A full ``make`` and a CI cycle take far longer than one foreground command may run, so a session could not see them finish.
      - low
      - Targets of under 10 minutes each, long runs in the background, views written through a temporary file and renamed, and ``signoff run --only`` while working.
-     - The Makefile's targets ``cells``, ``extract``, ``liberty-typ``, ``liberty-slow``, ``verilog`` and ``report``, each of which must finish within 10 minutes on 2 cores (under two cores, ``liberty-typ`` took 209 s and ``liberty-slow`` 261 s in a run of the code of commit 0dde77c less two of its log lines), and ``block`` (BLOCK_TIME).
+     - The Makefile's targets ``cells``, ``extract``, ``liberty-typ``, ``liberty-slow``, ``verilog`` and ``report``, each of which must finish within 10 minutes on 2 cores (under two cores, ``liberty-typ`` took 209 s and ``liberty-slow`` 261 s in a run of the code of commit 0dde77c less two of its log lines), and ``block`` (17 s under two cores in the CI run at b46f483).
 
 Cases of the second review
 --------------------------
