@@ -14,7 +14,7 @@ LIB_TYP := build/views/lib/$(LIBRARY)_typ_3p30V_25C.lib
 LIB_SLOW := build/views/lib/$(LIBRARY)_slow_3p00V_125C.lib
 VERILOG := build/views/verilog/$(LIBRARY).v
 BLOCK_DONE := build/block.done
-BLOCK_SOURCES := $(wildcard flow/*.tcl flow/prescaler45/*) lef/$(LIBRARY).lef lef/$(LIBRARY)_site.lef lib/$(LIBRARY)_typ_3p30V_25C.lib
+BLOCK_SOURCES := $(wildcard flow/prescaler45/*) lef/$(LIBRARY).lef lef/$(LIBRARY)_site.lef lib/$(LIBRARY)_typ_3p30V_25C.lib
 CHARACTERISE := $(PY) -m blaze_divider.characterise --lef build/views/lef/$(LIBRARY).lef
 
 .PHONY: all cells extract liberty-typ liberty-slow verilog block views views-models test report qcrit-all sizing clean

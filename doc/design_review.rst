@@ -26,7 +26,7 @@ Findings of the design review
      - The flow reads the platform's ``config.mk`` after the design's, and its plain assignments give rows of the kit's own site, the kit's tie cells and no ``bd33_tap_1``.
      - high
      - The design's ``config.mk`` sets these with ``override``, a project ``TAPCELL_TCL`` places ``bd33_tap_1`` at both row ends, and the site LEF is read first.
-     - ``flow/check_rows.tcl``, which ``make block`` runs on the final database and ``tests/test_block_rows.py`` tests (a ``CoreSite`` row first or last, no rows, a missing, garbled or unnamed database), and signoff's routed check on ``prescaler45``, which also finds ``bd33_tap_1`` in the block. A floorplan run with the ``override`` taken off ``PLACE_SITE`` stopped with IFP-0018, because no kit cell LEF is loaded.
+     - ``flow/check_rows.tcl``, which ``tests/test_block_rows.py`` runs on the block's final database and on its own cases (a ``CoreSite`` row first or last, no rows, a missing, garbled or unnamed database), and signoff's routed check on ``prescaler45``, which also finds ``bd33_tap_1`` in the block. A floorplan run with the ``override`` taken off ``PLACE_SITE`` stopped with IFP-0018, because no kit cell LEF is loaded.
    * - R3. CI does not finish in 60 minutes on 2 cores
      - The Qcrit runs and the characterisation of the first plan already exceed 60 minutes on 2 cores.
      - medium

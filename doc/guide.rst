@@ -146,7 +146,7 @@ The block ``prescaler45`` in ``flow/prescaler45/`` shows how bd33 cells are plac
      - out
      - Q of divider n (``div0`` plain, ``div1`` to ``div3`` hardened at 1.0, 1.5 and 2.0), CLK divided by 2, 4, 8 and 16
 
-``make block`` runs the flow in ``build/block/`` and writes the flow's output to ``build/block/flow.txt``. The final database and layout are ``build/block/results/ihp-sg13g2/prescaler45/base/6_final.odb`` and ``6_final.gds``, which the ``[routed]`` table of ``signoff/bd33.toml`` names. After the flow, ``flow/check_rows.tcl`` reads the final database in OpenROAD and fails unless every floorplan row uses ``bd33_site``. It also fails on a database that is missing, cannot be read or has no rows. In the CI run at b46f483 (``taskset -c 0,1 bash .ci/run`` on a clean clone), ``make block`` took 17 s.
+``make block`` runs the flow in ``build/block/`` and writes the flow's output to ``build/block/flow.txt``. The final database and layout are ``build/block/results/ihp-sg13g2/prescaler45/base/6_final.odb`` and ``6_final.gds``, which the ``[routed]`` table of ``signoff/bd33.toml`` names. ``make test`` runs ``flow/check_rows.tcl`` on the final database in OpenROAD, and it fails unless every floorplan row uses ``bd33_site``. It also fails on a database that is missing, cannot be read or has no rows. In the CI run at b46f483 (``taskset -c 0,1 bash .ci/run`` on a clean clone), ``make block`` took 17 s.
 
 What the design's config.mk must set
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -27,18 +27,12 @@ def check_rows(odb):
     return result.returncode, result.stdout
 
 
-def database_from_def(case, folder):
-    """Write an ODB from a DEF case, with the kit's CoreSite and the bd33 site loaded"""
-    odb = folder / f"{case}.odb"
-    script = folder / "write.tcl"
-    script.write_text(
-        f"read_lef {PLATFORM / 'lef' / 'sg13g2_tech.lef'}\n"
-        f"read_lef {PLATFORM / 'lef' / 'sg13g2_stdcell.lef'}\n"
-        f"read_lef {ROOT / 'lef' / 'bd33_site.lef'}\n"
-        f"read_def {CASES / (case + '.def')}\n"
-        f"write_db {odb}\n"
-    )
-    subprocess.run(["openroad", "-exit", "-no_init", str(script)], check=True, timeout=120)
+def database_with_rows(sites, folder):
+    """Write an ODB whose rows use the given sites, bottom row first"""
+    odb = folder / "rows.odb"
+    environment = dict(os.environ, PLATFORM=str(PLATFORM), ROOT=str(ROOT), SITES=" ".join(sites), OUT=str(odb))
+    subprocess.run(["openroad", "-exit", "-no_init", str(CASES / "rows.tcl")],
+                   env=environment, check=True, timeout=120)
     assert odb.is_file(), f"openroad wrote no {odb}"
     return odb
 
@@ -49,16 +43,19 @@ def test_every_row_of_the_routed_block_is_on_the_bd33_site():
     assert "PASS: all" in output
 
 
-@pytest.mark.parametrize("case", ["rows_coresite_first", "rows_coresite_last"])
-def test_one_coresite_row_fails_wherever_it_lies(case, tmp_path):
-    code, output = check_rows(database_from_def(case, tmp_path))
+@pytest.mark.parametrize("sites", [
+    ["CoreSite", "bd33_site", "bd33_site"],
+    ["bd33_site", "bd33_site", "CoreSite"],
+])
+def test_one_coresite_row_fails_wherever_it_lies(sites, tmp_path):
+    code, output = check_rows(database_with_rows(sites, tmp_path))
     assert code == 1
     assert "CoreSite, not bd33_site" in output
     assert "FAIL: 1 of 3 rows" in output
 
 
 def test_a_floorplan_without_rows_fails(tmp_path):
-    code, output = check_rows(database_from_def("rows_none", tmp_path))
+    code, output = check_rows(database_with_rows([], tmp_path))
     assert code == 1
     assert "has no rows" in output
 

@@ -14,9 +14,6 @@ export SDC_FILE = $(BLOCK_DIR)/prescaler45.sdc
 export SC_LEF = $(BD33_ROOT)/lef/bd33_site.lef
 export ADDITIONAL_LEFS = $(BD33_ROOT)/lef/bd33.lef
 export LIB_FILES = $(BD33_ROOT)/lib/bd33_typ_3p30V_25C.lib
-export TYP_LIB_FILES = $(LIB_FILES)
-export SLOW_LIB_FILES = $(BD33_ROOT)/lib/bd33_slow_3p00V_125C.lib
-export FAST_LIB_FILES =
 export GDS_FILES = $(wildcard $(BD33_ROOT)/build/gds/bd33_*.gds)
 
 # The platform sets these after this file with a plain =, so they need override. The tie

@@ -42,7 +42,4 @@ step do-4_cts
 step do-route
 step do-finish
 step do-gds
-
-# Check the rows of the final floorplan
-ODB="$results/6_final.odb" openroad -exit -no_init flow/check_rows.tcl | grep '^check_rows:'
 echo "block: done in $SECONDS s"

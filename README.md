@@ -19,7 +19,7 @@ Both set themselves up, `.venv` included, and `make test` after `make` builds no
 | `make extract` | runs `signoff extract`, which writes `build/extracted/CELL.spice` |
 | `make liberty-typ`, `make liberty-slow` | characterise the extracted cells with ngspice at one corner and write its Liberty file |
 | `make verilog` | writes the Verilog models with the delays of the typical Liberty file |
-| `make block` | places and routes `flow/prescaler45` in `build/block/` with OpenROAD-flow-scripts, then checks that every row is on `bd33_site` |
+| `make block` | places and routes `flow/prescaler45` in `build/block/` with OpenROAD-flow-scripts |
 
 Three more targets serve the critical-charge study. None of them runs in `make test`.
 
