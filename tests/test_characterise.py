@@ -390,9 +390,9 @@ def model_divider(tmp_path, least_high=0.2e-9, least_period=0.6e-9):
         for time in np.linspace(0, stop, 4001):
             level = sum(time >= toggle for toggle in toggles) % 2
             clk = sum(time >= edge for edge in times) % 2
-            nets = [3.3 * value for value in runs.divider.levels(level, clk).values()]
+            nets = [3.3 * value for value in runs.states.levels(level, clk).values()]
             rows.append([time, 3.3 * clk, 3.3 * level, -1e-6, 0.0, *nets])
-        header = HEADER + " " + " ".join(f"v(xdut.{net})" for net in runs.divider.levels(0, 0))
+        header = HEADER + " " + " ".join(f"v(xdut.{net})" for net in runs.states.levels(0, 0))
         Path(folder).mkdir(parents=True, exist_ok=True)
         return Waves(write_waves(Path(folder) / "model.txt", header, rows), stop)
     return make

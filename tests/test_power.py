@@ -8,7 +8,7 @@ from pathlib import Path
 import pytest
 
 from blaze_divider.characterise import handcalc, power
-from blaze_divider.qcrit.ngspice import SimulationError
+from blaze_divider.ngspice import SimulationError
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases"

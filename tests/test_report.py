@@ -8,7 +8,8 @@ import pytest
 
 from blaze_divider import report
 from blaze_divider.qcrit.bench import COLUMNS, HARDENED, PLAIN
-from blaze_divider.qcrit.divider import levels, states_of
+from blaze_divider.qcrit.divider import states_of
+from blaze_divider.states import levels
 
 ROOT = Path(__file__).resolve().parents[1]
 NODES = {PLAIN: ("m_x", "m_y", "s_x", "s_y")}

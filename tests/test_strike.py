@@ -6,7 +6,8 @@ from pathlib import Path
 
 import pytest
 
-from blaze_divider.qcrit import divider, ngspice, search, strike
+from blaze_divider import ngspice, states
+from blaze_divider.qcrit import divider, search, strike
 from blaze_divider.qcrit.pulses import PULSES, integral
 
 VDD = 3.3
@@ -124,7 +125,7 @@ def test_missing_program_fails(tmp_path):
 @pytest.mark.parametrize("q", [0, 1])
 @pytest.mark.parametrize("clk", [0, 1])
 def test_divider_states_agree_with_the_circuit(q, clk):
-    levels = divider.levels(q, clk)
+    levels = states.levels(q, clk)
     for latch in ("m", "s"):
         assert levels[f"{latch}_y"] == 1 - levels[f"{latch}_x"]
         assert levels[f"{latch}_f"] == levels[f"{latch}_x"]
@@ -135,7 +136,7 @@ def test_divider_states_agree_with_the_circuit(q, clk):
         assert levels["s_x"] == levels["m_y"]
     else:
         assert levels["m_x"] == q
-    assert divider.storing(clk) == ("m" if clk else "s")
+    assert states.storing(clk) == ("m" if clk else "s")
 
 
 def test_storage_nodes_follow_the_netlist():

@@ -4,11 +4,11 @@ import argparse
 import re
 import sys
 import time
-import tomllib
 from pathlib import Path
 
-from ..qcrit.divider import corners
-from ..qcrit.run import workers
+from ..corners import corners
+from ..library import library_cells
+from ..ngspice import workers
 from ..views.files import write_atomic
 from . import divider, writer
 from .spice import Cell, Corner, MeasureError
@@ -16,11 +16,6 @@ from .search import SearchError
 
 DIVIDER_PORTS = ["CLK", "Q", "VDD", "VSS"]
 SUPPLY_PORTS = ["VDD", "VSS"]
-
-
-def library_cells(config: Path) -> list:
-    with open(config, "rb") as stream:
-        return tomllib.load(stream)["library"]["cells"]
 
 
 def ports(netlist: Path, name: str) -> list:

@@ -5,7 +5,7 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from blaze_divider.qcrit import divider
+from ..corners import corners
 
 EPSILON0 = 8.8541878128e-12  # F/m
 MODELS = Path("ihp-sg13g2/libs.tech/ngspice/models")
@@ -218,7 +218,7 @@ def net_capacitance(netlist: Path, cell: str, process: str, swing: float, load: 
 def hand_power(netlist: Path, cell: str, corner: str, frequency: float, load: float = 0.0,
                folder: Path = None) -> dict:
     """P = V^2 * f * sum(activity * C) over the cell's nets, CLK left out"""
-    process, vdd, _ = divider.corners()[corner]
+    process, vdd, _ = corners()[corner]
     nets = net_capacitance(netlist, cell, process, vdd, load, folder)
     switched = sum(entry["activity"] * entry["total"] for entry in nets.values())
     return {"vdd_w": vdd ** 2 * frequency * switched, "switched_f": switched, "vdd": vdd,

@@ -2,8 +2,9 @@
 
 from pathlib import Path
 
-from blaze_divider.qcrit import divider
-from blaze_divider.qcrit.ngspice import SimulationError
+from .. import states
+from ..corners import own_header
+from ..ngspice import SimulationError
 
 from .spice import Waves, run
 
@@ -31,14 +32,14 @@ def clock(vdd: float, frequency: float, slew: float, periods: int) -> str:
 
 def deck(netlist: Path, cell: str, corner: str, frequency: float, load: float, slew: float) -> str:
     """The deck: one transient run from the power-up state, written out as a table"""
-    header, vdd = divider.own_header(corner)
+    header, vdd = own_header(corner)
     text = Path(netlist).read_text()
-    nets = divider.nets_of(text, cell)
+    nets = states.nets_of(text, cell)
     period = 1.0 / frequency
     stop = (SETTLE + WINDOW) * period
 
     # Set the latches to Q = 0 with CLK low
-    held = [f"v(xdut.{net})={vdd * level:g}" for net, level in divider.levels(0, 0).items() if net in nets]
+    held = [f"v(xdut.{net})={vdd * level:g}" for net, level in states.levels(0, 0).items() if net in nets]
     lines = [
         f"* power of {cell} at {corner}, {frequency:g} Hz",
         header.rstrip(),
@@ -75,7 +76,7 @@ def average_power(netlist: Path, cell: str, corner: str, frequency: float, folde
     netlist, folder = Path(netlist), Path(folder)
     if not netlist.is_file():
         raise FileNotFoundError(f"no netlist {netlist}")
-    _, vdd = divider.own_header(corner)
+    _, vdd = own_header(corner)
     period = 1.0 / frequency
     start, stop = SETTLE * period, (SETTLE + WINDOW) * period
 

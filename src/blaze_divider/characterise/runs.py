@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from ..qcrit import divider
+from .. import states
 from . import grid
 from .spice import Cell, Corner, MeasureError, Waves, deck, operating_point, ramp, run, values
 
@@ -149,7 +149,7 @@ def period_works(cell: Cell, corner: Corner, slew: float, load: float, period: f
 def leakage(cell: Cell, corner: Corner, folder: Path) -> dict:
     """DC power from the supply and CLK in each of the four states"""
     found = {}
-    for q, clk in divider.STATES:
+    for q, clk in states.STATES:
         place = Path(folder) / f"q{q}_clk{clk}"
         output = run(operating_point(cell, corner, q, clk), place)
         printed = values(output, ("supply", "input", "output"))

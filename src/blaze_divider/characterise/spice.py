@@ -7,8 +7,9 @@ from pathlib import Path
 
 import numpy as np
 
-from ..qcrit import divider
-from ..qcrit.ngspice import FATAL, VALUE, SimulationError, number, prepare
+from .. import states
+from ..corners import own_header
+from ..ngspice import FATAL, VALUE, SimulationError, number, prepare
 
 OPTIONS = ".option noinit klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15 abstol=1e-9"
 PROBES = ("v(CLK)", "v(Q)", "i(vdd)", "i(vclk)")
@@ -28,7 +29,7 @@ class Corner:
 
     @classmethod
     def named(cls, name: str, limits: Path = Path("signoff/bd33.limits.toml")) -> "Corner":
-        header, vdd = divider.own_header(name, limits)
+        header, vdd = own_header(name, limits)
         return cls(name, header, vdd)
 
 
@@ -43,15 +44,15 @@ class Cell:
     @classmethod
     def extracted(cls, name: str, netlist: Path) -> "Cell":
         text = Path(netlist).read_text()
-        nets = divider.nets_of(text, name)
-        latch = tuple(sorted(net for net in divider.levels(0, 0) if net in nets))
+        nets = states.nets_of(text, name)
+        latch = tuple(sorted(net for net in states.levels(0, 0) if net in nets))
         if not latch:
             raise MeasureError(f"{name} has no latch net in {netlist}")
         return cls(name, str(Path(netlist).resolve()), latch)
 
     def start(self, vdd: float, q: int = 0, clk: int = 0) -> list:
         """Levels of the latch nets in one state"""
-        levels = divider.levels(q, clk)
+        levels = states.levels(q, clk)
         return [(f"xdut.{net}", vdd * levels[net]) for net in self.nets]
 
 

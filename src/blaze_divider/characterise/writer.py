@@ -6,12 +6,12 @@ from pathlib import Path
 import numpy as np
 from liberty.types import Attribute, EscapedString, Group
 
-from ..qcrit import divider
+from .. import states
 from . import grid
 
 # Units of the file; tables are scaled from SI by these
 NS, PF, PJ, PW = 1e-9, 1e-12, 1e-12, 1e-12
-LEAKAGE_WHEN = {(q, clk): f"{'' if clk else '!'}CLK & {'' if q else '!'}Q" for q, clk in divider.STATES}
+LEAKAGE_WHEN = {(q, clk): f"{'' if clk else '!'}CLK & {'' if q else '!'}Q" for q, clk in states.STATES}
 
 
 class LibertyError(ValueError):
@@ -100,8 +100,8 @@ def divider_cell(figures, area: float) -> Group:
     # Leakage in each state and its mean
     leakage = [Group("leakage_power", [], attributes=[
         Attribute("when", quoted(LEAKAGE_WHEN[state])), Attribute("value", float(f"{figures.leakage[state] / PW:.6g}")),
-        Attribute("related_pg_pin", "VDD")]) for state in divider.STATES]
-    mean = float(np.mean([figures.leakage[state] for state in divider.STATES])) / PW
+        Attribute("related_pg_pin", "VDD")]) for state in states.STATES]
+    mean = float(np.mean([figures.leakage[state] for state in states.STATES])) / PW
     state = Group("ff", ["IQ", "IQN"], attributes=[Attribute("clocked_on", quoted("CLK")), Attribute("next_state", quoted("IQN"))])
     return Group("cell", [figures.cell], attributes=[
         Attribute("area", float(f"{area:.6g}")), Attribute("cell_leakage_power", float(f"{mean:.6g}")),

@@ -6,10 +6,12 @@ import os
 import sys
 from pathlib import Path
 
+from .. import states
+from ..corners import own_header
+from ..ngspice import SimulationError, workers
 from . import divider, search
-from .ngspice import SimulationError
 from .pulses import PULSES
-from .run import Job, run_all, workers
+from .run import Job, run_all
 
 PLAIN = "bd33_div2_1"
 HARDENED = ("bd33_div2h10_1", "bd33_div2h15_1", "bd33_div2h20_1")
@@ -52,7 +54,7 @@ def open_jobs(netlist, header, vdd, folder, pulses, nodes_for):
     """The open latch's nodes in every state, for the report only"""
     jobs = []
     for cell in (PLAIN, *HARDENED):
-        for q, clk in divider.STATES:
+        for q, clk in states.STATES:
             for node in nodes_for(cell, 1 - clk):
                 for pulse in pulses:
                     jobs.append(Job(netlist, header, vdd, cell, node, (q, clk), pulse,
@@ -84,7 +86,7 @@ def write_csv(path: Path, corner: str, results: dict, starts: dict):
             q, clk = state
             writer.writerow([
                 corner, cell, node, divider.compared(node) if cell != PLAIN else node, q, clk,
-                divider.levels(q, clk)[node], pulse, f"{bracket.low:.4f}",
+                states.levels(q, clk)[node], pulse, f"{bracket.low:.4f}",
                 "above" if bracket.censored else f"{bracket.high:.4f}", bracket.runs,
                 "" if starts.get((cell, node, state, pulse)) is None else f"{starts[(cell, node, state, pulse)]:.4f}",
             ])
@@ -114,7 +116,7 @@ def main(argv=None):
 
     if args.own and args.corner:
         try:
-            header_text, args.vdd = divider.own_header(args.corner)
+            header_text, args.vdd = own_header(args.corner)
         except KeyError:
             print(f"qcrit: no corner {args.corner} in the limits", file=sys.stderr)
             return 2

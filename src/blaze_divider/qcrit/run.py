@@ -1,6 +1,5 @@
 """Searches fanned out over a process pool"""
 
-import os
 from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
@@ -34,11 +33,6 @@ def run_one(job: Job):
     with strike.Striker(target, job.pulse, Path(job.folder)) as striker:
         bracket = search.search(striker.flips, start=job.start)
     return job, bracket
-
-
-def workers(corners: int = 1) -> int:
-    """Pool size: the cores this process may use, shared by the corners that run at once"""
-    return max(1, len(os.sched_getaffinity(0)) // max(1, corners))
 
 
 def run_all(jobs: list, size: int, report=None) -> dict:

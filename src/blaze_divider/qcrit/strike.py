@@ -3,7 +3,7 @@
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from .ngspice import Session, SimulationError, number, prepare
+from ..ngspice import Session, SimulationError, number, prepare
 from .pulses import PULSES
 
 STRIKE = 1e-9  # s after the start of the run, with the state set by .ic

@@ -12,9 +12,13 @@ from ..cells.divider import divider_circuit
 from ..rst import commit, table
 from ..latch import PARALLEL_PMOS_WIDTH, STACKED_SIZES, LatchSpec
 from ..views import spice
+from .. import states
+from .. import corners as limits
+from ..corners import own_header
+from ..ngspice import workers
 from . import divider, search
 from .bench import PULSE_NAMES
-from .run import Job, run_all, workers
+from .run import Job, run_all
 
 # Each step alone, and all four together at the three ratios
 STEPS = {
@@ -125,7 +129,7 @@ def main(argv=None):
 
     out = Path(args.out)
     started = run_name()
-    corners = list(divider.corners())
+    corners = list(limits.corners())
     pulses = list(PULSE_NAMES)
 
     # Write the schematics: every step at the library's sizing, and each candidate sizing
@@ -143,7 +147,7 @@ def main(argv=None):
 
     jobs = []
     for corner in corners:
-        header, vdd = divider.own_header(corner)
+        header, vdd = own_header(corner)
         for (index, variant), cell in cells.items():
             for clk in (1, 0):
                 for node in divider.storage_nodes(text, cell, clk):
@@ -171,7 +175,7 @@ def main(argv=None):
                     continue
                 q, clk = state
                 writer.writerow([index, variant, corner, node, divider.compared(node), q, clk,
-                                 divider.levels(q, clk)[node], pulse, f"{bracket.low:.4f}",
+                                 states.levels(q, clk)[node], pulse, f"{bracket.low:.4f}",
                                  "above" if bracket.censored else f"{bracket.high:.4f}", bracket.runs])
 
     # Pick the sizing whose released combinations have the greatest least gain
@@ -249,7 +253,7 @@ def report(results, cells, gains, chosen, best, corners, pulses, runs, searches,
             for node in results_nodes(results, cell, corner):
                 for state in divider.states_of(node):
                     q, clk = state
-                    rows.append([corner, variant, node, f"Q={q} CLK={clk}", divider.levels(q, clk)[node],
+                    rows.append([corner, variant, node, f"Q={q} CLK={clk}", states.levels(q, clk)[node],
                                  *(_fc(results[(cell, node, state, pulse, corner)]) for pulse in pulses)])
     lines += [table(["Corner", "Variant", "Node", "State", "Level", *pulses], rows), ""]
     return "\n".join(lines)

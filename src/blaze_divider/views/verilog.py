@@ -85,7 +85,7 @@ def main(argv=None) -> int:
     """Write the Verilog models of the cells in a Liberty file, with its delays"""
     from ..cells import basic, divider
     from ..characterise import reader
-    from ..characterise.__main__ import library_cells
+    from ..library import library_cells
 
     parser = argparse.ArgumentParser(prog="python -m blaze_divider.views.verilog", description=main.__doc__)
     parser.add_argument("--lib", type=Path, required=True, help="the typical Liberty file")

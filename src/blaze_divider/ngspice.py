@@ -1,4 +1,4 @@
-"""ngspice session in pipe mode"""
+"""ngspice sessions and their run folders"""
 
 import os
 import re
@@ -93,6 +93,11 @@ class Session:
 
     def __exit__(self, *exception):
         self.close()
+
+
+def workers(corners: int = 1) -> int:
+    """Pool size: the cores this process may use, shared by the corners that run at once"""
+    return max(1, len(os.sched_getaffinity(0)) // max(1, corners))
 
 
 def number(values: dict, name: str) -> float:

@@ -1,0 +1,30 @@
+"""Latch levels of the divide-by-2 in each state"""
+
+import re
+
+# (Q, CLK) states; the master stores while CLK is high and the slave while it is low
+STATES = ((0, 0), (0, 1), (1, 0), (1, 1))
+LATCH_NETS = ("x", "y", "f")
+
+
+def levels(q: int, clk: int) -> dict:
+    """Every latch net's level in one state"""
+    if clk:
+        master = {"m_x": 1 - q, "m_y": q, "m_f": 1 - q}
+    else:
+        master = {"m_x": q, "m_y": 1 - q, "m_f": q}
+    slave = {"s_x": q, "s_y": 1 - q, "s_f": q}
+    return {**master, **slave}
+
+
+def storing(clk: int) -> str:
+    """The latch that is opaque at this CLK level"""
+    return "m" if clk else "s"
+
+
+def nets_of(netlist: str, cell: str) -> set:
+    """Net names that the cell's subcircuit uses"""
+    match = re.search(rf"(?ims)^\.subckt\s+{re.escape(cell)}\b(.*?)^\.ends", netlist)
+    if not match:
+        raise ValueError(f"the netlist holds no subcircuit {cell}")
+    return set(re.findall(r"[A-Za-z_]\w*", match[1]))
