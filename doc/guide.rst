@@ -116,7 +116,7 @@ The files that describe the cells are listed below.
      - extracted netlist, written by ``make extract``
      - never
    * - ``build/characterise/CORNER/``
-     - one folder for each ngspice run of the characteriser
+     - one folder for each ngspice process of the characteriser, with its deck, log and waves
      - never
    * - ``flow/prescaler45/``
      - the routed block's netlist, SDC, ``config.mk``, track, tap and power grid scripts, and ``run.sh``
@@ -371,7 +371,7 @@ The internal nets have the same names in every variant, so you can compare a har
 Timing and power models
 -----------------------
 
-The Liberty files describe each divider as a flip-flop whose next state is its own inverse (``ff (IQ, IQN)`` clocked on CLK, Q = IQ). They are written from ngspice runs on ``build/extracted/CELL.spice``, which is the netlist that signoff's checks simulate, with the kit's thick-oxide models at each corner.
+The Liberty files describe each divider as a flip-flop whose next state is its own inverse (``ff (IQ, IQN)`` clocked on CLK, Q = IQ). They are written from ngspice runs on ``build/extracted/CELL.spice``, which is the netlist that signoff's checks simulate, with the kit's thick-oxide models at each corner. Every point of one cell's delay, slew and energy tables runs in one ngspice process, and so does each constraint table's nine searches, because loading the models takes about as long as a short run. The four leakage states run as one operating point of four copies of the cell, each with its own supply.
 
 .. list-table::
    :header-rows: 1

@@ -249,20 +249,43 @@ def fake(folder: Path, monkeypatch, fault: str) -> None:
 
 @pytest.mark.parametrize("fault, words", [
     ("error", "ngspice: Error"),
-    ("exit", "status 1"),
+    ("exit", "ngspice stopped"),
     ("timestep", "Timestep too small"),
     ("missing", "wrote no"),
 ])
 def test_a_failed_ngspice_run_fails(tmp_path, monkeypatch, fault, words):
     fake(tmp_path / "bin", monkeypatch, fault)
     with pytest.raises(MeasureError, match=words):
-        runs.transient(CELL, CORNER, [(0.2e-9, 20e-12)], 2e-15, 1e-9, tmp_path / "run")
+        with spice.Transients(CELL, CORNER, tmp_path / "run") as sim:
+            sim.transient([(0.2e-9, 20e-12)], 2e-15, 1e-9)
 
 
 def test_a_clean_stand_in_run_passes(tmp_path, monkeypatch):
     fake(tmp_path / "bin", monkeypatch, "none")
-    waves = runs.transient(CELL, CORNER, [(0.2e-9, 20e-12)], 2e-15, 1e-9, tmp_path / "run")
+    with spice.Transients(CELL, CORNER, tmp_path / "run") as sim:
+        waves = sim.transient([(0.2e-9, 20e-12)], 2e-15, 1e-9)
+        again = sim.transient([(0.2e-9, 20e-12)], 2e-15, 2e-9)
+    print(f"{sim.runs} runs in one stand-in process")
     assert waves.at("v(Q)", 1e-9) == pytest.approx(3.3)
+    assert again.time[-1] == pytest.approx(2e-9)
+    assert sim.runs == 2
+
+
+def test_the_deck_sets_state_zero_and_leaves_clk_to_each_run():
+    text = spice.deck(MODEL_CELL, CORNER)
+    print(text)
+    assert "v(xdut.m_x)=0 " in text and "v(xdut.s_y)=3.3 " in text and "v(Q)=0" in text
+    assert "vclk CLK 0 pwl(0 0 1e-9 0)" in text
+
+
+def test_the_leakage_deck_holds_each_state_in_its_own_copy():
+    text = spice.leakage_deck(MODEL_CELL, CORNER)
+    print(text)
+    for k, (q, clk) in enumerate(((0, 0), (0, 1), (1, 0), (1, 1))):
+        assert f"vclk{k} CLK{k} 0 {3.3 * clk:g}" in text
+        assert f"v(Q{k})={3.3 * q:g}" in text
+        assert f"v(xdut{k}.m_x)={3.3 * (1 - q if clk else q):g}" in text
+    assert "xdut4" not in text
 
 
 def test_no_ngspice_fails(tmp_path):
@@ -272,6 +295,18 @@ def test_no_ngspice_fails(tmp_path):
 
 CORNER = spice.Corner("typ", ".temp 25\n", 3.3)
 CELL = spice.Cell("bd33_div2_1", "/nonexistent/bd33_div2_1.spice", ("m_x", "m_y", "s_x", "s_y"))
+
+
+class Stand:
+    """A stand-in for one ngspice process, whose waves come from a function"""
+
+    def __init__(self, make, folder, cell=CELL):
+        self.make, self.folder, self.cell, self.corner = make, folder, cell, CORNER
+        self.runs = 0
+
+    def transient(self, edges, load, stop):
+        self.runs += 1
+        return self.make(self.cell, self.corner, edges, load, stop, self.folder)
 
 
 # Settling and output checks of a table point
@@ -295,18 +330,16 @@ def settled_waves(tmp_path, glitch=False, late=False):
     return make
 
 
-def test_table_point_of_a_clean_divider(tmp_path, monkeypatch):
-    monkeypatch.setattr(runs, "transient", settled_waves(tmp_path))
-    point = runs.table_point(CELL, CORNER, 20e-12, 2e-15, tmp_path / "run")
+def test_table_point_of_a_clean_divider(tmp_path):
+    point = runs.table_point(Stand(settled_waves(tmp_path), tmp_path / "run"), 20e-12, 2e-15)
     print(point)
     assert point.delay[0] == pytest.approx(0.1e-9, abs=1e-11)
     assert point.runs == 1
 
 
-def test_table_point_that_never_settles_fails(tmp_path, monkeypatch):
-    monkeypatch.setattr(runs, "transient", settled_waves(tmp_path, late=True))
+def test_table_point_that_never_settles_fails(tmp_path):
     with pytest.raises(MeasureError, match="does not settle"):
-        runs.table_point(CELL, CORNER, 20e-12, 2e-15, tmp_path / "run")
+        runs.table_point(Stand(settled_waves(tmp_path, late=True), tmp_path / "run"), 20e-12, 2e-15)
 
 
 def slow_settling(tmp_path, tries):
@@ -322,23 +355,20 @@ def slow_settling(tmp_path, tries):
     return make
 
 
-def test_table_point_that_settles_on_the_last_try_passes(tmp_path, monkeypatch):
-    monkeypatch.setattr(runs, "transient", slow_settling(tmp_path, grid.SETTLE_TRIES))
-    point = runs.table_point(CELL, CORNER, 20e-12, 2e-15, tmp_path / "run")
+def test_table_point_that_settles_on_the_last_try_passes(tmp_path):
+    point = runs.table_point(Stand(slow_settling(tmp_path, grid.SETTLE_TRIES), tmp_path / "run"), 20e-12, 2e-15)
     print(f"settled after {point.runs} runs")
     assert point.runs == grid.SETTLE_TRIES
 
 
-def test_table_point_that_settles_one_try_too_late_fails(tmp_path, monkeypatch):
-    monkeypatch.setattr(runs, "transient", slow_settling(tmp_path, grid.SETTLE_TRIES + 1))
+def test_table_point_that_settles_one_try_too_late_fails(tmp_path):
     with pytest.raises(MeasureError, match="does not settle"):
-        runs.table_point(CELL, CORNER, 20e-12, 2e-15, tmp_path / "run")
+        runs.table_point(Stand(slow_settling(tmp_path, grid.SETTLE_TRIES + 1), tmp_path / "run"), 20e-12, 2e-15)
 
 
-def test_table_point_with_a_glitch_fails(tmp_path, monkeypatch):
-    monkeypatch.setattr(runs, "transient", settled_waves(tmp_path, glitch=True))
+def test_table_point_with_a_glitch_fails(tmp_path):
     with pytest.raises(MeasureError, match="crosses mid-supply"):
-        runs.table_point(CELL, CORNER, 20e-12, 2e-15, tmp_path / "run")
+        runs.table_point(Stand(settled_waves(tmp_path, glitch=True), tmp_path / "run"), 20e-12, 2e-15)
 
 
 # Liberty writer
@@ -402,36 +432,26 @@ MODEL_CELL = spice.Cell("bd33_div2h20_1", "/nonexistent.spice", ("m_f", "m_x", "
 
 
 @pytest.mark.parametrize("before", [0, 1])
-def test_high_pulse_search_finds_the_model_limit(tmp_path, monkeypatch, before):
-    monkeypatch.setattr(runs, "transient", model_divider(tmp_path))
+def test_high_pulse_search_finds_the_model_limit(tmp_path, before):
+    sim = Stand(model_divider(tmp_path), tmp_path / "run", MODEL_CELL)
 
     def works(width):
-        return runs.pulse_works(MODEL_CELL, CORNER, True, before, 20e-12, 2e-15, width, tmp_path / "run")
+        return runs.pulse_works(sim, True, before, 20e-12, 2e-15, width)
 
     result = search.least(works, 0.5e-9, 40e-12, 20e-9)
     print(result)
     assert result.failed < 0.2e-9 <= result.passed
 
 
-def test_period_search_finds_the_model_limit(tmp_path, monkeypatch):
-    monkeypatch.setattr(runs, "transient", model_divider(tmp_path, least_high=0.0))
+def test_period_search_finds_the_model_limit(tmp_path):
+    sim = Stand(model_divider(tmp_path, least_high=0.0), tmp_path / "run", MODEL_CELL)
 
     def works(period):
-        return runs.period_works(MODEL_CELL, CORNER, 20e-12, 2e-15, period, tmp_path / "run")
+        return runs.period_works(sim, 20e-12, 2e-15, period)
 
     result = search.least(works, 1e-9, 80e-12, 40e-9)
     print(result)
     assert result.failed < 0.6e-9 <= result.passed
-
-
-def test_each_run_of_a_search_gets_its_own_folder(tmp_path):
-    names = []
-    for _ in range(3):
-        folder = divider.fresh(tmp_path / "s0_l0")
-        folder.mkdir(parents=True)
-        names.append(folder.name)
-    print(names)
-    assert names == ["run00", "run01", "run02"]
 
 
 def test_average_of_a_known_wave(tmp_path):

@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from blaze_divider.characterise import grid, power, reader, runs
-from blaze_divider.characterise.spice import Cell, Corner
+from blaze_divider.characterise.spice import Cell, Corner, Transients
 
 ROOT = Path(__file__).resolve().parents[1]
 LIBS = {"typ": ROOT / "lib/bd33_typ_3p30V_25C.lib", "slow": ROOT / "lib/bd33_slow_3p00V_125C.lib"}
@@ -45,8 +45,9 @@ def test_minimum_period_holds_over_a_long_run_and_not_below(corner, tmp_path):
     print(f"{cell} {corner}: minimum_period {period * 1e12:.1f} ps at slew {slew * 1e12:g} ps, load {load * 1e15:g} fF")
 
     # Twelve periods just above the stated one divide, and ones 15% short do not
-    above = runs.period_works(one, where, slew, load, 1.03 * period, tmp_path / "above", cycles=12)
-    below = runs.period_works(one, where, slew, load, 0.85 * period, tmp_path / "below", cycles=12)
+    with Transients(one, where, tmp_path) as sim:
+        above = runs.period_works(sim, slew, load, 1.03 * period, cycles=12)
+        below = runs.period_works(sim, slew, load, 0.85 * period, cycles=12)
     print(f"works at 1.03x: {above}, at 0.85x: {below}")
     assert above and not below
 

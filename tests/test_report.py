@@ -1,6 +1,7 @@
 """Critical-charge report"""
 
 import csv
+import itertools
 import json
 from pathlib import Path
 
@@ -22,14 +23,14 @@ def write_run(folder, weak=None, drop=None, garble=False):
     """A signoff run folder with its figures and a bench CSV at each corner"""
     figures = {f"{cell}.area_um2": 74.19 if cell == PLAIN else 96.77 for cell in NODES}
     (folder / "report.json").write_text(json.dumps({"figures": figures}))
-    for corner in report.CORNERS:
-        path = folder / "spec" / report.BENCH / corner / f"{report.BENCH}.csv"
+    for (hardened, bench), corner in itertools.product(report.BENCHES.items(), report.CORNERS):
+        path = folder / "spec" / bench / corner / f"{report.CSV}.csv"
         path.parent.mkdir(parents=True)
         with open(path, "w", newline="") as stream:
             writer = csv.writer(stream)
             writer.writerow(COLUMNS)
-            for cell, nodes in NODES.items():
-                for node in nodes:
+            for cell in (PLAIN, hardened):
+                for node in NODES[cell]:
                     for state in states_of(node):
                         for pulse in report.PULSES:
                             low = 50.0 if cell == PLAIN else 60.0
@@ -66,7 +67,7 @@ def test_report_takes_the_least_margin_and_weakest_node(tmp_path, pulse):
 
 def test_missing_csv_fails(tmp_path):
     write_run(tmp_path)
-    (tmp_path / "spec" / report.BENCH / "slow" / f"{report.BENCH}.csv").unlink()
+    (tmp_path / "spec" / report.BENCHES[HARDENED[1]] / "slow" / f"{report.CSV}.csv").unlink()
     with pytest.raises(report.ReportError):
         report.read_run(tmp_path)
 
@@ -90,7 +91,7 @@ def test_missing_figures_fail(tmp_path):
 
 def test_open_latch_page_lists_each_node(tmp_path):
     for corner in report.CORNERS:
-        path = tmp_path / corner / f"{report.BENCH}_open.csv"
+        path = tmp_path / corner / f"{report.CSV}_open.csv"
         path.parent.mkdir()
         with open(path, "w", newline="") as stream:
             writer = csv.writer(stream)

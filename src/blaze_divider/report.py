@@ -16,7 +16,9 @@ from .qcrit.divider import compared, states_of
 
 RUN = Path("build/signoff/bd33")
 LIBS = {"typ": Path("lib/bd33_typ_3p30V_25C.lib"), "slow": Path("lib/bd33_slow_3p00V_125C.lib")}
-BENCH = "qcrit_div2"
+# Each hardened cell has its own bench, which strikes plain too; every bench writes one CSV
+BENCHES = {cell: f"qcrit_{tag(cell)}" for cell in HARDENED}
+CSV = "qcrit_div2"
 CORNERS = ("typ", "slow")
 PULSES = PULSE_NAMES
 
@@ -47,14 +49,15 @@ def read_brackets(path: Path) -> dict:
 
 
 def read_run(run: Path) -> tuple:
-    """signoff's figures, and every bracket of the bench at every corner"""
+    """signoff's figures, and every bracket of the benches at every corner"""
     try:
         figures = json.loads((run / "report.json").read_text())["figures"]
     except (OSError, ValueError, KeyError) as error:
         raise ReportError(f"cannot read the figures of {run}/report.json: {error}") from None
     brackets = {}
-    for corner in CORNERS:
-        brackets |= read_brackets(run / "spec" / BENCH / corner / f"{BENCH}.csv")
+    for bench in BENCHES.values():
+        for corner in CORNERS:
+            brackets |= read_brackets(run / "spec" / bench / corner / f"{CSV}.csv")
     return figures, brackets
 
 
@@ -121,8 +124,9 @@ def text(figures: dict, brackets: dict, name: str = "signoff's last run", models
         "node's upper bracket, and the margin is the difference. The split feedback's m_f and s_f",
         "are held against plain m_x and s_x.",
         "",
-        f"The figures come from the bench qcrit_div2 in {name}: {runs['typ']} ngspice runs",
-        f"at typ and {runs['slow']} at slow.",
+        f"The figures come from the benches {', '.join(BENCHES.values())} in {name}.",
+        f"Each bench strikes plain and one hardened cell. Counting plain's searches once, they took",
+        f"{runs['typ']} ngspice runs at typ and {runs['slow']} at slow.",
         "",
         "Cells",
         "-----",
@@ -229,8 +233,8 @@ def main(argv=None):
             folder = Path(args.open)
             brackets = {}
             for corner in CORNERS:
-                brackets |= read_brackets(folder / corner / f"{BENCH}_open.csv")
-            name = run_name(folder / CORNERS[-1] / f"{BENCH}_open.csv", "the run of make qcrit-all")
+                brackets |= read_brackets(folder / corner / f"{CSV}_open.csv")
+            name = run_name(folder / CORNERS[-1] / f"{CSV}_open.csv", "the run of make qcrit-all")
             Path(args.out).write_text(open_text(brackets, name))
             print(f"report: wrote {args.out}")
             return 0

@@ -65,6 +65,7 @@ def main(argv=None) -> int:
         print(f"characterise: {corner.name}: {len(dividers)} dividers on {size} workers", flush=True)
         figures = divider.characterise(dividers, corner, folder, size, report=lambda line: print(line, flush=True))
         total = sum(one.runs for one in figures.values())
+        processes = sum(one.processes for one in figures.values())
 
         # Write the file
         rows = [(name, figures.get(name), areas[name]) for name in names]
@@ -72,7 +73,8 @@ def main(argv=None) -> int:
     except (MeasureError, SearchError, writer.LibertyError, OSError, KeyError) as error:
         print(f"characterise: {error}", file=sys.stderr)
         return 1
-    summary = f"characterise: {corner.name}: {len(dividers)} dividers, {total} runs, {time.time() - began:.0f} s on {size} workers"
+    summary = (f"characterise: {corner.name}: {len(dividers)} dividers, {total} runs in {processes} ngspice processes, "
+               f"{time.time() - began:.0f} s on {size} workers")
     (folder / "runs.txt").write_text(summary + "\n")
     print(f"{summary}; wrote {args.out}")
     return 0

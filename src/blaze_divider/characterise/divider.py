@@ -9,10 +9,13 @@ import numpy as np
 
 from . import grid, runs
 from .search import least
-from .spice import Cell, Corner, MeasureError
+from .spice import Cell, Corner, MeasureError, Transients
 
 # Constraint searches: two pulse levels from two side states each, and the period
 CHAINS = (("high", 0), ("high", 1), ("low", 0), ("low", 1), ("period", 0))
+
+# Usual run counts of each kind of task, which set the order in which they start
+LENGTH = {"period": 45, "points": 26, "high": 22, "low": 22, "leakage": 1}
 
 
 @dataclass
@@ -23,8 +26,8 @@ class Task:
     cell: Cell
     corner: Corner
     folder: str
-    slew: float = 0.0
-    load: float = 0.0
+    points: tuple = ()    # (slew, load) of each table point, in order
+    pin: bool = False     # also the point that gives CLK's capacitance
     chain: tuple = ()
 
 
@@ -41,6 +44,7 @@ class Figures:
     leakage: dict = field(default_factory=dict)       # (q, clk) -> watts
     constraints: dict = field(default_factory=dict)   # ("high", q) -> 3 by 3 seconds
     runs: int = 0
+    processes: int = 0
 
     def table(self, name: str, edge: int) -> np.ndarray:
         """A delay, transition or energy table over the grid, slews down and loads across"""
@@ -68,33 +72,26 @@ def neighbour(values: dict, i: int, j: int):
     return None
 
 
-def fresh(folder: Path) -> Path:
-    """The next unused run folder inside folder"""
-    count = len(list(folder.glob("run*"))) if folder.is_dir() else 0
-    return folder / f"run{count:02d}"
-
-
-def search_chain(task: Task) -> tuple:
+def search_chain(task: Task, sim: Transients) -> tuple:
     """Three by three searches of one constraint, each started from its neighbour"""
     level, before = task.chain
     found, count = {}, 0
     for i, slew in enumerate(grid.CONSTRAINT_SLEWS):
         for j, load in enumerate(grid.CONSTRAINT_LOADS):
-            folder = Path(task.folder) / f"s{i}_l{j}"
             edge = runs.ramp(slew)
             start = neighbour(found, i, j)
             if level == "period":
                 floor, ceiling = 2 * (edge + 2e-12), 40e-9
 
-                def works(period, slew=slew, load=load, folder=folder):
-                    return runs.period_works(task.cell, task.corner, slew, load, period, fresh(folder))
+                def works(period, slew=slew, load=load):
+                    return runs.period_works(sim, slew, load, period)
 
                 guess = 1e-9 + 2 * edge
             else:
                 floor, ceiling = edge + 2e-12, 20e-9
 
-                def works(width, slew=slew, load=load, folder=folder):
-                    return runs.pulse_works(task.cell, task.corner, level == "high", before, slew, load, width, fresh(folder))
+                def works(width, slew=slew, load=load):
+                    return runs.pulse_works(sim, level == "high", before, slew, load, width)
 
                 guess = 0.3e-9 + edge
             # A neighbour's result lies close, so the first step from it is short
@@ -108,27 +105,33 @@ def search_chain(task: Task) -> tuple:
     return task, table, count
 
 
+def table_points(task: Task, sim: Transients) -> tuple:
+    """Every point of one table in turn, then the pin's point"""
+    found = {(slew, load): runs.table_point(sim, slew, load) for slew, load in task.points}
+    pin = runs.pin_charge(sim) if task.pin else None
+    return found, pin
+
+
 def execute(task: Task):
-    """Run one task in a worker"""
-    if task.kind == "point":
-        return task, runs.table_point(task.cell, task.corner, task.slew, task.load, Path(task.folder)), None
-    if task.kind == "pin":
-        return task, runs.pin_charge(task.cell, task.corner, Path(task.folder)), None
+    """Run one task in a worker, with one ngspice process for all its runs"""
     if task.kind == "leakage":
-        return task, runs.leakage(task.cell, task.corner, Path(task.folder)), None
-    if task.kind == "chain":
-        return search_chain(task)
-    raise MeasureError(f"unknown task {task.kind}")
+        return task, runs.leakage(task.cell, task.corner, Path(task.folder)), 1
+    if task.kind not in ("points", "chain"):
+        raise MeasureError(f"unknown task {task.kind}")
+    with Transients(task.cell, task.corner, Path(task.folder)) as sim:
+        if task.kind == "points":
+            return task, table_points(task, sim), sim.runs
+        _, table, count = search_chain(task, sim)
+        return task, table, count
 
 
-def point_tasks(cell: Cell, corner: Corner, folder: Path, points: list) -> list:
-    return [Task("point", cell, corner, str(folder / "points" / f"{slew * 1e12:.0f}ps_{load * 1e15:.1f}fF"),
-                 slew=slew, load=load) for slew, load in points]
+def point_task(cell: Cell, corner: Corner, folder: Path, points: list, pin: bool = False) -> Task:
+    count = len(list(folder.glob("points*"))) if folder.is_dir() else 0
+    return Task("points", cell, corner, str(folder / f"points{count}"), points=tuple(points), pin=pin)
 
 
 def first_tasks(cell: Cell, corner: Corner, folder: Path) -> list:
-    tasks = point_tasks(cell, corner, folder, grid.Grid().points)
-    tasks.append(Task("pin", cell, corner, str(folder / "pin")))
+    tasks = [point_task(cell, corner, folder, grid.Grid().points, pin=True)]
     tasks.append(Task("leakage", cell, corner, str(folder / "leakage")))
     for level, before in CHAINS:
         tasks.append(Task("chain", cell, corner, str(folder / f"{level}_q{before}"), chain=(level, before)))
@@ -137,18 +140,17 @@ def first_tasks(cell: Cell, corner: Corner, folder: Path) -> list:
 
 def store(figures: Figures, task: Task, result, count):
     """File a finished task's result with its cell"""
-    if task.kind == "point":
-        figures.points[(task.slew, task.load)] = result
-        figures.runs += result.runs
-    elif task.kind == "pin":
-        figures.pin = result
-        figures.runs += result.runs
+    figures.runs += count
+    figures.processes += 1
+    if task.kind == "points":
+        found, pin = result
+        figures.points |= found
+        if task.pin:
+            figures.pin = pin
     elif task.kind == "leakage":
         figures.leakage = result
-        figures.runs += len(result)
     else:
         figures.constraints[task.chain] = result
-        figures.runs += count
 
 
 def sharp(figures: Figures) -> tuple:
@@ -189,7 +191,9 @@ def characterise(cells: list, corner: Corner, folder: Path, size: int, report=pr
     for cell in cells:
         shutil.rmtree(folder / cell.name, ignore_errors=True)
 
+    # Start the longest tasks first, so that no worker waits alone at the end
     tasks = [task for cell in cells for task in first_tasks(cell, corner, folder / cell.name)]
+    tasks.sort(key=lambda task: LENGTH[task.chain[0] if task.kind == "chain" else task.kind], reverse=True)
     pool = ProcessPoolExecutor(max_workers=size) if size > 1 else None
     try:
         for _ in range(rounds + 1):
@@ -210,7 +214,7 @@ def characterise(cells: list, corner: Corner, folder: Path, size: int, report=pr
                     report(f"{cell.name} {corner.name}: points added, slews {len(wider.slews)}, loads {len(wider.loads)}")
                     mine.grid = wider
                     missing = [point for point in wider.points if point not in mine.points]
-                    tasks += point_tasks(cell, corner, folder / cell.name, missing)
+                    tasks.append(point_task(cell, corner, folder / cell.name, missing))
     finally:
         if pool:
             pool.shutdown()

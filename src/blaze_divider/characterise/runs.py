@@ -7,7 +7,7 @@ import numpy as np
 
 from .. import states
 from . import grid
-from .spice import Cell, Corner, MeasureError, Waves, deck, operating_point, ramp, run, values
+from .spice import Cell, Corner, MeasureError, Transients, Waves, leakage_deck, ramp, run, values
 
 # Share of the swing within which a net counts as settled at a rail
 SETTLED = 0.01
@@ -38,11 +38,6 @@ class Point:
     runs: int = 1
 
 
-def transient(cell: Cell, corner: Corner, edges: list, load: float, stop: float, folder: Path, start=(0, 0)) -> Waves:
-    run(deck(cell, corner, edges, load, stop, start), folder)
-    return Waves(Path(folder) / "waves.txt", stop)
-
-
 def arc(waves: Waves, when: float, begin: float, end: float, rising: bool, vdd: float) -> tuple:
     """Delay from the CLK edge's mid-point and 20% to 80% slew of Q"""
     middle = waves.crossing("v(Q)", vdd / 2, rising, begin, end)
@@ -55,14 +50,14 @@ def steady(waves: Waves, name: str, time: float, level: float, vdd: float, share
     return abs(waves.at(name, time) - level) <= share * vdd
 
 
-def table_point(cell: Cell, corner: Corner, slew: float, load: float, folder: Path) -> Point:
+def table_point(sim: Transients, slew: float, load: float) -> Point:
     """Two CLK periods from state 0: Q rises at the first rising edge and falls at the second"""
-    vdd, half = corner.vdd, ramp(slew) / 2
+    cell, vdd, half = sim.cell, sim.corner.vdd, ramp(slew) / 2
     span = settle(load, slew)
     for attempt in range(grid.SETTLE_TRIES):
         times = [lead(slew) + k * span for k in range(4)]
         stop = times[-1] + span
-        waves = transient(cell, corner, [(time, slew) for time in times], load, stop, Path(folder) / f"try{attempt}")
+        waves = sim.transient([(time, slew) for time in times], load, stop)
         ends = [time - half - 5e-12 for time in times[1:]] + [stop]
         starts = [time - half - 5e-12 for time in times]
         levels = (1, 1, 0, 0)
@@ -106,10 +101,9 @@ def decided(waves: Waves, cell: Cell, time: float, q: int, clk: int, vdd: float)
     return all(steady(waves, f"v({net})", time, volts, vdd, DECIDED) for net, volts in cell.start(vdd, q, clk))
 
 
-def pulse_works(cell: Cell, corner: Corner, high: bool, before: int, slew: float, load: float,
-                width: float, folder: Path) -> bool:
+def pulse_works(sim: Transients, high: bool, before: int, slew: float, load: float, width: float) -> bool:
     """One CLK pulse of this width, 50% to 50%, from a state with Q = before; Q must toggle"""
-    vdd, quick = corner.vdd, grid.PIN_SLEW
+    vdd, quick = sim.corner.vdd, grid.PIN_SLEW
     span = settle(load, max(slew, quick))
     time, edges = lead(max(slew, quick)), []
 
@@ -120,20 +114,19 @@ def pulse_works(cell: Cell, corner: Corner, high: bool, before: int, slew: float
         time += span
     edges += [(time, slew), (time + width, slew)]
     stop = time + width + span
-    waves = transient(cell, corner, edges, load, stop, folder)
+    waves = sim.transient(edges, load, stop)
     after = 1 - before
     clk = 0 if high else 1
-    return decided(waves, cell, stop, after, clk, vdd)
+    return decided(waves, sim.cell, stop, after, clk, vdd)
 
 
-def period_works(cell: Cell, corner: Corner, slew: float, load: float, period: float, folder: Path,
-                 cycles: int = 4) -> bool:
+def period_works(sim: Transients, slew: float, load: float, period: float, cycles: int = 4) -> bool:
     """CLK at this period with 50% duty from state 0; Q must toggle once in each period"""
-    vdd = corner.vdd
+    vdd = sim.corner.vdd
     first = lead(slew)
     edges = [(first + k * period / 2, slew) for k in range(2 * cycles)]
     stop = edges[-1][0] + settle(load, slew)
-    waves = transient(cell, corner, edges, load, stop, folder)
+    waves = sim.transient(edges, load, stop)
     for k in range(cycles):
         begin = first + k * period - ramp(slew) / 2
         end = first + (k + 1) * period - ramp(slew) / 2 if k + 1 < cycles else stop
@@ -143,25 +136,24 @@ def period_works(cell: Cell, corner: Corner, slew: float, load: float, period: f
             return False
     if waves.crossings("v(Q)", vdd / 2, first - ramp(slew), stop) != cycles:
         return False
-    return decided(waves, cell, stop, cycles % 2, 0, vdd)
+    return decided(waves, sim.cell, stop, cycles % 2, 0, vdd)
 
 
 def leakage(cell: Cell, corner: Corner, folder: Path) -> dict:
-    """DC power from the supply and CLK in each of the four states"""
+    """DC power from the supply and CLK in each of the four states, from one operating point"""
+    output = run(leakage_deck(cell, corner), folder)
     found = {}
-    for q, clk in states.STATES:
-        place = Path(folder) / f"q{q}_clk{clk}"
-        output = run(operating_point(cell, corner, q, clk), place)
-        printed = values(output, ("supply", "input", "output"))
-        if abs(printed["output"] - q * corner.vdd) > DECIDED * corner.vdd:
-            raise MeasureError(f"{cell.name}: the operating point lost Q = {q} with CLK = {clk}; see {place}")
-        found[(q, clk)] = corner.vdd * printed["supply"] + corner.vdd * clk * printed["input"]
+    for k, (q, clk) in enumerate(states.STATES):
+        printed = values(output, (f"supply{k}", f"input{k}", f"output{k}"))
+        if abs(printed[f"output{k}"] - q * corner.vdd) > DECIDED * corner.vdd:
+            raise MeasureError(f"{cell.name}: the operating point lost Q = {q} with CLK = {clk}; see {folder}")
+        found[(q, clk)] = corner.vdd * printed[f"supply{k}"] + corner.vdd * clk * printed[f"input{k}"]
     return found
 
 
-def pin_charge(cell: Cell, corner: Corner, folder: Path) -> Point:
+def pin_charge(sim: Transients) -> Point:
     """The point that gives CLK's capacitance: a quick edge into the lightest load"""
-    return table_point(cell, corner, grid.PIN_SLEW, grid.LOADS[0], folder)
+    return table_point(sim, grid.PIN_SLEW, grid.LOADS[0])
 
 
 def bends(axis: tuple, values: np.ndarray, slews: np.ndarray) -> list:

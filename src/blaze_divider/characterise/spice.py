@@ -9,7 +9,7 @@ import numpy as np
 
 from .. import states
 from ..corners import own_header
-from ..ngspice import FATAL, VALUE, SimulationError, number, prepare
+from ..ngspice import FATAL, VALUE, Session, SimulationError, number, prepare
 
 OPTIONS = ".option noinit klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15 abstol=1e-9"
 PROBES = ("v(CLK)", "v(Q)", "i(vdd)", "i(vclk)")
@@ -76,55 +76,94 @@ def clock(edges: list, vdd: float, start: int = 0) -> str:
     return " ".join(f"{time:.6e} {volts:.6g}" for time, volts in points)
 
 
-def deck(cell: Cell, corner: Corner, edges: list, load: float, stop: float, start=(0, 0)) -> str:
-    """A transient run from a stored state"""
-    q, clk = start
+def deck(cell: Cell, corner: Corner) -> str:
+    """The circuit of a session's transients, which start from state 0; CLK and the load are set per run"""
     probes = " ".join(PROBES + tuple(f"v({net})" for net, _ in cell.start(corner.vdd)))
-    initial = " ".join(f"v({net})={volts:g}" for net, volts in cell.start(corner.vdd, q, clk))
+    initial = " ".join(f"v({net})={volts:g}" for net, volts in cell.start(corner.vdd))
     return "\n".join([
         f"* {cell.name} at {corner.name}",
         corner.header.rstrip(),
         f'.include "{cell.netlist}"',
         f"vdd VDD 0 {corner.vdd:g}",
         "vss VSS 0 0",
-        f"vclk CLK 0 pwl({clock(edges, corner.vdd, clk)})",
-        f"cload Q 0 {load:.6e}",
+        "vclk CLK 0 pwl(0 0 1e-9 0)",
+        "cload Q 0 1e-15",
         f"xdut CLK Q VDD VSS {cell.name}",
-        f".ic {initial} v(Q)={corner.vdd * q:g}",
+        f".ic {initial} v(Q)=0",
         OPTIONS,
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        f"tran {stop / 1000:.6e} {stop:.6e} 0 {stop / 100:.6e}",
-        f"wrdata waves.txt {probes}",
-        "quit",
-        ".endc",
+        f"* probes: {probes}",
         ".end",
         "",
     ])
 
 
-def operating_point(cell: Cell, corner: Corner, q: int, clk: int) -> str:
-    """A DC run that holds one state"""
-    guesses = " ".join(f"v({net})={volts:g}" for net, volts in cell.start(corner.vdd, q, clk))
-    lines = [
-        f"* {cell.name} leakage at {corner.name}",
-        corner.header.rstrip(),
-        f'.include "{cell.netlist}"',
-        f"vdd VDD 0 {corner.vdd:g}",
-        "vss VSS 0 0",
-        f"vclk CLK 0 {corner.vdd * clk:g}",
-        f"xdut CLK Q VDD VSS {cell.name}",
-        f".nodeset {guesses} v(Q)={corner.vdd * q:g}",
+class Transients:
+    """One ngspice process that runs every transient of one table for one cell"""
+
+    def __init__(self, cell: Cell, corner: Corner, folder: Path, program: str = "ngspice"):
+        self.cell, self.corner, self.folder = cell, corner, Path(folder)
+        prepare(self.folder)
+        path = self.folder / "deck.sp"
+        path.write_text(deck(cell, corner))
+        self.probes = " ".join(PROBES + tuple(f"v({net})" for net, _ in cell.start(corner.vdd)))
+        self.runs = 0
+        try:
+            self.session = Session(path, program)
+            self.session.ask(["set wr_singlescale", "set wr_vecnames"])
+        except SimulationError as error:
+            raise MeasureError(str(error)) from None
+
+    def transient(self, edges: list, load: float, stop: float) -> "Waves":
+        """CLK with these edges into this load, from state 0 to stop"""
+        self.runs += 1
+        name = f"waves{self.runs:03d}.txt"
+        (self.folder / name).unlink(missing_ok=True)
+        points = clock(edges, self.corner.vdd).split()
+        commands = [
+            f"alter @vclk[pwl] = [ {' '.join(points)} ]",
+            f"alter cload {load:.6e}",
+            f"tran {stop / 1000:.6e} {stop:.6e} 0 {stop / 100:.6e}",
+            f"wrdata {name} {self.probes}",
+            "destroy all",
+        ]
+        try:
+            self.session.ask(commands)
+        except SimulationError as error:
+            raise MeasureError(str(error)) from None
+        return Waves(self.folder / name, stop)
+
+    def close(self):
+        self.session.close()
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exception):
+        self.close()
+
+
+def leakage_deck(cell: Cell, corner: Corner) -> str:
+    """One DC run of four copies of the cell, each with its own supplies and held in one state"""
+    lines = [f"* {cell.name} leakage at {corner.name}", corner.header.rstrip(), f'.include "{cell.netlist}"']
+    guesses, prints = [], []
+    for k, (q, clk) in enumerate(states.STATES):
+        lines += [
+            f"vdd{k} VDD{k} 0 {corner.vdd:g}",
+            f"vclk{k} CLK{k} 0 {corner.vdd * clk:g}",
+            f"xdut{k} CLK{k} Q{k} VDD{k} 0 {cell.name}",
+        ]
+        guesses += [f"v({net.replace('xdut.', f'xdut{k}.')})={volts:g}" for net, volts in cell.start(corner.vdd, q, clk)]
+        guesses.append(f"v(Q{k})={corner.vdd * q:g}")
+        prints += [f"let supply{k} = -i(vdd{k})", f"let input{k} = -i(vclk{k})", f"let output{k} = v(Q{k})"]
+    names = " ".join(f"supply{k} input{k} output{k}" for k in range(len(states.STATES)))
+    lines += [
+        f".nodeset {' '.join(guesses)}",
         ".option gmin=1e-15 klu",
         ".control",
         "set num_threads=1",
         "op",
-        "let supply = -i(vdd)",
-        "let input = -i(vclk)",
-        "let output = v(Q)",
-        "print supply input output",
+        *prints,
+        f"print {names}",
         "quit",
         ".endc",
         ".end",

@@ -36,9 +36,9 @@ def plain_jobs(netlist, header, vdd, folder, pulses, nodes_for):
     return jobs
 
 
-def hardened_jobs(netlist, header, vdd, folder, pulses, nodes_for, plain):
+def hardened_jobs(netlist, header, vdd, folder, pulses, nodes_for, plain, cells=HARDENED):
     jobs = []
-    for cell in HARDENED:
+    for cell in cells:
         for clk in (1, 0):
             for node in nodes_for(cell, clk):
                 for state in divider.states_of(node):
@@ -62,10 +62,10 @@ def open_jobs(netlist, header, vdd, folder, pulses, nodes_for):
     return jobs
 
 
-def margins(results: dict, pulses) -> dict:
+def margins(results: dict, pulses, cells=HARDENED) -> dict:
     """(cell, node) -> least margin over states and pulses, None where not compared"""
     found = {}
-    for cell in HARDENED:
+    for cell in cells:
         keys = sorted({(c, node) for c, node, _, _ in results if c == cell})
         for _, node in keys:
             values = []
@@ -108,6 +108,9 @@ def main(argv=None):
     parser.add_argument("--corners", type=int, default=2,
                         help="corners that run at once, which share the cores (default 2)")
     parser.add_argument("--pulses", default=",".join(PULSE_NAMES))
+    parser.add_argument("--cell", choices=HARDENED,
+                        help="strike plain and this hardened cell only, and print its figures by node "
+                             "(default: every hardened cell, with figures named CELL_NODE)")
     parser.add_argument("--own", action="store_true",
                         help="take the corner's models and vdd from signoff/bd33.limits.toml, outside signoff")
     parser.add_argument("--all", action="store_true",
@@ -152,7 +155,8 @@ def main(argv=None):
     try:
         first = plain_jobs(netlist, header, args.vdd, folder / "runs", pulses, nodes_for)
         results = run_all(first, size, progress)
-        second = hardened_jobs(netlist, header, args.vdd, folder / "runs", pulses, nodes_for, results)
+        cells = (args.cell,) if args.cell else HARDENED
+        second = hardened_jobs(netlist, header, args.vdd, folder / "runs", pulses, nodes_for, results, cells)
         results |= run_all(second, size, progress)
         opened = run_all(open_jobs(netlist, header, args.vdd, folder / "runs", pulses, nodes_for),
                          size, progress) if args.all else {}
@@ -167,11 +171,11 @@ def main(argv=None):
     runs = sum(bracket.runs for bracket in (*results.values(), *opened.values()))
     print(f"qcrit: {args.corner}: {len(results)} searches, {runs} runs", file=sys.stderr)
     print(f"runs = {runs}")
-    for (cell, node), value in margins(results, pulses).items():
+    for (cell, node), value in margins(results, pulses, cells).items():
         if value is None:
             print(f"qcrit: {tag(cell)} {node} is above {search.CEILING:g} fC in both cells: not compared", file=sys.stderr)
             continue
-        print(f"{tag(cell)}_{node} = {value:.4f}")
+        print(f"{node if args.cell else f'{tag(cell)}_{node}'} = {value:.4f}")
     return 0
 
 
