@@ -371,7 +371,7 @@ The internal nets have the same names in every variant, so you can compare a har
 Timing and power models
 -----------------------
 
-The Liberty files describe each divider as a flip-flop whose next state is its own inverse (``ff (IQ, IQN)`` clocked on CLK, Q = IQ). They are written from ngspice runs on ``build/extracted/CELL.spice``, which is the netlist that signoff's checks simulate, with the kit's thick-oxide models at each corner. Every point of one cell's delay, slew and energy tables runs in one ngspice process, and so does each constraint table's nine searches, because loading the models takes about as long as a short run. The four leakage states run as one operating point of four copies of the cell, each with its own supply.
+The Liberty files describe each divider as a flip-flop whose next state is its own inverse (``ff (IQ, IQN)`` clocked on CLK, Q = IQ). They are written from ngspice runs on ``build/extracted/CELL.spice``, which is the netlist that signoff's checks simulate, with the kit's thick-oxide models at each corner. Every point of one cell's delay, slew and energy tables runs in one ngspice process, and so does each constraint table's nine searches, so the models are loaded once for many runs. The four leakage states run as one operating point of four copies of the cell, each with its own supply.
 
 .. list-table::
    :header-rows: 1
