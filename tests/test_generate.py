@@ -78,6 +78,20 @@ def test_bad_study_steps_fail_and_write_nothing(tmp_path, capsys, steps, message
     assert written(out) == []
 
 
+@pytest.mark.parametrize("steps", [
+    "split_feedback=1,split_feedback=0",
+    "split_feedback=0,split_feedback=1",
+    "parallel_pmos=1,parallel_pmos_width=0.5,parallel_pmos_width=0.5",
+    "lower_pmos_ratio=1.5, lower_pmos_ratio =2.0",
+])
+def test_repeated_step_fails_and_writes_nothing(tmp_path, capsys, steps):
+    status, out = run(tmp_path, "--variant", "bd33_div2s_1", "--steps", steps)
+    repeated = steps.split(",")[-1].split("=")[0].strip()
+    assert status == 2
+    assert f"step {repeated} is given twice" in capsys.readouterr().err
+    assert written(tmp_path) == []
+
+
 @pytest.mark.parametrize("name,message", [
     ("bd33_div2_1", "is a library cell"),
     ("bd33_div2h15_1", "is a library cell"),

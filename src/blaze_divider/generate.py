@@ -127,6 +127,10 @@ def parse_steps(text):
         if "=" not in item:
             raise GenerateError(f"step {item} has no value; write STEP=VALUE")
         key, value = (part.strip() for part in item.split("=", 1))
+
+        # Refuse a repeat, which would leave the last value to win unseen
+        if key in steps:
+            raise GenerateError(f"step {key} is given twice; give each step once")
         try:
             if key in ("split_feedback", "parallel_pmos", "stacked_nmos"):
                 if value not in ("0", "1"):
