@@ -1,6 +1,7 @@
 """Strike runs in ngspice: pulses, polarity and the hand calculation"""
 
 import os
+import re
 import subprocess
 from pathlib import Path
 
@@ -14,9 +15,15 @@ VDD = 3.3
 HEADER = f".temp 25\n.param vdd={VDD}\nvss VSS 0 0\nvdd VDD 0 {{vdd}}\n"
 
 
-def capacitor(level, extra=""):
-    """A 10 fF node with no restoring device"""
-    circuit = HEADER + "c1 n 0 10f\n" + extra
+def restorer(node, opens=2.5):
+    """A source that pulls node to the nearer rail from opens ns on, after the pulse has ended"""
+    return (f"vgate_{node} gate_{node} 0 pwl(0 0 {opens}n 0 {opens + 0.1:g}n 1)\n"
+            f"brestore_{node} {node} 0 i=v(gate_{node})*(v({node})-{VDD / 2}*(1+tanh((v({node})-{VDD / 2})/0.01)))/1k\n")
+
+
+def capacitor(level, extra="", opens=2.5):
+    """A 10 fF node, left alone through the strike and then pulled to the nearer rail"""
+    circuit = HEADER + "c1 n 0 10f\n" + ("" if opens is None else restorer("n", opens)) + extra
     return strike.Target(name=f"capacitor at {level}", circuit=circuit, struck="n",
                          expected={"n": level}, vdd=VDD)
 
@@ -72,13 +79,37 @@ def test_state_not_set_fails(tmp_path):
 
 
 def test_latch_pair_that_agrees_is_undecided(tmp_path):
-    circuit = HEADER + "c1 a 0 10f\nc2 b 0 10f\n"
+    # Both nodes end at VSS, so only the pair leaves the state open
+    circuit = HEADER + "c1 a 0 10f\nc2 b 0 10f\n" + restorer("a") + restorer("b")
     target = strike.Target(name="two nodes", circuit=circuit, struck="a", expected={"a": 1, "b": 0},
                            vdd=VDD, pairs=[("a", "b")])
     with strike.Striker(target, "study", tmp_path) as striker:
         assert striker.flips(0.0) is False
         with pytest.raises(strike.Undecided):
             striker.flips(60.0)
+
+
+def test_node_between_the_rails_is_undecided(tmp_path):
+    # 10 fF at 3.3 V less 16 fC stays near 1.7 V with nothing to restore it
+    with strike.Striker(capacitor(1, opens=None), "study", tmp_path) as striker:
+        assert striker.flips(0.0) is False
+        with pytest.raises(strike.Undecided, match="n reads 1.7"):
+            striker.flips(16.0)
+
+
+@pytest.mark.parametrize("charge, flipped", [(20.0, True), (12.0, False)])
+def test_late_settling_node_is_read_later(tmp_path, charge, flipped):
+    # The node settles between the second and the third read
+    opens = (strike.STRIKE + (strike.READS[1] + strike.READS[2]) / 2) * 1e9
+    with strike.Striker(capacitor(1, opens=opens), "study", tmp_path) as striker:
+        assert striker.flips(charge) is flipped
+
+
+def test_node_settling_after_the_last_read_is_undecided(tmp_path):
+    opens = (strike.STRIKE + strike.READS[-1]) * 1e9 + 0.5
+    with strike.Striker(capacitor(1, opens=opens), "study", tmp_path) as striker:
+        with pytest.raises(strike.Undecided):
+            striker.flips(20.0)
 
 
 def fake_ngspice(tmp_path, body):
@@ -176,3 +207,171 @@ def test_run_that_stalls_every_time_fails(tmp_path):
     with strike.Striker(capacitor(1), "study", tmp_path, program=program) as striker:
         with pytest.raises(ngspice.SimulationError, match="Timestep too small"):
             striker.flips(100.0)
+
+
+class StubSession:
+    """Answers a Striker's measures from set volts, in place of ngspice"""
+
+    def __init__(self, volts, before):
+        self.volts, self.before = volts, before
+        self.stops = []
+
+    def ask(self, commands):
+        values = {}
+        stop = None
+        for command in commands:
+            words = command.split()
+            if words[0] == "tran":
+                stop = float(words[2].rstrip("n"))
+                self.stops.append(stop)
+            if words[0] != "meas":
+                continue
+            name, node = words[2], re.fullmatch(r"v\((.+)\)", words[4])[1]
+            at = float(words[5].removeprefix("at=").rstrip("n"))
+
+            # Answer nothing past the end of the run, as ngspice does
+            if stop is None or at > stop + 1e-9:
+                continue
+            if name.startswith("b_"):
+                values[name] = str(self.before[node])
+            else:
+                index = int(name[1:name.index("_")])
+                values[name] = str(self.volts[node][index])
+        return values
+
+    def close(self):
+        pass
+
+
+def stubbed(monkeypatch, tmp_path, expected, volts, pairs=()):
+    """A Striker on a stub session; volts gives each net's volts at every read"""
+    before = {node: VDD * level for node, level in expected.items()}
+    session = StubSession(volts, before)
+    monkeypatch.setattr(strike, "prepare", lambda folder: folder.mkdir(parents=True, exist_ok=True))
+    monkeypatch.setattr(strike, "Session", lambda path, program: session)
+    target = strike.Target(name="stub", circuit="", struck=next(iter(expected)), expected=expected,
+                           vdd=VDD, pairs=list(pairs))
+    return strike.Striker(target, "study", tmp_path), session
+
+
+def every_read(volts):
+    return [volts] * len(strike.READS)
+
+
+def near(rail, fraction):
+    """Volts fraction of VDD away from a rail, towards the other, or beyond the rail where negative"""
+    return VDD * fraction if rail == 0 else VDD * (1 - fraction)
+
+
+def test_reads_come_from_one_run_to_the_last_read(monkeypatch, tmp_path):
+    striker, session = stubbed(monkeypatch, tmp_path, {"n": 1}, {"n": every_read(VDD)})
+    assert striker.flips(1.0) is False
+    assert len(strike.READS) == strike.LATER_READS + 1 and strike.LATER_READS >= 1
+    assert session.stops == [pytest.approx((strike.STRIKE + strike.READS[-1]) * 1e9)]
+    print(f"reads at {[round(read * 1e9, 3) for read in strike.READS]} ns after the strike")
+
+
+@pytest.mark.parametrize("side", [1, -1])
+@pytest.mark.parametrize("rail", [0, 1])
+@pytest.mark.parametrize("level", [0, 1])
+def test_net_just_outside_the_band_is_undecided(monkeypatch, tmp_path, rail, level, side):
+    volts = {"n": every_read(near(rail, 0.11 * side))}
+    striker, _ = stubbed(monkeypatch, tmp_path, {"n": level}, volts)
+    print(f"n at {volts['n'][0]:.3f} V, expected {level}")
+    with pytest.raises(strike.Undecided, match="n reads"):
+        striker.flips(5.0)
+
+
+@pytest.mark.parametrize("side", [1, -1])
+@pytest.mark.parametrize("rail", [0, 1])
+@pytest.mark.parametrize("level", [0, 1])
+def test_net_just_inside_the_band_is_decided(monkeypatch, tmp_path, rail, level, side):
+    volts = {"n": every_read(near(rail, 0.09 * side))}
+    striker, _ = stubbed(monkeypatch, tmp_path, {"n": level}, volts)
+    print(f"n at {volts['n'][0]:.3f} V, expected {level}")
+    assert striker.flips(5.0) is (rail != level)
+
+
+@pytest.mark.parametrize("unsettled", ["a", "b"])
+def test_one_unsettled_net_of_two_leaves_the_run_undecided(monkeypatch, tmp_path, unsettled):
+    volts = {"a": every_read(near(1, 0.09)), "b": every_read(near(0, 0.09))}
+    volts[unsettled] = every_read(near(1 if unsettled == "a" else 0, 0.11))
+    striker, _ = stubbed(monkeypatch, tmp_path, {"a": 1, "b": 0}, volts)
+    with pytest.raises(strike.Undecided, match=f"{unsettled} reads"):
+        striker.flips(5.0)
+
+
+@pytest.mark.parametrize("index", range(1, len(strike.READS)))
+@pytest.mark.parametrize("flipped", [True, False])
+def test_late_read_decides(monkeypatch, tmp_path, index, flipped):
+    # Unsettled up to the read at index, then at a rail
+    rail = 0.0 if flipped else VDD
+    reads = [VDD / 2] * index + [rail] * (len(strike.READS) - index)
+    striker, _ = stubbed(monkeypatch, tmp_path, {"n": 1}, {"n": reads})
+    print(f"n reads {reads}")
+    assert striker.flips(5.0) is flipped
+
+
+@pytest.mark.parametrize("reads, flipped", [
+    ([VDD / 2, 0.1, VDD - 0.1, VDD - 0.1], True),
+    ([VDD / 2, VDD - 0.1, 0.1, 0.1], False),
+])
+def test_first_decided_read_wins(monkeypatch, tmp_path, reads, flipped):
+    striker, _ = stubbed(monkeypatch, tmp_path, {"n": 1}, {"n": reads})
+    assert striker.flips(5.0) is flipped
+
+
+@pytest.mark.parametrize("early", ["a", "b"])
+def test_nets_settling_at_different_reads_are_read_together(monkeypatch, tmp_path, early):
+    # The early net holds at the first read and has flipped by the third, when the late net settles
+    expected = {"a": 1, "b": 0}
+    late = "b" if early == "a" else "a"
+    count = len(strike.READS)
+    volts = {
+        early: [VDD * expected[early]] * 2 + [VDD * (1 - expected[early])] * (count - 2),
+        late: [VDD / 2] * 2 + [VDD * expected[late]] * (count - 2),
+    }
+    striker, _ = stubbed(monkeypatch, tmp_path, expected, volts)
+    print(f"reads {volts}")
+    assert striker.flips(5.0) is True
+
+
+def test_reads_after_the_deciding_one_are_not_looked_at(monkeypatch, tmp_path):
+    reads = [VDD / 2] + [0.0] * (len(strike.READS) - 2) + [VDD / 2]
+    striker, _ = stubbed(monkeypatch, tmp_path, {"n": 1}, {"n": reads})
+    print(f"n reads {reads}")
+    assert striker.flips(5.0) is True
+
+
+@pytest.mark.parametrize("first", ["x", "y"])
+def test_pair_at_one_rail_waits_for_a_later_read(monkeypatch, tmp_path, first):
+    # Both nodes of the latch at VSS, until one of them rises at the second read
+    later = [0.0] + [VDD] * (len(strike.READS) - 1)
+    volts = {"x": [0.0] * len(strike.READS), "y": [0.0] * len(strike.READS)}
+    volts[first] = later
+    striker, _ = stubbed(monkeypatch, tmp_path, {"x": 1, "y": 0}, volts, pairs=[("x", "y")])
+    assert striker.flips(5.0) is (first == "y")
+    volts[first] = [0.0] * len(strike.READS)
+    striker, _ = stubbed(monkeypatch, tmp_path, {"x": 1, "y": 0}, volts, pairs=[("x", "y")])
+    with pytest.raises(strike.Undecided, match="x and y both read"):
+        striker.flips(5.0)
+
+
+@pytest.mark.parametrize("answer", ["missing", "garbled"])
+def test_missing_or_garbled_later_read_fails(monkeypatch, tmp_path, answer):
+    # The first read is decided, but every read must be there
+    striker, session = stubbed(monkeypatch, tmp_path, {"n": 1}, {"n": every_read(VDD)})
+    asked = session.ask
+
+    def spoiled(commands):
+        values = asked(commands)
+        last = f"r{len(strike.READS) - 1}_n"
+        if answer == "missing":
+            del values[last]
+        else:
+            values[last] = "garbage"
+        return values
+
+    session.ask = spoiled
+    with pytest.raises(ngspice.SimulationError, match=f"r{len(strike.READS) - 1}_n"):
+        striker.flips(5.0)

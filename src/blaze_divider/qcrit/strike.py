@@ -7,8 +7,16 @@ from ..ngspice import Session, SimulationError, number, prepare
 from .pulses import PULSES
 
 STRIKE = 1e-9  # s after the start of the run, with the state set by .ic
-READ = 2e-9  # s after the strike
+READ = 2e-9  # s after the strike, the first read-out
 BEFORE = 10e-12  # s before the strike, where the set-up is checked
+
+# A run not decided at the first read-out is read up to LATER_READS more times,
+# READ_GAP apart. Every run's transient lasts to the last read, so a later read
+# needs no second run.
+LATER_READS = 3
+READ_GAP = 1e-9  # s
+READS = tuple(READ + k * READ_GAP for k in range(LATER_READS + 1))  # s after the strike
+SETTLED = 0.1  # of vdd, the farthest a decided net may stand from the nearer rail
 MAX_STEP = "20p"
 
 # Strikes of 1,600 fC and more on a driven node stopped one integration rule or
@@ -22,7 +30,7 @@ class SetupError(SimulationError):
 
 
 class Undecided(SimulationError):
-    """A latch reads the same level on both of its nodes"""
+    """At the last read-out a net still stands between the rails, or a latch's two nodes agree"""
 
 
 @dataclass
@@ -81,17 +89,19 @@ class Striker:
         self.runs = 0
         self.retries = 0
 
-    def levels(self, charge: float) -> tuple:
-        """Volts on every expected net before the strike and at the read-out"""
+    def levels(self, charge: float) -> dict:
+        """Volts on every expected net before the strike and at each read-out"""
         self.runs += 1
-        before, after = STRIKE - BEFORE, STRIKE + READ
+        before, end = STRIKE - BEFORE, STRIKE + READS[-1]
         measures = []
         for node in self.target.expected:
             measures.append(f"meas tran b_{_label(node)} find v({node}) at={before * 1e9:g}n")
-            measures.append(f"meas tran a_{_label(node)} find v({node}) at={after * 1e9:g}n")
+            for index, read in enumerate(READS):
+                measures.append(f"meas tran r{index}_{_label(node)} find v({node}) "
+                                f"at={(STRIKE + read) * 1e9:g}n")
         for number_of, (method, step) in enumerate(ATTEMPTS, 1):
             commands = [f"option method={method}", f"alter vcharge dc={charge:.6g}",
-                        f"tran {step} {after * 1e9:g}n", *measures]
+                        f"tran {step} {end * 1e9:g}n", *measures]
             try:
                 values = self.session.ask(commands)
                 break
@@ -101,8 +111,21 @@ class Striker:
                 self.retries += 1
         read = {}
         for node in self.target.expected:
-            read[node] = (number(values, f"b_{_label(node)}"), number(values, f"a_{_label(node)}"))
+            after = tuple(number(values, f"r{index}_{_label(node)}") for index in range(len(READS)))
+            read[node] = (number(values, f"b_{_label(node)}"), after)
         return read
+
+    def unsettled(self, volts: dict) -> list:
+        """Why one read-out leaves the state open, or nothing where it is decided"""
+        vdd, half = self.target.vdd, self.target.vdd / 2
+        reasons = []
+        for node, value in volts.items():
+            if min(abs(value), abs(value - vdd)) > SETTLED * vdd:
+                reasons.append(f"{node} reads {value:.3f} V")
+        for x, y in self.target.pairs:
+            if (volts[x] > half) == (volts[y] > half):
+                reasons.append(f"{x} and {y} both read {volts[x]:.3f} and {volts[y]:.3f} V")
+        return reasons
 
     def flips(self, charge: float) -> bool:
         """Whether this charge leaves any expected net in the other state"""
@@ -113,12 +136,16 @@ class Striker:
                 raise SetupError(
                     f"{self.target.name}: {node} reads {read[node][0]:.3f} V before the strike, "
                     f"but the state needs {level}")
-        for x, y in self.target.pairs:
-            if (read[x][1] > half) == (read[y][1] > half):
-                raise Undecided(
-                    f"{self.target.name}: {x} and {y} both read {read[x][1]:.3f} and "
-                    f"{read[y][1]:.3f} V at {charge:.3f} fC")
-        return any((read[node][1] > half) != bool(level) for node, level in self.target.expected.items())
+
+        # Decide at the first read with every net near a rail
+        for index, time in enumerate(READS):
+            volts = {node: values[1][index] for node, values in read.items()}
+            reasons = self.unsettled(volts)
+            if not reasons:
+                return any((volts[node] > half) != bool(level) for node, level in self.target.expected.items())
+        raise Undecided(
+            f"{self.target.name}: at {charge:.3f} fC, {time * 1e9:g} ns after the strike, "
+            f"{', '.join(reasons)}, with {SETTLED:.0%} of VDD from a rail needed")
 
     def close(self):
         self.session.close()
