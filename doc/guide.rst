@@ -575,7 +575,7 @@ The critical charge (Qcrit) of a storage node is the least charge of a strike th
      - I(t) = Q/(tf - tr) * (exp(-t/tf) - exp(-t/tr))
      - tr = 10 ps, tf = 50 ps
 
-A node at 1 is struck as an NMOS drain, with current from the node to VSS. A node at 0 is struck as a PMOS drain, with current from VDD into the node. Each node is struck in the two (Q, CLK) states in which its latch is opaque, so the master's ``m_x``, ``m_y`` and ``m_f`` are struck with CLK high and the slave's nets with CLK low. Every storage net is set with ``.ic`` and held through the operating point, CLK is held still, and the strike comes 1 ns after the start of the run. The state is read from every latch's storage nets 2 ns after the strike. A read decides the run only when every storage net is within 10% of VDD of either rail and the x and y nets of each latch stand at opposite rails. Where the first read does not decide, the run is read again 3, 4 and 5 ns after the strike from the same transient, which always lasts to the last read. The first read that decides is the one used, and the run counts as a flip when any storage net reads the other level there. A run that no read decides fails its search, and the bench with it.
+A node at 1 is struck as an NMOS drain, with current from the node to VSS. A node at 0 is struck as a PMOS drain, with current from VDD into the node. Each node is struck in the two (Q, CLK) states in which its latch is opaque, so the master's ``m_x``, ``m_y`` and ``m_f`` are struck with CLK high and the slave's nets with CLK low. Every storage net is set with ``.ic`` and held through the operating point, CLK is held still, and the strike comes 1 ns after the start of the run. The state is read from every latch's storage nets 2 ns after the strike. A read decides the run only when every storage net is within 10% of VDD of either rail and the x and y nets of each latch stand at opposite rails. Where the first read does not decide, the run is repeated up to 5 ns after the strike and read again 3, 4 and 5 ns after it. The first read that decides is the one used, and the run counts as a flip when any storage net reads the other level there. A run that no read decides fails its search, and the bench with it.
 
 Each search first runs with no strike. The state must be there before the strike and must hold, or else the bench fails. A plain node's search starts from a bracket of 0 to 200 fC and doubles the upper end up to 2,000 fC until the node flips. A hardened node's search starts just above the plain node's upper bracket, so its first strike decides the pass mark. A search stops once its bracket is narrower than 0.2 fC or 1% of its lower end, whichever is larger. All runs of one search share one ngspice process with one thread, and the searches fan out over a pool whose size is the cores the bench may use divided by the two corners.
 

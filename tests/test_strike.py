@@ -263,12 +263,23 @@ def near(rail, fraction):
     return VDD * fraction if rail == 0 else VDD * (1 - fraction)
 
 
-def test_reads_come_from_one_run_to_the_last_read(monkeypatch, tmp_path):
+def test_a_decided_first_read_takes_one_short_run(monkeypatch, tmp_path):
     striker, session = stubbed(monkeypatch, tmp_path, {"n": 1}, {"n": every_read(VDD)})
     assert striker.flips(1.0) is False
     assert len(strike.READS) == strike.LATER_READS + 1 and strike.LATER_READS >= 1
-    assert session.stops == [pytest.approx((strike.STRIKE + strike.READS[-1]) * 1e9)]
+    assert session.stops == [pytest.approx((strike.STRIKE + strike.READS[0]) * 1e9)]
+    assert striker.runs == 1
     print(f"reads at {[round(read * 1e9, 3) for read in strike.READS]} ns after the strike")
+
+
+def test_an_undecided_first_read_runs_again_to_the_last_read(monkeypatch, tmp_path):
+    volts = {"n": [VDD / 2] + [VDD] * strike.LATER_READS}
+    striker, session = stubbed(monkeypatch, tmp_path, {"n": 1}, volts)
+    assert striker.flips(1.0) is False
+    print(f"runs stopped at {session.stops} ns")
+    assert session.stops == [pytest.approx((strike.STRIKE + strike.READS[0]) * 1e9),
+                             pytest.approx((strike.STRIKE + strike.READS[-1]) * 1e9)]
+    assert striker.runs == 2
 
 
 @pytest.mark.parametrize("side", [1, -1])
@@ -358,20 +369,23 @@ def test_pair_at_one_rail_waits_for_a_later_read(monkeypatch, tmp_path, first):
 
 
 @pytest.mark.parametrize("answer", ["missing", "garbled"])
-def test_missing_or_garbled_later_read_fails(monkeypatch, tmp_path, answer):
-    # The first read is decided, but every read must be there
-    striker, session = stubbed(monkeypatch, tmp_path, {"n": 1}, {"n": every_read(VDD)})
+@pytest.mark.parametrize("spoilt", [0, len(strike.READS) - 1])
+def test_missing_or_garbled_read_fails(monkeypatch, tmp_path, answer, spoilt):
+    # The first read is undecided, so the longer run's reads are needed too
+    volts = {"n": [VDD / 2] + [VDD] * strike.LATER_READS}
+    striker, session = stubbed(monkeypatch, tmp_path, {"n": 1}, volts)
     asked = session.ask
 
     def spoiled(commands):
         values = asked(commands)
-        last = f"r{len(strike.READS) - 1}_n"
-        if answer == "missing":
-            del values[last]
-        else:
-            values[last] = "garbage"
+        name = f"r{spoilt}_n"
+        if name in values:
+            if answer == "missing":
+                del values[name]
+            else:
+                values[name] = "garbage"
         return values
 
     session.ask = spoiled
-    with pytest.raises(ngspice.SimulationError, match=f"r{len(strike.READS) - 1}_n"):
+    with pytest.raises(ngspice.SimulationError, match=f"r{spoilt}_n"):
         striker.flips(5.0)

@@ -10,9 +10,9 @@ STRIKE = 1e-9  # s after the start of the run, with the state set by .ic
 READ = 2e-9  # s after the strike, the first read-out
 BEFORE = 10e-12  # s before the strike, where the set-up is checked
 
-# A run not decided at the first read-out is read up to LATER_READS more times,
-# READ_GAP apart. Every run's transient lasts to the last read, so a later read
-# needs no second run.
+# A run not decided at the first read-out is run again to the last of
+# LATER_READS more reads, READ_GAP apart, and read at each. Nearly every run
+# settles by the first read, so only those that do not pay for the longer run.
 LATER_READS = 3
 READ_GAP = 1e-9  # s
 READS = tuple(READ + k * READ_GAP for k in range(LATER_READS + 1))  # s after the strike
@@ -89,14 +89,14 @@ class Striker:
         self.runs = 0
         self.retries = 0
 
-    def levels(self, charge: float) -> dict:
-        """Volts on every expected net before the strike and at each read-out"""
+    def levels(self, charge: float, reads: int = 1) -> dict:
+        """Volts on every expected net before the strike and at the first reads read-outs"""
         self.runs += 1
-        before, end = STRIKE - BEFORE, STRIKE + READS[-1]
+        before, end = STRIKE - BEFORE, STRIKE + READS[reads - 1]
         measures = []
         for node in self.target.expected:
             measures.append(f"meas tran b_{_label(node)} find v({node}) at={before * 1e9:g}n")
-            for index, read in enumerate(READS):
+            for index, read in enumerate(READS[:reads]):
                 measures.append(f"meas tran r{index}_{_label(node)} find v({node}) "
                                 f"at={(STRIKE + read) * 1e9:g}n")
         for number_of, (method, step) in enumerate(ATTEMPTS, 1):
@@ -111,7 +111,7 @@ class Striker:
                 self.retries += 1
         read = {}
         for node in self.target.expected:
-            after = tuple(number(values, f"r{index}_{_label(node)}") for index in range(len(READS)))
+            after = tuple(number(values, f"r{index}_{_label(node)}") for index in range(reads))
             read[node] = (number(values, f"b_{_label(node)}"), after)
         return read
 
@@ -137,8 +137,10 @@ class Striker:
                     f"{self.target.name}: {node} reads {read[node][0]:.3f} V before the strike, "
                     f"but the state needs {level}")
 
-        # Decide at the first read with every net near a rail
+        # Decide at the first read with every net near a rail, running longer only where needed
         for index, time in enumerate(READS):
+            if index == 1:
+                read = self.levels(charge, len(READS))
             volts = {node: values[1][index] for node, values in read.items()}
             reasons = self.unsettled(volts)
             if not reasons:
