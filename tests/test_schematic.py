@@ -25,8 +25,8 @@ def difference(first, second):
 PLAIN = devices(LatchSpec())
 
 
-def test_plain_divider_has_22_devices():
-    assert len(PLAIN) == 22
+def test_plain_divider_has_24_devices():
+    assert len(PLAIN) == 24
 
 
 def test_parallel_pmos_adds_one_pmos_per_latch():
@@ -108,7 +108,7 @@ def test_released_variants_add_eight_devices():
     # per latch: the parallel PMOS, the stacked NMOS and the stack's second finger
     for name, spec in VARIANTS.items():
         count = len(divider_circuit(name, spec, bd33).devices)
-        assert count == (22 if spec.is_plain else 30), name
+        assert count == (24 if spec.is_plain else 32), name
 
 
 def test_storage_nets_are_the_same_in_every_variant():

@@ -30,11 +30,16 @@ def divider_circuit(name: str, spec: LatchSpec, canvas: Canvas, sizes: dict = No
     circuit.nmos("clkp_n", "clkp", "clkb", "VSS", CLOCK_WIDTHS["n"])
     circuit.pmos("clkp_p", "clkp", "clkb", "VDD", CLOCK_WIDTHS["p"])
 
-    # master takes Q while CLK is low, slave takes m_y while CLK is high
-    add_latch(circuit, "m", spec, data="Q", open_n="clkb", open_p="clkp", sizes=sizes)
+    # master takes qm while CLK is low, slave takes m_y while CLK is high
+    add_latch(circuit, "m", spec, data="qm", open_n="clkb", open_p="clkp", sizes=sizes)
     add_latch(circuit, "s", spec, data="m_y", open_n="clkp", open_p="clkb", sizes=sizes)
 
     # output inverter keeps the load off the storage nodes
     circuit.nmos("q_n", "Q", "s_y", "VSS", OUTPUT_WIDTHS["n"])
     circuit.pmos("q_p", "Q", "s_y", "VDD", OUTPUT_WIDTHS["p"])
+
+    # Feed the master from an inverter of its own. A master gate that opens
+    # onto Q pulls Q off its rail while the master's keeper is still on.
+    circuit.nmos("qm_n", "qm", "s_y", "VSS", OUTPUT_WIDTHS["n"])
+    circuit.pmos("qm_p", "qm", "s_y", "VDD", OUTPUT_WIDTHS["p"])
     return circuit

@@ -80,7 +80,7 @@ class DividerLayout(SizedCell):
         pad, knot, pknot = self.polypad, self.m1knot, self.polyknot
         prow, mrow, mcol = self.polyrow, self.m1row, self.m1column
 
-        clk, q = net("CLK", True), net("Q", True)
+        clk, q, qm = net("CLK", True), net("Q", True), net("qm")
         clkb, clkp = net("clkb"), net("clkp")
         m_x, m_y, s_x, s_y = net("m_x"), net("m_y"), net("s_x"), net("s_y")
 
@@ -88,6 +88,7 @@ class DividerLayout(SizedCell):
         clkb_n, clkb_p = mos("clkb_n", clk, "n"), mos("clkb_p", clk, "p")
         clkp_n, clkp_p = mos("clkp_n", clkb, "n"), mos("clkp_p", clkb, "p")
         q_n, q_p = mos("q_n", s_y, "n"), mos("q_p", s_y, "p")
+        qm_n, qm_p = mos("qm_n", s_y, "n"), mos("qm_p", s_y, "p")
         m_in_n, m_in_p = mos("m_in_n", clkb, "n"), mos("m_in_p", clkp, "p")
         m_fc_n, m_fc_p = mos("m_fc_n", clkp, "n"), mos("m_fc_p", clkb, "p")
         m_fb_n, m_fb_p = mos("m_fb_n", m_y, "n"), mos("m_fb_p", m_y, "p")
@@ -101,6 +102,7 @@ class DividerLayout(SizedCell):
         clkb_nsd, clkb_psd = sds("clkb", clkb)
         clkp_nsd, clkp_psd = sds("clkp", clkp)
         q_nsd, q_psd = sds("q", q)
+        qm_nsd, qm_psd = sds("qm", qm)
         mx_nsd, mx_psd = sds("mx", m_x)
         my_nsd, my_psd = sds("my", m_y)
         sx_nsd, sx_psd = sds("sx", s_x)
@@ -137,16 +139,25 @@ class DividerLayout(SizedCell):
 
         gap = column("gap")
 
-        # output inverter, gate s_y
+        # output inverter and the master's own inverter, both gated by s_y
+        qg_npad = pad(name="qg_npad", net=s_y)
+        qg_ppad = pad(name="qg_ppad", net=s_y)
+        sy_lpad = pad(name="sy_lpad", net=s_y)
+        q_nrow = prow(name="q_nrow", elements=(qg_npad, q_n, qm_n))
+        q_prow = prow(name="q_prow", elements=(qg_ppad, q_p, qm_p))
+
+        # The gate column keeps only a Metal1 pitch from clkp_pad0, because
+        # its own pads sit on other poly rows
+        qg_m1col = mcol(name="qg_m1col", elements=(qg_npad, sy_lpad, qg_ppad), left=(clkp_pad0,))
+
+        # Q's diffusion ends at the gap, so that only q_n and q_p reach Q, and
+        # qm's diffusion is the one that the master's input gate shares
+        col_q_sd = column("col_q_sd", q_nsd, q_psd, left=(qg_m1col,))
         col_q = column("col_q", q_n, q_p)
-        qg_npad = pad(name="qg_npad", net=s_y, left=clkp_pad0)
-        qg_ppad = pad(name="qg_ppad", net=s_y, left=clkp_pad0)
-        sy_lpad = pad(name="sy_lpad", net=s_y, left=clkp_pad0)
-        q_nrow = prow(name="q_nrow", elements=(qg_npad, q_n))
-        q_prow = prow(name="q_prow", elements=(qg_ppad, q_p))
-        qg_m1col = mcol(name="qg_m1col", elements=(qg_npad, sy_lpad, qg_ppad))
-        col_q_sd = column("col_q_sd", q_nsd, q_psd)
+        col_qm = column("col_qm", qm_n, qm_p)
+        col_qm_sd = column("col_qm_sd", qm_nsd, qm_psd)
         q_pin = self.m1pin(name="q_pin", elements=(q_nsd, q_psd))
+        qm_m1col = mcol(name="qm_m1col", elements=(qm_nsd, qm_psd))
 
         # master input gate
         col_m_in = column("col_m_in", m_in_n, m_in_p)
@@ -315,10 +326,10 @@ class DividerLayout(SizedCell):
         return self.constraints(
             activecolumns=(
                 col_clkb_sd, col_clkb, supply("vv0"), col_clkp, col_clkp_sd, gap,
-                supply("vv1"), col_q, col_q_sd, col_m_in, col_mx_sd, col_m_fc, col_mf,
-                *master_cols, supply("vv2"), *after_vv2, col_m_up, col_my_sd, col_s_in,
-                col_sx_sd, col_s_fc, col_sf, *slave_cols, supply("vv3"), *after_vv3, col_s_up,
-                col_sy_sd,
+                col_q_sd, col_q, supply("vv1"), col_qm, col_qm_sd, col_m_in, col_mx_sd,
+                col_m_fc, col_mf, *master_cols, supply("vv2"), *after_vv2, col_m_up,
+                col_my_sd, col_s_in, col_sx_sd, col_s_fc, col_sf, *slave_cols, supply("vv3"),
+                *after_vv3, col_s_up, col_sy_sd,
             ),
             polyrows=(
                 self.multipolyrow(name="prow0", rows=(
@@ -342,7 +353,7 @@ class DividerLayout(SizedCell):
                 self.multim1row(name="psdrowmax", rows=sy_psdrow),
             ),
             m1columns=tuple(c.multim1column for c in (
-                clkb_m1col0, clk_pin, clkp_sdm1col, qg_m1col, q_pin,
+                clkb_m1col0, clk_pin, clkp_sdm1col, qg_m1col, q_pin, qm_m1col,
                 clkb_m1col1, clkp_pm1col0, mx_m1col0, *hop_cols, my_m1col0,
                 mx_m1col1, my_m1col1, clkp_pm1col1, clkb_m1col2,
                 sx_m1col, *hop_cols_s, sy_m1col,
