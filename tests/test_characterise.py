@@ -398,7 +398,7 @@ def model_divider(tmp_path, least_high=0.2e-9, least_period=0.6e-9):
     return make
 
 
-MODEL_CELL = spice.Cell("bd33_div2h20_1", "/nonexistent.spice", ("m_f", "m_x", "m_y", "s_f", "s_x", "s_y"))
+MODEL_CELL = spice.Cell("bd33_div2h20_1", "/nonexistent.spice", ("m_f", "m_x", "m_y", "qm", "s_f", "s_x", "s_y"))
 
 
 @pytest.mark.parametrize("before", [0, 1])

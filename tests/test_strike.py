@@ -130,12 +130,13 @@ def test_divider_states_agree_with_the_circuit(q, clk):
         assert levels[f"{latch}_y"] == 1 - levels[f"{latch}_x"]
         assert levels[f"{latch}_f"] == levels[f"{latch}_x"]
 
-    # Q is the inverse of s_y, and the open latch follows its input
+    # Q and qm are the inverse of s_y, and the open latch follows its input
     assert levels["s_y"] == 1 - q
+    assert levels["qm"] == q
     if clk:
         assert levels["s_x"] == levels["m_y"]
     else:
-        assert levels["m_x"] == q
+        assert levels["m_x"] == levels["qm"]
     assert states.storing(clk) == ("m" if clk else "s")
 
 

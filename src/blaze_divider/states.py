@@ -8,13 +8,13 @@ LATCH_NETS = ("x", "y", "f")
 
 
 def levels(q: int, clk: int) -> dict:
-    """Every latch net's level in one state"""
+    """Every latch net's level in one state, and that of qm, the master's copy of Q"""
     if clk:
         master = {"m_x": 1 - q, "m_y": q, "m_f": 1 - q}
     else:
         master = {"m_x": q, "m_y": 1 - q, "m_f": q}
     slave = {"s_x": q, "s_y": 1 - q, "s_f": q}
-    return {**master, **slave}
+    return {**master, **slave, "qm": q}
 
 
 def storing(clk: int) -> str:
