@@ -39,7 +39,7 @@ Every cell is drawn on the bd33 canvas. The numbers below are the library's spec
 
 The routing grid passes through the site centres, so a flipped cell keeps its grid. Use the same offsets for the routing tracks of Metal1 to Metal5 in your block. The cells leave Metal2 and above to the router.
 
-Each signal pin is reachable from two Metal2 tracks, so a pin is not lost when the router has used one of them. Where c4m-flexcell's pin is too narrow, the generator adds a horizontal Metal1 bar along a grid row, 0.21 um tall, from the pin to the next track. The bar holds a 0.19 um Via1 with 0.01 um of Metal1 above and below and 0.05 um at both ends (rules V1.a, V1.c and V1.c1). Every bar keeps 0.22 um from other Metal1 and 0.09 um from the cell's sides. In every divider of ``lef/bd33.lef`` as committed with this guide, CLK takes a Via1 on the tracks at x = 0.72 um and 1.20 um, and Q on those at x = 3.12 um and 3.60 um, each at y = 1.89 um.
+Each signal pin is reachable from two Metal2 tracks, so a pin is not lost when the router has used one of them. Where c4m-flexcell's pin is too narrow, the generator adds a horizontal Metal1 bar along a grid row, 0.21 um tall, from the pin to the next track. The bar holds a 0.19 um Via1 with 0.01 um of Metal1 above and below and 0.05 um at both ends (rules V1.a, V1.c and V1.c1). Every bar keeps 0.22 um from other Metal1 and 0.09 um from the cell's sides. In every divider of ``lef/bd33.lef`` as committed with this guide, CLK takes a Via1 on the tracks at x = 0.72 um and 1.20 um, both at y = 1.89 um. Q takes one on the track at x = 2.64 um at y = 4.41 um and on the track at x = 3.12 um at y = 1.89 um.
 
 The NWell and the thick-oxide marker reach past the outline. The outline shape alone gives a cell's size, and the LEF abstracts take SIZE and ORIGIN from it.
 
@@ -298,7 +298,7 @@ Every cell also has the supply ports VDD and VSS.
 
 The four dividers have the same ports and function, so you can exchange them in a netlist without other changes.
 
-The areas below are the figures ``CELL.area_um2`` of the sign-off run ``signoff run signoff/bd33.toml`` made on 2026-12-20 from the generator as committed with this guide.
+The widths below are the cells' SIZE in the LEF that ``make cells`` wrote at commit 69df672. The areas are the figures ``CELL.area_um2`` of ``signoff run signoff/bd33.toml --only drc,lvs,abutment,lef,original`` on that build.
 
 .. list-table::
    :header-rows: 1
@@ -309,13 +309,13 @@ The areas below are the figures ``CELL.area_um2`` of the sign-off run ``signoff 
      - Sites
      - Area (um2)
    * - ``bd33_div2_1``
-     - 11.04
-     - 23
-     - 74.19
+     - 12.00
+     - 25
+     - 80.64
    * - ``bd33_div2h10_1``, ``bd33_div2h15_1``, ``bd33_div2h20_1``
-     - 18.72
-     - 39
-     - 125.80
+     - 19.68
+     - 41
+     - 132.25
    * - ``bd33_tap_1``, ``bd33_fill_1``
      - 0.48
      - 1
@@ -329,16 +329,16 @@ The areas below are the figures ``CELL.area_um2`` of the sign-off run ``signoff 
      - 4
      - 12.90
 
-A hardened divider is 70% larger than the plain one. Most of the difference is the stacked feedback NMOS, which is drawn as two stacks side by side in each latch (see The hardening steps). The three hardened cells share one width, because the wider feedback PMOS devices fit the row's height without another column.
+A hardened divider is 64% larger than the plain one. Most of the difference is the stacked feedback NMOS, which is drawn as two stacks side by side in each latch (see The hardening steps). The three hardened cells share one width, because the wider feedback PMOS devices fit the row's height without another column.
 
 The divide-by-2 dividers
 ------------------------
 
-Q toggles on each rising edge of CLK, so it runs at half the clock frequency. The dividers have no reset, and their phase after power-up is undefined. The Verilog model starts from Q = 0, and the Liberty files take the same state 0 (Q = 0 with CLK low). signoff's ``start`` key in ``signoff/bd33.toml`` sets each divider's latch nets to that state when its checks simulate the cell. If your design needs a known phase, do not rely on the power-up state.
+Q toggles on each rising edge of CLK, so it runs at half the clock frequency. The dividers have no reset, and their phase after power-up is undefined. The Verilog model starts from Q = 0, and the Liberty files take the same state 0 (Q = 0 with CLK low). signoff's ``start`` key in ``signoff/bd33.toml`` sets each divider's latch nets and ``qm`` to that state when its checks simulate the cell. If your design needs a known phase, do not rely on the power-up state.
 
 The function of each extracted divider is judged by signoff's logic check, which compares the transistors in ngspice with the Verilog model and the Liberty function at both corners.
 
-Each divider contains a local clock buffer, two latches and an output inverter. The buffer makes ``clkb`` (the inverse of CLK) and ``clkp`` (the inverse of ``clkb``). The master latch is open while CLK is low and takes Q through a transmission gate. The slave latch is open while CLK is high and takes ``m_y`` from the master. Each latch has an input transmission gate into its node x, an upper inverter from x to y, and a clocked feedback path from y back to x that is enabled while the latch is shut. The output inverter drives Q from ``s_y``, so the load you connect to Q never sits on a storage node.
+Each divider contains a local clock buffer, two latches and two inverters from ``s_y``. The buffer makes ``clkb`` (the inverse of CLK) and ``clkp`` (the inverse of ``clkb``). The master latch is open while CLK is low and takes ``qm`` through a transmission gate. ``qm`` has the same level as Q, but a second inverter of its own drives it, so the master's input gate does not open onto Q. The slave latch is open while CLK is high and takes ``m_y`` from the master. Each latch has an input transmission gate into its node x, an upper inverter from x to y, and a clocked feedback path from y back to x that is enabled while the latch is shut. The output inverter drives Q from ``s_y`` and no other device connects to Q, so the load you connect to Q does not sit on a storage node and Q is not a node of either latch.
 
 The internal nets have the same names in every variant, so you can compare a hardened node with the plain node of the same name.
 
@@ -357,6 +357,9 @@ The internal nets have the same names in every variant, so you can compare a har
      - every divider
    * - ``clkb``, ``clkp``
      - local clock phases
+     - every divider
+   * - ``qm``
+     - output of the second inverter from ``s_y``, the master's input (a copy of Q)
      - every divider
    * - ``m_fn``, ``m_fp``, ``s_fn``, ``s_fp``
      - inner nodes of the clocked tri-state feedback inverter
@@ -575,7 +578,7 @@ The critical charge (Qcrit) of a storage node is the least charge of a strike th
      - I(t) = Q/(tf - tr) * (exp(-t/tf) - exp(-t/tr))
      - tr = 10 ps, tf = 50 ps
 
-A node at 1 is struck as an NMOS drain, with current from the node to VSS. A node at 0 is struck as a PMOS drain, with current from VDD into the node. Each node is struck in the two (Q, CLK) states in which its latch is opaque, so the master's ``m_x``, ``m_y`` and ``m_f`` are struck with CLK high and the slave's nets with CLK low. Every storage net is set with ``.ic`` and held through the operating point, CLK is held still, and the strike comes 1 ns after the start of the run. The state is read from every latch's storage nets 2 ns after the strike, and a run counts as a flip when any of them reads the other level.
+A node at 1 is struck as an NMOS drain, with current from the node to VSS. A node at 0 is struck as a PMOS drain, with current from VDD into the node. Each node is struck in the two (Q, CLK) states in which its latch is opaque, so the master's ``m_x``, ``m_y`` and ``m_f`` are struck with CLK high and the slave's nets with CLK low. Every storage net and ``qm`` is set with ``.ic`` and held through the operating point, CLK is held still, and the strike comes 1 ns after the start of the run. The state is read from the same nets 2 ns after the strike, and a run counts as a flip when any of them reads the other level.
 
 Each search first runs with no strike. The state must be there before the strike and must hold, or else the bench fails. A plain node's search starts from a bracket of 0 to 200 fC and doubles the upper end up to 2,000 fC until the node flips. A hardened node's search starts just above the plain node's upper bracket, so its first strike decides the pass mark. A search stops once its bracket is narrower than 0.2 fC or 1% of its lower end, whichever is larger. All runs of one search share one ngspice process with one thread, and the searches fan out over a pool whose size is the cores the bench may use divided by the two corners.
 
