@@ -499,6 +499,8 @@ At 100 MHz and typ, with 0.1 ns edges and 2 fF on Q, ``bd33_div2_1`` draws 54 uW
 
 When CLK falls, the master's input gate opens and charges ``m_x`` from Q, so Q moves away from its rail for a few hundred picoseconds. In the run of 0dde77c the largest move was 1.07 V for ``bd33_div2_1`` and 1.18 V for ``bd33_div2h20_1`` at typ, and 0.92 V and 1.01 V at slow, each with a 20 ps edge and 2 fF on Q. The characteriser checks at every table point that Q does not cross 50% at a falling CLK edge. A light load on Q, such as the CLK pin of a following divider, sees the largest move.
 
+The bench ``quiet`` measures this move on the extracted netlists, and signoff runs it once per corner. Each divider starts with Q at 0 and CLK low and is given two CLK periods, so Q stands at 1 over the first falling edge and at 0 over the second. The move is the largest distance of Q from its rail between the start of a falling CLK edge and the start of the next rising edge. It is taken with 20 ps and 2 ns input slew (20% to 80%) and with 2 fF and 80 fF on Q, and the largest of these eight cases is the figure of the cell. The rows ``quiet_div2_1`` to ``quiet_div2h20_1`` require at most 10% of the corner's VDD, which is 0.33 V at typ and 0.30 V at slow, because Q of one divider is the clock of the next. The bench fails if Q is not settled at its rail when CLK starts to fall or when the next rising edge is due. Every case is written to ``quiet.csv`` in the bench's run folder. To run the bench outside signoff, give it the four extracted netlists in one file, for example ``python -m blaze_divider.quiet --own --corner typ --netlist cells.spice --dir build/quiet/typ``.
+
 The Verilog models carry ``specify`` path delays ``(posedge CLK => (Q +: ~Q))``. They are the typical table's entries at 0.1 ns input slew and 6 fF load. For any other load or corner, time your design with the Liberty files.
 
 The hardening steps
