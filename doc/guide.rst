@@ -564,7 +564,7 @@ The steps pull against each other on the upper inverter's node. A wider feedback
 Critical charge
 ---------------
 
-The critical charge (Qcrit) of a storage node is the least charge of a strike that leaves the divider in the other state. The project's bench ``qcrit_div2`` measures it on the extracted netlists of the four dividers at both corners, and signoff runs the bench once per corner. Each strike is a current pulse that carries exactly the charge Q.
+The critical charge (Qcrit) of a storage node is the least charge of a strike that leaves the divider in the other state. The project's benches ``qcrit_h10``, ``qcrit_h15`` and ``qcrit_h20`` measure it on the extracted netlists at both corners, and signoff runs each bench once per corner. Each bench strikes the plain divider and one hardened divider, so a change to one hardened cell runs only that cell's searches again. Each strike is a current pulse that carries exactly the charge Q.
 
 .. list-table::
    :header-rows: 1

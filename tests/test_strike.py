@@ -8,6 +8,7 @@ from pathlib import Path
 import pytest
 
 from blaze_divider import ngspice, states
+from blaze_divider.corners import own_header
 from blaze_divider.qcrit import divider, search, strike
 from blaze_divider.qcrit.pulses import PULSES, integral
 
@@ -390,3 +391,17 @@ def test_missing_or_garbled_read_fails(monkeypatch, tmp_path, answer, spoilt):
     session.ask = spoiled
     with pytest.raises(ngspice.SimulationError, match=f"r{spoilt}_n"):
         striker.flips(5.0)
+
+
+@pytest.mark.parametrize("cell", ["bd33_div2_1", "bd33_div2h20_1"])
+def test_qm_stores_in_no_state(tmp_path, cell):
+    # qm is driven from s_y in every state, so even 2,000 fC on it leaves the phase
+    netlist = Path(__file__).resolve().parents[1] / "build/extracted" / f"{cell}.spice"
+    assert netlist.is_file(), f"{netlist} is missing; run make extract first"
+    header, vdd = own_header("typ")
+    for state in states.STATES:
+        target = divider.target(netlist, header, cell, "qm", state, vdd)
+        with strike.Striker(target, "study", tmp_path / f"q{state[0]}c{state[1]}") as striker:
+            flipped = striker.flips(2000.0)
+        print(f"{cell} qm Q={state[0]} CLK={state[1]}: 2000 fC {'flips' if flipped else 'holds'}")
+        assert not flipped

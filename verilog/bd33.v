@@ -15,7 +15,7 @@ module bd33_div2_1 (CLK, Q, VDD, VSS);
     Q <= ~Q;
 
   specify
-    (posedge CLK => (Q +: ~Q)) = (0.479, 0.516);
+    (posedge CLK => (Q +: ~Q)) = (0.520, 0.569);
   endspecify
 endmodule
 
@@ -32,7 +32,7 @@ module bd33_div2h10_1 (CLK, Q, VDD, VSS);
     Q <= ~Q;
 
   specify
-    (posedge CLK => (Q +: ~Q)) = (0.553, 0.511);
+    (posedge CLK => (Q +: ~Q)) = (0.589, 0.541);
   endspecify
 endmodule
 
@@ -49,7 +49,7 @@ module bd33_div2h15_1 (CLK, Q, VDD, VSS);
     Q <= ~Q;
 
   specify
-    (posedge CLK => (Q +: ~Q)) = (0.559, 0.531);
+    (posedge CLK => (Q +: ~Q)) = (0.595, 0.562);
   endspecify
 endmodule
 
@@ -66,7 +66,7 @@ module bd33_div2h20_1 (CLK, Q, VDD, VSS);
     Q <= ~Q;
 
   specify
-    (posedge CLK => (Q +: ~Q)) = (0.565, 0.554);
+    (posedge CLK => (Q +: ~Q)) = (0.601, 0.585);
   endspecify
 endmodule
 
