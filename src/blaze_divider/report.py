@@ -124,7 +124,7 @@ def text(figures: dict, brackets: dict, name: str = "signoff's last run", models
         "node's upper bracket, and the margin is the difference. The split feedback's m_f and s_f",
         "are held against plain m_x and s_x.",
         "",
-        f"The figures come from the benches {', '.join(BENCHES.values())} in {name}.",
+        f"The figures come from the benches {', '.join(list(BENCHES.values())[:-1])} and {list(BENCHES.values())[-1]} in {name}.",
         f"Each bench strikes plain and one hardened cell. Counting plain's searches once, they took",
         f"{runs['typ']} ngspice runs at typ and {runs['slow']} at slow.",
         "",
