@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the library went through one design review before any design work began. Three reviewers each hunted one kind of failure (ordinary operation, limits and mode changes, and budgets) and worked concrete cases. Their findings R1 to R15 are in the first table. A second review of the plan came in later as issue 6, and its four cases S1 to S4 are in the second table.
+The plan of the library went through one design review before any design work began. Three reviewers each hunted one kind of failure (ordinary operation, limits and mode changes, and budgets) and worked concrete cases. Their findings R1 to R15 are in the first table. A second review of the plan came later, and its four cases S1 to S4 are in the second table. A third review read the plan after it changed, once the critical-charge bench and the Liberty files had landed, and its findings T1 to T4 are in the third table.
 
 The last column names the test or run that covers each finding now. Where that part is not built yet, it says "planned" and names the part. ``signoff/pending`` lists every planned part with its reason.
 
@@ -91,7 +91,7 @@ Findings of the design review
      - A full ``make`` and a CI cycle take far longer than one foreground command may run, so a session could not see them finish.
      - low
      - Targets of under 10 minutes each, long runs in the background, views written through a temporary file and renamed, and ``signoff run --only`` while working.
-     - The Makefile's targets ``cells``, ``extract``, ``liberty-typ``, ``liberty-slow``, ``verilog`` and ``report``, each of which must finish within 10 minutes on 2 cores (under two cores, ``liberty-typ`` took 209 s and ``liberty-slow`` 261 s in a run of the code of commit 0dde77c less two of its log lines), and ``block`` (17 s under two cores in the CI run at b46f483).
+     - The Makefile's targets ``cells``, ``extract``, ``liberty-typ``, ``liberty-slow``, ``verilog`` and ``report``, each of which must finish within 10 minutes on 2 cores (in the CI run at 0a86256 under two cores, ``liberty-typ`` took 222 s and ``liberty-slow`` 242 s), and ``block`` (25 s in the same run).
 
 Cases of the second review
 --------------------------
@@ -129,3 +129,36 @@ The four cases were found by reading the plan, with no simulation. S1 to S3 were
      - The TSPC cell gets a measured longest CLK high time and low time at the leakiest supported condition. The datasheet states them, and the Verilog model reports a longer time.
 
 Note that S1 applies to ``clkp`` as well as ``clkb``, because the built divider buffers its clock twice.
+
+Findings of the third review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 26 8 26 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - T1. The budget in core-minutes had already run out
+     - Characterising the four dividers took about 15 core-minutes in a clean run, against 20 for all fifteen cells with logic. signoff runs each fault on one core after its other checks, so a fault's wall time counts in full, and the fault of the Qcrit rows ran the whole family's searches again for one row.
+     - high
+     - The budget is kept in wall minutes under ``taskset -c 0,1 bash .ci/run``. The characteriser runs every point of one cell's delay, slew and energy tables in one ngspice process, and each constraint table's searches in another, and it takes the four leakage states from one operating point. Each hardened divider has a Qcrit bench of its own (``qcrit_h10``, ``qcrit_h15``, ``qcrit_h20``), which strikes plain and that cell, so the ``no_parallel_pmos`` fault runs only ``qcrit_h15`` again.
+     - The CI runs at 2251535 and 0a86256 under two cores, whose logs give each stage's run count. The whole run took 17 min 31 s before and 18 min 29 s after, with the two new cells' devices, the quiet bench and its fault added. Characterisation took 247 s and 226 s at typ and slow before, and 222 s and 242 s after. ``no_parallel_pmos`` took 296 s before and 164 s after. A single point run in and out of a session took 0.73 s either way, and a session starts in 0.12 s, so the models' load was a small share of a run.
+   * - T2. A bare TSPC divides wrongly with a 2 ns clock edge
+     - Without buffers on CLK, a slow edge keeps both clocked devices of a TSPC stage on, and the review's run toggled on both CLK edges at slow with a 2 ns edge.
+     - high
+     - The TSPC buffers CLK through two inverters inside the cell, and its benches run with 2 ns edges as well as 20 ps.
+     - planned: the TSPC cell ``bd33_div2t_1`` with its quiet-output, toggling and longest-phase rows at 2 ns.
+   * - T3. The rival as first defined was the plain cell
+     - Any scale factor above 0.81/0.76 makes every NMOS two fingers, so the largest factor whose layout was no wider than h15 gave a cell of 59% of h15's area.
+     - medium
+     - The rival is the smallest factor whose layout is at least as large as h15's, chosen by drawn area, with both areas printed beside its row.
+     - planned: the step study's rival row.
+   * - T4. Half of the quiet-output cases could not be set up
+     - Every rising CLK edge toggles a divide-by-2, so a rising edge with Q held cannot be produced, and those cases would fail to run or be dropped.
+     - medium
+     - The bench ``quiet`` measures Q over each falling CLK edge, with Q at 1 and at 0, at 20 ps and 2 ns input slew and with 2 fF and 80 fF on Q. The bench also found Q moving 1.07 V off its rail, because the master latch took its input from Q. The master now takes it from ``qm``, an inverter of its own.
+     - The rows ``quiet_div2_1`` to ``quiet_div2h20_1`` (at most 10% of VDD), which read 0.51% to 0.60% in the CI run at 0a86256. The fault ``master_from_q`` feeds the master from Q again and is caught at 32.1%. ``tests/test_quiet.py`` covers moves just past and just inside 10%, the largest case in both orders, and missing or garbled waves. ``tests/test_quiet_output.py`` checks that only the output inverter reaches Q in every variant's circuit, schematic and layout.

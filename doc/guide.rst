@@ -146,7 +146,7 @@ The block ``prescaler45`` in ``flow/prescaler45/`` shows how bd33 cells are plac
      - out
      - Q of divider n (``div0`` plain, ``div1`` to ``div3`` hardened at 1.0, 1.5 and 2.0), CLK divided by 2, 4, 8 and 16
 
-``make block`` runs the flow in ``build/block/`` and writes the flow's output to ``build/block/flow.txt``. The final database and layout are ``build/block/results/ihp-sg13g2/prescaler45/base/6_final.odb`` and ``6_final.gds``, which the ``[routed]`` table of ``signoff/bd33.toml`` names. ``make test`` runs ``flow/check_rows.tcl`` on the final database in OpenROAD, and it fails unless every floorplan row uses ``bd33_site``. It also fails on a database that is missing, cannot be read or has no rows. In the CI run at b46f483 (``taskset -c 0,1 bash .ci/run`` on a clean clone), ``make block`` took 17 s.
+``make block`` runs the flow in ``build/block/`` and writes the flow's output to ``build/block/flow.txt``. The final database and layout are ``build/block/results/ihp-sg13g2/prescaler45/base/6_final.odb`` and ``6_final.gds``, which the ``[routed]`` table of ``signoff/bd33.toml`` names. ``make test`` runs ``flow/check_rows.tcl`` on the final database in OpenROAD, and it fails unless every floorplan row uses ``bd33_site``. It also fails on a database that is missing, cannot be read or has no rows. In the CI run at 0a86256 (``taskset -c 0,1 bash .ci/run`` on a clean clone), ``make block`` took 25 s.
 
 What the design's config.mk must set
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -242,7 +242,7 @@ With antenna repair off, the router's own antenna check still runs and found no 
 The block
 ~~~~~~~~~
 
-These figures come from the flow's reports and signoff's routed check in the CI run at b46f483.
+These figures come from the flow's reports and signoff's routed check in the CI run at 0a86256.
 
 .. list-table::
    :header-rows: 1
@@ -255,15 +255,15 @@ These figures come from the flow's reports and signoff's routed check in the CI 
    * - core
      - 38.40 um by 20.16 um (three rows), 774.1 um2
    * - cells
-     - 36: 4 dividers, 6 ``bd33_tap_1`` and 26 fill cells
+     - 35: 4 dividers, 6 ``bd33_tap_1`` and 25 fill cells
    * - cell area without fill
-     - 470.9 um2
+     - 496.7 um2
    * - utilisation
-     - 60.8%
+     - 64.2%
    * - routed wire
-     - 91 um on Metal2 and Metal3, with 17 vias
+     - 83 um on Metal2 and Metal3, with 15 vias
    * - DRC and LVS
-     - no violation in the kit's KLayout deck, and 112 devices matched, in signoff's routed check
+     - no violation in the kit's KLayout deck, and 120 devices matched, in signoff's routed check
 
 Cells built so far
 ------------------
@@ -419,7 +419,7 @@ Every figure is measured from state 0 with an ideal source on CLK whose edges ar
 
 The pulse width and period tables have three slews (0.02, 0.3 and 2 ns) by three loads (2, 15 and 80 fF). Each search starts from the result next to it and stops within 1 ps or 2%. Q's ``max_capacitance`` is the last load, 80 fF. The tap and fill cells appear with their area and rails only, and are marked ``dont_use`` and ``dont_touch``.
 
-The table below gives each divider's figures at 0.1 ns input slew and 6 fF load. Delay is CLK to Q rise / fall. Energy is the internal energy of one CLK period (a Q toggle and a CLK fall), without the load's own. Pulse widths and periods are at 0.02 ns slew and 2 fF. The figures come from ``make liberty-typ`` and ``make liberty-slow`` at commit 0dde77c. The committed files come from a run of the same code less its report of Q's move below, and a run of 0dde77c itself wrote the same files.
+The table below gives each divider's figures at 0.1 ns input slew and 6 fF load. Delay is CLK to Q rise / fall. Energy is the internal energy of one CLK period (a Q toggle and a CLK fall), without the load's own. Pulse widths and periods are at 0.02 ns slew and 2 fF. The figures come from the Liberty files committed at 0a86256, which ``make liberty-typ`` and ``make liberty-slow`` wrote from that commit's cells and characteriser.
 
 .. list-table::
    :header-rows: 1
@@ -435,74 +435,74 @@ The table below gives each divider's figures at 0.1 ns input slew and 6 fF load.
      - Minimum period (ns)
    * - ``bd33_div2_1``
      - typ
-     - 0.479 / 0.516
-     - 0.528
-     - 2.55
-     - 0.189
+     - 0.520 / 0.569
+     - 0.581
+     - 2.87
+     - 0.204
      - 0.304
-     - 0.613
+     - 0.633
    * - ``bd33_div2_1``
      - slow
-     - 0.729 / 0.796
-     - 0.427
-     - 304
-     - 0.279
+     - 0.789 / 0.880
+     - 0.468
+     - 338
+     - 0.300
      - 0.490
-     - 0.987
+     - 1.013
    * - ``bd33_div2h10_1``
      - typ
-     - 0.553 / 0.511
-     - 0.719
-     - 3.05
-     - 0.231
+     - 0.589 / 0.541
+     - 0.771
+     - 3.37
+     - 0.243
      - 0.396
      - 0.786
    * - ``bd33_div2h10_1``
      - slow
-     - 0.831 / 0.781
-     - 0.579
-     - 373
-     - 0.333
-     - 0.644
+     - 0.884 / 0.829
+     - 0.620
+     - 406
+     - 0.354
+     - 0.636
      - 1.267
    * - ``bd33_div2h15_1``
      - typ
-     - 0.559 / 0.531
-     - 0.744
-     - 3.23
-     - 0.228
+     - 0.595 / 0.562
+     - 0.798
+     - 3.55
+     - 0.240
      - 0.401
      - 0.796
    * - ``bd33_div2h15_1``
      - slow
-     - 0.841 / 0.813
-     - 0.600
-     - 404
-     - 0.333
-     - 0.651
+     - 0.893 / 0.861
+     - 0.641
+     - 438
+     - 0.349
+     - 0.644
      - 1.283
    * - ``bd33_div2h20_1``
      - typ
-     - 0.565 / 0.554
-     - 0.775
-     - 3.41
-     - 0.228
-     - 0.417
+     - 0.601 / 0.585
+     - 0.829
+     - 3.73
+     - 0.240
+     - 0.411
      - 0.825
    * - ``bd33_div2h20_1``
      - slow
-     - 0.850 / 0.847
-     - 0.623
-     - 436
-     - 0.333
-     - 0.673
+     - 0.902 / 0.896
+     - 0.665
+     - 469
+     - 0.349
+     - 0.666
      - 1.333
 
-At 100 MHz and typ, with 0.1 ns edges and 2 fF on Q, ``bd33_div2_1`` draws 54 uW from VDD and ``bd33_div2h20_1`` draws 79 uW. These figures come from one ngspice run of each cell in ``tests/test_liberty_figures.py``, which requires them to agree with the power built from the energies above within 3% (they agreed within 0.3% at 0dde77c). ``tests/test_power.py`` holds the plain cell's power with no load against C V\ :sup:`2` f from its extracted capacitance, and the simulation lay 9% above the hand figure.
+At 100 MHz and typ, with 0.1 ns edges and 2 fF on Q, ``bd33_div2_1`` draws 59 uW from VDD and ``bd33_div2h20_1`` draws 84 uW. These figures come from one ngspice run of each cell in ``tests/test_liberty_figures.py``, which requires them to agree with the power built from the energies above within 3% (they agreed within 0.2% at both corners in a run of 0a86256). ``tests/test_power.py`` holds the plain cell's power with no load against C V\ :sup:`2` f from its extracted capacitance, and in the same run the simulation lay 12% above the hand figure.
 
-When CLK falls, the master's input gate opens and charges ``m_x`` from Q, so Q moves away from its rail for a few hundred picoseconds. In the run of 0dde77c the largest move was 1.07 V for ``bd33_div2_1`` and 1.18 V for ``bd33_div2h20_1`` at typ, and 0.92 V and 1.01 V at slow, each with a 20 ps edge and 2 fF on Q. The characteriser checks at every table point that Q does not cross 50% at a falling CLK edge. A light load on Q, such as the CLK pin of a following divider, sees the largest move.
+Q is driven only by the output inverter. The master latch takes its input from ``qm``, a second inverter from ``s_y``, so when CLK falls and the master's input gate opens against the master's keeper, the disturbance stays on ``qm`` and never reaches Q. The first drawn dividers fed the master from Q itself, and Q then moved up to 1.07 V off its rail at each falling CLK edge at typ (``bd33_div2_1``, 20 ps edge, 2 fF on Q).
 
-The bench ``quiet`` measures this move on the extracted netlists, and signoff runs it once per corner. Each divider starts with Q at 0 and CLK low and is given two CLK periods, so Q stands at 1 over the first falling edge and at 0 over the second. The move is the largest distance of Q from its rail between the start of a falling CLK edge and the start of the next rising edge. It is taken with 20 ps and 2 ns input slew (20% to 80%) and with 2 fF and 80 fF on Q, and the largest of these eight cases is the figure of the cell. The rows ``quiet_div2_1`` to ``quiet_div2h20_1`` require at most 10% of the corner's VDD, which is 0.33 V at typ and 0.30 V at slow, because Q of one divider is the clock of the next. The bench fails if Q is not settled at its rail when CLK starts to fall or when the next rising edge is due. Every case is written to ``quiet.csv`` in the bench's run folder. To run the bench outside signoff, give it the four extracted netlists in one file, for example ``python -m blaze_divider.quiet --own --corner typ --netlist cells.spice --dir build/quiet/typ``.
+The bench ``quiet`` measures how far Q moves off its rail at a falling CLK edge, on the extracted netlists, and signoff runs it once per corner. Each divider starts with Q at 0 and CLK low and is given two CLK periods, so Q stands at 1 over the first falling edge and at 0 over the second. The move is the largest distance of Q from its rail between the start of a falling CLK edge and the start of the next rising edge. It is taken with 20 ps and 2 ns input slew (20% to 80%) and with 2 fF and 80 fF on Q, and the largest of these eight cases is the figure of the cell. The rows ``quiet_div2_1`` to ``quiet_div2h20_1`` require at most 10% of the corner's VDD, which is 0.33 V at typ and 0.30 V at slow, because Q of one divider is the clock of the next. The bench fails if Q is not settled at its rail when CLK starts to fall or when the next rising edge is due. Every case is written to ``quiet.csv`` in the bench's run folder. In the signoff run of ``make test`` at commit 0a86256, the largest move was 0.56% of VDD (18.5 mV) for ``bd33_div2_1`` and 0.51% for ``bd33_div2h20_1`` at typ, and 0.60% and 0.56% at slow. The fault ``master_from_q`` feeds the master from Q again, and the bench then reads 32.1% at typ. To run the bench outside signoff, give it the four extracted netlists in one file, for example ``python -m blaze_divider.quiet --own --corner typ --netlist cells.spice --dir build/quiet/typ``.
 
 The Verilog models carry ``specify`` path delays ``(posedge CLK => (Q +: ~Q))``. They are the typical table's entries at 0.1 ns input slew and 6 fF load. For any other load or corner, time your design with the Liberty files.
 
@@ -555,7 +555,7 @@ The widths are set in ``blaze_divider.latch``. The plain latch keeps 0.76 um for
    * - clocked NMOS of the split feedback (``clocked_n``)
      - 0.81 um
 
-In the sweep run that started at commit 5a99b11 (``make sizing``), the released sizes gave a least gain over plain of 21.9% for h10, 27.8% for h15 and 32.5% for h20 on the schematics, against a target of 5%. With one stack and the plain latch's widths, h10 gained nothing.
+In the sweep run that started at commit 218ce43 (``make sizing``, with ``qm`` in every schematic), the released sizes gave a least gain over plain of 18.8% for h10, 24.0% for h15 and 29.2% for h20 on the schematics, against a target of 5%. With one stack and the plain latch's widths, h10 lost 0.8%.
 
 The stacked NMOS puts a third device in series in the path that restores x to 0. With one stack, ``s_x`` of ``bd33_div2h10_1`` came out 1 to 5 fC below the plain node after extraction in the bench runs of 2026-12-20 made before the second stack was drawn, both at 0.76 um and at 0.81 um, even though the schematic sweep showed a gain at 0.81 um. The second stack restores that path, and every compared node now beats the plain one at both corners. The second stack sits on the far side of the latch's VSS column and shares its diffusion, and its feedback node joins the first in Metal1 between the poly rows. The schematic states the same two stacks, so LVS compares like with like.
 
@@ -628,4 +628,4 @@ The generator stops with a message and writes nothing on bad input. This happens
 What is not built yet
 ---------------------
 
-The library is not finished. The inverter, buffer and tie cells, the TSPC divider, the 2/3 prescaler stages with their critical-charge bench, the phase-slip and ratio benches, the prescaler part of the routed block and the datasheet are still to come. ``signoff/pending`` lists every open item with its reason, and the last line of ``signoff run signoff/bd33.toml`` tells you whether the library is signed off (SIGNOFF PASS) or still open (SIGNOFF OPEN).
+The library is not finished. The inverter, buffer and tie cells, the TSPC divider, the 2/3 prescaler stages with their critical-charge bench, the phase-slip and ratio benches, the step study, the prescaler part of the routed block and the datasheet are still to come. ``signoff/pending`` lists every open item with its reason, and the last line of ``signoff run signoff/bd33.toml`` tells you whether the library is signed off (SIGNOFF PASS) or still open (SIGNOFF OPEN).
