@@ -2,7 +2,6 @@
 
 import argparse
 import csv
-import os
 import sys
 import time
 from concurrent.futures import ProcessPoolExecutor
@@ -11,8 +10,8 @@ from pathlib import Path
 
 import numpy as np
 
+from . import bench_settings
 from .characterise.spice import OPTIONS, Cell, Waves, clock, ramp
-from .corners import own_header
 from .ngspice import Session, SimulationError, number, prepare, workers
 
 CELLS = ("bd33_div2_1", "bd33_div2h10_1", "bd33_div2h15_1", "bd33_div2h20_1")
@@ -236,38 +235,14 @@ def main(argv=None):
         prog="python -m blaze_divider.quiet",
         description="Measure how far Q of each divide-by-2 moves from its rail over a falling CLK edge, "
                     "and print the largest move of each cell in percent of VDD.")
-    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"),
-                        help="the cells' netlists in one file (default $SIGNOFF_NETLIST)")
-    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"),
-                        help="models and temperature (default $SIGNOFF_HEADER)")
-    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"),
-                        help="run folder (default $SIGNOFF_DIR)")
-    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER"))
-    parser.add_argument("--vdd", type=float, default=os.environ.get("SIGNOFF_VDD"))
-    parser.add_argument("--corners", type=int, default=2,
-                        help="corners that run at once, which share the cores (default 2)")
+    bench_settings.add_arguments(parser)
     parser.add_argument("--cells", default=",".join(CELLS), help="dividers to run (default all four)")
-    parser.add_argument("--own", action="store_true",
-                        help="take the corner's models and vdd from signoff/bd33.limits.toml, outside signoff")
     parser.add_argument("--program", default="ngspice", help=argparse.SUPPRESS)
     args = parser.parse_args(argv)
 
-    # Write the corner's own header outside signoff
-    if args.own and args.corner:
-        try:
-            header_text, args.vdd = own_header(args.corner)
-        except KeyError:
-            print(f"quiet: no corner {args.corner} in the limits", file=sys.stderr)
-            return 2
-        args.header = str(Path(args.dir) / "header.spice") if args.dir else None
-        if args.header:
-            Path(args.dir).mkdir(parents=True, exist_ok=True)
-            Path(args.header).write_text(header_text)
-
-    missing = [name for name in ("netlist", "header", "dir", "corner", "vdd") if getattr(args, name) in (None, "")]
-    if missing:
-        print(f"quiet: no {', '.join(missing)}; run under signoff or give them", file=sys.stderr)
-        return 2
+    status = bench_settings.resolve(args, "quiet")
+    if status:
+        return status
     cells = [name for name in args.cells.split(",") if name]
     unknown = [name for name in cells if name not in CELLS]
     if unknown or not cells:

@@ -2,12 +2,10 @@
 
 import argparse
 import csv
-import os
 import sys
 from pathlib import Path
 
-from .. import states
-from ..corners import own_header
+from .. import bench_settings, states
 from ..ngspice import SimulationError, workers
 from . import divider, search
 from .pulses import PULSES
@@ -97,41 +95,18 @@ def main(argv=None):
         prog="python -m blaze_divider.qcrit.bench",
         description="Strike every storage node of the divide-by-2 cells in the states in which "
                     "it stores, and print each hardened node's least margin over plain.")
-    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"),
-                        help="the cells' netlists (default $SIGNOFF_NETLIST)")
-    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"),
-                        help="models, temperature and vdd (default $SIGNOFF_HEADER)")
-    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"),
-                        help="run folder (default $SIGNOFF_DIR)")
-    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER"))
-    parser.add_argument("--vdd", type=float, default=os.environ.get("SIGNOFF_VDD"))
-    parser.add_argument("--corners", type=int, default=2,
-                        help="corners that run at once, which share the cores (default 2)")
+    bench_settings.add_arguments(parser)
     parser.add_argument("--pulses", default=",".join(PULSE_NAMES))
     parser.add_argument("--cell", choices=HARDENED,
                         help="strike plain and this hardened cell only, and print its figures by node "
                              "(default: every hardened cell, with figures named CELL_NODE)")
-    parser.add_argument("--own", action="store_true",
-                        help="take the corner's models and vdd from signoff/bd33.limits.toml, outside signoff")
     parser.add_argument("--all", action="store_true",
                         help="also strike the open latch's nodes, which have no pass mark")
     args = parser.parse_args(argv)
 
-    if args.own and args.corner:
-        try:
-            header_text, args.vdd = own_header(args.corner)
-        except KeyError:
-            print(f"qcrit: no corner {args.corner} in the limits", file=sys.stderr)
-            return 2
-        args.header = str(Path(args.dir) / "header.spice") if args.dir else None
-        if args.header:
-            Path(args.dir).mkdir(parents=True, exist_ok=True)
-            Path(args.header).write_text(header_text)
-
-    missing = [name for name in ("netlist", "header", "dir", "corner", "vdd") if getattr(args, name) in (None, "")]
-    if missing:
-        print(f"qcrit: no {', '.join(missing)}; run under signoff or give them", file=sys.stderr)
-        return 2
+    status = bench_settings.resolve(args, "qcrit")
+    if status:
+        return status
     pulses = [name for name in args.pulses.split(",") if name]
     unknown = [name for name in pulses if name not in PULSE_NAMES]
     if unknown or not pulses:
@@ -169,7 +144,7 @@ def main(argv=None):
     if args.all:
         write_csv(folder / "qcrit_div2_open.csv", args.corner, opened, {})
     runs = sum(bracket.runs for bracket in (*results.values(), *opened.values()))
-    print(f"qcrit: {args.corner}: {len(results)} searches, {runs} runs", file=sys.stderr)
+    print(f"qcrit: {args.corner}: plain and {', '.join(cells)}: {len(results)} searches, {runs} runs", file=sys.stderr)
     print(f"runs = {runs}")
     for (cell, node), value in margins(results, pulses, cells).items():
         if value is None:
