@@ -580,7 +580,7 @@ The critical charge (Qcrit) of a storage node is the least charge of a strike th
      - I(t) = Q/(tf - tr) * (exp(-t/tf) - exp(-t/tr))
      - tr = 10 ps, tf = 50 ps
 
-A node at 1 is struck as an NMOS drain, with current from the node to VSS. A node at 0 is struck as a PMOS drain, with current from VDD into the node. Each node is struck in the two (Q, CLK) states in which its latch is opaque, so the master's ``m_x``, ``m_y`` and ``m_f`` are struck with CLK high and the slave's nets with CLK low. Every storage net and ``qm`` is set with ``.ic`` and held through the operating point, CLK is held still, and the strike comes 1 ns after the start of the run. The state is read from the same nets 2 ns after the strike. A read decides the run only when each of these nets is within 10% of VDD of either rail and the x and y nets of each latch stand at opposite rails. Where the first read does not decide, the run is repeated up to 5 ns after the strike and read again 3, 4 and 5 ns after it. The first read that decides is the one used, and the run counts as a flip when any of the nets reads the other level there. A run that no read decides fails its search, and the bench with it.
+A node at 1 is struck as an NMOS drain, with current from the node to VSS. A node at 0 is struck as a PMOS drain, with current from VDD into the node. Each node is struck in the two (Q, CLK) states in which its latch is opaque, so the master's ``m_x``, ``m_y`` and ``m_f`` are struck with CLK high and the slave's nets with CLK low. Every storage net and ``qm`` is set with ``.ic`` and held through the operating point, CLK is held still, and the strike comes 1 ns after the start of the run. The state is read from the same nets 2 ns after the strike. A read decides the run only when each of these nets is within 10% of VDD of either rail and the x and y nets of each latch stand at opposite rails. Where the first read does not decide, the run is repeated up to 5 ns after the strike and read again 3, 4 and 5 ns after it. The first read that decides is the one used, and the run counts as a flip when any of the nets reads the other level there. A run that no read decides fails its search, and the bench with it. ``qm`` is driven from ``s_y`` in every state, so it stores in none and the static bench does not strike it. ``tests/test_strike.py`` holds that 2,000 fC on ``qm`` leaves both ``bd33_div2_1`` and ``bd33_div2h20_1`` in their state in each of the four states at typ.
 
 Each search first runs with no strike. The state must be there before the strike and must hold, or else the bench fails. A plain node's search starts from a bracket of 0 to 200 fC and doubles the upper end up to 2,000 fC until the node flips. A hardened node's search starts just above the plain node's upper bracket, so its first strike decides the pass mark. A search stops once its bracket is narrower than 0.2 fC or 1% of its lower end, whichever is larger. All runs of one search share one ngspice process with one thread, and the searches fan out over a pool whose size is the cores the bench may use divided by the two corners.
 
