@@ -252,6 +252,7 @@ def fake(folder: Path, monkeypatch, fault: str) -> None:
     ("exit", "ngspice stopped"),
     ("timestep", "Timestep too small"),
     ("missing", "wrote no"),
+    ("no_load", "no value for load_read"),
 ])
 def test_a_failed_ngspice_run_fails(tmp_path, monkeypatch, fault, words):
     fake(tmp_path / "bin", monkeypatch, fault)

@@ -9,7 +9,7 @@ import numpy as np
 import pytest
 
 from blaze_divider import quiet
-from blaze_divider.characterise.spice import Cell, MeasureError, Waves, ramp
+from blaze_divider.characterise.spice import MeasureError, Waves, ramp
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases"
@@ -153,14 +153,6 @@ def test_windows_cover_each_falling_edge(slew):
     assert min(b - a for a, b in zip(ends, starts[1:] + [quiet.stop(slew)])) > 15e-9
 
 
-def test_deck_starts_from_state_zero():
-    cell = Cell("bd33_div2h10_1", "/nonexistent/cells.spice", ("m_f", "m_x", "m_y", "s_f", "s_x", "s_y"))
-    text = quiet.deck(cell, ".temp 25\n", 3.3)
-    print(text)
-    assert ".ic v(xdut.m_f)=0 v(xdut.m_x)=0 v(xdut.m_y)=3.3 v(xdut.s_f)=0 v(xdut.s_x)=0 v(xdut.s_y)=3.3 v(Q)=0" in text
-    assert "xdut CLK Q VDD VSS bd33_div2h10_1" in text
-
-
 # The whole bench on a stand-in ngspice
 
 @pytest.fixture
@@ -211,7 +203,7 @@ def test_stand_in_run_either_side_of_the_limit(stand_in, monkeypatch, capsys, di
 
 @pytest.mark.parametrize("fault, words", [
     ("garbled_load", "not a number"),
-    ("no_load", "no value for quiet_load"),
+    ("no_load", "no value for load_read"),
     ("stale_load", "the load on Q"),
     ("stale_clock", "CLK edge 0"),
     ("missing", "wrote no"),

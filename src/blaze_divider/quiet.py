@@ -11,8 +11,8 @@ from pathlib import Path
 import numpy as np
 
 from . import bench_settings
-from .characterise.spice import OPTIONS, Cell, Waves, clock, ramp
-from .ngspice import Session, SimulationError, number, prepare, workers
+from .characterise.spice import Cell, Corner, Transients, Waves, ramp
+from .ngspice import SimulationError, workers
 
 CELLS = ("bd33_div2_1", "bd33_div2h10_1", "bd33_div2h15_1", "bd33_div2h20_1")
 SLEWS = (20e-12, 2e-9)
@@ -124,51 +124,10 @@ def worst(cases: list) -> Case:
     return max(cases, key=lambda case: case.volts)
 
 
-def deck(cell: Cell, header: str, vdd: float) -> str:
-    """The cell from state Q = 0, CLK = 0, with CLK and the load set before each run"""
-    held = " ".join(f"v({net})={volts:g}" for net, volts in cell.start(vdd, 0, 0))
-    return "\n".join([
-        f"* quiet output of {cell.name}",
-        header.rstrip(),
-        f'.include "{cell.netlist}"',
-        f"vdd VDD 0 {vdd:g}",
-        "vss VSS 0 0",
-        f"vclk CLK 0 pwl({clock(edges(SLEWS[0]), vdd)})",
-        f"cload Q 0 {LOADS[0]:.6e}",
-        f"xdut CLK Q VDD VSS {cell.name}",
-        f".ic {held} v(Q)=0",
-        OPTIONS,
-        ".end",
-        "",
-    ])
-
-
-def commands(slew: float, load: float, vdd: float, output: str) -> list:
-    """One run: set CLK and the load, simulate, read the load back and write the waves"""
-    end = stop(slew)
-    return [
-        f"alter @vclk[pwl] = [ {clock(edges(slew), vdd)} ]",
-        f"alter cload = {load:.6e}",
-        f"tran {MAX_STEP / 2:.6e} {end:.6e} 0 {MAX_STEP:.6e}",
-        "let quiet_load = @cload[capacitance]",
-        "print quiet_load",
-        f"wrdata {output} v(CLK) v(Q)",
-        "destroy all",
-    ]
-
-
-def measure(session: Session, cell: Cell, slew: float, load: float, vdd: float) -> list:
+def measure(sim: Transients, slew: float, load: float) -> list:
     """Both falling edges of one run"""
-    output = f"waves_{slew * 1e12:.0f}ps_{load * 1e15:.0f}ff.txt"
-    path = session.deck.parent / output
-    path.unlink(missing_ok=True)
-    values = session.ask(commands(slew, load, vdd, output))
-
-    # Check the load and CLK that the run had
-    held = number(values, "quiet_load")
-    if abs(held - load) > 1e-3 * load:
-        raise QuietError(f"{cell.name}: the load on Q is {held:.4g} F, not {load:.4g} F")
-    waves = Waves(path, stop(slew))
+    cell, vdd = sim.cell, sim.corner.vdd
+    waves = sim.transient(edges(slew), load, stop(slew))
     check_clock(waves, slew, vdd)
 
     cases = []
@@ -177,27 +136,21 @@ def measure(session: Session, cell: Cell, slew: float, load: float, vdd: float) 
             volts, at, settle = excursion(waves, begin, end, level, vdd)
         except QuietError as error:
             raise QuietError(f"{cell.name}, slew {slew * 1e12:g} ps, load {load * 1e15:g} fF, "
-                             f"Q = {level}: {error}; see {path}") from None
+                             f"Q = {level}: {error}; see {sim.folder}") from None
         cases.append(Case(cell.name, slew, load, level, volts, vdd, at, settle))
     return cases
 
 
 def run_cell(job: tuple) -> tuple:
     """Every slew and load of one cell in one ngspice process"""
-    name, netlist, header, vdd, folder, program = job
+    name, netlist, corner, folder, program = job
     cell = Cell.extracted(name, Path(netlist))
-    folder = Path(folder)
-    prepare(folder)
-    path = folder / "quiet.sp"
-    path.write_text(deck(cell, header, vdd))
-    cases, count = [], 0
-    with Session(path, program) as session:
-        session.ask(["set wr_singlescale", "set wr_vecnames"])
+    cases = []
+    with Transients(cell, corner, Path(folder), program, max_step=MAX_STEP) as sim:
         for slew in SLEWS:
             for load in LOADS:
-                cases += measure(session, cell, slew, load, vdd)
-                count += 1
-    return name, cases, count
+                cases += measure(sim, slew, load)
+    return name, cases, sim.runs
 
 
 def run_all(jobs: list, size: int, report=None) -> dict:
@@ -266,7 +219,8 @@ def main(argv=None):
 
     # Run every cell, one ngspice process each
     started = time.monotonic()
-    jobs = [(name, str(Path(args.netlist).resolve()), header, args.vdd, str(folder / "runs" / name), args.program)
+    corner = Corner(args.corner, header, args.vdd)
+    jobs = [(name, str(Path(args.netlist).resolve()), corner, str(folder / "runs" / name), args.program)
             for name in cells]
     try:
         results = run_all(jobs, size, progress)

@@ -17,6 +17,7 @@ points = [float(word) for word in re.search(r"(?m)^vclk CLK 0 pwl\((.*)\)", deck
 load = float(re.search(r"(?m)^cload Q 0 (\S+)", deck)[1])
 stop = 0.0
 runs = 0
+altered = 0
 
 
 def slew_of(points):
@@ -68,11 +69,14 @@ for line in sys.stdin:
         print(command[5:], flush=True)
     elif command == "quit":
         break
-    elif command.startswith("alter @vclk[pwl]") and fault != "stale_clock":
-        points = [float(word) for word in command.split("[", 2)[2].strip(" ]").split()]
+    elif command.startswith("alter @vclk[pwl]"):
+        # A stale clock keeps the first run's edges
+        altered += 1
+        if fault != "stale_clock" or altered == 1:
+            points = [float(word) for word in command.split("[", 2)[2].strip(" ]").split()]
     elif command.startswith("alter cload"):
         if fault != "stale_load":
-            load = float(command.split("=")[1])
+            load = float(command.split()[-1])
     elif command.startswith("tran "):
         stop = float(command.split()[2])
         runs += 1
@@ -80,10 +84,10 @@ for line in sys.stdin:
             print("Error: unknown subckt: xdut clk q vdd vss bd33_div2_1", flush=True)
         if fault == "dies" and runs == 3:
             sys.exit(1)
-    elif command == "print quiet_load":
+    elif command == "print load_read":
         if fault == "garbled_load":
-            print("quiet_load = abc", flush=True)
+            print("load_read = abc", flush=True)
         elif fault != "no_load":
-            print(f"quiet_load = {load:.6e}", flush=True)
+            print(f"load_read = {load:.6e}", flush=True)
     elif command.startswith("wrdata ") and fault != "missing":
         waves(command.split()[1])

@@ -6,6 +6,7 @@ from pathlib import Path
 
 fault = os.environ.get("FAKE_FAULT", "none")
 stop = None
+load = None
 
 # Answer each command as ngspice -p does
 for line in sys.stdin:
@@ -16,6 +17,12 @@ for line in sys.stdin:
         break
     if words[0] == "echo":
         print(" ".join(words[1:]), flush=True)
+        continue
+    if words[:2] == ["alter", "cload"]:
+        load = float(words[2])
+        continue
+    if words[:2] == ["print", "load_read"] and fault != "no_load":
+        print(f"load_read = {load:.6e}", flush=True)
         continue
     if words[0] == "tran":
         stop = float(words[2])

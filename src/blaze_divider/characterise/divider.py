@@ -218,9 +218,4 @@ def characterise(cells: list, corner: Corner, folder: Path, size: int, report=pr
     finally:
         if pool:
             pool.shutdown()
-    # Report the largest dip of Q at a falling CLK edge
-    for name, mine in figures.items():
-        worst = max(mine.points.values(), key=lambda point: point.dip)
-        report(f"{name} {corner.name}: Q moves by up to {worst.dip:.3f} V when CLK falls "
-               f"(slew {worst.slew * 1e12:g} ps, load {worst.load * 1e15:g} fF), and never crosses mid-supply")
     return figures

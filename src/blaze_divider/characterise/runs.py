@@ -34,7 +34,6 @@ class Point:
     energy: tuple         # internal energy of the Q rise and the Q fall
     clock_energy: float   # supply energy of a CLK fall, Q steady
     clock_charge: tuple   # charge over swing of CLK's rise and fall
-    dip: float = 0.0      # largest move of Q away from its rail after a CLK fall
     runs: int = 1
 
 
@@ -75,10 +74,6 @@ def table_point(sim: Transients, slew: float, load: float) -> Point:
             raise MeasureError(f"{cell.name}: Q crosses mid-supply {count} times after CLK edge {k} "
                                f"at slew {slew * 1e12:.4g} ps, load {load * 1e15:.4g} fF")
 
-    # The master's input gate loads Q when CLK falls
-    dip = max(float(np.max(np.abs(waves["v(Q)"][(waves.time >= starts[k]) & (waves.time <= ends[k])] - levels[k] * vdd)))
-              for k in (1, 3))
-
     rise = arc(waves, times[0], starts[0], ends[0], True, vdd)
     fall = arc(waves, times[2], starts[2], ends[2], False, vdd)
     supply = [vdd * waves.charge("i(vdd)", begin, end) for begin, end in zip(starts, ends)]
@@ -89,7 +84,6 @@ def table_point(sim: Transients, slew: float, load: float) -> Point:
         energy=(supply[0] - load * vdd ** 2, supply[2]),
         clock_energy=(supply[1] + supply[3]) / 2,
         clock_charge=((charge[0] + charge[2]) / 2, (charge[1] + charge[3]) / 2),
-        dip=dip,
         runs=attempt + 1,
     )
 

@@ -78,7 +78,6 @@ def clock(edges: list, vdd: float, start: int = 0) -> str:
 
 def deck(cell: Cell, corner: Corner) -> str:
     """The circuit of a session's transients, which start from state 0; CLK and the load are set per run"""
-    probes = " ".join(PROBES + tuple(f"v({net})" for net, _ in cell.start(corner.vdd)))
     initial = " ".join(f"v({net})={volts:g}" for net, volts in cell.start(corner.vdd))
     return "\n".join([
         f"* {cell.name} at {corner.name}",
@@ -91,7 +90,6 @@ def deck(cell: Cell, corner: Corner) -> str:
         f"xdut CLK Q VDD VSS {cell.name}",
         f".ic {initial} v(Q)=0",
         OPTIONS,
-        f"* probes: {probes}",
         ".end",
         "",
     ])
@@ -100,8 +98,9 @@ def deck(cell: Cell, corner: Corner) -> str:
 class Transients:
     """One ngspice process that runs every transient of one table for one cell"""
 
-    def __init__(self, cell: Cell, corner: Corner, folder: Path, program: str = "ngspice"):
+    def __init__(self, cell: Cell, corner: Corner, folder: Path, program: str = "ngspice", max_step: float = None):
         self.cell, self.corner, self.folder = cell, corner, Path(folder)
+        self.max_step = max_step
         prepare(self.folder)
         path = self.folder / "deck.sp"
         path.write_text(deck(cell, corner))
@@ -118,18 +117,28 @@ class Transients:
         self.runs += 1
         name = f"waves{self.runs:03d}.txt"
         (self.folder / name).unlink(missing_ok=True)
-        points = clock(edges, self.corner.vdd).split()
+        if self.max_step:
+            first, step = self.max_step / 2, self.max_step
+        else:
+            first, step = stop / 1000, stop / 100
         commands = [
-            f"alter @vclk[pwl] = [ {' '.join(points)} ]",
+            f"alter @vclk[pwl] = [ {clock(edges, self.corner.vdd)} ]",
             f"alter cload {load:.6e}",
-            f"tran {stop / 1000:.6e} {stop:.6e} 0 {stop / 100:.6e}",
+            f"tran {first:.6e} {stop:.6e} 0 {step:.6e}",
+            "let load_read = @cload[capacitance]",
+            "print load_read",
             f"wrdata {name} {self.probes}",
             "destroy all",
         ]
         try:
-            self.session.ask(commands)
+            values = self.session.ask(commands)
+
+            # Refuse a run whose load did not take
+            held = number(values, "load_read")
         except SimulationError as error:
             raise MeasureError(str(error)) from None
+        if abs(held - load) > 1e-3 * load:
+            raise MeasureError(f"{self.cell.name}: the load on Q is {held:.4g} F, not {load:.4g} F")
         return Waves(self.folder / name, stop)
 
     def close(self):
