@@ -70,6 +70,9 @@ def test_unknown_cell_fails_and_writes_nothing(tmp_path, capsys):
     ("parallel_pmos=1,parallel_pmos_width=inf", "parallel_pmos_width must be a width"),
     ("parallel_pmos=1,parallel_pmos_width=nan", "parallel_pmos_width must be a width"),
     ("parallel_pmos=1,parallel_pmos_width=0.811", "above the 1.57 um that one column holds"),
+    ("clock_buffer=3", "clock_buffer 3 is not one of"),
+    ("clock_buffer=0", "clock_buffer 0 is not one of"),
+    ("clock_buffer=two", "clock_buffer takes a buffer number"),
 ])
 def test_bad_study_steps_fail_and_write_nothing(tmp_path, capsys, steps, message):
     status, out = run(tmp_path, "--variant", "bd33_div2s_1", "--steps", steps)
@@ -117,6 +120,16 @@ def test_study_variant_writes_only_its_schematic(tmp_path):
     text = (out / "build" / "study" / "spice" / "bd33_div2s_1.spice").read_text()
     print(text)
     assert "Xm_up_p2 m_y m_x VDD" in text and "w=0.810u" in text and "w=1.140u" in text
+
+
+def test_study_variant_takes_the_clock_buffer(tmp_path):
+    status, out = run(tmp_path, "--variant", "bd33_div2s_1", "--steps", "clock_buffer=2")
+    assert status == 0
+    text = (out / "build" / "study" / "spice" / "bd33_div2s_1.spice").read_text()
+    print(text)
+    assert "Xclkb_p clkb CLK VDD VDD sg13_hv_pmos w=1.520u" in text
+    assert "Xclkp_n clkp clkb VSS VSS sg13_hv_nmos w=0.810u" in text
+    assert "Xm_fb_n m_fn m_y VSS" in text
 
 
 def test_views_are_readable_by_everyone(tmp_path):

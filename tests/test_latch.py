@@ -2,7 +2,7 @@
 
 import pytest
 
-from blaze_divider.latch import RATIOS, LatchSpec
+from blaze_divider.latch import RATIOS, LatchSpec, RELEASED_CLOCK_BUFFER
 
 
 @pytest.mark.parametrize("ratio", RATIOS)
@@ -41,3 +41,16 @@ def test_hardened_sets_every_switch():
 def test_plain_and_study_variants():
     assert LatchSpec().is_plain and LatchSpec().is_released
     assert not LatchSpec(split_feedback=True).is_released
+
+
+@pytest.mark.parametrize("buffer", [0, 3, 1.5, True, "2"])
+def test_clock_buffer_must_be_a_buffer(buffer):
+    with pytest.raises(ValueError, match="clock_buffer"):
+        LatchSpec(clock_buffer=buffer)
+
+
+def test_clock_buffer_sets_released_and_switches():
+    assert LatchSpec.hardened(1.5).clock_buffer == RELEASED_CLOCK_BUFFER
+    assert not LatchSpec.hardened(1.5, clock_buffer=1).is_released
+    assert LatchSpec.hardened(1.5, clock_buffer=1).has_switches
+    assert not LatchSpec(clock_buffer=2).is_plain and not LatchSpec(clock_buffer=2).has_switches

@@ -7,6 +7,7 @@ import pytest
 
 from blaze_divider.canvas import bd33
 from blaze_divider.cells import divider
+from blaze_divider.latch import CLOCK_BUFFERS
 from blaze_divider.views import grid, lef
 from blaze_divider.views.lef import LefError
 
@@ -457,20 +458,19 @@ def test_library_text_writes_nothing(tmp_path):
 
 def test_generated_divider_antennas(built):
     text = (built / "lef" / "bd33.lef").read_text()
-
-    # Add the gates of clkb_n and clkb_p, the two devices that CLK drives
     length = round(bd33.gate_length * 1000)
-    widths = [round(divider.CLOCK_WIDTHS[kind] * 1000) for kind in ("n", "p")]
-    expected = sum(width * length for width in widths)
-    print(f"CLK drives {widths} nm by {length} nm, {expected} nm2")
-    assert expected == 2 * 760 * 450
-
-    for name in divider.VARIANTS:
+    for name, spec in divider.VARIANTS.items():
+        # Add the gates of clkb_n and clkb_p, the two devices that CLK drives
+        buffer = CLOCK_BUFFERS[spec.clock_buffer]
+        widths = [round(buffer[kind] * 1000) for kind in ("n", "p")]
+        expected = sum(width * length for width in widths)
         clock, output = pin_block(text, name, "CLK"), pin_block(text, name, "Q")
-        print(f"{name}: CLK gate {antenna(clock, 'ANTENNAGATEAREA')}, Q diffusion {antenna(output, 'ANTENNADIFFAREA')}")
+        print(f"{name}: CLK drives {widths} nm by {length} nm, {expected} nm2; "
+              f"CLK gate {antenna(clock, 'ANTENNAGATEAREA')}, Q diffusion {antenna(output, 'ANTENNADIFFAREA')}")
         assert float(antenna(clock, "ANTENNAGATEAREA")) == pytest.approx(expected * 1e-6, abs=1e-9)
         assert float(antenna(output, "ANTENNADIFFAREA")) > 0
         assert antenna(clock, "ANTENNADIFFAREA") is None and antenna(output, "ANTENNAGATEAREA") is None
+    assert round(CLOCK_BUFFERS[divider.VARIANTS["bd33_div2_1"].clock_buffer]["p"] * 1000) == 760
 
 
 def test_generated_classes(built):

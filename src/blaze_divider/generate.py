@@ -80,7 +80,7 @@ def build(names, canvas, out, views):
             circuit = divider.divider_circuit(name, spec, canvas)
             cell = fab.getcreate_cell(
                 name=name, cell_class=DividerLayout,
-                widths=divider_widths(circuit), hardened=not spec.is_plain,
+                widths=divider_widths(circuit), hardened=spec.has_switches,
             )
             ports, kind, taps = DIVIDER_PORTS, "div2", True
         else:
@@ -136,6 +136,10 @@ def parse_steps(text):
                 if value not in ("0", "1"):
                     raise ValueError(f"{key} takes 0 or 1, not {value}")
                 steps[key] = value == "1"
+            elif key == "clock_buffer":
+                if not value.isdigit():
+                    raise ValueError(f"clock_buffer takes a buffer number, not {value}")
+                steps[key] = int(value)
             else:
                 steps[key] = float(value)
         except ValueError as error:
@@ -192,7 +196,7 @@ def main(argv=None):
             " (all three switches set, lower-latch PMOS at 1.0, 1.5, 2.0), bd33_tap_1,"
             " bd33_fill_1, bd33_fill_2, bd33_fill_4. Steps for --steps:"
             " lower_pmos_ratio=1.0|1.5|2.0, split_feedback=0|1, parallel_pmos=0|1,"
-            " stacked_nmos=0|1, parallel_pmos_width=UM. A --variant writes only its"
+            " stacked_nmos=0|1, clock_buffer=1|2, parallel_pmos_width=UM. A --variant writes only its"
             " schematic, into OUT/study/spice, for the sizing study; layouts exist for"
             " the released cells. Every width is bounded by one column of the row"
             f" ({default.nmos_max_width} um NMOS, {default.pmos_max_width} um PMOS, the upper"

@@ -23,18 +23,31 @@ STACKED_SIZES = {"stack_n": 0.81, "stack_fingers": 2, "clocked_n": 0.81}
 STACK_FINGERS = (1, 2)
 
 RATIOS = (1.0, 1.5, 2.0)
-STEPS = ("lower_pmos_ratio", "split_feedback", "parallel_pmos", "stacked_nmos")
+
+# Widths in um of the local clock buffer's NMOS and PMOS. Buffer 1 is the plain
+# cell's. Buffer 2 fills each column as far as the row lets, so it costs no
+# area: the PMOS takes twice the plain width and the NMOS its column's 0.81 um.
+CLOCK_BUFFERS = {1: {"n": 0.76, "p": 0.76}, 2: {"n": 0.81, "p": 1.52}}
+# The sizing sweep picks the hardened cells' buffer against the clkb and clkp rows
+RELEASED_CLOCK_BUFFER = 2
+
+STEPS = ("lower_pmos_ratio", "split_feedback", "parallel_pmos", "stacked_nmos", "clock_buffer")
 
 
 @dataclass(frozen=True)
 class LatchSpec:
-    """The four hardening steps of one latch, and the added PMOS width"""
+    """The hardening steps of a divider, and the added PMOS width.
+
+    Four steps harden each latch, and clock_buffer sizes the local clock
+    buffer that both latches share.
+    """
 
     lower_pmos_ratio: float = 1.0
     split_feedback: bool = False
     parallel_pmos: bool = False
     stacked_nmos: bool = False
     parallel_pmos_width: float = PARALLEL_PMOS_WIDTH
+    clock_buffer: int = 1
 
     def __post_init__(self):
         if not any(abs(self.lower_pmos_ratio - r) < 1e-9 for r in RATIOS):
@@ -44,6 +57,10 @@ class LatchSpec:
         for name in ("split_feedback", "parallel_pmos", "stacked_nmos"):
             if not isinstance(getattr(self, name), bool):
                 raise ValueError(f"{name} must be True or False")
+        if isinstance(self.clock_buffer, bool) or self.clock_buffer not in CLOCK_BUFFERS:
+            raise ValueError(
+                f"clock_buffer {self.clock_buffer} is not one of {tuple(CLOCK_BUFFERS)}"
+            )
         if not (math.isfinite(self.parallel_pmos_width) and self.parallel_pmos_width > 0):
             raise ValueError(
                 f"parallel_pmos_width must be a width above 0 um, not {self.parallel_pmos_width}"
@@ -61,21 +78,24 @@ class LatchSpec:
         return cls(**steps)
 
     @classmethod
-    def hardened(cls, ratio: float):
-        """All three switches set, at one lower-latch PMOS ratio"""
+    def hardened(cls, ratio: float, clock_buffer: int = RELEASED_CLOCK_BUFFER):
+        """All three switches set, at one lower-latch PMOS ratio, with a clock buffer"""
         return cls(lower_pmos_ratio=ratio, split_feedback=True,
-                   parallel_pmos=True, stacked_nmos=True)
+                   parallel_pmos=True, stacked_nmos=True, clock_buffer=clock_buffer)
 
     @property
     def is_plain(self) -> bool:
         return self == LatchSpec(parallel_pmos_width=self.parallel_pmos_width)
 
     @property
+    def has_switches(self) -> bool:
+        """All three switches set, which the hardened layout draws"""
+        return self.split_feedback and self.parallel_pmos and self.stacked_nmos
+
+    @property
     def is_released(self) -> bool:
-        """Plain, or all three switches set"""
-        return self.is_plain or (
-            self.split_feedback and self.parallel_pmos and self.stacked_nmos
-        )
+        """Plain, or all three switches set with the released clock buffer"""
+        return self.is_plain or (self.has_switches and self.clock_buffer == RELEASED_CLOCK_BUFFER)
 
 
 def add_latch(circuit: Circuit, prefix: str, spec: LatchSpec, data: str,

@@ -2,10 +2,9 @@
 
 from ..canvas import Canvas
 from ..circuit import Circuit
-from ..latch import LatchSpec, add_latch
+from ..latch import CLOCK_BUFFERS, LatchSpec, add_latch
 
-# Provisional widths in um of the clock buffer and the output inverter
-CLOCK_WIDTHS = {"n": 0.76, "p": 0.76}
+# Widths in um of the output inverter
 OUTPUT_WIDTHS = {"n": 0.76, "p": 0.76}
 
 PORTS = ["CLK", "Q", "VDD", "VSS"]
@@ -25,10 +24,11 @@ def divider_circuit(name: str, spec: LatchSpec, canvas: Canvas, sizes: dict = No
                       width_bounds=canvas.width_bounds)
 
     # local clock phases
-    circuit.nmos("clkb_n", "clkb", "CLK", "VSS", CLOCK_WIDTHS["n"])
-    circuit.pmos("clkb_p", "clkb", "CLK", "VDD", CLOCK_WIDTHS["p"])
-    circuit.nmos("clkp_n", "clkp", "clkb", "VSS", CLOCK_WIDTHS["n"])
-    circuit.pmos("clkp_p", "clkp", "clkb", "VDD", CLOCK_WIDTHS["p"])
+    buffer = CLOCK_BUFFERS[spec.clock_buffer]
+    circuit.nmos("clkb_n", "clkb", "CLK", "VSS", buffer["n"])
+    circuit.pmos("clkb_p", "clkb", "CLK", "VDD", buffer["p"])
+    circuit.nmos("clkp_n", "clkp", "clkb", "VSS", buffer["n"])
+    circuit.pmos("clkp_p", "clkp", "clkb", "VDD", buffer["p"])
 
     # master takes qm while CLK is low, slave takes m_y while CLK is high
     add_latch(circuit, "m", spec, data="qm", open_n="clkb", open_p="clkp", sizes=sizes)
