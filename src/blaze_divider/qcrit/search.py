@@ -77,9 +77,19 @@ def search(flips, start: float = None, limit: int = RUN_LIMIT) -> Bracket:
         high = min(high * 2, CEILING)
 
     # Halve down to the resolution
+    bracket = halve(run, low, high)
+    return Bracket(bracket.low, bracket.high, runs)
+
+
+def halve(flips, low: float, high: float) -> Bracket:
+    """Narrow a bracket whose low end holds and whose high end flips, down to the resolution"""
+    if not 0 <= low < high:
+        raise SearchError(f"{low} to {high} fC is no bracket")
+    runs = 0
     while high - low >= resolution(low):
         middle = (low + high) / 2
-        if run(middle):
+        runs += 1
+        if flips(middle):
             high = middle
         else:
             low = middle

@@ -1,0 +1,204 @@
+"""Phase-slip bench of the divide-by-2 family"""
+
+import argparse
+import csv
+import resource
+import sys
+from concurrent.futures import ProcessPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+from .. import bench_settings, states
+from ..ngspice import SimulationError, workers
+from ..qcrit import search
+from ..qcrit.bench import HARDENED, PLAIN, tag
+from ..qcrit.divider import compared
+from ..qcrit.pulses import PULSES
+from . import clock, window
+from .pair import CLOCK_NETS, Pair
+
+PULSE_NAMES = tuple(PULSES)
+# Q before each of the master's closing edges, and while CLK is high before each of the slave's
+MASTER_CASES = (("rise0", 0), ("rise1", 1))
+SLAVE_CASES = (("fall0", 1), ("fall1", 0))
+# The last read that any run may need
+LAST_READ = clock.read_index(clock.fall(1) + clock.PERIOD / 2) + clock.LATER_READS
+COLUMNS = ("corner", "cell", "net", "compared", "pulse", "case", "clk", "level", "strike_ns",
+           "offset_ps", "charge_fc", "flipped", "low_fc", "high_fc", "least")
+
+
+def struck_nets(netlist: str, cell: str) -> list:
+    """The clock nets, qm and every latch net that the cell has"""
+    nets = states.nets_of(netlist, cell)
+    found = [net for net in (*CLOCK_NETS, "qm", "m_x", "m_y", "m_f", "s_x", "s_y", "s_f") if net in nets]
+    for net in (*CLOCK_NETS, "qm", "m_x", "m_y", "s_x", "s_y"):
+        if net not in found:
+            raise ValueError(f"{cell} has no net {net}")
+    return found
+
+
+def cases(net: str, reference) -> list:
+    """Where and at which level a net is struck"""
+    if net in CLOCK_NETS:
+        high, low = clock.rise(0) + clock.PERIOD / 4, clock.fall(0) + clock.PERIOD / 4
+        level = 0 if net == "clkb" else 1
+        return [window.Case("high", level, high), window.Case("low", 1 - level, low)]
+    if net == "qm" or net.startswith("m_"):
+        return [window.Case(name, states.levels(q, 0)[net], reference.closes[name], reference.clk_to_q)
+                for name, q in MASTER_CASES]
+    if net.startswith("s_"):
+        return [window.Case(name, states.levels(q, 1)[net], reference.closes[name], reference.clk_to_q)
+                for name, q in SLAVE_CASES]
+    raise ValueError(f"no strike cases for net {net}")
+
+
+@dataclass(frozen=True)
+class Job:
+    """Every strike of one net of one cell with one pulse, in one ngspice process"""
+
+    netlist: str
+    header: str
+    vdd: float
+    cell: str
+    net: str
+    pulse: str
+    folder: str
+    start: float = None
+
+    @property
+    def key(self) -> tuple:
+        return (self.cell, self.net, self.pulse)
+
+
+@dataclass
+class Outcome:
+    job: Job
+    reference: object
+    least: window.Least
+    runs: int
+
+
+def run_one(job: Job) -> Outcome:
+    """Find one net's least phase-slip charge"""
+    with Pair(Path(job.netlist), job.header, job.cell, job.net, job.pulse, job.vdd, Path(job.folder),
+              clock.quiet(LAST_READ) + clock.PERIOD / 2) as pair:
+        reference = pair.measure_reference(LAST_READ)
+        found = window.least(lambda case, time, charge: pair.flips(case.level, time, charge),
+                             cases(job.net, reference), start=job.start)
+        return Outcome(job, reference, found, pair.runs)
+
+
+def run_all(jobs: list, size: int, report=None) -> dict:
+    """Run every job; any failure stops the lot"""
+    results = {}
+    if size == 1:
+        outcomes = map(run_one, jobs)
+    else:
+        pool = ProcessPoolExecutor(max_workers=size)
+        outcomes = pool.map(run_one, jobs)
+    try:
+        for outcome in outcomes:
+            results[outcome.job.key] = outcome
+            if report:
+                report(outcome)
+    finally:
+        if size != 1:
+            pool.shutdown(cancel_futures=True)
+    return results
+
+
+def margins(results: dict, pulses, cells=HARDENED) -> dict:
+    """(cell, net) -> least margin over pulses of the hardened net over plain's, None where not compared"""
+    found = {}
+    for cell in cells:
+        for net in sorted({net for c, net, _ in results if c == cell}):
+            values = [search.margin(results[(cell, net, pulse)].least.bracket,
+                                    results[(PLAIN, compared(net), pulse)].least.bracket) for pulse in pulses]
+            found[(cell, net)] = search.least(values)
+    return found
+
+
+def write_csv(path: Path, corner: str, results: dict):
+    """Every strike time with its bracket or its one run"""
+    with open(path, "w", newline="") as stream:
+        writer = csv.writer(stream)
+        writer.writerow(COLUMNS)
+        for (cell, net, pulse), outcome in results.items():
+            found = outcome.least
+            for sample in found.samples:
+                bracket = sample.bracket
+                writer.writerow([
+                    corner, cell, net, compared(net) if cell != PLAIN else net, pulse, sample.case.name,
+                    clock.level(sample.time), sample.case.level, f"{sample.time * 1e9:.4f}",
+                    f"{(sample.time - sample.case.anchor) * 1e12:.1f}",
+                    "" if sample.charge is None else f"{sample.charge:.4f}", int(sample.flipped),
+                    "" if bracket is None else f"{bracket.low:.4f}",
+                    "" if bracket is None else ("above" if bracket.censored else f"{bracket.high:.4f}"),
+                    int(sample.case is found.case and sample.time == found.time),
+                ])
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(
+        prog="python -m blaze_divider.slip.bench",
+        description="Strike the divide-by-2 cells with CLK running and a second divider on Q, net by net, "
+                    "and print each hardened net's least phase-slip margin over plain.")
+    bench_settings.add_arguments(parser)
+    parser.add_argument("--pulses", default="study", help="pulses to strike with (default study)")
+    parser.add_argument("--cell", choices=HARDENED,
+                        help="strike plain and this hardened cell only, and print its figures by net")
+    args = parser.parse_args(argv)
+
+    status = bench_settings.resolve(args, "phase_slip")
+    if status:
+        return status
+    pulses = [name for name in args.pulses.split(",") if name]
+    unknown = [name for name in pulses if name not in PULSE_NAMES]
+    if unknown or not pulses:
+        print(f"phase_slip: unknown pulse {', '.join(unknown) or '(none)'}; the pulses are "
+              f"{', '.join(PULSE_NAMES)}", file=sys.stderr)
+        return 2
+
+    netlist, folder = Path(args.netlist), Path(args.dir)
+    header = Path(args.header).read_text()
+    text = netlist.read_text()
+    cells = (args.cell,) if args.cell else HARDENED
+    size = workers(args.corners)
+    print(f"phase_slip: {args.corner}, {size} workers", file=sys.stderr)
+
+    def progress(outcome):
+        found, job = outcome.least, outcome.job
+        print(f"phase_slip: {args.corner} {job.cell} {job.net} {job.pulse}: {found.bracket} at "
+              f"{found.case.name} {found.time * 1e9:.4f} ns, {outcome.runs} runs", file=sys.stderr)
+
+    def job(cell, net, pulse, start=None):
+        return Job(str(netlist), header, args.vdd, cell, net, pulse,
+                   str(folder / "runs" / f"{cell}_{net}_{pulse}"), start)
+
+    try:
+        first = [job(PLAIN, net, pulse) for net in struck_nets(text, PLAIN) for pulse in pulses]
+        results = run_all(first, size, progress)
+        second = [job(cell, net, pulse, search.start_above(results[(PLAIN, compared(net), pulse)].least.bracket))
+                  for cell in cells for net in struck_nets(text, cell) for pulse in pulses]
+        results |= run_all(second, size, progress)
+    except (SimulationError, search.SearchError, ValueError) as error:
+        print(f"phase_slip: the bench failed: {error}", file=sys.stderr)
+        return 1
+
+    write_csv(folder / "phase_slip.csv", args.corner, results)
+    runs = sum(outcome.runs for outcome in results.values())
+    seconds = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"phase_slip: {args.corner}: plain and {', '.join(cells)}: {len(results)} nets, {runs} runs, "
+          f"{(seconds.ru_utime + seconds.ru_stime) / 60:.1f} core-minutes", file=sys.stderr)
+    print(f"runs = {runs}")
+    for (cell, net), value in margins(results, pulses, cells).items():
+        if value is None:
+            print(f"phase_slip: {tag(cell)} {net} is above {search.CEILING:g} fC in both cells: not compared",
+                  file=sys.stderr)
+            continue
+        print(f"{net if args.cell else f'{tag(cell)}_{net}'} = {value:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,127 @@
+"""Strike times of one net and the least charge over them"""
+
+import math
+from dataclasses import dataclass, field
+
+from ..qcrit import search
+
+STEP = 25e-12  # s, the coarsest step through a window
+REFINEMENTS = 2
+
+
+@dataclass(frozen=True)
+class Case:
+    """One setting of a struck net: a window before a closing instant, or one clock level.
+
+    A window runs from anchor - span to anchor. A clock net has no window, so
+    its span is 0 and it is struck at the anchor alone.
+    """
+
+    name: str  # rise0, rise1, fall0, fall1, high or low
+    level: int  # the struck net's level
+    anchor: float  # s
+    span: float = 0.0  # s
+
+
+@dataclass(frozen=True)
+class Sample:
+    """One strike time: either a bracket from a search, or one run at a charge"""
+
+    case: Case
+    time: float
+    bracket: search.Bracket = None
+    charge: float = None  # fC of the one run where no search ran
+    flipped: bool = False
+
+
+@dataclass
+class Least:
+    """The least bracket over every strike time, with the time that set it"""
+
+    bracket: search.Bracket = None
+    case: Case = None
+    time: float = None
+    step: float = None
+    samples: list = field(default_factory=list)
+    runs: int = 0
+
+
+def coarse(case: Case, step: float = STEP) -> tuple:
+    """Times through a case's window at most step apart, ending at its anchor, and the step used"""
+    if case.span < 0 or step <= 0:
+        raise ValueError(f"{case.name}: a window of {case.span} s cannot be stepped at {step} s")
+    if case.span == 0:
+        return [case.anchor], 0.0
+    count = max(1, math.ceil(case.span / step - 1e-9))
+    used = case.span / count
+    return [case.anchor - case.span + k * used for k in range(count + 1)], used
+
+
+def spread(times: list) -> list:
+    """The same times, both ends first and then each gap halved, so that a dip is neared early"""
+    if len(times) <= 2:
+        return list(times)
+    order, gaps = [0, len(times) - 1], [(0, len(times) - 1)]
+    while gaps:
+        wider = []
+        for low, high in gaps:
+            middle = (low + high) // 2
+            if middle not in (low, high):
+                order.append(middle)
+                wider += [(low, middle), (middle, high)]
+        gaps = wider
+    return [times[k] for k in order]
+
+
+def least(flips, cases: list, start: float = None, step: float = STEP) -> Least:
+    """Least charge that flips over every case, each window stepped and then refined.
+
+    flips(case, time, charge) runs one strike. The first time gets a full
+    search, from start where given. Each later time is first run once at the
+    lower end of the least bracket so far, and searched only where that run
+    flips. The least sample is then refined REFINEMENTS times, halving the
+    step, on both sides within its window.
+
+    Every search after the first is a fresh bracket below the old least, so
+    each window is visited in spread order, which reaches a dip in a few
+    searches where a walk from one end would search at every step down.
+    """
+    if not cases:
+        raise search.SearchError("there is no case to strike")
+    found = Least()
+
+    def counted(case, time):
+        def run(charge):
+            found.runs += 1
+            return flips(case, time, charge)
+        return run
+
+    def visit(case, time, used):
+        run = counted(case, time)
+        if found.bracket is None:
+            bracket = search.search(run, start=start)
+        else:
+            charge = found.bracket.low
+            if charge <= 0 or not run(charge):
+                found.samples.append(Sample(case, time, charge=charge))
+                return
+            bracket = search.halve(run, 0.0, charge)
+        found.samples.append(Sample(case, time, bracket=bracket, flipped=True))
+        found.bracket, found.case, found.time, found.step = bracket, case, time, used
+
+    # Step through every window
+    for case in cases:
+        times, used = coarse(case, step)
+        for time in spread(times):
+            visit(case, time, used)
+
+    # Halve the step around the least sample
+    for _ in range(REFINEMENTS):
+        case, centre, used = found.case, found.time, found.step / 2
+        if not used:
+            break
+        for time in (centre - used, centre + used):
+            if case.anchor - case.span - 1e-15 <= time <= case.anchor + 1e-15:
+                visit(case, time, used)
+        found.step = used
+    return found

@@ -1,0 +1,414 @@
+"""Phase-slip bench: strike times, the least over them, the pair of dividers and the figures"""
+
+import re
+from pathlib import Path
+
+import pytest
+
+from blaze_divider import ngspice, states
+from blaze_divider.corners import own_header
+from blaze_divider.qcrit import divider, search, strike
+from blaze_divider.qcrit.bench import PLAIN
+from blaze_divider.slip import bench, clock, pair, window
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+STEP = window.STEP
+
+
+def v_shape(centre, floor, slope):
+    """Least flipping charge in fC that falls linearly to floor at centre, slope fC per ps"""
+    return lambda time: floor + slope * abs(time - centre) * 1e12
+
+
+def stub(qcrit_of_case):
+    """flips() of a node whose least flipping charge is qcrit_of_case(case)(time)"""
+    runs = []
+
+    def flips(case, time, charge):
+        runs.append((case.name, time, charge))
+        return charge >= qcrit_of_case(case)(time)
+    return flips, runs
+
+
+# Strike times
+
+
+@pytest.mark.parametrize("span", [0.48e-9, 0.86e-9, 0.5e-9, 10e-12, 25e-12])
+def test_window_is_stepped_at_25_ps_or_less_and_ends_at_its_anchor(span):
+    case = window.Case("rise0", 0, anchor=4e-9, span=span)
+    times, used = window.coarse(case)
+    print(f"{span * 1e12:.0f} ps: {len(times)} times, {used * 1e12:.2f} ps apart")
+    assert used <= STEP * (1 + 1e-9)
+    assert times[0] == pytest.approx(4e-9 - span) and times[-1] == pytest.approx(4e-9)
+    assert all(b - a == pytest.approx(used) for a, b in zip(times, times[1:]))
+
+
+def test_clock_net_has_one_time():
+    assert window.coarse(window.Case("high", 1, anchor=1.75e-9)) == ([1.75e-9], 0.0)
+
+
+@pytest.mark.parametrize("span", [-1e-12])
+def test_negative_window_fails(span):
+    with pytest.raises(ValueError):
+        window.coarse(window.Case("rise0", 0, 1e-9, span))
+
+
+@pytest.mark.parametrize("count", [1, 2, 3, 8, 21, 35])
+def test_spread_visits_every_time_once(count):
+    times = list(range(count))
+    order = window.spread(times)
+    print(order)
+    assert sorted(order) == times
+
+
+def test_no_case_fails():
+    with pytest.raises(search.SearchError):
+        window.least(lambda case, time, charge: True, [])
+
+
+# The least charge over strike times
+
+
+def test_dip_between_two_coarse_points_is_found():
+    case = window.Case("rise0", 0, anchor=1.2e-9, span=0.5e-9)
+    times, used = window.coarse(case)
+
+    # Put the bottom of a narrow dip 0.4 of a step past a coarse point
+    centre = times[9] + 0.4 * used
+    shape = v_shape(centre, 20.0, 1.0)
+    flips, _ = stub(lambda case: shape)
+    found = window.least(flips, [case])
+    coarse_best = min(shape(time) for time in times)
+    print(f"coarse least {coarse_best:.2f} fC, found {found.bracket} at {(found.time - centre) * 1e12:+.2f} ps from the dip")
+    assert abs(found.time - centre) <= used / 4
+    assert found.bracket.low < coarse_best - 2.0
+    assert found.bracket.low <= shape(found.time) <= found.bracket.high
+
+
+def test_windows_half_a_step_apart_each_get_their_own_least():
+    # Two cells whose closing instants differ by half a step, each with a dip 60 ps before it
+    found = {}
+    for name, anchor in (("early", 1.2e-9), ("late", 1.2e-9 + STEP / 2)):
+        case = window.Case("rise0", 0, anchor=anchor, span=0.5e-9)
+        shape = v_shape(anchor - 60e-12, 30.0, 2.0)
+        flips, _ = stub(lambda case: shape)
+        found[name] = window.least(flips, [case])
+        print(f"{name}: {found[name].bracket} at {(found[name].time - anchor) * 1e12:+.1f} ps")
+    for result in found.values():
+        assert result.bracket.low <= 30.0 + 2.0 * STEP / 4 * 1e12
+    assert found["early"].bracket.low == pytest.approx(found["late"].bracket.low, abs=1.0)
+
+
+@pytest.mark.parametrize("worst", ["first", "last"])
+def test_worst_time_first_or_last_is_found(worst):
+    case = window.Case("fall0", 1, anchor=2.7e-9, span=0.5e-9)
+    times, _ = window.coarse(case)
+    sign = 1 if worst == "first" else -1
+    shape = lambda time: 50.0 + sign * (time - times[0]) * 1e11
+    flips, _ = stub(lambda case: shape)
+    found = window.least(flips, [case])
+    expected = times[0] if worst == "first" else times[-1]
+    print(f"worst {worst}: {found.bracket} at {found.time * 1e9:.4f} ns")
+    assert found.time == pytest.approx(expected)
+    assert found.bracket.low <= shape(expected) <= found.bracket.high
+
+
+@pytest.mark.parametrize("lower", [0, 1])
+def test_lower_case_first_or_second_is_found(lower):
+    cases = [window.Case("rise0", 0, 1.2e-9, 0.3e-9), window.Case("rise1", 1, 4.2e-9, 0.3e-9)]
+    floors = {cases[lower].name: 25.0, cases[1 - lower].name: 40.0}
+    flips, _ = stub(lambda case: (lambda time: floors[case.name] + abs(time - case.anchor + 0.1e-9) * 1e11))
+    found = window.least(flips, cases)
+    print(f"lower case {cases[lower].name}: {found.bracket} in {found.case.name}")
+    assert found.case.name == cases[lower].name
+    assert found.bracket.low <= 25.0 + 0.5 <= found.bracket.high + 0.5
+
+
+def test_each_later_time_runs_once_where_it_holds():
+    case = window.Case("rise0", 0, 1.2e-9, 0.5e-9)
+    times, _ = window.coarse(case)
+    flips, runs = stub(lambda case: (lambda time: 30.0))
+    found = window.least(flips, [case])
+    first = search.search(lambda charge: charge >= 30.0).runs
+    print(f"{len(times)} times, {found.runs} runs, {first} in the first search")
+
+    # The first time searched is the window's start, so each refinement has one side inside
+    assert found.time == times[0]
+    assert found.runs == first + len(times) - 1 + window.REFINEMENTS
+    assert len(runs) == found.runs
+
+
+def test_node_that_never_flips_is_censored():
+    flips, _ = stub(lambda case: (lambda time: 1e9))
+    found = window.least(flips, [window.Case("high", 1, 1.75e-9)])
+    assert found.bracket.censored and found.bracket.low == search.CEILING
+
+
+def test_hardened_search_starts_where_asked():
+    flips, runs = stub(lambda case: (lambda time: 90.0))
+    window.least(flips, [window.Case("low", 1, 3.25e-9)], start=70.0)
+    assert [charge for _, _, charge in runs[:2]] == [0.0, 70.0]
+
+
+def test_node_that_flips_with_no_strike_fails():
+    flips, _ = stub(lambda case: (lambda time: 0.0))
+    with pytest.raises(search.NoHold):
+        window.least(flips, [window.Case("high", 1, 1.75e-9)])
+
+
+# The running clock
+
+
+def test_reads_come_two_periods_after_the_strike_give_or_take_half():
+    for strike_time in (0.8e-9, 1.2e-9, 2.7e-9, 4.2e-9, 5.8e-9):
+        read = clock.quiet(clock.read_index(strike_time))
+        print(f"strike at {strike_time * 1e9:.2f} ns, read at {read * 1e9:.2f} ns")
+        assert 1.5 * clock.PERIOD <= read - strike_time <= 2.5 * clock.PERIOD
+
+
+def test_phases_of_two_dividers():
+    assert [clock.phases(k) for k in range(6)] == [(0, 0), (1, 1), (0, 1), (1, 0), (0, 0), (1, 1)]
+
+
+def test_cases_follow_each_latch():
+    reference = pair.Reference({"rise0": 1.2e-9, "rise1": 4.2e-9, "fall0": 2.7e-9, "fall1": 5.7e-9}, 0.5e-9, {})
+    assert [(c.name, c.level) for c in bench.cases("m_x", reference)] == [("rise0", 0), ("rise1", 1)]
+    assert [(c.name, c.level) for c in bench.cases("qm", reference)] == [("rise0", 0), ("rise1", 1)]
+    assert [(c.name, c.level) for c in bench.cases("s_y", reference)] == [("fall0", 0), ("fall1", 1)]
+    assert [(c.name, c.level) for c in bench.cases("clkb", reference)] == [("high", 0), ("low", 1)]
+    assert [(c.name, c.level) for c in bench.cases("clkp", reference)] == [("high", 1), ("low", 0)]
+    assert all(c.span == 0.5e-9 for c in bench.cases("s_f", reference))
+    with pytest.raises(ValueError):
+        bench.cases("q_n", reference)
+
+
+def test_struck_nets_need_every_shared_net():
+    text = (ROOT / "spice" / "bd33_div2h20_1.spice").read_text()
+    assert bench.struck_nets(text, "bd33_div2h20_1") == ["clkb", "clkp", "qm", "m_x", "m_y", "m_f", "s_x", "s_y", "s_f"]
+    with pytest.raises(ValueError, match="no net clkp"):
+        bench.struck_nets(text.replace("clkp", "clkq"), "bd33_div2h20_1")
+
+
+# Figures
+
+
+def outcome(cell, net, pulse, low, high):
+    least = window.Least(bracket=search.Bracket(low, high), case=window.Case("high", 1, 1.75e-9), time=1.75e-9)
+    least.samples.append(window.Sample(least.case, least.time, least.bracket, flipped=True))
+    return bench.Outcome(bench.Job("", "", 3.3, cell, net, pulse, ""), None, least, 10)
+
+
+@pytest.mark.parametrize("order", [("study", "dexp"), ("dexp", "study")])
+def test_margin_is_the_least_over_pulses(order):
+    results = {}
+    for pulse, (plain, hardened) in zip(order, ((60.0, 80.0), (60.0, 65.0))):
+        results[(PLAIN, "clkb", pulse)] = outcome(PLAIN, "clkb", pulse, plain - 0.5, plain)
+        results[("bd33_div2h20_1", "clkb", pulse)] = outcome("bd33_div2h20_1", "clkb", pulse, hardened, hardened + 0.5)
+    found = bench.margins(results, order, ("bd33_div2h20_1",))
+    print(found)
+    assert found[("bd33_div2h20_1", "clkb")] == pytest.approx(5.0)
+
+
+def test_split_feedback_is_held_against_plain_x():
+    results = {(PLAIN, "m_x", "study"): outcome(PLAIN, "m_x", "study", 19.5, 20.0),
+               ("bd33_div2h10_1", "m_f", "study"): outcome("bd33_div2h10_1", "m_f", "study", 19.0, 19.2)}
+    assert bench.margins(results, ["study"], ("bd33_div2h10_1",))[("bd33_div2h10_1", "m_f")] == pytest.approx(-1.0)
+
+
+def test_two_censored_nets_are_not_compared():
+    results = {(PLAIN, "clkb", "study"): outcome(PLAIN, "clkb", "study", 2000.0, search.ABOVE),
+               ("bd33_div2h10_1", "clkb", "study"): outcome("bd33_div2h10_1", "clkb", "study", 2000.0, search.ABOVE)}
+    assert bench.margins(results, ["study"], ("bd33_div2h10_1",))[("bd33_div2h10_1", "clkb")] is None
+
+
+def test_csv_holds_every_strike_time(tmp_path):
+    results = {(PLAIN, "clkb", "study"): outcome(PLAIN, "clkb", "study", 60.0, 60.5)}
+    results[(PLAIN, "clkb", "study")].least.samples.append(
+        window.Sample(window.Case("low", 1, 3.25e-9), 3.25e-9, charge=60.0))
+    bench.write_csv(tmp_path / "slip.csv", "typ", results)
+    lines = (tmp_path / "slip.csv").read_text().splitlines()
+    print("\n".join(lines))
+    assert lines[0].split(",") == list(bench.COLUMNS)
+    assert lines[1].split(",")[5:] == ["high", "1", "1", "1.7500", "0.0", "", "1", "60.0000", "60.5000", "1"]
+    assert lines[2].split(",")[5:] == ["low", "0", "1", "3.2500", "0.0", "60.0000", "0", "", "", "0"]
+
+
+@pytest.mark.parametrize("args, message", [
+    (["--corner", "typ"], "no netlist"),
+    (["--netlist", "x", "--header", "h", "--dir", "d", "--corner", "typ", "--vdd", "3.3", "--pulses", "square"],
+     "unknown pulse square"),
+])
+def test_bench_refuses_missing_settings(args, message, capsys, monkeypatch):
+    for name in ("SIGNOFF_NETLIST", "SIGNOFF_HEADER", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD"):
+        monkeypatch.delenv(name, raising=False)
+    assert bench.main(args) == 2
+    assert message in capsys.readouterr().err
+
+
+# The pair of dividers on a stub session
+
+
+class StubSession:
+    """Answers the pair's measures from a function of node, time and the strike's charge"""
+
+    def __init__(self, volts):
+        self.volts = volts
+        self.charge = 0.0
+        self.stops = []
+
+    def ask(self, commands):
+        values, stop = {}, None
+        for command in commands:
+            # Take the charge from whichever polarity carries it
+            if command.startswith("alter vcharge_n"):
+                self.charge = float(command.split("dc=")[1])
+            if command.startswith("alter vcharge_p"):
+                self.charge = max(self.charge, float(command.split("dc=")[1]))
+            if command.startswith("tran"):
+                stop = float(command.split()[2].rstrip("n"))
+                self.stops.append(stop)
+            match = re.match(r"meas tran (\S+) find v\((\S+)\) at=(\S+)n", command)
+            if match:
+                values[match[1]] = str(self.volts(match[2], float(match[3]) * 1e-9, self.charge))
+            match = re.match(r"meas tran (rise|fall|dq)(\d)", command)
+            if match:
+                values[f"{match[1]}{match[2]}"] = {"rise": "1.2e-9", "fall": "2.7e-9", "dq": "5e-10"}[match[1]]
+        return values
+
+    def close(self):
+        pass
+
+
+def dividing(node, time, charge, flip_at=None):
+    """Volts of a pair that divides, whose phase turns over once charge reaches flip_at"""
+    k = round((time - clock.quiet(0)) / clock.PERIOD)
+    q, q2 = clock.phases(k)
+    if flip_at is not None and charge >= flip_at and time > 2e-9:
+        q, q2 = 1 - q, q2
+    name = node.split(".")[-1]
+    level = {"Q": q, "Q2": q2}.get(name)
+    if level is None:
+        own = q if node.startswith("xdut") else q2
+        level = states.levels(own, 0)[name]
+    return 3.3 * level
+
+
+def stub_pair(monkeypatch, tmp_path, volts):
+    session = StubSession(volts)
+    monkeypatch.setattr(pair, "prepare", lambda folder: folder.mkdir(parents=True, exist_ok=True))
+    monkeypatch.setattr(pair, "Session", lambda path, program: session)
+    netlist = ROOT / "spice" / "bd33_div2_1.spice"
+    made = pair.Pair(netlist, "* header", "bd33_div2_1", "m_x", "study", 3.3, tmp_path, 30e-9)
+    return made, session
+
+
+def test_stub_pair_that_divides_gives_its_reference(monkeypatch, tmp_path):
+    made, _ = stub_pair(monkeypatch, tmp_path, dividing)
+    reference = made.measure_reference(bench.LAST_READ)
+    assert reference.outputs == {k: clock.phases(k) for k in range(bench.LAST_READ + 1)}
+
+
+@pytest.mark.parametrize("stuck", ["Q", "Q2"])
+def test_unstruck_pair_that_does_not_divide_fails(monkeypatch, tmp_path, stuck):
+    def volts(node, time, charge):
+        return 0.0 if node == stuck else dividing(node, time, charge)
+    made, _ = stub_pair(monkeypatch, tmp_path, volts)
+    with pytest.raises(pair.DivideError, match="does not divide"):
+        made.measure_reference(bench.LAST_READ)
+
+
+def test_unstruck_pair_between_the_rails_fails(monkeypatch, tmp_path):
+    def volts(node, time, charge):
+        return 1.65 if node == "xnext.s_x" else dividing(node, time, charge)
+    made, _ = stub_pair(monkeypatch, tmp_path, volts)
+    with pytest.raises(pair.DivideError, match="xnext.s_x reads"):
+        made.measure_reference(bench.LAST_READ)
+
+
+@pytest.mark.parametrize("charge, flipped", [(9.9, False), (10.0, True)])
+def test_phase_read_against_the_reference(monkeypatch, tmp_path, charge, flipped):
+    made, session = stub_pair(monkeypatch, tmp_path, lambda n, t, c: dividing(n, t, c, flip_at=10.0))
+    made.measure_reference(bench.LAST_READ)
+    assert made.flips(0, 1.1e-9, charge) is flipped
+    assert session.stops[-1] == pytest.approx(clock.quiet(clock.read_index(1.1e-9)) * 1e9 + 1e-3)
+
+
+def test_undecided_first_read_is_read_later(monkeypatch, tmp_path):
+    first = clock.read_index(1.1e-9)
+
+    def volts(node, time, charge):
+        if charge and node == "Q" and abs(time - clock.quiet(first)) < 1e-12:
+            return 1.6
+        return dividing(node, time, charge)
+    made, session = stub_pair(monkeypatch, tmp_path, volts)
+    made.measure_reference(bench.LAST_READ)
+    assert made.flips(0, 1.1e-9, 5.0) is False
+    assert len(session.stops) == 3 and session.stops[-1] > session.stops[-2]
+
+
+def test_never_decided_run_fails(monkeypatch, tmp_path):
+    def volts(node, time, charge):
+        return 1.6 if charge and node == "Q2" and time > 2e-9 else dividing(node, time, charge)
+    made, _ = stub_pair(monkeypatch, tmp_path, volts)
+    made.measure_reference(bench.LAST_READ)
+    with pytest.raises(strike.Undecided, match="Q2 reads"):
+        made.flips(0, 1.1e-9, 5.0)
+
+
+def test_struck_net_on_the_wrong_side_fails(monkeypatch, tmp_path):
+    made, _ = stub_pair(monkeypatch, tmp_path, dividing)
+    made.measure_reference(bench.LAST_READ)
+    with pytest.raises(strike.SetupError, match="case needs 1"):
+        made.flips(1, 1.1e-9, 5.0)
+
+
+@pytest.mark.parametrize("spoil", ["missing", "garbled"])
+def test_missing_or_garbled_output_fails(monkeypatch, tmp_path, spoil):
+    made, session = stub_pair(monkeypatch, tmp_path, dividing)
+    asked = session.ask
+
+    def spoiled(commands):
+        values = asked(commands)
+        name = next(name for name in values if name.endswith("_q2"))
+        if spoil == "missing":
+            del values[name]
+        else:
+            values[name] = "garbage"
+        return values
+    session.ask = spoiled
+    with pytest.raises(ngspice.SimulationError):
+        made.measure_reference(bench.LAST_READ)
+
+
+# The pair in ngspice
+
+
+def test_run_past_the_clock_fails(tmp_path):
+    netlist = ROOT / "build" / "extracted" / "bd33_div2_1.spice"
+    assert netlist.is_file(), f"{netlist} is missing; run make extract first"
+    header, vdd = own_header("typ")
+    with pair.Pair(netlist, header, "bd33_div2_1", "clkb", "study", vdd, tmp_path, 10e-9) as made:
+        with pytest.raises(ngspice.SimulationError, match="past the clock's end"):
+            made.measure_reference(bench.LAST_READ)
+
+
+def test_storing_node_agrees_with_the_static_bench(tmp_path):
+    # Strike plain m_y mid-way through CLK high, where the master stores, as the static bench does
+    netlist = ROOT / "build" / "extracted" / "bd33_div2_1.spice"
+    assert netlist.is_file(), f"{netlist} is missing; run make extract first"
+    header, vdd = own_header("typ")
+    middle = clock.rise(0) + clock.PERIOD / 4
+    q = 1
+    level = states.levels(q, 1)["m_y"]
+    with pair.Pair(netlist, header, "bd33_div2_1", "m_y", "study", vdd, tmp_path / "slip",
+                   clock.quiet(bench.LAST_READ) + clock.PERIOD / 2) as made:
+        made.measure_reference(bench.LAST_READ)
+        slip = window.least(lambda case, time, charge: made.flips(case.level, time, charge),
+                            [window.Case("high", level, middle)])
+    target = divider.target(netlist, header, "bd33_div2_1", "m_y", (q, 1), vdd)
+    with strike.Striker(target, "study", tmp_path / "static") as striker:
+        static = search.search(striker.flips)
+    print(f"m_y at {level}, Q={q} CLK=1: phase slip {slip.bracket}, static {static}")
+    tolerance = max(search.resolution(static.low), search.resolution(slip.bracket.low))
+    assert slip.bracket.low <= static.high + tolerance and static.low <= slip.bracket.high + tolerance
