@@ -186,8 +186,14 @@ def test_cases_follow_each_latch():
 def test_struck_nets_need_every_shared_net():
     text = (ROOT / "spice" / "bd33_div2h20_1.spice").read_text()
     assert bench.struck_nets(text, "bd33_div2h20_1") == ["clkb", "clkp", "qm", "m_x", "m_y", "m_f", "s_x", "s_y", "s_f"]
+    assert bench.struck_nets(text, "bd33_div2h20_1", "clock") == ["clkb", "clkp"]
+    assert bench.struck_nets(text, "bd33_div2h20_1", "latch") == ["qm", "m_x", "m_y", "m_f", "s_x", "s_y", "s_f"]
+    plain = (ROOT / "spice" / "bd33_div2_1.spice").read_text()
+    assert bench.struck_nets(plain, "bd33_div2_1", "latch") == ["qm", "m_x", "m_y", "s_x", "s_y"]
     with pytest.raises(ValueError, match="no net clkp"):
-        bench.struck_nets(text.replace("clkp", "clkq"), "bd33_div2h20_1")
+        bench.struck_nets(text.replace("clkp", "clkq"), "bd33_div2h20_1", "clock")
+    with pytest.raises(ValueError, match="no net qm"):
+        bench.struck_nets(plain.replace("qm", "qn"), "bd33_div2_1", "latch")
 
 
 # Figures

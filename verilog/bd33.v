@@ -32,7 +32,7 @@ module bd33_div2h10_1 (CLK, Q, VDD, VSS);
     Q <= ~Q;
 
   specify
-    (posedge CLK => (Q +: ~Q)) = (0.589, 0.541);
+    (posedge CLK => (Q +: ~Q)) = (0.586, 0.484);
   endspecify
 endmodule
 
@@ -49,7 +49,7 @@ module bd33_div2h15_1 (CLK, Q, VDD, VSS);
     Q <= ~Q;
 
   specify
-    (posedge CLK => (Q +: ~Q)) = (0.595, 0.562);
+    (posedge CLK => (Q +: ~Q)) = (0.592, 0.499);
   endspecify
 endmodule
 
@@ -66,7 +66,7 @@ module bd33_div2h20_1 (CLK, Q, VDD, VSS);
     Q <= ~Q;
 
   specify
-    (posedge CLK => (Q +: ~Q)) = (0.601, 0.585);
+    (posedge CLK => (Q +: ~Q)) = (0.598, 0.515);
   endspecify
 endmodule
 

@@ -27,12 +27,16 @@ COLUMNS = ("corner", "cell", "net", "compared", "pulse", "case", "clk", "level",
            "offset_ps", "charge_fc", "flipped", "low_fc", "high_fc", "least")
 
 
-def struck_nets(netlist: str, cell: str) -> list:
-    """The clock nets, qm and every latch net that the cell has"""
+LATCH_NETS = ("qm", "m_x", "m_y", "m_f", "s_x", "s_y", "s_f")
+GROUPS = {"clock": CLOCK_NETS, "latch": LATCH_NETS, "all": CLOCK_NETS + LATCH_NETS}
+
+
+def struck_nets(netlist: str, cell: str, group: str = "all") -> list:
+    """The group's nets that the cell has: clkb, clkp, qm and the latch nets"""
     nets = states.nets_of(netlist, cell)
-    found = [net for net in (*CLOCK_NETS, "qm", "m_x", "m_y", "m_f", "s_x", "s_y", "s_f") if net in nets]
-    for net in (*CLOCK_NETS, "qm", "m_x", "m_y", "s_x", "s_y"):
-        if net not in found:
+    found = [net for net in GROUPS[group] if net in nets]
+    for net in GROUPS[group]:
+        if net not in found and net not in ("m_f", "s_f"):
             raise ValueError(f"{cell} has no net {net}")
     return found
 
@@ -145,6 +149,8 @@ def main(argv=None):
                     "and print each hardened net's least phase-slip margin over plain.")
     bench_settings.add_arguments(parser)
     parser.add_argument("--pulses", default="study", help="pulses to strike with (default study)")
+    parser.add_argument("--nets", choices=tuple(GROUPS), default="all",
+                        help="strike the clock nets, the latch nets and qm, or all (default all)")
     parser.add_argument("--cell", choices=HARDENED,
                         help="strike plain and this hardened cell only, and print its figures by net")
     args = parser.parse_args(argv)
@@ -176,10 +182,10 @@ def main(argv=None):
                    str(folder / "runs" / f"{cell}_{net}_{pulse}"), start)
 
     try:
-        first = [job(PLAIN, net, pulse) for net in struck_nets(text, PLAIN) for pulse in pulses]
+        first = [job(PLAIN, net, pulse) for net in struck_nets(text, PLAIN, args.nets) for pulse in pulses]
         results = run_all(first, size, progress)
         second = [job(cell, net, pulse, search.start_above(results[(PLAIN, compared(net), pulse)].least.bracket))
-                  for cell in cells for net in struck_nets(text, cell) for pulse in pulses]
+                  for cell in cells for net in struck_nets(text, cell, args.nets) for pulse in pulses]
         results |= run_all(second, size, progress)
     except (SimulationError, search.SearchError, ValueError) as error:
         print(f"phase_slip: the bench failed: {error}", file=sys.stderr)
@@ -188,7 +194,7 @@ def main(argv=None):
     write_csv(folder / "phase_slip.csv", args.corner, results)
     runs = sum(outcome.runs for outcome in results.values())
     seconds = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"phase_slip: {args.corner}: plain and {', '.join(cells)}: {len(results)} nets, {runs} runs, "
+    print(f"phase_slip: {args.corner}: {args.nets} nets of plain and {', '.join(cells)}: {len(results)} searches, {runs} runs, "
           f"{(seconds.ru_utime + seconds.ru_stime) / 60:.1f} core-minutes", file=sys.stderr)
     print(f"runs = {runs}")
     for (cell, net), value in margins(results, pulses, cells).items():
