@@ -418,3 +418,87 @@ def test_storing_node_agrees_with_the_static_bench(tmp_path):
     print(f"m_y at {level}, Q={q} CLK=1: phase slip {slip.bracket}, static {static}")
     tolerance = max(search.resolution(static.low), search.resolution(slip.bracket.low))
     assert slip.bracket.low <= static.high + tolerance and static.low <= slip.bracket.high + tolerance
+
+
+# Nets that slip only over a band of charge
+
+
+def band(low, high):
+    """A net whose phase slips only from low to high fC, as clkb does when a long pulse meets the next edge"""
+    return lambda time: (low, high)
+
+
+def stub_band(band_of_case):
+    runs = []
+
+    def flips(case, time, charge):
+        runs.append((case.name, time, charge))
+        low, high = band_of_case(case)(time)
+        return low <= charge <= high
+    return flips, runs
+
+
+def test_scan_finds_a_band_that_search_jumps_over():
+    flips = lambda charge: 60.0 <= charge <= 100.0
+    found = search.scan(flips, 5.0)
+    print(f"scan: {found} in {found.runs} runs; search from 200 fC: {search.search(flips)}")
+    assert found.low <= 60.0 <= found.high
+    assert search.search(flips).censored
+
+
+@pytest.mark.parametrize("floor, factor", [(0.0, 2.0), (-1.0, 2.0), (5.0, 1.0)])
+def test_scan_that_does_not_rise_fails(floor, factor):
+    with pytest.raises(search.SearchError):
+        search.scan(lambda charge: True, floor, factor)
+
+
+def test_scan_of_a_node_that_never_flips_is_censored():
+    found = search.scan(lambda charge: False, 5.0)
+    assert found.censored and found.low == search.CEILING
+
+
+def test_scan_of_a_node_that_flips_with_no_strike_fails():
+    with pytest.raises(search.NoHold):
+        search.scan(lambda charge: True, 5.0)
+
+
+def test_scan_stops_at_its_run_limit():
+    with pytest.raises(search.SearchError, match="more than 4 runs"):
+        search.scan(lambda charge: charge > 100.0, 5.0, limit=4)
+
+
+@pytest.mark.parametrize("lower", [0, 1])
+def test_clock_level_with_a_low_band_is_scanned_on_its_own(lower):
+    # The other level's least would hold above this level's band, so each level is scanned
+    cases = [window.Case("high", 0, 1.75e-9), window.Case("low", 1, 3.25e-9)]
+    bands = {cases[lower].name: (51.0, 100.0), cases[1 - lower].name: (150.0, 2000.0)}
+    flips, _ = stub_band(lambda case: band(*bands[case.name]))
+    found = window.least(flips, cases, scan_from=bench.SCAN_FROM)
+    print(f"band in {cases[lower].name}: {found.bracket} at {found.case.name}")
+    assert found.case.name == cases[lower].name
+    assert found.bracket.low <= 51.0 <= found.bracket.high
+
+
+def test_joined_least_bounds_both_cases():
+    # Two levels whose brackets overlap: the least lies between the lower low and the lower high
+    cases = [window.Case("high", 0, 1.75e-9), window.Case("low", 1, 3.25e-9)]
+    flips, _ = stub(lambda case: (lambda time: 50.0 if case.name == "high" else 50.3))
+    found = window.least(flips, cases, scan_from=bench.SCAN_FROM)
+    print(found.bracket)
+    assert found.bracket.low <= 50.0 <= found.bracket.high
+    assert found.case.name == "high"
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: a latch window's later time is run once at the least "
+                                       "so far, so a band of slip that lies wholly below it is not seen")
+def test_latch_time_with_a_band_below_the_least_is_found():
+    case = window.Case("rise0", 0, 1.2e-9, 0.1e-9)
+    times, _ = window.coarse(case)
+
+    # The first time slips from 40 fC up; the last slips only from 20 to 30 fC
+    def band_at(time):
+        return (20.0, 30.0) if time == times[-1] else (40.0, 2000.0)
+    flips, _ = stub_band(lambda case: band_at)
+    found = window.least(flips, [case])
+    print(found.bracket)
+    assert found.bracket.low <= 20.0

@@ -10,3 +10,9 @@ create_generated_clock -name MON3 -source [get_pins div2/Q] -divide_by 2 [get_pi
 # Drive and load the ports
 set_input_transition 0.1 [get_ports CLK]
 set_load 0.006 [get_ports MON*]
+
+# Set the library's 2 ns slew limit on the design. Without it, OpenSTA's
+# max_slew_check_limit came back as a different number in each of five flow
+# runs, and the run that got -Inf stopped in the flow's metrics report. With
+# it, three runs in a row read Inf, which the report skips.
+set_max_transition 2.0 [current_design]

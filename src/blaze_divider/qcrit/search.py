@@ -81,6 +81,39 @@ def search(flips, start: float = None, limit: int = RUN_LIMIT) -> Bracket:
     return Bracket(bracket.low, bracket.high, runs)
 
 
+def scan(flips, floor: float, factor: float = 2 ** 0.5, limit: int = RUN_LIMIT) -> Bracket:
+    """Bracket the least charge that flips, stepping up from floor by factor to CEILING.
+
+    Unlike search, it never takes a hold at a high charge to cover the charges
+    below it, so a node that flips only over a band of charge is still found
+    where the band is wider than one step.
+    """
+    if not (floor > 0 and factor > 1):
+        raise SearchError(f"a scan from {floor} fC by {factor} does not rise")
+    runs = 0
+
+    def run(charge):
+        nonlocal runs
+        if runs >= limit:
+            raise SearchError(f"the scan took more than {limit} runs")
+        runs += 1
+        return flips(charge)
+
+    # Control: with no strike the state must hold
+    if run(0.0):
+        raise NoHold("the node flipped with no strike")
+
+    # Step up to the first charge that flips
+    low, high = 0.0, floor
+    while not run(high):
+        low = high
+        if high >= CEILING:
+            return Bracket(low, ABOVE, runs)
+        high = min(high * factor, CEILING)
+    bracket = halve(run, low, high)
+    return Bracket(bracket.low, bracket.high, runs)
+
+
 def halve(flips, low: float, high: float) -> Bracket:
     """Narrow a bracket whose low end holds and whose high end flips, down to the resolution"""
     if not 0 <= low < high:

@@ -21,6 +21,8 @@ PULSE_NAMES = tuple(PULSES)
 # Q before each of the master's closing edges, and while CLK is high before each of the slave's
 MASTER_CASES = (("rise0", 0), ("rise1", 1))
 SLAVE_CASES = (("fall0", 1), ("fall1", 0))
+# Each level of a clock net is scanned up from this charge in fC
+SCAN_FROM = 5.0
 # The last read that any run may need
 LAST_READ = clock.read_index(clock.fall(1) + clock.PERIOD / 2) + clock.LATER_READS
 COLUMNS = ("corner", "cell", "net", "compared", "pulse", "case", "clk", "level", "strike_ns",
@@ -88,7 +90,8 @@ def run_one(job: Job) -> Outcome:
               clock.quiet(LAST_READ) + clock.PERIOD / 2) as pair:
         reference = pair.measure_reference(LAST_READ)
         found = window.least(lambda case, time, charge: pair.flips(case.level, time, charge),
-                             cases(job.net, reference), start=job.start)
+                             cases(job.net, reference), start=job.start,
+                             scan_from=SCAN_FROM if job.net in CLOCK_NETS else None)
         return Outcome(job, reference, found, pair.runs)
 
 

@@ -73,7 +73,7 @@ def spread(times: list) -> list:
     return [times[k] for k in order]
 
 
-def least(flips, cases: list, start: float = None, step: float = STEP) -> Least:
+def least(flips, cases: list, start: float = None, step: float = STEP, scan_from: float = None) -> Least:
     """Least charge that flips over every case, each window stepped and then refined.
 
     flips(case, time, charge) runs one strike. The first time gets a full
@@ -85,6 +85,11 @@ def least(flips, cases: list, start: float = None, step: float = STEP) -> Least:
     Every search after the first is a fresh bracket below the old least, so
     each window is visited in spread order, which reaches a dip in a few
     searches where a walk from one end would search at every step down.
+
+    With scan_from, the first time of every case is scanned up from that
+    charge instead, and start is not used. A strike on a clock net slips the
+    phase only up to some charge, because a longer pulse merges with the next
+    clock edge, so a hold at the least of another case proves nothing there.
     """
     if not cases:
         raise search.SearchError("there is no case to strike")
@@ -96,8 +101,24 @@ def least(flips, cases: list, start: float = None, step: float = STEP) -> Least:
             return flips(case, time, charge)
         return run
 
+    scanned = set()
+
     def visit(case, time, used):
         run = counted(case, time)
+        if scan_from is not None and case.name not in scanned:
+            scanned.add(case.name)
+            bracket = search.scan(run, scan_from)
+            found.samples.append(Sample(case, time, bracket=bracket, flipped=not bracket.censored))
+
+            # Keep the case with the lower flip, and bound the least by both cases' ends
+            if found.bracket is None:
+                found.bracket, found.case, found.time, found.step = bracket, case, time, used
+                return
+            joined = search.Bracket(min(found.bracket.low, bracket.low), min(found.bracket.high, bracket.high))
+            if bracket.high < found.bracket.high:
+                found.case, found.time, found.step = case, time, used
+            found.bracket = joined
+            return
         if found.bracket is None:
             bracket = search.search(run, start=start)
         else:
