@@ -17,7 +17,7 @@ BLOCK_DONE := build/block.done
 BLOCK_SOURCES := $(wildcard flow/prescaler45/*) lef/$(LIBRARY).lef lef/$(LIBRARY)_site.lef lib/$(LIBRARY)_typ_3p30V_25C.lib
 CHARACTERISE := $(PY) -m blaze_divider.characterise --lef build/views/lef/$(LIBRARY).lef
 
-.PHONY: all cells extract liberty-typ liberty-slow verilog block views views-models test report qcrit-all sizing clean
+.PHONY: all cells extract liberty-typ liberty-slow verilog block views views-models test report qcrit-all sizing sizing-clock clean
 
 all: cells extract liberty-typ liberty-slow verilog block
 
@@ -92,9 +92,15 @@ qcrit-all: $(EXTRACT_DONE)
 	done
 	$(PY) -m blaze_divider.report --open build/qcrit-all --out doc/qcrit_open.rst
 
-# Sizing sweep of the hardening steps on the schematics; writes doc/sizing.rst
+# Sizing sweep of the hardening steps on the schematics, then of the clock buffer; writes
+# doc/sizing.rst and doc/clock_buffer.rst
 sizing: $(VENV)/installed
 	$(PY) -m blaze_divider.qcrit.sweep
+	$(PY) -m blaze_divider.slip.sweep
+
+# Clock-buffer sweep alone; writes doc/clock_buffer.rst
+sizing-clock: $(VENV)/installed
+	$(PY) -m blaze_divider.slip.sweep
 
 clean:
 	rm -rf build
