@@ -78,11 +78,12 @@ test: $(EXTRACT_DONE) $(LIB_TYP) $(LIB_SLOW) $(VERILOG) $(BLOCK_DONE)
 	$(PY) -m pytest -q
 	$(SIGNOFF) run $(CONFIG)
 
-# Write doc/qcrit.rst from the figures of the last signoff run; it simulates nothing
+# Write doc/qcrit.rst from the figures and CSVs of the last signoff run; it simulates nothing
 report:
 	$(PY) -m blaze_divider.report
 
 # Strike the open latch's nodes too, at both corners, outside signoff; writes doc/qcrit_open.rst
+# Then run the phase-slip bench with both pulses at both corners; writes doc/phase_slip.rst
 qcrit-all: $(EXTRACT_DONE)
 	mkdir -p build/qcrit-all
 	cat build/extracted/bd33_div2*_1.spice > build/qcrit-all/cells.spice
@@ -91,6 +92,11 @@ qcrit-all: $(EXTRACT_DONE)
 	    --netlist build/qcrit-all/cells.spice --dir build/qcrit-all/$$corner || exit 1; \
 	done
 	$(PY) -m blaze_divider.report --open build/qcrit-all --out doc/qcrit_open.rst
+	for corner in typ slow; do \
+	  $(PY) -m blaze_divider.slip.bench --pulses study,dexp --own --corner $$corner --corners 1 \
+	    --netlist build/qcrit-all/cells.spice --dir build/qcrit-all/slip/$$corner || exit 1; \
+	done
+	$(PY) -m blaze_divider.report --slip build/qcrit-all/slip --out doc/phase_slip.rst
 
 # Sizing sweep of the hardening steps on the schematics; writes doc/sizing.rst
 sizing: $(VENV)/installed

@@ -8,7 +8,9 @@ from pathlib import Path
 import pytest
 
 from blaze_divider import report
-from blaze_divider.qcrit.bench import COLUMNS, HARDENED, PLAIN
+from blaze_divider.qcrit import search
+from blaze_divider.slip import bench
+from blaze_divider.qcrit.bench import COLUMNS, HARDENED, PLAIN, tag
 from blaze_divider.qcrit.divider import states_of
 from blaze_divider.states import levels
 
@@ -146,3 +148,371 @@ def test_committed_liberty_files_give_every_divider():
         for found in models[corner].values():
             assert 0 < found["rise"] < 5 and 0 < found["fall"] < 5
             assert found["energy"] > 0 and found["leakage"] > 0
+
+
+# Phase slip
+
+SAMPLE = ROOT / "tests" / "cases" / "phase_slip_typ.csv"
+H10 = HARDENED[0]
+PAIR = (PLAIN, H10)
+ALL = (PLAIN, *HARDENED)
+
+
+def sample_rows(corner, cells=PAIR, pulses=("study",)):
+    """The sample's rows at one corner, h10's copied to every other hardened cell and study's to every pulse"""
+    with open(SAMPLE, newline="") as stream:
+        lines = list(csv.reader(stream))
+    rows = []
+    for row in lines[1:]:
+        for cell in cells:
+            if row[1] == (PLAIN if cell == PLAIN else H10):
+                rows += [[corner, cell, *row[2:4], pulse, *row[5:]] for pulse in pulses]
+    return lines[0], rows
+
+
+def write_slip(folder, cells=PAIR, pulses=("study",), spoil=None):
+    """A phase-slip CSV in each corner's folder, spoilt where asked"""
+    for corner in report.CORNERS:
+        header, rows = sample_rows(corner, cells, pulses)
+        if spoil:
+            header, rows = spoil(corner, header, rows)
+        path = folder / corner / report.SLIP_CSV
+        path.parent.mkdir(parents=True, exist_ok=True)
+        with open(path, "w", newline="") as stream:
+            csv.writer(stream).writerows([header, *rows])
+    return folder
+
+
+def folders(base):
+    return {corner: base / corner for corner in report.CORNERS}
+
+
+def least_rows(cells=PAIR):
+    """(cell, net) -> (low, high) of each least row of the sample, read without the report's code"""
+    found = {}
+    for row in sample_rows("typ", cells)[1]:
+        if row[-1] == "1":
+            found[(row[1], row[2])] = (float(row[12]), float(row[13]))
+    return found
+
+
+def expected_figures(cells=PAIR):
+    """spec.ROW -> hardened lower end minus plain upper end, as signoff would record it"""
+    found = least_rows(cells)
+    against = {"m_f": "m_x", "s_f": "s_x"}
+    return {f"spec.phase_slip_{tag(cell)}_{net}": low - found[(PLAIN, against.get(net, net))][1]
+            for (cell, net), (low, _) in found.items() if cell != PLAIN}
+
+
+def spec_config(path, cells=PAIR):
+    rows = [f'[[spec]]\nname = "{name[5:]}"\nfigure = "phase_slip.{name[16:]}"\nmin = 0\n'
+            for name in expected_figures(cells)]
+    path.write_text("\n".join(rows))
+    return path
+
+
+def strike(low, high, least=False, case="rise0", offset=-50.0):
+    return report.Strike(case, 0, offset, search.Bracket(low, high), least=least)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_least_over_times_is_the_lowest_bracket(reverse):
+    strikes = [strike(40.0, 40.5, offset=-100.0), strike(30.0, 30.4, least=True, offset=-25.0)]
+    strikes += [report.Strike("rise0", 0, -75.0, charge=30.0)]
+    found = report.least_strike(strikes[::-1] if reverse else strikes, "m_x")
+    print(found)
+    assert found.bracket.low == 30.0 and found.offset == -25.0
+
+
+@pytest.mark.parametrize("marks", [(False, False), (True, True), (True, False)])
+def test_least_over_times_needs_one_mark_on_the_lowest(marks):
+    strikes = [strike(40.0, 40.5, least=marks[0]), strike(30.0, 30.4, least=marks[1])]
+    with pytest.raises(report.ReportError, match="marked least"):
+        report.least_strike(strikes, "m_x")
+
+
+@pytest.mark.parametrize("first", ["m_x", "s_y"])
+def test_cell_least_over_nets(first):
+    values = {"m_x": (20.0, 20.3), "s_y": (35.0, 35.4)} if first == "m_x" else {"m_x": (35.0, 35.4), "s_y": (20.0, 20.3)}
+    leasts = {("typ", PLAIN, net, "study"): strike(*values[net], least=True) for net in values}
+    net, pulse, found = report.cell_least(leasts, "typ", PLAIN, ("study",))
+    print(net, found)
+    assert (net, pulse, found.bracket.low) == (first, "study", 20.0)
+
+
+@pytest.mark.parametrize("lower", ["study", "dexp"])
+def test_cell_least_over_pulses(lower):
+    leasts = {("typ", PLAIN, "m_x", pulse): strike(20.0 if pulse == lower else 25.0, 25.5, least=True)
+              for pulse in ("study", "dexp")}
+    assert report.cell_least(leasts, "typ", PLAIN, ("study", "dexp"))[1] == lower
+
+
+def test_sample_gives_each_net_its_least(tmp_path):
+    leasts = report.read_slip_runs(folders(write_slip(tmp_path)), PAIR, ("study",))
+    found = {(cell, net): (s.bracket.low, s.bracket.high) for (corner, cell, net, _), s in leasts.items()
+             if corner == "typ"}
+    assert found == least_rows()
+    assert leasts[("typ", PLAIN, "qm", "study")].offset == pytest.approx(-285.7)
+
+
+def test_missing_slip_csv_fails(tmp_path):
+    write_slip(tmp_path)
+    (tmp_path / "slow" / report.SLIP_CSV).unlink()
+    with pytest.raises(report.ReportError, match="cannot read"):
+        report.read_slip_runs(folders(tmp_path), PAIR, ("study",))
+
+
+def test_slip_csv_without_strikes_fails(tmp_path):
+    write_slip(tmp_path, spoil=lambda corner, header, rows: (header, []))
+    with pytest.raises(report.ReportError, match="holds no strike"):
+        report.read_slip_runs(folders(tmp_path), PAIR, ("study",))
+
+
+def spoil_row(change):
+    """A spoiler that changes the first least row of plain m_x at slow"""
+    def spoil(corner, header, rows):
+        if corner == "slow":
+            number = next(k for k, row in enumerate(rows) if row[2] == "m_x" and row[-1] == "1")
+            rows[number] = change(list(rows[number]))
+        return header, rows
+    return spoil
+
+
+def put(column, value):
+    def change(row):
+        row[bench.COLUMNS.index(column)] = value
+        return row
+    return change
+
+
+@pytest.mark.parametrize("change", [
+    put("low_fc", "many"),
+    put("high_fc", "nan"),
+    put("high_fc", "10.0"),
+    put("case", "rise2"),
+    put("case", "high"),
+    put("offset_ps", "0.1"),
+    put("level", "2"),
+    put("least", ""),
+    put("corner", "typ"),
+    put("cell", "bd33_div3_1"),
+    put("net", "m_f"),
+    put("compared", "s_x"),
+    put("pulse", "square"),
+    put("charge_fc", "18.0"),
+    put("flipped", "0"),
+    lambda row: row[:-1],
+    lambda row: row + ["1"],
+])
+def test_garbled_slip_line_fails(tmp_path, change):
+    write_slip(tmp_path, spoil=spoil_row(change))
+    with pytest.raises(report.ReportError, match="slow/phase_slip.csv line [0-9]+ is garbled"):
+        report.read_slip_runs(folders(tmp_path), PAIR, ("study",))
+
+
+def test_slip_csv_that_is_no_text_fails(tmp_path):
+    write_slip(tmp_path)
+    (tmp_path / "typ" / report.SLIP_CSV).write_bytes(b"\xff\xfe\x00corner")
+    with pytest.raises(report.ReportError, match="cannot read"):
+        report.read_slip_runs(folders(tmp_path), PAIR, ("study",))
+
+
+def test_slip_csv_with_other_columns_fails(tmp_path):
+    write_slip(tmp_path, spoil=lambda corner, header, rows: (header[:-1] + ["lowest"], rows))
+    with pytest.raises(report.ReportError, match="columns"):
+        report.read_slip_runs(folders(tmp_path), PAIR, ("study",))
+
+
+def test_net_without_its_least_row_fails(tmp_path):
+    write_slip(tmp_path, spoil=spoil_row(put("least", "0")))
+    with pytest.raises(report.ReportError, match="m_x at slow with study has 0 rows marked least"):
+        report.read_slip_runs(folders(tmp_path), PAIR, ("study",))
+
+
+def test_least_marked_on_a_higher_bracket_fails(tmp_path):
+    # Move plain m_x's mark at slow from its least row to its first search
+    def spoil(corner, header, rows):
+        marks = [row for row in rows if (row[1], row[2]) == (PLAIN, "m_x") and row[12]]
+        if corner == "slow":
+            marks[0][-1], marks[-1][-1] = "1", "0"
+        return header, rows
+    write_slip(tmp_path, spoil=spoil)
+    with pytest.raises(report.ReportError, match="holds 462.50 to 465.62 fC, but another strike time holds 18.73"):
+        report.read_slip_runs(folders(tmp_path), PAIR, ("study",))
+
+
+@pytest.mark.parametrize("cell, net", [(H10, "clkb"), (PLAIN, "m_x"), (PLAIN, "qm")])
+def test_missing_net_fails(tmp_path, cell, net):
+    write_slip(tmp_path, spoil=lambda corner, header, rows: (
+        header, [row for row in rows if corner == "typ" or (row[1], row[2]) != (cell, net)]))
+    with pytest.raises(report.ReportError, match=f"no least for (plain )?{net}|{cell} {net}"):
+        report.read_slip_runs(folders(tmp_path), PAIR, ("study",))
+
+
+def test_missing_pulse_or_cell_fails(tmp_path):
+    write_slip(tmp_path)
+    with pytest.raises(report.ReportError, match="no least for .* with dexp"):
+        report.read_slip_runs(folders(tmp_path), PAIR, ("study", "dexp"))
+    with pytest.raises(report.ReportError, match=f"{HARDENED[1]}"):
+        report.read_slip_runs(folders(tmp_path), (*PAIR, HARDENED[1]), ("study",))
+    with pytest.raises(report.ReportError, match="leaves out"):
+        report.read_slip_runs(folders(tmp_path), (PLAIN,), ("study",))
+
+
+def slip_section(tmp_path, figures=None, spoil=None, cells=PAIR):
+    leasts = report.read_slip_runs(folders(write_slip(tmp_path / "runs", cells, spoil=spoil)), cells, ("study",))
+    rows = report.spec_rows(spec_config(tmp_path / "bd33.toml", cells))
+    return report.slip_text(expected_figures(cells) if figures is None else figures, rows, leasts, cells=cells)
+
+
+def test_slip_section_renders_the_sample(tmp_path):
+    page = slip_section(tmp_path)
+    print(page)
+    assert "\n".join([
+        "Net ``m_f``, held against plain ``m_x``.",
+        "",
+        "==============  ==========  ===========  ============  =====  ===================",
+        "Cell            Least (fC)  Margin (fC)  Case          Level  Before closing (ps)",
+        "==============  ==========  ===========  ============  =====  ===================",
+        "bd33_div2h10_1  55.6-56.0   +36.7        window rise1  1      48.1",
+        "==============  ==========  ===========  ============  =====  ===================",
+    ]) in page
+    assert "bd33_div2_1     67.4-67.8   reference    CLK low  1      mid-level" in page
+    assert "bd33_div2_1     18.7-18.9   m_x  window rise0  149.1" in page
+    assert "bd33_div2h10_1  qm    qm       phase_slip.h10_qm    +3.1" in page
+    assert page.count("At typ") == page.count("At slow") == 1
+    assert "Pulse" not in page
+
+
+def test_missing_slip_figure_fails(tmp_path):
+    figures = expected_figures()
+    del figures["spec.phase_slip_h10_s_y"]
+    with pytest.raises(report.ReportError, match="no spec.phase_slip_h10_s_y"):
+        slip_section(tmp_path, figures)
+
+
+@pytest.mark.parametrize("value", ["27.6", None, float("nan")])
+def test_slip_figure_that_is_no_number_fails(tmp_path, value):
+    figures = expected_figures() | {"spec.phase_slip_h10_clkb": value}
+    if value is None:
+        del figures["spec.phase_slip_h10_clkb"]
+    with pytest.raises(report.ReportError, match="phase_slip_h10_clkb"):
+        slip_section(tmp_path, figures)
+
+
+def test_slip_figure_without_its_spec_row_fails(tmp_path):
+    leasts = report.read_slip_runs(folders(write_slip(tmp_path)), PAIR, ("study",))
+    with pytest.raises(report.ReportError, match="reads phase_slip.h10_clkb"):
+        report.slip_text(expected_figures(), [], leasts, cells=PAIR)
+
+
+@pytest.mark.parametrize("step, agrees", [(0.9 * report.AGREE, True), (1.1 * report.AGREE, False),
+                                          (-1.1 * report.AGREE, False)])
+def test_slip_figure_must_agree_with_the_csv(tmp_path, step, agrees):
+    figures = expected_figures()
+    figures["spec.phase_slip_h10_s_x"] += step
+    if agrees:
+        assert "phase_slip.h10_s_x   +11.7" in slip_section(tmp_path, figures)
+    else:
+        with pytest.raises(report.ReportError, match="h10_s_x is 11.6[0-9]*, but the CSVs give 11.6804"):
+            slip_section(tmp_path, figures)
+
+
+def test_unreadable_config_fails(tmp_path):
+    with pytest.raises(report.ReportError, match="cannot read"):
+        report.spec_rows(tmp_path / "none.toml")
+    (tmp_path / "bad.toml").write_text("[[spec]\nname = ")
+    with pytest.raises(report.ReportError, match="cannot read"):
+        report.spec_rows(tmp_path / "bad.toml")
+
+
+@pytest.mark.parametrize("lower", report.CORNERS)
+def test_slip_figure_is_the_least_over_corners(tmp_path, lower):
+    # Lower h10 m_y's least by 5 fC at one corner only
+    def spoil(corner, header, rows):
+        if corner == lower:
+            for row in rows:
+                if (row[1], row[2]) == (H10, "m_y") and row[12]:
+                    row[12], row[13] = (f"{float(row[12]) - 5:.4f}",
+                                        row[13] if row[13] == "above" else f"{float(row[13]) - 5:.4f}")
+        return header, rows
+    figures = expected_figures()
+    figures["spec.phase_slip_h10_m_y"] -= 5
+    page = slip_section(tmp_path, figures, spoil)
+    sections = dict(zip(report.CORNERS, page.split("At slow")))
+    print(page)
+    assert "bd33_div2h10_1  63.3-63.9   +22.6" in sections[lower]
+    assert "bd33_div2h10_1  68.3-68.9   +27.6" in sections[({*report.CORNERS} - {lower}).pop()]
+    assert "bd33_div2h10_1  m_y   m_y      phase_slip.h10_m_y   +22.6" in page
+    figures["spec.phase_slip_h10_m_y"] += 5
+    with pytest.raises(report.ReportError, match="h10_m_y is 27.5856, but the CSVs give 22.5856"):
+        slip_section(tmp_path / "again", figures, spoil)
+
+
+def test_censored_net_is_not_compared_without_a_figure(tmp_path):
+    # Hold clkb above the ceiling at every strike time in both cells
+    def spoil(corner, header, rows):
+        for row in rows:
+            if row[2] == "clkb" and row[12]:
+                row[12], row[13] = "2000.0000", "above"
+        return header, rows
+    figures = expected_figures()
+    clkb = figures.pop("spec.phase_slip_h10_clkb")
+    page = slip_section(tmp_path, figures, spoil)
+    print(page)
+    assert "bd33_div2h10_1  clkb  clkb     phase_slip.h10_clkb  not compared" in page
+    with pytest.raises(report.ReportError, match="above the ceiling"):
+        slip_section(tmp_path / "again", figures | {"spec.phase_slip_h10_clkb": clkb}, spoil)
+
+
+def signoff_run(tmp_path):
+    """A run folder with the static benches, the phase-slip bench and their figures, and a configuration"""
+    (tmp_path / "run").mkdir()
+    run = write_run(tmp_path / "run")
+    write_slip(run / "spec" / report.SLIP, ALL)
+    data = json.loads((run / "report.json").read_text())
+    data["figures"] |= expected_figures(ALL)
+    (run / "report.json").write_text(json.dumps(data))
+    return run, spec_config(tmp_path / "bd33.toml", ALL)
+
+
+def test_report_appends_phase_slip(tmp_path, monkeypatch):
+    run, config = signoff_run(tmp_path)
+    out = tmp_path / "qcrit.rst"
+    monkeypatch.chdir(ROOT)
+    assert report.main(["--run", str(run), "--config", str(config), "--out", str(out)]) == 0
+    page = out.read_text()
+    print(page[page.index("Phase slip"):][:3000])
+    assert page.index("Brackets") < page.index("Phase slip") < page.index("Figures")
+    assert page.count("phase_slip.h20_s_f") == 1
+
+
+@pytest.mark.parametrize("spoil", ["csv", "figure"])
+def test_report_without_phase_slip_fails(tmp_path, monkeypatch, spoil):
+    run, config = signoff_run(tmp_path)
+    if spoil == "csv":
+        (run / "spec" / report.SLIP / "typ" / report.SLIP_CSV).unlink()
+    else:
+        data = json.loads((run / "report.json").read_text())
+        del data["figures"]["spec.phase_slip_h15_m_y"]
+        (run / "report.json").write_text(json.dumps(data))
+    out = tmp_path / "qcrit.rst"
+    monkeypatch.chdir(ROOT)
+    assert report.main(["--run", str(run), "--config", str(config), "--out", str(out)]) == 1
+    assert not out.exists()
+
+
+def test_slip_page_gives_both_pulses(tmp_path):
+    write_slip(tmp_path, ALL, report.PULSES)
+    out = tmp_path / "slip.rst"
+    assert report.main(["--slip", str(tmp_path), "--out", str(out)]) == 0
+    page = out.read_text()
+    print(page[:2500])
+    assert "Cell            Pulse  Least (fC)" in page
+    assert "bd33_div2h20_1  dexp   55.6-56.0   +36.7        window rise1  1      48.1" in page
+    assert page.count("Each cell's least") == 2
+
+
+def test_slip_page_with_one_pulse_fails(tmp_path):
+    write_slip(tmp_path, ALL)
+    assert report.main(["--slip", str(tmp_path), "--out", str(tmp_path / "slip.rst")]) == 1

@@ -4,7 +4,10 @@ import argparse
 import csv
 import datetime
 import json
+import math
 import sys
+import tomllib
+from dataclasses import dataclass
 from pathlib import Path
 
 from .characterise import reader
@@ -13,6 +16,9 @@ from .qcrit import search
 from .rst import commit, table
 from .qcrit.bench import HARDENED, PLAIN, PULSE_NAMES, tag
 from .qcrit.divider import compared, states_of
+from .slip import window
+from .slip.bench import COLUMNS as SLIP_COLUMNS
+from .slip.pair import CLOCK_NETS
 
 RUN = Path("build/signoff/bd33")
 LIBS = {"typ": Path("lib/bd33_typ_3p30V_25C.lib"), "slow": Path("lib/bd33_slow_3p00V_125C.lib")}
@@ -21,6 +27,19 @@ BENCHES = {cell: f"qcrit_{tag(cell)}" for cell in HARDENED}
 CSV = "qcrit_div2"
 CORNERS = ("typ", "slow")
 PULSES = PULSE_NAMES
+CONFIG = Path("signoff/bd33.toml")
+
+# The phase-slip bench runs in signoff with the study's pulse, and in make qcrit-all with both
+SLIP = "phase_slip"
+SLIP_CSV = "phase_slip.csv"
+SLIP_PULSES = ("study",)
+SLIP_NETS = (*CLOCK_NETS, "qm", "m_x", "m_y", "m_f", "s_x", "s_y", "s_f")
+SHARED_NETS = (*CLOCK_NETS, "qm", "m_x", "m_y", "s_x", "s_y")
+CLOCK_CASES = ("high", "low")
+WINDOWS = ("rise0", "rise1", "fall0", "fall1")
+# The CSV and the printed figure each round to 1e-4 fC, so a margin read back from the CSV
+# differs from signoff's figure by a few 1e-4 fC at most
+AGREE = 1e-3  # fC
 
 
 class ReportError(Exception):
@@ -221,30 +240,346 @@ def open_text(brackets: dict, name: str) -> str:
     return "\n".join(lines)
 
 
+@dataclass(frozen=True)
+class Strike:
+    """One strike time of a net, with its bracket or the charge of its one run"""
+
+    case: str  # rise0, rise1, fall0, fall1 (a window), or high, low (the CLK level)
+    level: int  # the struck net's level
+    offset: float  # ps from the window's closing instant, or from the middle of the CLK level
+    bracket: search.Bracket = None
+    charge: float = None  # fC
+    least: bool = False
+
+
+def _finite(text: str) -> float:
+    value = float(text)
+    if not math.isfinite(value):
+        raise ValueError(f"{text} is not a finite number")
+    return value
+
+
+def _flag(text: str, name: str) -> int:
+    if text not in ("0", "1"):
+        raise ValueError(f"{name} is {text!r}, not 0 or 1")
+    return int(text)
+
+
+def _strike(line: list, corner: str) -> tuple:
+    """The key and the strike of one CSV line"""
+    if len(line) != len(SLIP_COLUMNS):
+        raise ValueError(f"{len(line)} fields, not {len(SLIP_COLUMNS)}")
+    row = dict(zip(SLIP_COLUMNS, line))
+    cell, net, case = row["cell"], row["net"], row["case"]
+
+    # Check the names
+    if row["corner"] != corner:
+        raise ValueError(f"corner {row['corner']} in the run of {corner}")
+    if cell not in (PLAIN, *HARDENED):
+        raise ValueError(f"unknown cell {cell}")
+    if net not in SLIP_NETS or (cell == PLAIN and net != compared(net)):
+        raise ValueError(f"{cell} has no struck net {net}")
+    if row["compared"] != compared(net):
+        raise ValueError(f"{net} is held against {row['compared']}, not {compared(net)}")
+    if row["pulse"] not in PULSES:
+        raise ValueError(f"unknown pulse {row['pulse']}")
+    if case not in (*WINDOWS, *CLOCK_CASES) or (case in CLOCK_CASES) != (net in CLOCK_NETS):
+        raise ValueError(f"{net} is not struck in case {case}")
+
+    # Check the time and the outcome
+    level, flipped, least = (_flag(row[name], name) for name in ("level", "flipped", "least"))
+    _flag(row["clk"], "clk")
+    _finite(row["strike_ns"])
+    offset = _finite(row["offset_ps"])
+    if offset > 0 or (case in CLOCK_CASES and offset != 0):
+        raise ValueError(f"{case} is struck {offset} ps from its anchor")
+    charge = None if row["charge_fc"] == "" else _finite(row["charge_fc"])
+    bracket = None
+    if row["low_fc"] != "" or row["high_fc"] != "":
+        high = search.ABOVE if row["high_fc"] == "above" else _finite(row["high_fc"])
+        bracket = search.Bracket(_finite(row["low_fc"]), high)
+        if not 0 <= bracket.low < bracket.high:
+            raise ValueError(f"{row['low_fc']} to {row['high_fc']} fC is no bracket")
+    if (bracket is None) == (charge is None) or flipped != (bracket is not None):
+        raise ValueError("a strike time needs either a bracket that flipped or one run that held")
+    if least and bracket is None:
+        raise ValueError("the least is marked on a run that held")
+    return (corner, cell, net, row["pulse"]), Strike(case, level, offset, bracket, charge, bool(least))
+
+
+def read_slip(path: Path, corner: str) -> dict:
+    """(corner, cell, net, pulse) -> every strike time of that net, from one phase-slip CSV"""
+    try:
+        with open(path, newline="") as stream:
+            lines = list(csv.reader(stream))
+    except (OSError, UnicodeDecodeError, csv.Error) as error:
+        raise ReportError(f"cannot read {path}: {error}") from None
+    if not lines or tuple(lines[0]) != SLIP_COLUMNS:
+        raise ReportError(f"{path} does not begin with the phase-slip bench's columns")
+    if len(lines) < 2:
+        raise ReportError(f"{path} holds no strike")
+    found = {}
+    for number, line in enumerate(lines[1:], 2):
+        try:
+            key, strike = _strike(line, corner)
+        except ValueError as error:
+            raise ReportError(f"{path} line {number} is garbled: {error}") from None
+        found.setdefault(key, []).append(strike)
+    return found
+
+
+def least_strike(strikes: list, what: str) -> Strike:
+    """The strike time that set a net's least, which must be the row marked least"""
+    marked = [strike for strike in strikes if strike.least]
+    if len(marked) != 1:
+        raise ReportError(f"{what} has {len(marked)} rows marked least, not one")
+    lowest = min((strike for strike in strikes if strike.bracket),
+                 key=lambda strike: (strike.bracket.low, strike.bracket.high))
+    if lowest.bracket != marked[0].bracket:
+        raise ReportError(f"{what}: the row marked least holds {marked[0].bracket}, "
+                          f"but another strike time holds {lowest.bracket}")
+    return marked[0]
+
+
+def slip_leasts(strikes: dict, cells, pulses) -> dict:
+    """(corner, cell, net, pulse) -> the strike that set the least, for every net that each cell must have"""
+    found = {}
+    for key, group in sorted(strikes.items()):
+        corner, cell, net, pulse = key
+        if cell not in cells or pulse not in pulses:
+            raise ReportError(f"the phase-slip CSV of {corner} holds {cell} with {pulse}, which this page leaves out")
+        found[key] = least_strike(group, f"{cell} {net} at {corner} with {pulse}")
+
+    # Check that every cell has the same nets at every corner, each with every pulse
+    for corner in sorted({key[0] for key in found}):
+        for cell in cells:
+            nets = {net for _, name, net, _ in found if name == cell}
+            for net in sorted(nets | set(SHARED_NETS), key=SLIP_NETS.index):
+                for pulse in pulses:
+                    if (corner, cell, net, pulse) not in found:
+                        raise ReportError(f"the phase-slip CSV of {corner} has no least for {cell} {net} with {pulse}")
+                    if (corner, PLAIN, compared(net), pulse) not in found:
+                        raise ReportError(f"the phase-slip CSV of {corner} has no least for plain "
+                                          f"{compared(net)} to hold {cell} {net} against")
+    return found
+
+
+def read_slip_runs(folders: dict, cells, pulses) -> dict:
+    """The least of every net at every corner, from the CSV in each corner's folder"""
+    strikes = {}
+    for corner, folder in folders.items():
+        strikes |= read_slip(Path(folder) / SLIP_CSV, corner)
+    return slip_leasts(strikes, cells, pulses)
+
+
+def slip_nets(leasts: dict, corner: str, cell: str) -> list:
+    return sorted({net for c, name, net, _ in leasts if c == corner and name == cell}, key=SLIP_NETS.index)
+
+
+def cell_least(leasts: dict, corner: str, cell: str, pulses) -> tuple:
+    """(net, pulse, strike) of a cell's least over all its nets and pulses"""
+    found = [(net, pulse, leasts[(corner, cell, net, pulse)]) for net in slip_nets(leasts, corner, cell)
+             for pulse in pulses]
+    if not found:
+        raise ReportError(f"no phase-slip least of {cell} at {corner}")
+    return min(found, key=lambda entry: (entry[2].bracket.low, entry[2].bracket.high))
+
+
+def slip_margin(leasts: dict, corner: str, cell: str, net: str, pulse: str):
+    """A hardened net's lower bracket minus plain's upper bracket, or None where both are censored"""
+    return search.margin(leasts[(corner, cell, net, pulse)].bracket,
+                         leasts[(corner, PLAIN, compared(net), pulse)].bracket)
+
+
+def _case(strike: Strike) -> tuple:
+    if strike.case in CLOCK_CASES:
+        return f"CLK {strike.case}", "mid-level"
+    return f"window {strike.case}", f"{abs(strike.offset):.1f}"
+
+
+def slip_corner(leasts: dict, corner: str, cells, pulses) -> list:
+    """Lines of one corner: a table per net, then each cell's least"""
+    title = f"At {corner}"
+    lines = [title, "~" * len(title), ""]
+    shown = ["Pulse"] * (len(pulses) > 1)
+
+    # Tabulate each net
+    nets = sorted({net for cell in cells for net in slip_nets(leasts, corner, cell)}, key=SLIP_NETS.index)
+    for net in nets:
+        against = f", held against plain ``{compared(net)}``" if compared(net) != net else ""
+        rows = []
+        for cell in cells:
+            if net not in slip_nets(leasts, corner, cell):
+                continue
+            for pulse in pulses:
+                strike = leasts[(corner, cell, net, pulse)]
+                if cell == PLAIN:
+                    margin = "reference"
+                else:
+                    value = slip_margin(leasts, corner, cell, net, pulse)
+                    margin = "not compared" if value is None else f"{value:+.1f}"
+                case, before = _case(strike)
+                rows.append([cell, *[pulse] * bool(shown), _bracket(strike.bracket), margin, case,
+                             strike.level, before])
+        lines += [f"Net ``{net}``{against}.", "",
+                  table(["Cell", *shown, "Least (fC)", "Margin (fC)", "Case", "Level", "Before closing (ps)"], rows),
+                  ""]
+
+    # Give each cell's least over its nets
+    rows = []
+    for cell in cells:
+        net, pulse, strike = cell_least(leasts, corner, cell, pulses)
+        case, before = _case(strike)
+        rows.append([cell, _bracket(strike.bracket), net, *[pulse] * bool(shown), case, before])
+    lines += [f"Each cell's least over all its nets at {corner}.", "",
+              table(["Cell", "Least (fC)", "Net", *shown, "Case", "Before closing (ps)"], rows), ""]
+    return lines
+
+
+HALVED = {1: "once", 2: "twice"}.get(window.REFINEMENTS, f"{window.REFINEMENTS} times")
+SLIP_ABOUT = [
+    "The phase-slip bench keeps CLK running, drives a second divider from Q, and strikes one net of",
+    "the first divider at a time. A strike counts as a slip when the phase of either divider, read",
+    "two CLK periods later, differs from that of the unstruck run. The local clock nets ``clkb`` and",
+    "``clkp`` are struck mid-way through CLK high and CLK low. Every latch net and ``qm`` is struck",
+    "while its latch is transparent, in a window that ends at the cell's own closing instant (the",
+    "``clkp`` crossing that shuts the latch's input gate in the unstruck run) and begins one CLK to Q",
+    "delay earlier. The windows rise0 and rise1 come before the first and second rising CLK edges,",
+    "where the master closes, and fall0 and fall1 before the falling edges, where the slave closes.",
+    f"Each window is stepped at {window.STEP * 1e12:g} ps or less, and the step is then halved "
+    f"{HALVED} around the least",
+    "strike time. If you change the clock buffer, the windows move with the closing instants.",
+    "",
+    "A net's least is its lowest bracket over all strike times, in fC. Beside it you find the case",
+    "that set it, the struck net's level, and the strike time in ps before the closing instant. A",
+    "hardened net's margin is its lower bracket minus plain's upper bracket, and the split feedback's",
+    "``m_f`` and ``s_f`` are held against plain ``m_x`` and ``s_x``. Where both cells are above",
+    f"{search.CEILING:g} fC, the search's ceiling, the net is not compared.",
+    "",
+]
+
+
+def spec_rows(config: Path) -> list:
+    """Every [[spec]] row of a signoff configuration and of the files that it includes"""
+    rows, paths = [], [Path(config)]
+    while paths:
+        path = paths.pop(0)
+        try:
+            with open(path, "rb") as stream:
+                data = tomllib.load(stream)
+        except (OSError, tomllib.TOMLDecodeError) as error:
+            raise ReportError(f"cannot read {path}: {error}") from None
+        rows += data.get("spec", [])
+        included = data.get("include", [])
+        paths += [Path(name) for name in ([included] if isinstance(included, str) else included)]
+    return rows
+
+
+def slip_figures(figures: dict, rows: list, leasts: dict, cells) -> list:
+    """[cell, net, against, figure, value] of every hardened net, each checked against the CSVs"""
+    found = []
+    for cell in cells:
+        if cell == PLAIN:
+            continue
+        for net in slip_nets(leasts, CORNERS[0], cell):
+            name = f"{SLIP}.{tag(cell)}_{net}"
+            margin = search.least(slip_margin(leasts, corner, cell, net, pulse)
+                                  for corner in CORNERS for pulse in SLIP_PULSES)
+            names = [row.get("name") for row in rows if row.get("figure") == name]
+            if not names:
+                raise ReportError(f"no [[spec]] row of signoff's configuration reads {name}")
+            value = figures.get(f"spec.{names[0]}")
+            if value is None and margin is None:
+                found.append([cell, net, compared(net), name, "not compared"])
+                continue
+            if value is None:
+                raise ReportError(f"signoff's figures have no spec.{names[0]} ({name})")
+            if not isinstance(value, (int, float)) or not math.isfinite(value):
+                raise ReportError(f"signoff's figure spec.{names[0]} is {value!r}, not a number")
+            if margin is None:
+                raise ReportError(f"signoff's figure {name} is {value}, but both cells are above the ceiling in the CSVs")
+            if abs(value - margin) > AGREE:
+                raise ReportError(f"signoff's figure {name} is {value:.4f}, but the CSVs give {margin:.4f}")
+            found.append([cell, net, compared(net), name, f"{value:+.1f}"])
+    return found
+
+
+def slip_text(figures: dict, rows: list, leasts: dict, name: str = "signoff's last run",
+              cells=(PLAIN, *HARDENED)) -> str:
+    """The phase-slip section of doc/qcrit.rst"""
+    lines = ["Phase slip", "----------", "", *SLIP_ABOUT,
+             f"In signoff, the bench {SLIP} strikes with the study's pulse at each corner, and the figures",
+             f"come from {name}.", ""]
+    for corner in CORNERS:
+        lines += slip_corner(leasts, corner, cells, SLIP_PULSES)
+    lines += ["Figures", "~~~~~~~", "",
+              "Each hardened net is judged in signoff by its figure, the least margin over both corners.",
+              "The report checks that every figure agrees with the margins in the tables above.", "",
+              table(["Cell", "Net", "Against", "Figure", "Value (fC)"], slip_figures(figures, rows, leasts, cells)), ""]
+    return "\n".join(lines)
+
+
+def slip_page(leasts: dict, name: str, cells=(PLAIN, *HARDENED), pulses=PULSES) -> str:
+    """The phase-slip page of make qcrit-all, with both pulses and no figures"""
+    lines = [
+        ".. Generated by python -m blaze_divider.report --slip (make qcrit-all); do not edit.",
+        "",
+        "Phase slip with both pulses",
+        "===========================",
+        "",
+        *SLIP_ABOUT,
+        "The bench struck with the study's pulse (study) and with the double exponential (dexp), and the",
+        f"figures come from {name}. In signoff the same bench runs with the study's pulse alone, and",
+        "``doc/qcrit.rst`` gives its figures.",
+        "",
+    ]
+    for corner in CORNERS:
+        lines += slip_corner(leasts, corner, cells, pulses)
+    return "\n".join(lines)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m blaze_divider.report",
                                      description="Write doc/qcrit.rst from signoff's last run.")
     parser.add_argument("--run", default=str(RUN), help="signoff's run folder (default build/signoff/bd33)")
-    parser.add_argument("--out", default="doc/qcrit.rst")
+    parser.add_argument("--config", default=str(CONFIG), help="signoff's configuration, whose [[spec]] rows "
+                        "name the phase-slip figures (default signoff/bd33.toml)")
+    parser.add_argument("--out", help="the page (default doc/qcrit.rst, doc/qcrit_open.rst or doc/phase_slip.rst)")
     parser.add_argument("--open", help="folder of make qcrit-all; writes the open latch's page instead")
+    parser.add_argument("--slip", help="folder of make qcrit-all's phase-slip runs; writes the phase-slip page instead")
     args = parser.parse_args(argv)
     try:
         if args.open:
+            out = Path(args.out or "doc/qcrit_open.rst")
             folder = Path(args.open)
             brackets = {}
             for corner in CORNERS:
                 brackets |= read_brackets(folder / corner / f"{CSV}_open.csv")
             name = run_name(folder / CORNERS[-1] / f"{CSV}_open.csv", "the run of make qcrit-all")
-            Path(args.out).write_text(open_text(brackets, name))
-            print(f"report: wrote {args.out}")
+            out.write_text(open_text(brackets, name))
+            print(f"report: wrote {out}")
             return 0
-        figures, brackets = read_run(Path(args.run))
+        if args.slip:
+            out = Path(args.out or "doc/phase_slip.rst")
+            folder = Path(args.slip)
+            leasts = read_slip_runs({corner: folder / corner for corner in CORNERS}, (PLAIN, *HARDENED), PULSES)
+            name = run_name(folder / CORNERS[-1] / SLIP_CSV, "the run of make qcrit-all")
+            out.write_text(slip_page(leasts, name))
+            print(f"report: wrote {out}")
+            return 0
+        out = Path(args.out or "doc/qcrit.rst")
+        run = Path(args.run)
+        figures, brackets = read_run(run)
         models = read_models()
-        Path(args.out).write_text(text(figures, brackets, run_name(Path(args.run) / "report.json"), models))
+        leasts = read_slip_runs({corner: run / "spec" / SLIP / corner for corner in CORNERS},
+                                (PLAIN, *HARDENED), SLIP_PULSES)
+        name = run_name(run / "report.json")
+        page = text(figures, brackets, name, models) + "\n" + slip_text(figures, spec_rows(Path(args.config)), leasts, name)
+        out.write_text(page)
     except (ReportError, search.SearchError) as error:
         print(f"report: {error}", file=sys.stderr)
         return 1
-    print(f"report: wrote {args.out}")
+    print(f"report: wrote {out}")
     return 0
 
 

@@ -25,8 +25,8 @@ Three more targets serve the critical-charge study. None of them runs in `make t
 
 | Target | Does |
 |---|---|
-| `make report` | writes `doc/qcrit.rst` from the figures and brackets of the last `signoff run`, and simulates nothing |
-| `make qcrit-all` | runs the critical-charge bench outside signoff with the open latches' nodes too, into `build/qcrit-all/`, and writes `doc/qcrit_open.rst` |
+| `make report` | writes `doc/qcrit.rst` from the figures, brackets and phase-slip charges of the last `signoff run`, and simulates nothing |
+| `make qcrit-all` | runs the critical-charge bench outside signoff with the open latches' nodes too, and the phase-slip bench with both pulses, into `build/qcrit-all/`, and writes `doc/qcrit_open.rst` and `doc/phase_slip.rst` |
 | `make sizing` | runs the sizing sweep on the schematics and writes `doc/sizing.rst` (about 25 minutes on 6 cores) |
 
 The build writes every view under `build/`: layouts in `build/gds/`, and schematics, LEF, Liberty and Verilog in `build/views/`. The committed copies in `spice/`, `lef/`, `lib/` and `verilog/` change only through two targets. `make views` copies the schematics and LEF into the tree, and `make views-models` then copies the Liberty files and Verilog that were characterised from them. Run both after every change to the generator and commit the views with the change, because signoff's rebuilt check fails when a committed view differs from the one just built (for Liberty, when a figure differs by more than 1%).
@@ -63,7 +63,8 @@ The Liberty files are written, and read back for the Verilog delays and the repo
 ## Documents
 
 - `doc/guide.rst` is the user guide: the row, placing and routing the cells in OpenROAD-flow-scripts, the cells, the divider's behaviour, its timing and power models, the hardening steps, the critical-charge bench and how to generate a variant.
-- `doc/qcrit.rst` gives the critical charge of every storage node, plain beside hardened, with each divider's delay, energy and leakage from the Liberty files. `make report` writes it.
+- `doc/qcrit.rst` gives the critical charge of every storage node, plain beside hardened, with each divider's delay, energy and leakage from the Liberty files, and the least phase-slip charge of every struck net. `make report` writes it.
 - `doc/qcrit_open.rst` gives the critical charge of the open latch's nodes, which have no pass mark. `make qcrit-all` writes it.
+- `doc/phase_slip.rst` gives the least phase-slip charge of every struck net with both pulses. `make qcrit-all` writes it.
 - `doc/sizing.rst` gives the sizing sweep that set the hardened latch's widths. `make sizing` writes it.
 - `doc/design_review.rst` lists every finding of the plan's design review with its fix and the test or run that covers it.
