@@ -281,13 +281,13 @@ Every cell also has the supply ports VDD and VSS.
      - static master-slave divide-by-2, plain
      - CLK, Q
    * - ``bd33_div2h10_1``
-     - the same divider with all three switches of the hardening steps set and the lower-latch PMOS at 1.0 times the plain width
+     - the same divider hardened in four steps: ``split_feedback``, ``parallel_pmos`` and ``stacked_nmos`` set, and ``clock_buffer`` 2. The lower-latch PMOS (``lower_pmos_ratio``) stays at 1.0 times the plain width
      - CLK, Q
    * - ``bd33_div2h15_1``
-     - as ``bd33_div2h10_1``, lower-latch PMOS at 1.5 times
+     - as ``bd33_div2h10_1``, and in a fifth step, ``lower_pmos_ratio`` 1.5
      - CLK, Q
    * - ``bd33_div2h20_1``
-     - as ``bd33_div2h10_1``, lower-latch PMOS at 2.0 times
+     - as ``bd33_div2h10_1``, and in a fifth step, ``lower_pmos_ratio`` 2.0
      - CLK, Q
    * - ``bd33_tap_1``
      - substrate and well tie, row end
@@ -509,7 +509,7 @@ The Verilog models carry ``specify`` path delays ``(posedge CLK => (Q +: ~Q))``.
 The hardening steps
 -------------------
 
-The hardening steps come from Improving Soft Error Tolerance of Flip-Flops in a 130 nm Process, Section 5.1. Each step is a parameter of ``LatchSpec`` in ``blaze_divider.latch``, and it changes both latches of a divider alike.
+The latch hardening steps come from Improving Soft Error Tolerance of Flip-Flops in a 130 nm Process, Section 5.1. Each step is a parameter of ``LatchSpec`` in ``blaze_divider.latch``.
 
 .. list-table::
    :header-rows: 1
@@ -530,13 +530,16 @@ The hardening steps come from Improving Soft Error Tolerance of Flip-Flops in a 
    * - ``stacked_nmos``
      - False, True
      - a second NMOS in series with the feedback inverter's NMOS, with the same gate and width (Section 5.1.3)
+   * - ``clock_buffer``
+     - 1, 2
+     - the widths of the local clock buffer, the two inverters that make ``clkb`` and ``clkp``. Buffer 1 has 0.76 um devices. Buffer 2 fills each of the buffer's columns, with 1.52 um PMOS and 0.81 um NMOS devices, so it takes no more area
    * - ``parallel_pmos_width``
      - um
      - the width of the PMOS that ``parallel_pmos`` adds
 
-The plain cell has every step at its first value. The released hardened cells set all three switches and take the three ratios.
+The first four parameters change both latches of a divider alike. ``clock_buffer`` changes the clock buffer that both latches share, which the reference study does not harden. The plain cell has every step at its first value. The released hardened cells set all three switches, take buffer 2 and take the three ratios.
 
-In the layouts, the parallel PMOS is drawn as extra width of the upper inverter's PMOS, which is the same device electrically. LVS merges the two parallel devices of the schematic and compares their total width. The split feedback node joins its NMOS and PMOS drains in Metal1. The layouts come from c4m-flexcell's active-column generator on the bd33 canvas. Layouts exist for the plain and the fully hardened latches only. Any other combination is a schematic for the sizing study.
+In the layouts, the parallel PMOS is drawn as extra width of the upper inverter's PMOS, which is the same device electrically. LVS merges the two parallel devices of the schematic and compares their total width. The split feedback node joins its NMOS and PMOS drains in Metal1. The layouts come from c4m-flexcell's active-column generator on the bd33 canvas. The clock buffer's devices keep their columns at either width. Layouts exist for the plain latch and the fully hardened one, with either clock buffer. Any other combination is a schematic for the sizing study.
 
 The widths are set in ``blaze_divider.latch``. The plain latch keeps 0.76 um for every device (``BASE_WIDTHS``). The hardened latch's own devices take the sizes that the sizing sweep chose (``doc/sizing.rst``).
 
@@ -554,6 +557,8 @@ The widths are set in ``blaze_divider.latch``. The plain latch keeps 0.76 um for
      - 2, so each latch has two stacks in parallel
    * - clocked NMOS of the split feedback (``clocked_n``)
      - 0.81 um
+   * - clock buffer (``clock_buffer``)
+     - 2, with 1.52 um PMOS and 0.81 um NMOS devices in both inverters
 
 In the sweep run that started at commit 218ce43 (``make sizing``, with ``qm`` in every schematic), the released sizes gave a least gain over plain of 18.8% for h10, 24.0% for h15 and 29.2% for h20 on the schematics, against a target of 5%. With one stack and the plain latch's widths, h10 lost 0.8%.
 

@@ -479,14 +479,15 @@ def test_clock_level_with_a_low_band_is_scanned_on_its_own(lower):
     assert found.bracket.low <= 51.0 <= found.bracket.high
 
 
-def test_joined_least_bounds_both_cases():
-    # Two levels whose brackets overlap: the least lies between the lower low and the lower high
+@pytest.mark.parametrize("first", [50.0, 50.3])
+def test_clock_level_with_the_lower_bracket_is_kept(first):
     cases = [window.Case("high", 0, 1.75e-9), window.Case("low", 1, 3.25e-9)]
-    flips, _ = stub(lambda case: (lambda time: 50.0 if case.name == "high" else 50.3))
+    qcrits = {"high": first, "low": 100.3 - first}
+    flips, _ = stub(lambda case: (lambda time: qcrits[case.name]))
     found = window.least(flips, cases, scan_from=bench.SCAN_FROM)
-    print(found.bracket)
+    print(first, found.case.name, found.bracket)
+    assert found.case.name == ("high" if first == 50.0 else "low")
     assert found.bracket.low <= 50.0 <= found.bracket.high
-    assert found.case.name == "high"
 
 
 @pytest.mark.xfail(strict=True, reason="listed miss: a latch window's later time is run once at the least "

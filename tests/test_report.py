@@ -184,7 +184,7 @@ def write_slip(folder, cells=PAIR, pulses=("study",), spoil=None):
 
 
 def folders(base):
-    return {corner: base / corner for corner in report.CORNERS}
+    return {corner: [base / corner] for corner in report.CORNERS}
 
 
 def least_rows(cells=PAIR):
@@ -200,12 +200,18 @@ def expected_figures(cells=PAIR):
     """spec.ROW -> hardened lower end minus plain upper end, as signoff would record it"""
     found = least_rows(cells)
     against = {"m_f": "m_x", "s_f": "s_x"}
-    return {f"spec.phase_slip_{tag(cell)}_{net}": low - found[(PLAIN, against.get(net, net))][1]
+    return {f"spec.slip_{tag(cell)}_{net}": low - found[(PLAIN, against.get(net, net))][1]
             for (cell, net), (low, _) in found.items() if cell != PLAIN}
 
 
+def figure_name(row):
+    """The figure that a spec row such as slip_h10_m_x reads, from the bench that strikes its net"""
+    cell, net = row.removeprefix("slip_").split("_", 1)
+    return f"{report.slip_bench(net)}.{cell}_{net}"
+
+
 def spec_config(path, cells=PAIR):
-    rows = [f'[[spec]]\nname = "{name[5:]}"\nfigure = "phase_slip.{name[16:]}"\nmin = 0\n'
+    rows = [f'[[spec]]\nname = "{name[5:]}"\nfigure = "{figure_name(name[5:])}"\nmin = 0\n'
             for name in expected_figures(cells)]
     path.write_text("\n".join(rows))
     return path
@@ -379,30 +385,30 @@ def test_slip_section_renders_the_sample(tmp_path):
     ]) in page
     assert "bd33_div2_1     67.4-67.8   reference    CLK low  1      mid-level" in page
     assert "bd33_div2_1     18.7-18.9   m_x  window rise0  149.1" in page
-    assert "bd33_div2h10_1  qm    qm       phase_slip.h10_qm    +3.1" in page
+    assert "bd33_div2h10_1  qm    qm       slip_latch.h10_qm    +3.1" in page
     assert page.count("At typ") == page.count("At slow") == 1
     assert "Pulse" not in page
 
 
 def test_missing_slip_figure_fails(tmp_path):
     figures = expected_figures()
-    del figures["spec.phase_slip_h10_s_y"]
-    with pytest.raises(report.ReportError, match="no spec.phase_slip_h10_s_y"):
+    del figures["spec.slip_h10_s_y"]
+    with pytest.raises(report.ReportError, match="no spec.slip_h10_s_y"):
         slip_section(tmp_path, figures)
 
 
 @pytest.mark.parametrize("value", ["27.6", None, float("nan")])
 def test_slip_figure_that_is_no_number_fails(tmp_path, value):
-    figures = expected_figures() | {"spec.phase_slip_h10_clkb": value}
+    figures = expected_figures() | {"spec.slip_h10_clkb": value}
     if value is None:
-        del figures["spec.phase_slip_h10_clkb"]
-    with pytest.raises(report.ReportError, match="phase_slip_h10_clkb"):
+        del figures["spec.slip_h10_clkb"]
+    with pytest.raises(report.ReportError, match="slip_h10_clkb"):
         slip_section(tmp_path, figures)
 
 
 def test_slip_figure_without_its_spec_row_fails(tmp_path):
     leasts = report.read_slip_runs(folders(write_slip(tmp_path)), PAIR, ("study",))
-    with pytest.raises(report.ReportError, match="reads phase_slip.h10_clkb"):
+    with pytest.raises(report.ReportError, match="reads slip_clock.h10_clkb"):
         report.slip_text(expected_figures(), [], leasts, cells=PAIR)
 
 
@@ -410,9 +416,9 @@ def test_slip_figure_without_its_spec_row_fails(tmp_path):
                                           (-1.1 * report.AGREE, False)])
 def test_slip_figure_must_agree_with_the_csv(tmp_path, step, agrees):
     figures = expected_figures()
-    figures["spec.phase_slip_h10_s_x"] += step
+    figures["spec.slip_h10_s_x"] += step
     if agrees:
-        assert "phase_slip.h10_s_x   +11.7" in slip_section(tmp_path, figures)
+        assert "slip_latch.h10_s_x   +11.7" in slip_section(tmp_path, figures)
     else:
         with pytest.raises(report.ReportError, match="h10_s_x is 11.6[0-9]*, but the CSVs give 11.6804"):
             slip_section(tmp_path, figures)
@@ -437,14 +443,14 @@ def test_slip_figure_is_the_least_over_corners(tmp_path, lower):
                                         row[13] if row[13] == "above" else f"{float(row[13]) - 5:.4f}")
         return header, rows
     figures = expected_figures()
-    figures["spec.phase_slip_h10_m_y"] -= 5
+    figures["spec.slip_h10_m_y"] -= 5
     page = slip_section(tmp_path, figures, spoil)
     sections = dict(zip(report.CORNERS, page.split("At slow")))
     print(page)
     assert "bd33_div2h10_1  63.3-63.9   +22.6" in sections[lower]
     assert "bd33_div2h10_1  68.3-68.9   +27.6" in sections[({*report.CORNERS} - {lower}).pop()]
-    assert "bd33_div2h10_1  m_y   m_y      phase_slip.h10_m_y   +22.6" in page
-    figures["spec.phase_slip_h10_m_y"] += 5
+    assert "bd33_div2h10_1  m_y   m_y      slip_latch.h10_m_y   +22.6" in page
+    figures["spec.slip_h10_m_y"] += 5
     with pytest.raises(report.ReportError, match="h10_m_y is 27.5856, but the CSVs give 22.5856"):
         slip_section(tmp_path / "again", figures, spoil)
 
@@ -457,19 +463,21 @@ def test_censored_net_is_not_compared_without_a_figure(tmp_path):
                 row[12], row[13] = "2000.0000", "above"
         return header, rows
     figures = expected_figures()
-    clkb = figures.pop("spec.phase_slip_h10_clkb")
+    clkb = figures.pop("spec.slip_h10_clkb")
     page = slip_section(tmp_path, figures, spoil)
     print(page)
-    assert "bd33_div2h10_1  clkb  clkb     phase_slip.h10_clkb  not compared" in page
+    assert "bd33_div2h10_1  clkb  clkb     slip_clock.h10_clkb  not compared" in page
     with pytest.raises(report.ReportError, match="above the ceiling"):
-        slip_section(tmp_path / "again", figures | {"spec.phase_slip_h10_clkb": clkb}, spoil)
+        slip_section(tmp_path / "again", figures | {"spec.slip_h10_clkb": clkb}, spoil)
 
 
 def signoff_run(tmp_path):
     """A run folder with the static benches, the phase-slip bench and their figures, and a configuration"""
     (tmp_path / "run").mkdir()
     run = write_run(tmp_path / "run")
-    write_slip(run / "spec" / report.SLIP, ALL)
+    for bench in report.SLIP_BENCHES:
+        write_slip(run / "spec" / bench, ALL, spoil=lambda corner, header, rows, bench=bench:
+                   (header, [row for row in rows if report.slip_bench(row[2]) == bench]))
     data = json.loads((run / "report.json").read_text())
     data["figures"] |= expected_figures(ALL)
     (run / "report.json").write_text(json.dumps(data))
@@ -484,17 +492,17 @@ def test_report_appends_phase_slip(tmp_path, monkeypatch):
     page = out.read_text()
     print(page[page.index("Phase slip"):][:3000])
     assert page.index("Brackets") < page.index("Phase slip") < page.index("Figures")
-    assert page.count("phase_slip.h20_s_f") == 1
+    assert page.count("slip_latch.h20_s_f") == 1
 
 
 @pytest.mark.parametrize("spoil", ["csv", "figure"])
 def test_report_without_phase_slip_fails(tmp_path, monkeypatch, spoil):
     run, config = signoff_run(tmp_path)
     if spoil == "csv":
-        (run / "spec" / report.SLIP / "typ" / report.SLIP_CSV).unlink()
+        (run / "spec" / report.SLIP_BENCHES[1] / "typ" / report.SLIP_CSV).unlink()
     else:
         data = json.loads((run / "report.json").read_text())
-        del data["figures"]["spec.phase_slip_h15_m_y"]
+        del data["figures"]["spec.slip_h15_m_y"]
         (run / "report.json").write_text(json.dumps(data))
     out = tmp_path / "qcrit.rst"
     monkeypatch.chdir(ROOT)
@@ -516,3 +524,11 @@ def test_slip_page_gives_both_pulses(tmp_path):
 def test_slip_page_with_one_pulse_fails(tmp_path):
     write_slip(tmp_path, ALL)
     assert report.main(["--slip", str(tmp_path), "--out", str(tmp_path / "slip.rst")]) == 1
+
+
+def test_net_struck_by_both_benches_fails(tmp_path):
+    # The same CSV in the clock bench's folder and the latch bench's strikes every net twice
+    places = {corner: [write_slip(tmp_path / bench) / corner for bench in report.SLIP_BENCHES]
+              for corner in report.CORNERS}
+    with pytest.raises(report.ReportError, match="again at"):
+        report.read_slip_runs(places, PAIR, ("study",))

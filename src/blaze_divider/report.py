@@ -29,8 +29,9 @@ CORNERS = ("typ", "slow")
 PULSES = PULSE_NAMES
 CONFIG = Path("signoff/bd33.toml")
 
-# The phase-slip bench runs in signoff with the study's pulse, and in make qcrit-all with both
-SLIP = "phase_slip"
+# The phase-slip bench runs in signoff with the study's pulse, as one bench for the clock
+# nets and one for qm and the latch nets, and in make qcrit-all with both pulses
+SLIP_BENCHES = ("slip_clock", "slip_latch")
 SLIP_CSV = "phase_slip.csv"
 SLIP_PULSES = ("study",)
 SLIP_NETS = (*CLOCK_NETS, "qm", "m_x", "m_y", "m_f", "s_x", "s_y", "s_f")
@@ -365,11 +366,21 @@ def slip_leasts(strikes: dict, cells, pulses) -> dict:
 
 
 def read_slip_runs(folders: dict, cells, pulses) -> dict:
-    """The least of every net at every corner, from the CSV in each corner's folder"""
+    """The least of every net at every corner, from the CSV in each of a corner's folders"""
     strikes = {}
-    for corner, folder in folders.items():
-        strikes |= read_slip(Path(folder) / SLIP_CSV, corner)
+    for corner, places in folders.items():
+        for folder in places:
+            found = read_slip(Path(folder) / SLIP_CSV, corner)
+            twice = sorted(set(found) & set(strikes))
+            if twice:
+                raise ReportError(f"{folder} strikes {twice[0][1]} {twice[0][2]} again at {corner}")
+            strikes |= found
     return slip_leasts(strikes, cells, pulses)
+
+
+def slip_bench(net: str) -> str:
+    """The signoff bench that strikes a net"""
+    return SLIP_BENCHES[0] if net in CLOCK_NETS else SLIP_BENCHES[1]
 
 
 def slip_nets(leasts: dict, corner: str, cell: str) -> list:
@@ -482,7 +493,7 @@ def slip_figures(figures: dict, rows: list, leasts: dict, cells) -> list:
         if cell == PLAIN:
             continue
         for net in slip_nets(leasts, CORNERS[0], cell):
-            name = f"{SLIP}.{tag(cell)}_{net}"
+            name = f"{slip_bench(net)}.{tag(cell)}_{net}"
             margin = search.least(slip_margin(leasts, corner, cell, net, pulse)
                                   for corner in CORNERS for pulse in SLIP_PULSES)
             names = [row.get("name") for row in rows if row.get("figure") == name]
@@ -508,7 +519,8 @@ def slip_text(figures: dict, rows: list, leasts: dict, name: str = "signoff's la
               cells=(PLAIN, *HARDENED)) -> str:
     """The phase-slip section of doc/qcrit.rst"""
     lines = ["Phase slip", "----------", "", *SLIP_ABOUT,
-             f"In signoff, the bench {SLIP} strikes with the study's pulse at each corner, and the figures",
+             f"In signoff, the benches {SLIP_BENCHES[0]} (the clock nets) and {SLIP_BENCHES[1]} (qm and the latch nets)",
+             "strike with the study's pulse at each corner, and the figures",
              f"come from {name}.", ""]
     for corner in CORNERS:
         lines += slip_corner(leasts, corner, cells, SLIP_PULSES)
@@ -562,7 +574,7 @@ def main(argv=None):
         if args.slip:
             out = Path(args.out or "doc/phase_slip.rst")
             folder = Path(args.slip)
-            leasts = read_slip_runs({corner: folder / corner for corner in CORNERS}, (PLAIN, *HARDENED), PULSES)
+            leasts = read_slip_runs({corner: [folder / corner] for corner in CORNERS}, (PLAIN, *HARDENED), PULSES)
             name = run_name(folder / CORNERS[-1] / SLIP_CSV, "the run of make qcrit-all")
             out.write_text(slip_page(leasts, name))
             print(f"report: wrote {out}")
@@ -571,8 +583,8 @@ def main(argv=None):
         run = Path(args.run)
         figures, brackets = read_run(run)
         models = read_models()
-        leasts = read_slip_runs({corner: run / "spec" / SLIP / corner for corner in CORNERS},
-                                (PLAIN, *HARDENED), SLIP_PULSES)
+        leasts = read_slip_runs({corner: [run / "spec" / bench / corner for bench in SLIP_BENCHES]
+                                 for corner in CORNERS}, (PLAIN, *HARDENED), SLIP_PULSES)
         name = run_name(run / "report.json")
         page = text(figures, brackets, name, models) + "\n" + slip_text(figures, spec_rows(Path(args.config)), leasts, name)
         out.write_text(page)

@@ -110,14 +110,10 @@ def least(flips, cases: list, start: float = None, step: float = STEP, scan_from
             bracket = search.scan(run, scan_from)
             found.samples.append(Sample(case, time, bracket=bracket, flipped=not bracket.censored))
 
-            # Keep the case with the lower flip, and bound the least by both cases' ends
-            if found.bracket is None:
+            # Keep the case with the lower bracket. Where two overlap, its upper end may
+            # stand above the other's, which only narrows a margin over this net.
+            if found.bracket is None or (bracket.low, bracket.high) < (found.bracket.low, found.bracket.high):
                 found.bracket, found.case, found.time, found.step = bracket, case, time, used
-                return
-            joined = search.Bracket(min(found.bracket.low, bracket.low), min(found.bracket.high, bracket.high))
-            if bracket.high < found.bracket.high:
-                found.case, found.time, found.step = case, time, used
-            found.bracket = joined
             return
         if found.bracket is None:
             bracket = search.search(run, start=start)
