@@ -186,13 +186,13 @@ def test_missing_clk_level_fails():
         page_for(results)
 
 
-def test_page_shows_a_level_that_was_not_searched():
+def test_level_that_was_not_searched_fails():
+    # Every clock level is scanned on its own, so a level with one run means the bench went wrong
     results = results_for()
     cell = CELLS[(1, sweep.PLAIN)]
     results[(cell, "clkb", "study", "typ")] = outcome(cell, "clkb", "study", Bracket(50.0, 50.5), 50.0)
-    page = page_for(results)
-    print(page)
-    assert "typ     1       plain  clkb  low   1      >50.0  50.2" in page
+    with pytest.raises(sweep.SweepError, match="was not searched"):
+        page_for(results)
 
 
 def test_page_with_no_compared_value_picks_none():

@@ -14,7 +14,7 @@ from ..qcrit import search
 from ..qcrit import sweep as latch_sweep
 from ..qcrit.pulses import PULSES
 from ..rst import table
-from .bench import Job, cases, run_all, write_csv
+from .bench import SCAN_FROM, Job, cases, run_all, write_csv
 from .pair import CLOCK_NETS
 
 PLAIN = "plain"
@@ -193,12 +193,12 @@ def _pct(value):
 
 
 def _level(outcome, level: str) -> str:
-    """Mid-point of one CLK level's bracket in fC, or the charge that it held at where it was not searched"""
+    """Mid-point of one CLK level's bracket in fC"""
     for sample in outcome.least.samples:
         if sample.case.name != level:
             continue
         if sample.bracket is None:
-            return f">{sample.charge:.1f}"
+            raise SweepError(f"{outcome.job.cell} {outcome.job.net} with CLK {level} was not searched")
         if sample.bracket.censored:
             return f">{sample.bracket.low:.0f}"
         return f"{(sample.bracket.low + sample.bracket.high) / 2:.1f}"
@@ -277,8 +277,8 @@ def report(results, cells, gains, chosen, corners, pulses, counts, name) -> str:
 
     lines += ["Brackets", "--------", "",
               "Mid-points of each bracket in fC, by the CLK level at the strike and the struck net's own",
-              "level. A CLK level that held at the least charge of the other level was not searched, and",
-              "shows that charge after >.", ""]
+              f"level. Each level is scanned up from {SCAN_FROM:g} fC on its own, and a net that holds at",
+              f"{search.CEILING:g} fC shows >{search.CEILING:g}.", ""]
     rows = []
     for corner in corners:
         for (value, variant), cell in cells.items():

@@ -21,13 +21,14 @@ Both set themselves up, `.venv` included, and `make test` after `make` builds no
 | `make verilog` | writes the Verilog models with the delays of the typical Liberty file |
 | `make block` | places and routes `flow/prescaler45` in `build/block/` with OpenROAD-flow-scripts |
 
-Three more targets serve the critical-charge study. None of them runs in `make test`.
+Four more targets serve the critical-charge study. None of them runs in `make test`.
 
 | Target | Does |
 |---|---|
 | `make report` | writes `doc/qcrit.rst` from the figures, brackets and phase-slip charges of the last `signoff run`, and simulates nothing |
 | `make qcrit-all` | runs the critical-charge bench outside signoff with the open latches' nodes too, and the phase-slip bench with both pulses, into `build/qcrit-all/`, and writes `doc/qcrit_open.rst` and `doc/phase_slip.rst` |
-| `make sizing` | runs the sizing sweep on the schematics and writes `doc/sizing.rst` (about 25 minutes on 6 cores) |
+| `make sizing` | runs the sizing sweep on the schematics and writes `doc/sizing.rst` (about 25 minutes on 6 cores), then the clock-buffer sweep, which writes `doc/clock_buffer.rst` |
+| `make sizing-clock` | runs the clock-buffer sweep alone (about 5 minutes on 2 cores) |
 
 The build writes every view under `build/`: layouts in `build/gds/`, and schematics, LEF, Liberty and Verilog in `build/views/`. The committed copies in `spice/`, `lef/`, `lib/` and `verilog/` change only through two targets. `make views` copies the schematics and LEF into the tree, and `make views-models` then copies the Liberty files and Verilog that were characterised from them. Run both after every change to the generator and commit the views with the change, because signoff's rebuilt check fails when a committed view differs from the one just built (for Liberty, when a figure differs by more than 1%).
 
@@ -67,4 +68,5 @@ The Liberty files are written, and read back for the Verilog delays and the repo
 - `doc/qcrit_open.rst` gives the critical charge of the open latch's nodes, which have no pass mark. `make qcrit-all` writes it.
 - `doc/phase_slip.rst` gives the least phase-slip charge of every struck net with both pulses. `make qcrit-all` writes it.
 - `doc/sizing.rst` gives the sizing sweep that set the hardened latch's widths. `make sizing` writes it.
+- `doc/clock_buffer.rst` gives the clock-buffer sweep that chose the hardened dividers' clock buffer. `make sizing` and `make sizing-clock` write it.
 - `doc/design_review.rst` lists every finding of the plan's design review with its fix and the test or run that covers it.
