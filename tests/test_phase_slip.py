@@ -167,6 +167,38 @@ def test_reads_come_two_periods_after_the_strike_give_or_take_half():
         assert 1.5 * clock.PERIOD <= read - strike_time <= 2.5 * clock.PERIOD
 
 
+def test_clock_nets_are_struck_mid_way_through_stretched_phases():
+    found = bench.cases("clkb", None)
+    stretched = clock.STRETCHED
+    print([(case.name, round(case.anchor * 1e9, 3)) for case in found])
+    assert [case.anchor for case in found] == [pytest.approx(stretched.rise(0) + clock.STRETCH / 2),
+                                              pytest.approx(stretched.fall(0) + clock.STRETCH / 2)]
+    for case in found:
+        edges = [middle for middle, _ in stretched.edges(20e-9)]
+        assert min(abs(case.anchor - edge) for edge in edges) == pytest.approx(clock.STRETCH / 2)
+        assert stretched.level(case.anchor) == (1 if case.name == "high" else 0)
+    assert bench.schedule("clkp") is clock.STRETCHED and bench.schedule("m_x") is clock.REGULAR
+
+
+def test_stretched_clock_keeps_the_period_after_its_first_cycle():
+    stretched = clock.STRETCHED
+    assert stretched.fall(0) - stretched.rise(0) == pytest.approx(clock.STRETCH)
+    assert stretched.rise(1) - stretched.fall(0) == pytest.approx(clock.STRETCH)
+    for k in range(1, 5):
+        assert stretched.rise(k + 1) - stretched.rise(k) == pytest.approx(clock.PERIOD)
+        assert stretched.fall(k) - stretched.rise(k) == pytest.approx(clock.PERIOD / 2)
+    assert clock.REGULAR.rise(3) == pytest.approx(clock.FIRST_RISE + 3 * clock.PERIOD)
+
+
+@pytest.mark.parametrize("schedule", [clock.REGULAR, clock.STRETCHED])
+def test_read_is_the_quiet_instant_nearest_two_periods_on(schedule):
+    for strike_time in (1.2e-9, 3.0e-9, 4.4e-9, 7.0e-9):
+        k = schedule.read_index(strike_time)
+        others = [abs(schedule.quiet(j) - strike_time - 2 * clock.PERIOD) for j in range(k + 4)]
+        print(f"strike at {strike_time * 1e9:.2f} ns: read {k} at {schedule.quiet(k) * 1e9:.2f} ns")
+        assert others[k] == pytest.approx(min(others))
+
+
 def test_phases_of_two_dividers():
     assert [clock.phases(k) for k in range(6)] == [(0, 0), (1, 1), (0, 1), (1, 0), (0, 0), (1, 1)]
 
@@ -229,8 +261,8 @@ def test_two_censored_nets_are_not_compared():
 
 
 def test_csv_holds_every_strike_time(tmp_path):
-    results = {(PLAIN, "clkb", "study"): outcome(PLAIN, "clkb", "study", 60.0, 60.5)}
-    results[(PLAIN, "clkb", "study")].least.samples.append(
+    results = {(PLAIN, "m_x", "study"): outcome(PLAIN, "m_x", "study", 60.0, 60.5)}
+    results[(PLAIN, "m_x", "study")].least.samples.append(
         window.Sample(window.Case("low", 1, 3.25e-9), 3.25e-9, charge=60.0))
     bench.write_csv(tmp_path / "slip.csv", "typ", results)
     lines = (tmp_path / "slip.csv").read_text().splitlines()

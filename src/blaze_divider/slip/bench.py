@@ -23,7 +23,7 @@ MASTER_CASES = (("rise0", 0), ("rise1", 1))
 SLAVE_CASES = (("fall0", 1), ("fall1", 0))
 # Each level of a clock net is scanned up from this charge in fC
 SCAN_FROM = 5.0
-# The last read that any run may need
+# The last read that any run of a latch net may need
 LAST_READ = clock.read_index(clock.fall(1) + clock.PERIOD / 2) + clock.LATER_READS
 COLUMNS = ("corner", "cell", "net", "compared", "pulse", "case", "clk", "level", "strike_ns",
            "offset_ps", "charge_fc", "flipped", "low_fc", "high_fc", "least")
@@ -43,10 +43,24 @@ def struck_nets(netlist: str, cell: str, group: str = "all") -> list:
     return found
 
 
+def schedule(net: str) -> clock.Clock:
+    """The clock of a net's runs: stretched first phases for a clock net"""
+    return clock.STRETCHED if net in CLOCK_NETS else clock.REGULAR
+
+
+def last_read(net: str) -> int:
+    """The last read that any run of a net may need"""
+    if net in CLOCK_NETS:
+        return clock.STRETCHED.read_index(cases(net, None)[-1].anchor) + clock.LATER_READS
+    return LAST_READ
+
+
 def cases(net: str, reference) -> list:
     """Where and at which level a net is struck"""
     if net in CLOCK_NETS:
-        high, low = clock.rise(0) + clock.PERIOD / 4, clock.fall(0) + clock.PERIOD / 4
+        times = clock.STRETCHED
+        high = times.rise(0) + times.first_phase / 2
+        low = times.fall(0) + times.first_phase / 2
         level = 0 if net == "clkb" else 1
         return [window.Case("high", level, high), window.Case("low", 1 - level, low)]
     if net == "qm" or net.startswith("m_"):
@@ -86,9 +100,10 @@ class Outcome:
 
 def run_one(job: Job) -> Outcome:
     """Find one net's least phase-slip charge"""
+    times, last = schedule(job.net), last_read(job.net)
     with Pair(Path(job.netlist), job.header, job.cell, job.net, job.pulse, job.vdd, Path(job.folder),
-              clock.quiet(LAST_READ) + clock.PERIOD / 2) as pair:
-        reference = pair.measure_reference(LAST_READ)
+              times.quiet(last) + clock.PERIOD / 2, schedule=times) as pair:
+        reference = pair.measure_reference(last)
         found = window.least(lambda case, time, charge: pair.flips(case.level, time, charge),
                              cases(job.net, reference), start=job.start,
                              scan_from=SCAN_FROM if job.net in CLOCK_NETS else None)
@@ -136,7 +151,7 @@ def write_csv(path: Path, corner: str, results: dict):
                 bracket = sample.bracket
                 writer.writerow([
                     corner, cell, net, compared(net) if cell != PLAIN else net, pulse, sample.case.name,
-                    clock.level(sample.time), sample.case.level, f"{sample.time * 1e9:.4f}",
+                    schedule(net).level(sample.time), sample.case.level, f"{sample.time * 1e9:.4f}",
                     f"{(sample.time - sample.case.anchor) * 1e12:.1f}",
                     "" if sample.charge is None else f"{sample.charge:.4f}", int(sample.flipped),
                     "" if bracket is None else f"{bracket.low:.4f}",

@@ -1,6 +1,6 @@
 """Running clock of the phase-slip bench"""
 
-import math
+from dataclasses import dataclass
 
 PERIOD = 3e-9  # s
 FIRST_RISE = 1e-9  # s, after the state set by .ic has settled
@@ -8,44 +8,72 @@ SLEW = 50e-12  # s, 20% to 80%
 QUIET = 0.1  # of a period before each rising edge, where both dividers are read
 LATER_READS = 3
 
-
-def rise(k: int) -> float:
-    """Middle of the k-th rising CLK edge"""
-    return FIRST_RISE + k * PERIOD
-
-
-def fall(k: int) -> float:
-    """Middle of the k-th falling CLK edge"""
-    return rise(k) + PERIOD / 2
+# The first high and low phases of a clock net's runs. A strike on clkb or
+# clkp mid-way through a 1.5 ns phase at slow held clkb past the next edge,
+# which then made no toggle of its own, so the strike slipped nothing. A
+# longer phase lets every strike end before that edge.
+STRETCH = 4e-9  # s
 
 
-def quiet(k: int) -> float:
-    """Read-out instant before the k-th rising edge; quiet(0) comes before the first"""
-    return rise(k) - QUIET * PERIOD
+@dataclass(frozen=True)
+class Clock:
+    """CLK edges: a first high and low phase of stretch each (half a period where 0), then PERIOD"""
 
+    stretch: float = 0.0
 
-def read_index(strike: float) -> int:
-    """The quiet instant nearest to two periods after the strike"""
-    return max(0, round((strike + 2 * PERIOD - quiet(0)) / PERIOD))
+    @property
+    def first_phase(self) -> float:
+        return self.stretch or PERIOD / 2
 
+    def rise(self, k: int) -> float:
+        """Middle of the k-th rising CLK edge"""
+        if k == 0:
+            return FIRST_RISE
+        return FIRST_RISE + 2 * self.first_phase + (k - 1) * PERIOD
 
-def edges(end: float) -> list:
-    """(middle, slew) of every CLK edge up to end, for a PWL that starts low"""
-    found, k = [], 0
-    while rise(k) < end:
-        found.append((rise(k), SLEW))
-        if fall(k) < end:
-            found.append((fall(k), SLEW))
-        k += 1
-    return found
+    def fall(self, k: int) -> float:
+        """Middle of the k-th falling CLK edge"""
+        if k == 0:
+            return FIRST_RISE + self.first_phase
+        return self.rise(k) + PERIOD / 2
 
+    def quiet(self, k: int) -> float:
+        """Read-out instant before the k-th rising edge; quiet(0) comes before the first"""
+        return self.rise(k) - QUIET * PERIOD
 
-def level(time: float) -> int:
-    """CLK's level at a time, taken at the middle of each edge"""
-    if time < FIRST_RISE:
+    def read_index(self, strike: float) -> int:
+        """The quiet instant nearest to two periods after the strike, the earlier of two as near"""
+        target, k = strike + 2 * PERIOD, 0
+        while abs(self.quiet(k + 1) - target) < abs(self.quiet(k) - target) - 1e-15:
+            k += 1
+        return k
+
+    def edges(self, end: float) -> list:
+        """(middle, slew) of every CLK edge up to end, for a PWL that starts low"""
+        found, k = [], 0
+        while self.rise(k) < end:
+            found.append((self.rise(k), SLEW))
+            if self.fall(k) < end:
+                found.append((self.fall(k), SLEW))
+            k += 1
+        return found
+
+    def level(self, time: float) -> int:
+        """CLK's level at a time, taken at the middle of each edge"""
+        k = 0
+        while self.rise(k) <= time:
+            if time < self.fall(k):
+                return 1
+            k += 1
         return 0
-    phase = math.fmod(time - FIRST_RISE, PERIOD)
-    return 1 if phase < PERIOD / 2 else 0
+
+
+REGULAR = Clock()
+STRETCHED = Clock(STRETCH)
+
+# The regular clock's schedule, which the latch nets' runs use
+rise, fall, quiet, read_index, edges, level = (REGULAR.rise, REGULAR.fall, REGULAR.quiet, REGULAR.read_index,
+                                               REGULAR.edges, REGULAR.level)
 
 
 def phases(k: int) -> tuple:

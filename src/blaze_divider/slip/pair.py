@@ -39,7 +39,8 @@ def expected_nets(netlist: str, cell: str) -> list:
     return [f"x{name}.{net}" for name in ("dut", "next") for net in inner] + ["Q", "Q2"]
 
 
-def circuit(netlist_path: Path, header: str, cell: str, net: str, vdd: float, end: float) -> str:
+def circuit(netlist_path: Path, header: str, cell: str, net: str, vdd: float, end: float,
+            schedule: clock.Clock = clock.REGULAR) -> str:
     """The deck: both dividers, a running CLK, a strike source of each polarity on the struck net"""
     text = Path(netlist_path).read_text()
     nets = states.nets_of(text, cell)
@@ -54,7 +55,7 @@ def circuit(netlist_path: Path, header: str, cell: str, net: str, vdd: float, en
         f'.include "{Path(netlist_path).resolve()}"',
         f"vdd VDD 0 {vdd:g}",
         "vss VSS 0 0",
-        f"vclk CLK 0 pwl({clock_pwl(clock.edges(end), vdd)})",
+        f"vclk CLK 0 pwl({clock_pwl(schedule.edges(end), vdd)})",
         f"xdut CLK Q VDD VSS {cell}",
         f"xnext Q Q2 VDD VSS {cell}",
         f"cnext Q2 0 {NEXT_LOAD:g}",
@@ -77,13 +78,15 @@ class Pair:
     """Strike one net of the first divider at any time and charge, and read both phases"""
 
     def __init__(self, netlist_path: Path, header: str, cell: str, net: str, pulse: str, vdd: float,
-                 folder: Path, end: float, program: str = "ngspice", max_step: str = MAX_STEP):
+                 folder: Path, end: float, program: str = "ngspice", max_step: str = MAX_STEP,
+                 schedule: clock.Clock = clock.REGULAR):
         self.cell, self.net, self.pulse, self.vdd, self.end = cell, net, pulse, vdd, end
+        self.clock = schedule
         self.max_step = max_step
         self.nets = expected_nets(Path(netlist_path).read_text(), cell)
         prepare(Path(folder))
         path = Path(folder) / "slip.sp"
-        path.write_text(circuit(netlist_path, header, cell, net, vdd, end))
+        path.write_text(circuit(netlist_path, header, cell, net, vdd, end, schedule))
         self.session = Session(path, program)
         self.session.ask(["option klu"])
         self.runs = 0
@@ -106,7 +109,7 @@ class Pair:
                 self.retries += 1
 
     def _reads(self, indices: list) -> list:
-        return [f"meas tran r{k}_{_label(node)} find v({node}) at={clock.quiet(k) * 1e9:.6g}n"
+        return [f"meas tran r{k}_{_label(node)} find v({node}) at={self.clock.quiet(k) * 1e9:.6g}n"
                 for k in indices for node in self.nets]
 
     def _volts(self, values: dict, k: int) -> dict:
@@ -134,16 +137,16 @@ class Pair:
                 f"meas tran dq{k} trig v(CLK) val={self.vdd / 2:g} rise={k + 1} "
                 f"targ v(Q) val={self.vdd / 2:g} cross={k + 1}",
             ]
-        values = self._run(self._strike(0.0, 1, 0.0), commands, clock.quiet(last) + 1e-12)
+        values = self._run(self._strike(0.0, 1, 0.0), commands, self.clock.quiet(last) + 1e-12)
         outputs = {}
         for k in range(last + 1):
             volts = self._volts(values, k)
             reasons = self.unsettled(volts)
             if reasons:
-                raise DivideError(f"{self.cell}: with no strike, at {clock.quiet(k) * 1e9:g} ns {', '.join(reasons)}")
+                raise DivideError(f"{self.cell}: with no strike, at {self.clock.quiet(k) * 1e9:g} ns {', '.join(reasons)}")
             seen = tuple(int(volts[node] > self.vdd / 2) for node in ("Q", "Q2"))
             if seen != clock.phases(k):
-                raise DivideError(f"{self.cell}: with no strike, Q and Q2 read {seen} at {clock.quiet(k) * 1e9:g} ns, "
+                raise DivideError(f"{self.cell}: with no strike, Q and Q2 read {seen} at {self.clock.quiet(k) * 1e9:g} ns, "
                                   f"not {clock.phases(k)}; the pair does not divide")
             outputs[k] = seen
         closes = {f"{kind}{k}": number(values, f"{kind}{k}") for kind in ("rise", "fall") for k in (0, 1)}
@@ -172,10 +175,10 @@ class Pair:
         """Whether a strike at this time and charge changes either divider's phase"""
         if self.reference is None:
             raise SimulationError("the reference run has not been made")
-        first = clock.read_index(time)
+        first = self.clock.read_index(time)
         strike = self._strike(charge, level, time)
         check = f"meas tran b_struck find v(xdut.{self.net}) at={(time - BEFORE) * 1e9:.6g}n"
-        values = self._run(strike, [check, *self._reads([first])], clock.quiet(first) + 1e-12)
+        values = self._run(strike, [check, *self._reads([first])], self.clock.quiet(first) + 1e-12)
         before = number(values, "b_struck")
         if (before > self.vdd / 2) != bool(level):
             raise SetupError(f"{self.cell} {self.net}: reads {before:.3f} V before the strike at "
@@ -186,7 +189,7 @@ class Pair:
         for k in range(first, first + clock.LATER_READS + 1):
             if k not in reads:
                 reads = list(range(first, first + clock.LATER_READS + 1))
-                values = self._run(strike, self._reads(reads), clock.quiet(reads[-1]) + 1e-12)
+                values = self._run(strike, self._reads(reads), self.clock.quiet(reads[-1]) + 1e-12)
             volts = self._volts(values, k)
             reasons = self.unsettled(volts)
             if not reasons:
