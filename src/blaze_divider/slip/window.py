@@ -87,9 +87,10 @@ def least(flips, cases: list, start: float = None, step: float = STEP, scan_from
     searches where a walk from one end would search at every step down.
 
     With scan_from, the first time of every case is scanned up from that
-    charge instead, and start is not used. A strike on a clock net slips the
-    phase only up to some charge, because a longer pulse merges with the next
-    clock edge, so a hold at the least of another case proves nothing there.
+    charge instead, and start is not used. A strike on a clock net 0.75 ns
+    before the next edge slipped the phase only up to some charge, because a
+    longer pulse merged with that edge, so a hold at a higher charge, or at
+    the least of another case, proves nothing about the charges below it.
     """
     if not cases:
         raise search.SearchError("there is no case to strike")
