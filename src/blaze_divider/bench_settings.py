@@ -43,3 +43,14 @@ def resolve(args, name: str) -> int:
         print(f"{name}: no {', '.join(missing)}; run under signoff or give them", file=sys.stderr)
         return 2
     return 0
+
+
+def names(text: str, known, what: str, name: str):
+    """The names in a comma list, or None after saying which are unknown"""
+    found = [item for item in text.split(",") if item]
+    unknown = [item for item in found if item not in known]
+    if unknown or not found:
+        print(f"{name}: unknown {what} {', '.join(unknown) or '(none)'}; the {what}s are {', '.join(known)}",
+              file=sys.stderr)
+        return None
+    return found

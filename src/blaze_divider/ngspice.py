@@ -100,6 +100,11 @@ def workers(corners: int = 1) -> int:
     return max(1, len(os.sched_getaffinity(0)) // max(1, corners))
 
 
+def label(node: str) -> str:
+    """A measure name's part for a node path, such as xdut_m_x for xdut.m_x"""
+    return node.replace(".", "_").lower()
+
+
 def number(values: dict, name: str) -> float:
     """One measured value, which must be there and be a finite number"""
     if name not in values:

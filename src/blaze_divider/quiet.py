@@ -196,11 +196,8 @@ def main(argv=None):
     status = bench_settings.resolve(args, "quiet")
     if status:
         return status
-    cells = [name for name in args.cells.split(",") if name]
-    unknown = [name for name in cells if name not in CELLS]
-    if unknown or not cells:
-        print(f"quiet: unknown cell {', '.join(unknown) or '(none)'}; the cells are {', '.join(CELLS)}",
-              file=sys.stderr)
+    cells = bench_settings.names(args.cells, CELLS, "cell", "quiet")
+    if cells is None:
         return 2
 
     folder = Path(args.dir)

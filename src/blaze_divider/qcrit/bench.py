@@ -107,10 +107,8 @@ def main(argv=None):
     status = bench_settings.resolve(args, "qcrit")
     if status:
         return status
-    pulses = [name for name in args.pulses.split(",") if name]
-    unknown = [name for name in pulses if name not in PULSE_NAMES]
-    if unknown or not pulses:
-        print(f"qcrit: unknown pulse {', '.join(unknown) or '(none)'}; the pulses are {', '.join(PULSE_NAMES)}", file=sys.stderr)
+    pulses = bench_settings.names(args.pulses, PULSE_NAMES, "pulse", "qcrit")
+    if pulses is None:
         return 2
 
     netlist, folder = Path(args.netlist), Path(args.dir)

@@ -40,6 +40,29 @@ def resolution(low: float) -> float:
     return max(0.2, 0.01 * low)
 
 
+class Runs:
+    """flips() with a count of its runs, which stops a search past its limit"""
+
+    def __init__(self, flips, limit: int, what: str):
+        self.flips, self.limit, self.what, self.count = flips, limit, what, 0
+
+    def __call__(self, charge: float) -> bool:
+        if self.count >= self.limit:
+            raise SearchError(f"the {self.what} took more than {self.limit} runs")
+        self.count += 1
+        return self.flips(charge)
+
+    def climb(self, low: float, high: float, factor: float) -> Bracket:
+        """Raise high by factor up to CEILING until it flips, then halve down to the resolution"""
+        while not self(high):
+            low = high
+            if high >= CEILING:
+                return Bracket(low, ABOVE, self.count)
+            high = min(high * factor, CEILING)
+        bracket = halve(self, low, high)
+        return Bracket(bracket.low, bracket.high, self.count)
+
+
 def start_above(plain: Bracket) -> float:
     """The hardened node's first charge, just above the plain node's upper end"""
     if plain.censored:
@@ -53,14 +76,7 @@ def search(flips, start: float = None, limit: int = RUN_LIMIT) -> Bracket:
     With no start, the bracket begins at [0, FIRST_UPPER] and doubles its upper
     end up to CEILING. With a start, the first strike is at start.
     """
-    runs = 0
-
-    def run(charge):
-        nonlocal runs
-        if runs >= limit:
-            raise SearchError(f"the search took more than {limit} runs")
-        runs += 1
-        return flips(charge)
+    run = Runs(flips, limit, "search")
 
     # Control: with no strike the state must hold
     if run(0.0):
@@ -70,15 +86,7 @@ def search(flips, start: float = None, limit: int = RUN_LIMIT) -> Bracket:
     low, high = 0.0, FIRST_UPPER if start is None else min(start, CEILING)
     if high <= 0:
         raise SearchError(f"the first charge {high} fC is not above 0")
-    while not run(high):
-        low = high
-        if high >= CEILING:
-            return Bracket(low, ABOVE, runs)
-        high = min(high * 2, CEILING)
-
-    # Halve down to the resolution
-    bracket = halve(run, low, high)
-    return Bracket(bracket.low, bracket.high, runs)
+    return run.climb(low, high, 2.0)
 
 
 def scan(flips, floor: float, factor: float = 2 ** 0.5, limit: int = RUN_LIMIT) -> Bracket:
@@ -90,28 +98,12 @@ def scan(flips, floor: float, factor: float = 2 ** 0.5, limit: int = RUN_LIMIT) 
     """
     if not (floor > 0 and factor > 1):
         raise SearchError(f"a scan from {floor} fC by {factor} does not rise")
-    runs = 0
-
-    def run(charge):
-        nonlocal runs
-        if runs >= limit:
-            raise SearchError(f"the scan took more than {limit} runs")
-        runs += 1
-        return flips(charge)
+    run = Runs(flips, limit, "scan")
 
     # Control: with no strike the state must hold
     if run(0.0):
         raise NoHold("the node flipped with no strike")
-
-    # Step up to the first charge that flips
-    low, high = 0.0, floor
-    while not run(high):
-        low = high
-        if high >= CEILING:
-            return Bracket(low, ABOVE, runs)
-        high = min(high * factor, CEILING)
-    bracket = halve(run, low, high)
-    return Bracket(bracket.low, bracket.high, runs)
+    return run.climb(0.0, floor, factor)
 
 
 def halve(flips, low: float, high: float) -> Bracket:

@@ -3,7 +3,7 @@
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from ..ngspice import Session, SimulationError, number, prepare
+from ..ngspice import Session, SimulationError, label, number, prepare
 from .pulses import PULSES
 
 STRIKE = 1e-9  # s after the start of the run, with the state set by .ic
@@ -73,10 +73,6 @@ def deck(target: Target, pulse: str) -> str:
     ])
 
 
-def _label(node: str) -> str:
-    return node.replace(".", "_").lower()
-
-
 class Striker:
     """Strike one target with one pulse at any charge, in one ngspice process"""
 
@@ -95,9 +91,9 @@ class Striker:
         before, end = STRIKE - BEFORE, STRIKE + READS[reads - 1]
         measures = []
         for node in self.target.expected:
-            measures.append(f"meas tran b_{_label(node)} find v({node}) at={before * 1e9:g}n")
+            measures.append(f"meas tran b_{label(node)} find v({node}) at={before * 1e9:g}n")
             for index, read in enumerate(READS[:reads]):
-                measures.append(f"meas tran r{index}_{_label(node)} find v({node}) "
+                measures.append(f"meas tran r{index}_{label(node)} find v({node}) "
                                 f"at={(STRIKE + read) * 1e9:g}n")
         for number_of, (method, step) in enumerate(ATTEMPTS, 1):
             commands = [f"option method={method}", f"alter vcharge dc={charge:.6g}",
@@ -111,8 +107,8 @@ class Striker:
                 self.retries += 1
         read = {}
         for node in self.target.expected:
-            after = tuple(number(values, f"r{index}_{_label(node)}") for index in range(reads))
-            read[node] = (number(values, f"b_{_label(node)}"), after)
+            after = tuple(number(values, f"r{index}_{label(node)}") for index in range(reads))
+            read[node] = (number(values, f"b_{label(node)}"), after)
         return read
 
     def unsettled(self, volts: dict) -> list:

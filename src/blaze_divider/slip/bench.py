@@ -176,11 +176,8 @@ def main(argv=None):
     status = bench_settings.resolve(args, "phase_slip")
     if status:
         return status
-    pulses = [name for name in args.pulses.split(",") if name]
-    unknown = [name for name in pulses if name not in PULSE_NAMES]
-    if unknown or not pulses:
-        print(f"phase_slip: unknown pulse {', '.join(unknown) or '(none)'}; the pulses are "
-              f"{', '.join(PULSE_NAMES)}", file=sys.stderr)
+    pulses = bench_settings.names(args.pulses, PULSE_NAMES, "pulse", "phase_slip")
+    if pulses is None:
         return 2
 
     netlist, folder = Path(args.netlist), Path(args.dir)

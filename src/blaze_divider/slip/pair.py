@@ -5,7 +5,7 @@ from pathlib import Path
 
 from .. import states
 from ..characterise.spice import clock as clock_pwl
-from ..ngspice import Session, SimulationError, number, prepare
+from ..ngspice import Session, SimulationError, label, number, prepare
 from ..qcrit.pulses import PULSES
 from ..qcrit.strike import ATTEMPTS, SETTLED, SetupError, Undecided
 from . import clock
@@ -70,10 +70,6 @@ def circuit(netlist_path: Path, header: str, cell: str, net: str, vdd: float, en
     ])
 
 
-def _label(node: str) -> str:
-    return node.replace(".", "_").lower()
-
-
 class Pair:
     """Strike one net of the first divider at any time and charge, and read both phases"""
 
@@ -109,11 +105,11 @@ class Pair:
                 self.retries += 1
 
     def _reads(self, indices: list) -> list:
-        return [f"meas tran r{k}_{_label(node)} find v({node}) at={self.clock.quiet(k) * 1e9:.6g}n"
+        return [f"meas tran r{k}_{label(node)} find v({node}) at={self.clock.quiet(k) * 1e9:.6g}n"
                 for k in indices for node in self.nets]
 
     def _volts(self, values: dict, k: int) -> dict:
-        return {node: number(values, f"r{k}_{_label(node)}") for node in self.nets}
+        return {node: number(values, f"r{k}_{label(node)}") for node in self.nets}
 
     def unsettled(self, volts: dict) -> list:
         """Why one read leaves the phase open, or nothing where it is decided"""
