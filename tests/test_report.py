@@ -307,6 +307,7 @@ def put(column, value):
     put("pulse", "square"),
     put("charge_fc", "18.0"),
     put("flipped", "0"),
+    lambda row: put("high_fc", "above")(row),
     lambda row: row[:-1],
     lambda row: row + ["1"],
 ])
@@ -460,7 +461,7 @@ def test_censored_net_is_not_compared_without_a_figure(tmp_path):
     def spoil(corner, header, rows):
         for row in rows:
             if row[2] == "clkb" and row[12]:
-                row[12], row[13] = "2000.0000", "above"
+                row[11], row[12], row[13] = "0", "2000.0000", "above"
         return header, rows
     figures = expected_figures()
     clkb = figures.pop("spec.slip_h10_clkb")
@@ -532,3 +533,4 @@ def test_net_struck_by_both_benches_fails(tmp_path):
               for corner in report.CORNERS}
     with pytest.raises(report.ReportError, match="again at"):
         report.read_slip_runs(places, PAIR, ("study",))
+

@@ -301,8 +301,9 @@ def _strike(line: list, corner: str) -> tuple:
         bracket = search.Bracket(_finite(row["low_fc"]), high)
         if not 0 <= bracket.low < bracket.high:
             raise ValueError(f"{row['low_fc']} to {row['high_fc']} fC is no bracket")
-    if (bracket is None) == (charge is None) or flipped != (bracket is not None):
-        raise ValueError("a strike time needs either a bracket that flipped or one run that held")
+    if (bracket is None) == (charge is None) or flipped != (bracket is not None and not bracket.censored):
+        raise ValueError("a strike time needs either a bracket, flipped unless it is above the ceiling, "
+                         "or one run that held")
     if least and bracket is None:
         raise ValueError("the least is marked on a run that held")
     return (corner, cell, net, row["pulse"]), Strike(case, level, offset, bracket, charge, bool(least))

@@ -124,7 +124,7 @@ def least(flips, cases: list, start: float = None, step: float = STEP, scan_from
                 found.samples.append(Sample(case, time, charge=charge))
                 return
             bracket = search.halve(run, 0.0, charge)
-        found.samples.append(Sample(case, time, bracket=bracket, flipped=True))
+        found.samples.append(Sample(case, time, bracket=bracket, flipped=not bracket.censored))
         found.bracket, found.case, found.time, found.step = bracket, case, time, used
 
     # Step through every window
