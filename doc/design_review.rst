@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the library went through one design review before any design work began. Three reviewers each hunted one kind of failure (ordinary operation, limits and mode changes, and budgets) and worked concrete cases. Their findings R1 to R15 are in the first table. A second review of the plan came later, and its four cases S1 to S4 are in the second table. A third review read the plan after it changed, once the critical-charge bench and the Liberty files had landed, and its findings T1 to T4 are in the third table.
+The plan of the library went through one design review before any design work began. Three reviewers each hunted one kind of failure (ordinary operation, limits and mode changes, and budgets) and worked concrete cases. Their findings R1 to R15 are in the first table. A second review of the plan came later, and its four cases S1 to S4 are in the second table. After the first cells landed, one reviewer read the requirements, the whole plan and its changes, the phase-slip bench with a hardened local clock among them, and its findings P1 to P5 are in the third table. A third review read the plan after it changed again, once the critical-charge bench and the Liberty files had landed, and its findings T1 to T4 are in the fourth table.
 
 The last column names the test or run that covers each finding now. Where that part is not built yet, it says "planned" and names the part. ``signoff/pending`` lists every planned part with its reason.
 
@@ -96,7 +96,7 @@ Findings of the design review
 Cases of the second review
 --------------------------
 
-The four cases were found by reading the plan, with no simulation. S1 to S3 were then tried once each on the built dividers with the strike probe ``tests/cases/strike_probe.py`` (extracted netlists from ``signoff extract``, typical corner, CLK at 100 MHz, the double-exponential pulse with tr = 10 ps and tf = 50 ps, and a second divider clocked by Q). The figures below come from those probe runs of 2026-12-19 on the provisional widths. The probe has no pass mark and gates nothing. The Qcrit bench that must carry each rule does not exist yet, so every case has its own row in ``signoff/pending``.
+The four cases were found by reading the plan, with no simulation. S1 to S3 were then tried once each on the built dividers with the strike probe ``tests/cases/strike_probe.py`` (extracted netlists from ``signoff extract``, typical corner, CLK at 100 MHz, the double-exponential pulse with tr = 10 ps and tf = 50 ps, and a second divider clocked by Q). The figures in the Failing case column come from those probe runs of 2026-12-19 on the provisional widths. The probe has no pass mark and gates nothing. The phase-slip benches ``slip_clock`` and ``slip_latch`` now carry S1 to S3, and the Status column gives their figures from the signoff run of ``make test`` at 45aebf8, with the study's pulse.
 
 .. list-table::
    :header-rows: 1
@@ -110,17 +110,17 @@ The four cases were found by reading the plan, with no simulation. S1 to S3 were
    * - S1. A strike on the local clock toggles a hardened divider
      - A strike that pulls ``clkb`` low for a few hundred picoseconds opens the slave's input gate and cuts its feedback while the master holds the opposite value, so Q toggles with no CLK edge, and none of the hardening steps protects the clock buffer.
      - Critical charge (States, Pass mark), Hardening steps
-     - still open: the case holds. With CLK low, a strike on ``clkb`` changes the phase of ``bd33_div2h20_1`` at 71.9 to 72.7 fC and of ``bd33_div2_1`` at 71.1 to 71.9 fC, about the same as the hardened ``s_y`` (71.9 to 72.7 fC), so hardening did not raise it.
+     - covered. In the probe, with CLK low, a strike on ``clkb`` changed the phase of ``bd33_div2h20_1`` at 71.9 to 72.7 fC and of ``bd33_div2_1`` at 71.1 to 71.9 fC. The hardened dividers now take clock buffer 2, and ``slip_clock`` strikes ``clkb`` and ``clkp`` at both CLK levels. Plain slips at 67.2 fC at typ and 56.1 fC at slow, the hardened dividers at 95.5 fC or more and 77.1 fC or more, and the six clock rows pass at both corners.
      - The bench strikes every internal drain net, including the local clock nets ``clkb`` and ``clkp`` and the split feedback node (``m_f``, ``s_f``), at both CLK levels, with a pass row for each.
    * - S2. A strike that the latch survives sends a false clock edge to the next divider
      - A slave node struck just below its Qcrit recovers, but the pulse it puts on Q clocks the next divider in a chain, while the bench reads only the struck cell's own latches.
      - Critical charge (States, Search), Block
-     - still open: the case holds for the transparent slave. With CLK high, 100 fC on ``s_x`` or 200 fC on ``s_y`` of ``bd33_div2h20_1`` leaves its own phase but changes the next divider's. With CLK low, 71 fC on the storing ``s_y`` (just below its 71.9 fC) left both phases alone.
+     - covered. In the probe, with CLK high, 100 fC on ``s_x`` or 200 fC on ``s_y`` of ``bd33_div2h20_1`` left its own phase but changed the next divider's. ``slip_latch`` drives a second divider from Q, counts a change of either phase, and strikes the transparent slave's nets before it closes. The rows for ``s_x``, ``s_y`` and ``s_f`` pass at both corners, with a least margin of 9.9 fC (``s_x`` of h10 at slow).
      - The bench lets Q clock a following divider and counts a change of that divider's state as a flip, and the pass mark includes the nodes of the transparent slave.
    * - S3. The clock stands still during each strike
      - A strike on the transparent master shortly before CLK rises is captured by the closing edge, but the bench strikes 1 ns after the last edge and reads back with no edge in between, so the most exposed moment reads as immune.
      - Critical charge (States, and the transparent-latch nodes in ``make qcrit-all``)
-     - still open: the case holds. A strike on the transparent ``m_x`` 60 ps before the rising CLK edge crosses mid-supply changes the phase at 49.2 to 50.0 fC in ``bd33_div2h20_1`` (43.0 to 43.8 fC plain), below the same node storing with CLK high (59.4 to 60.2 fC).
+     - covered. In the probe, a strike on the transparent ``m_x`` 60 ps before the rising CLK edge crossed mid-supply changed the phase at 49.2 to 50.0 fC in ``bd33_div2h20_1`` (43.0 to 43.8 fC plain). ``slip_latch`` steps every latch net through the window before its own closing instant. ``m_x`` is the weakest net of every divider, at 18.7 fC in plain and 36.6 fC or more in the hardened dividers at typ (14.5 fC and 29.3 fC at slow), and its rows pass at both corners.
      - CLK keeps running, the strike time is swept up to each latch's closing edge, and the later phase is compared with an unstruck run, with a pass row for the worst time.
    * - S4. The TSPC divider has no stated longest clock period
      - The TSPC cell keeps its state on floating nodes that leak, so a slow or stopped clock loses the phase while Liberty, the Verilog model and every planned row show a working divider.
@@ -129,6 +129,44 @@ The four cases were found by reading the plan, with no simulation. S1 to S3 were
      - The TSPC cell gets a measured longest CLK high time and low time at the leakiest supported condition. The datasheet states them, and the Verilog model reports a longer time.
 
 Note that S1 applies to ``clkp`` as well as ``clkb``, because the built divider buffers its clock twice.
+
+Findings of the review of the changed plan
+------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 26 8 26 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - P1. The phase-slip bench as first written overran its budget 2 to 50 times
+     - Thirty nets at two levels and two corners make 120 searches per strike time, at 10 to 13 runs of 1 to 2 s each, so 20 to 52 core-minutes for one strike time against a share of 10.
+     - high
+     - The clock nets are struck at one time per level, and the latch nets only in the window before their own closing instant. Each later strike time is first run once at the least charge so far and searched only where it slips, the windows are visited ends first and then halved so that a dip is reached in few searches, all runs of one net share one ngspice process, and CI uses the study's pulse only. The share is 15 core-minutes.
+     - The run counts that CI prints. In the run of ``make test`` at 45aebf8, the two benches took 5,835 runs and 39.2 core-minutes at both corners, so the share is not met, and ``signoff/pending`` lists it.
+   * - P2. A least charge over all nets never sees the local clock
+     - Plain's weakest figure is a storage node near 35 fC and h20's near 49 fC, while both slip at about 72 fC on ``clkb``, so a least over the cell passes with the clock buffer untouched.
+     - high
+     - The pass mark is net by net for every shared net, with ``m_f`` and ``s_f`` held against plain ``m_x`` and ``s_x``. The clock buffer is a fifth parameter, ``clock_buffer``, chosen by a sweep against the ``clkb`` and ``clkp`` figures (``doc/clock_buffer.rst``), which picked buffer 2 (1.52 um PMOS, 0.81 um NMOS, no added area). While building the bench, a strike on ``clkb`` 0.75 ns before the next edge at slow was found to hold ``clkb`` past that edge and slip nothing, so each clock-net level is now struck mid-way through a 4 ns phase and scanned up from 5 fC on its own.
+     - The 27 rows ``slip_h10_clkb`` to ``slip_h20_s_f``, which pass at both corners. The fault ``weak_clock_pmos`` is caught by ``slip_h10_clkb``. The fault ``plain_clock_buffer`` is not caught, because the hardened latches load ``clkb`` more, and it stands in ``signoff/pending``.
+   * - P3. A fixed list of strike times misses a capture window of 0.1 to 0.3 ns
+     - The window moves with each cell's local clock delay and with the corner, so a grid point can land in plain's window and miss h20's, and a change of the clock buffer moves the window against the list.
+     - high
+     - Each window ends at the cell's own closing instant at that corner (the ``clkp`` crossing read from its unstruck run), is stepped at 25 ps or less over one CLK to Q delay, and is then refined twice around the least sample.
+     - ``tests/test_phase_slip.py``, with a dip between two coarse points, two cells whose windows sit half a step apart, the worst time first and last, and the lower case first and second.
+   * - P4. The split feedback's ``m_f`` and ``s_f`` store but had no Qcrit row
+     - With the master opaque, ``m_f`` holds the value through its own inverter, yet the pass mark by name had no plain node to compare with.
+     - medium
+     - Both join the static bench in their storing states and the phase-slip bench, held against plain ``m_x`` and ``s_x``.
+     - The rows ``qcrit_h10_m_f`` to ``qcrit_h20_s_f`` and ``slip_h10_m_f`` to ``slip_h20_s_f``, which pass at both corners.
+   * - P5. Two junction counts in the plan
+     - The plan's Cells section said 19 cells and 741 junctions while its Build and sign-off section still said 20 and 820.
+     - low
+     - The plan states the count once, in Cells. The project states no junction count of its own.
+     - planned: the group configurations that lay every pair of the full library, which are derived from the cell list.
 
 Findings of the third review
 ----------------------------

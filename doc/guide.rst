@@ -242,7 +242,7 @@ With antenna repair off, the router's own antenna check still runs and found no 
 The block
 ~~~~~~~~~
 
-These figures come from the flow's reports and signoff's routed check in the CI run at 0a86256.
+These figures come from the flow's reports and signoff's routed check in the CI run at 0a86256. The run of ``make test`` at 45aebf8, with the hardened dividers' wider clock buffer, gave the same figures.
 
 .. list-table::
    :header-rows: 1
@@ -419,7 +419,7 @@ Every figure is measured from state 0 with an ideal source on CLK whose edges ar
 
 The pulse width and period tables have three slews (0.02, 0.3 and 2 ns) by three loads (2, 15 and 80 fF). Each search starts from the result next to it and stops within 1 ps or 2%. Q's ``max_capacitance`` is the last load, 80 fF. The tap and fill cells appear with their area and rails only, and are marked ``dont_use`` and ``dont_touch``.
 
-The table below gives each divider's figures at 0.1 ns input slew and 6 fF load. Delay is CLK to Q rise / fall. Energy is the internal energy of one CLK period (a Q toggle and a CLK fall), without the load's own. Pulse widths and periods are at 0.02 ns slew and 2 fF. The figures come from the Liberty files committed at 0a86256, which ``make liberty-typ`` and ``make liberty-slow`` wrote from that commit's cells and characteriser.
+The table below gives each divider's figures at 0.1 ns input slew and 6 fF load. Delay is CLK to Q rise / fall. Energy is the internal energy of one CLK period (a Q toggle and a CLK fall), without the load's own. Pulse widths and periods are at 0.02 ns slew and 2 fF. The figures come from the Liberty files committed at b6e0cd9, which ``make liberty-typ`` and ``make liberty-slow`` wrote from that commit's cells and characteriser.
 
 .. list-table::
    :header-rows: 1
@@ -451,58 +451,58 @@ The table below gives each divider's figures at 0.1 ns input slew and 6 fF load.
      - 1.013
    * - ``bd33_div2h10_1``
      - typ
-     - 0.589 / 0.541
-     - 0.771
-     - 3.37
-     - 0.243
-     - 0.396
-     - 0.786
+     - 0.586 / 0.484
+     - 0.784
+     - 3.62
+     - 0.296
+     - 0.317
+     - 0.700
    * - ``bd33_div2h10_1``
      - slow
-     - 0.884 / 0.829
-     - 0.620
-     - 406
-     - 0.354
-     - 0.636
-     - 1.267
+     - 0.880 / 0.731
+     - 0.630
+     - 444
+     - 0.439
+     - 0.512
+     - 1.100
    * - ``bd33_div2h15_1``
      - typ
-     - 0.595 / 0.562
-     - 0.798
-     - 3.55
-     - 0.240
-     - 0.401
-     - 0.796
+     - 0.592 / 0.499
+     - 0.809
+     - 3.79
+     - 0.292
+     - 0.317
+     - 0.709
    * - ``bd33_div2h15_1``
      - slow
-     - 0.893 / 0.861
-     - 0.641
-     - 438
-     - 0.349
-     - 0.644
-     - 1.283
+     - 0.889 / 0.754
+     - 0.649
+     - 476
+     - 0.431
+     - 0.512
+     - 1.100
    * - ``bd33_div2h20_1``
      - typ
-     - 0.601 / 0.585
-     - 0.829
-     - 3.73
-     - 0.240
-     - 0.411
-     - 0.825
+     - 0.598 / 0.515
+     - 0.837
+     - 3.98
+     - 0.292
+     - 0.325
+     - 0.719
    * - ``bd33_div2h20_1``
      - slow
-     - 0.902 / 0.896
-     - 0.665
-     - 469
-     - 0.349
-     - 0.666
-     - 1.333
+     - 0.898 / 0.778
+     - 0.672
+     - 508
+     - 0.431
+     - 0.519
+     - 1.133
 
-At 100 MHz and typ, with 0.1 ns edges and 2 fF on Q, ``bd33_div2_1`` draws 59 uW from VDD and ``bd33_div2h20_1`` draws 84 uW. These figures come from one ngspice run of each cell in ``tests/test_liberty_figures.py``, which requires them to agree with the power built from the energies above within 3% (they agreed within 0.2% at both corners in a run of 0a86256). ``tests/test_power.py`` holds the plain cell's power with no load against C V\ :sup:`2` f from its extracted capacitance, and in the same run the simulation lay 12% above the hand figure.
+At 100 MHz and typ, with 0.1 ns edges and 2 fF on Q, ``bd33_div2_1`` draws 59 uW from VDD and ``bd33_div2h20_1`` draws 85 uW. These figures come from one ngspice run of each cell in ``tests/test_liberty_figures.py``, which requires them to agree with the power built from the energies above within 3% (they agreed within 0.2% at both corners in a run at 45aebf8). ``tests/test_power.py`` holds the plain cell's power with no load against C V\ :sup:`2` f from its extracted capacitance, and in the same run the simulation lay 12% above the hand figure.
 
 Q is driven only by the output inverter. The master latch takes its input from ``qm``, a second inverter from ``s_y``, so when CLK falls and the master's input gate opens against the master's keeper, the disturbance stays on ``qm`` and never reaches Q. The first drawn dividers fed the master from Q itself, and Q then moved up to 1.07 V off its rail at each falling CLK edge at typ (``bd33_div2_1``, 20 ps edge, 2 fF on Q).
 
-The bench ``quiet`` measures how far Q moves off its rail at a falling CLK edge, on the extracted netlists, and signoff runs it once per corner. Each divider starts with Q at 0 and CLK low and is given two CLK periods, so Q stands at 1 over the first falling edge and at 0 over the second. The move is the largest distance of Q from its rail between the start of a falling CLK edge and the start of the next rising edge. It is taken with 20 ps and 2 ns input slew (20% to 80%) and with 2 fF and 80 fF on Q, and the largest of these eight cases is the figure of the cell. The rows ``quiet_div2_1`` to ``quiet_div2h20_1`` require at most 10% of the corner's VDD, which is 0.33 V at typ and 0.30 V at slow, because Q of one divider is the clock of the next. The bench fails if Q is not settled at its rail when CLK starts to fall or when the next rising edge is due. Every case is written to ``quiet.csv`` in the bench's run folder. In the signoff run of ``make test`` at commit 0a86256, the largest move was 0.56% of VDD (18.5 mV) for ``bd33_div2_1`` and 0.51% for ``bd33_div2h20_1`` at typ, and 0.60% and 0.56% at slow. The fault ``master_from_q`` feeds the master from Q again, and the bench then reads 32.1% at typ. To run the bench outside signoff, give it the four extracted netlists in one file, for example ``python -m blaze_divider.quiet --own --corner typ --netlist cells.spice --dir build/quiet/typ``.
+The bench ``quiet`` measures how far Q moves off its rail at a falling CLK edge, on the extracted netlists, and signoff runs it once per corner. Each divider starts with Q at 0 and CLK low and is given two CLK periods, so Q stands at 1 over the first falling edge and at 0 over the second. The move is the largest distance of Q from its rail between the start of a falling CLK edge and the start of the next rising edge. It is taken with 20 ps and 2 ns input slew (20% to 80%) and with 2 fF and 80 fF on Q, and the largest of these eight cases is the figure of the cell. The rows ``quiet_div2_1`` to ``quiet_div2h20_1`` require at most 10% of the corner's VDD, which is 0.33 V at typ and 0.30 V at slow, because Q of one divider is the clock of the next. The bench fails if Q is not settled at its rail when CLK starts to fall or when the next rising edge is due. Every case is written to ``quiet.csv`` in the bench's run folder. In the signoff run of ``make test`` at commit 45aebf8, the largest move was 0.56% of VDD (18.5 mV) for ``bd33_div2_1`` and 0.81% to 0.85% for the hardened dividers at typ, and 0.60% and 0.88% to 0.92% at slow. Before the hardened dividers took clock buffer 2, they read 0.51% to 0.56% (CI run at 0a86256). The fault ``master_from_q`` feeds the master from Q again, and the bench then reads 32.1% at typ. To run the bench outside signoff, give it the four extracted netlists in one file, for example ``python -m blaze_divider.quiet --own --corner typ --netlist cells.spice --dir build/quiet/typ``.
 
 The Verilog models carry ``specify`` path delays ``(posedge CLK => (Q +: ~Q))``. They are the typical table's entries at 0.1 ns input slew and 6 fF load. For any other load or corner, time your design with the Liberty files.
 
@@ -560,7 +560,9 @@ The widths are set in ``blaze_divider.latch``. The plain latch keeps 0.76 um for
    * - clock buffer (``clock_buffer``)
      - 2, with 1.52 um PMOS and 0.81 um NMOS devices in both inverters
 
-In the sweep run that started at commit 218ce43 (``make sizing``, with ``qm`` in every schematic), the released sizes gave a least gain over plain of 18.8% for h10, 24.0% for h15 and 29.2% for h20 on the schematics, against a target of 5%. With one stack and the plain latch's widths, h10 lost 0.8%.
+In the sweep run that started at commit 218ce43 (``make sizing``, with ``qm`` in every schematic), the released sizes gave a least gain over plain of 18.8% for h10, 24.0% for h15 and 29.2% for h20 on the schematics, against a target of 5%. With one stack and the plain latch's widths, h10 lost 0.8%. That sweep ran every variant with clock buffer 1.
+
+The clock buffer was chosen afterwards by a second sweep (``doc/clock_buffer.rst``), which strikes ``clkb`` and ``clkp`` of plain and of the three released latches with each buffer on the phase-slip bench, on the schematics, at both corners and with both pulses. In its run that started at commit e6a0868, buffer 1 gave h10 a least gain of only 1.3% over plain, and buffer 2 gave 44.6% for h10, 57.5% for h15 and 69.1% for h20. Buffer 2 is the first to reach the 5% target, and it costs no area.
 
 The stacked NMOS puts a third device in series in the path that restores x to 0. With one stack, ``s_x`` of ``bd33_div2h10_1`` came out 1 to 5 fC below the plain node after extraction in the bench runs of 2026-12-20 made before the second stack was drawn, both at 0.76 um and at 0.81 um, even though the schematic sweep showed a gain at 0.81 um. The second stack restores that path, and every compared node now beats the plain one at both corners. The second stack sits on the far side of the latch's VSS column and shares its diffusion, and its feedback node joins the first in Metal1 between the poly rows. The schematic states the same two stacks, so LVS compares like with like.
 
@@ -591,7 +593,7 @@ Each search first runs with no strike. The state must be there before the strike
 
 The margin of a hardened node is its lower bracket minus the plain node's upper bracket, and signoff's spec rows ``qcrit_h10_m_x`` to ``qcrit_h20_s_f`` require the least margin over states and pulses to be above 0 at both corners. ``m_f`` and ``s_f`` are held against plain ``m_x`` and ``s_x``. A hardened node that does not flip at 2,000 fC beats every finite plain node. Where both nodes hold at 2,000 fC, the margin is not printed, so the row stays open and never passes.
 
-In the sign-off run of 2026-12-20 at 05:28 UTC (``make test`` at commit 050e75e), every one of the 18 rows passed at both corners. The least margin was 6.9 fC, on ``s_x`` of ``bd33_div2h10_1`` at the slow corner. The weakest node of every divider is ``s_x`` while it stores 1, struck with the double exponential.
+In the signoff run of ``make test`` at commit 45aebf8, every one of the 18 rows passed at both corners. The least margin was 7.1 fC, on ``s_x`` of ``bd33_div2h10_1`` at the slow corner. The weakest node of every divider is ``s_x`` while it stores 1, struck with the double exponential.
 
 .. list-table::
    :header-rows: 1
@@ -601,21 +603,87 @@ In the sign-off run of 2026-12-20 at 05:28 UTC (``make test`` at commit 050e75e)
      - Weakest node at typ (fC)
      - Weakest node at slow (fC)
    * - ``bd33_div2_1``
-     - 33.6
-     - 27.9
+     - 35.4
+     - 29.7
    * - ``bd33_div2h10_1``
-     - 42.4
-     - 35.1
+     - 44.3
+     - 37.0
    * - ``bd33_div2h15_1``
-     - 51.2
-     - 42.4
+     - 53.9
+     - 45.0
    * - ``bd33_div2h20_1``
-     - 59.7
-     - 49.3
+     - 62.8
+     - 52.3
 
-The figures are lower brackets. ``doc/qcrit.rst`` lists every bracket, plain beside hardened, with each cell's area. ``make report`` writes it from the last signoff run and simulates nothing, so run it after ``make test``. ``make qcrit-all`` runs the same bench outside signoff with the open latch's nodes too, which have no pass mark, and writes them to ``doc/qcrit_open.rst``. ``make sizing`` reruns the sizing sweep on the schematics and writes ``doc/sizing.rst``.
+The figures are lower brackets. ``doc/qcrit.rst`` lists every bracket, plain beside hardened, with each cell's area. ``make report`` writes it from the last signoff run and simulates nothing, so run it after ``make test``. ``make qcrit-all`` runs the same bench outside signoff with the open latch's nodes too, which have no pass mark, and writes them to ``doc/qcrit_open.rst``. It also runs the phase-slip bench below with both pulses and writes ``doc/phase_slip.rst``. ``make sizing`` reruns the sizing sweep on the schematics and writes ``doc/sizing.rst`` and ``doc/clock_buffer.rst``.
 
-The bench does not cover every way to lose the divider's phase. A strike on the local clock nets, a strike on an open latch that reaches the next divider as a false edge, and a strike shortly before the clock edge are the subject of the planned phase-slip bench (see the design review, cases S1 to S3). Until that bench has run, a margin here holds only for a strike while CLK stands still.
+This bench strikes while CLK stands still. The strikes that reach the divider's phase while CLK runs are the phase-slip bench's, in the next section.
+
+Phase slip
+----------
+
+A strike can also cost you the divider's phase while CLK runs, in three ways that the critical-charge bench does not see. A strike on the local clock nets toggles the divider with no CLK edge, a strike on an open latch that the divider survives can still put a false edge on Q for the next divider, and a strike on the master shortly before it closes is captured by the edge. The benches ``slip_clock`` (``clkb`` and ``clkp``) and ``slip_latch`` (``qm`` and the latch nets) measure these on the extracted netlists with the study's pulse, and signoff runs each once per corner.
+
+Each run drives CLK with 50 ps edges (20% to 80%) and a 3 ns period, and the struck divider's Q clocks a second divider of the same cell, which drives 2 fF. Both dividers start from Q = 0 with CLK low, set with ``.ic``, and their first rising CLK edge comes at 1 ns. The run is read 0.3 ns before the rising CLK edge nearest to two periods after the strike. A read decides the run only when every latch net and ``qm`` of both dividers, Q and the second divider's output are within 10% of VDD of a rail and each latch's x and y stand at opposite rails. Otherwise the run goes on for three more periods and is read before each rising edge, and a run that no read decides fails the bench. The run counts as a slip when Q or the second divider's output differs from the unstruck run at that read. The unstruck pair must divide at every read, or the bench fails.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 50 30
+
+   * - Nets
+     - Strike times
+     - Levels of the struck net
+   * - ``clkb``, ``clkp``
+     - mid-way through the first CLK high phase and the first CLK low phase, each stretched to 4 ns for these runs
+     - both CLK levels
+   * - ``qm``, ``m_x``, ``m_y``, ``m_f``
+     - the window before the master closes at the first and at the second rising CLK edge
+     - Q = 0 and Q = 1 before the edge
+   * - ``s_x``, ``s_y``, ``s_f``
+     - the window before the slave closes at the first and at the second falling CLK edge
+     - Q = 1 and Q = 0 while CLK is high
+
+A latch closes when ``clkp`` crosses mid-supply after the CLK edge, and each window runs from that closing instant back by one CLK to Q delay (the greater of Q's rise and fall delays). Both are read from the unstruck run of the same cell at the same corner, so the window follows each cell's own clock buffer. The window is stepped at 25 ps or less, and the step is then halved twice around the least strike time. The first strike time of a net is searched as in the critical-charge bench, and each later time is first run once at the lower end of the least bracket so far, with a search only where that run slips. All runs of one net share one ngspice process.
+
+Each level of a clock net is scanned on its own, up from 5 fC in steps of the square root of two, and the scan's bracket is then halved to the same resolution. The clock nets' phases are stretched because, at slow with the 3 ns period, a strike on ``clkb`` mid-way through CLK low (0.75 ns before the next edge) held ``clkb`` past that edge, so the edge made no toggle of its own and the strike slipped nothing. In a probe of the plain cell at slow with 3 ns periods, such a strike slipped at no charge from 30 fC to 200 fC. With 4 ns phases it slips from 56.1 fC.
+
+The rows ``slip_h10_clkb`` to ``slip_h20_s_f`` hold each hardened net against the plain net of the same name, at both corners. The hardened net's least lower bracket over its strike times must exceed the plain net's least upper bracket. ``m_f`` and ``s_f`` are held against plain ``m_x`` and ``s_x``, the nodes that the plain tri-state drives. A hardened net that does not slip at 2,000 fC beats every finite plain net, and where both hold at 2,000 fC the figure is not printed and the row stays open.
+
+In the signoff run of ``make test`` at commit 45aebf8, all 27 rows passed at both corners. The least margin was 2.3 fC, on ``qm`` of ``bd33_div2h10_1`` at slow. ``qm`` is the same inverter in every divider, and its margins are the smallest (2.3 fC to 5.4 fC). The weakest net of every divider is ``m_x``, struck 130 ps to 225 ps before the master closes. In plain at typ, that is 18.7 fC, half of the 37.9 fC that ``m_x`` needs while it stores.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 39 39
+
+   * - Cell
+     - Least phase-slip charge at typ (fC)
+     - Least phase-slip charge at slow (fC)
+   * - ``bd33_div2_1``
+     - 18.7 (``m_x``, 149 ps before the first rising edge closes the master)
+     - 14.5 (``m_x``, 223 ps before the first)
+   * - ``bd33_div2h10_1``
+     - 36.6 (``m_x``, 192 ps before the second)
+     - 29.8 (``m_x``, 171 ps before the first)
+   * - ``bd33_div2h15_1``
+     - 37.1 (``m_x``, 134 ps before the first)
+     - 29.3 (``m_x``, 173 ps before the first)
+   * - ``bd33_div2h20_1``
+     - 37.4 (``m_x``, 135 ps before the first)
+     - 29.7 (``m_x``, 175 ps before the first)
+
+The figures are lower brackets, with the study's pulse. On the clock nets, plain slips at 67.2 fC (``clkb`` and ``clkp``) at typ and 56.1 fC (``clkb``) at slow, and the hardened dividers' least is 95.5 fC or more at typ and 77.1 fC or more at slow. ``doc/qcrit.rst`` gives every net's least, with the case and strike time that set it, and ``make report`` writes it from the last signoff run. Each bench writes every strike time, with its bracket or its one run, to ``phase_slip.csv`` in its run folder.
+
+Both benches took 5,835 ngspice runs and 39.2 core-minutes in that run, by their own count of the ngspice processes' CPU time, against the 15 core-minutes that the plan gives them. ``signoff/pending`` lists the overrun.
+
+Note these limits of the bench:
+
+- A later strike time of a latch net is run once at the least charge so far. A time at which the phase slips only over a band of charge that lies wholly below that charge would not be found. ``tests/test_phase_slip.py`` keeps this case as an expected failure.
+- A window ends at the closing instant. At both corners, the least of ``s_y`` in every divider and of ``s_f`` in every hardened one sits at that end, and so does that of ``m_f`` in h15 and h20 at slow, so a strike just after it may need less charge. Neither this bench nor the critical-charge bench, whose CLK stands still, strikes there.
+- The clock nets are struck at one time per CLK level, mid-way through a 4 ns phase.
+
+The fault ``weak_clock_pmos`` leaves the plain 0.76 um PMOS in the hardened ``clkb`` inverter, and ``slip_h10_clkb`` then fails by 2.2 fC at typ and 3.1 fC at slow. The fault ``plain_clock_buffer`` gives the hardened dividers all of clock buffer 1, and it is not caught: ``slip_h15_clkb`` keeps 7.3 fC at typ and 5.9 fC at slow, because the hardened latches load ``clkb`` more. It stands in ``signoff/pending`` as a listed miss.
+
+To run the benches outside signoff, give them the four extracted netlists in one file, for example ``python -m blaze_divider.slip.bench --own --corner typ --netlist cells.spice --dir build/slip/typ``. ``--nets clock`` or ``--nets latch`` strikes one group, ``--cell`` strikes plain and one hardened divider, and ``--pulses study,dexp`` adds the double exponential.
 
 Generating a variant
 --------------------
@@ -633,4 +701,4 @@ The generator stops with a message and writes nothing on bad input. This happens
 What is not built yet
 ---------------------
 
-The library is not finished. The inverter, buffer and tie cells, the TSPC divider, the 2/3 prescaler stages with their critical-charge bench, the phase-slip and ratio benches, the step study, the prescaler part of the routed block and the datasheet are still to come. ``signoff/pending`` lists every open item with its reason, and the last line of ``signoff run signoff/bd33.toml`` tells you whether the library is signed off (SIGNOFF PASS) or still open (SIGNOFF OPEN).
+The library is not finished. The inverter, buffer and tie cells, the TSPC divider, the 2/3 prescaler stages with their critical-charge bench, the ratio bench, the step study, the prescaler part of the routed block and the datasheet are still to come. ``signoff/pending`` lists every open item with its reason, and the last line of ``signoff run signoff/bd33.toml`` tells you whether the library is signed off (SIGNOFF PASS) or still open (SIGNOFF OPEN).
