@@ -4,6 +4,7 @@ import os
 import re
 import shutil
 import subprocess
+from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 # Lines of ngspice's output that void a run
@@ -93,6 +94,21 @@ class Session:
 
     def __exit__(self, *exception):
         self.close()
+
+
+def fan_out(function, jobs: list, size: int):
+    """Each job's result in order, from a pool of size processes or from this one where size is 1.
+
+    A failed job stops the lot, and the jobs not yet started are cancelled.
+    """
+    if size <= 1:
+        yield from map(function, jobs)
+        return
+    pool = ProcessPoolExecutor(max_workers=size)
+    try:
+        yield from pool.map(function, jobs)
+    finally:
+        pool.shutdown(cancel_futures=True)
 
 
 def workers(corners: int = 1) -> int:

@@ -4,7 +4,6 @@ import argparse
 import csv
 import sys
 import time
-from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -12,7 +11,7 @@ import numpy as np
 
 from . import bench_settings
 from .characterise.spice import Cell, Corner, Transients, Waves, ramp
-from .ngspice import SimulationError, workers
+from .ngspice import SimulationError, fan_out, workers
 
 CELLS = ("bd33_div2_1", "bd33_div2h10_1", "bd33_div2h15_1", "bd33_div2h20_1")
 SLEWS = (20e-12, 2e-9)
@@ -156,19 +155,10 @@ def run_cell(job: tuple) -> tuple:
 def run_all(jobs: list, size: int, report=None) -> dict:
     """cell -> (cases, runs); any failed run stops the lot"""
     results = {}
-    if size <= 1:
-        done = map(run_cell, jobs)
-    else:
-        pool = ProcessPoolExecutor(max_workers=size)
-        done = pool.map(run_cell, jobs)
-    try:
-        for name, cases, count in done:
-            results[name] = (cases, count)
-            if report:
-                report(name, cases, count)
-    finally:
-        if size > 1:
-            pool.shutdown(cancel_futures=True)
+    for name, cases, count in fan_out(run_cell, jobs, size):
+        results[name] = (cases, count)
+        if report:
+            report(name, cases, count)
     return results
 
 

@@ -1,9 +1,9 @@
 """Searches fanned out over a process pool"""
 
-from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
+from ..ngspice import fan_out
 from . import divider, search, strike
 
 
@@ -38,16 +38,8 @@ def run_one(job: Job):
 def run_all(jobs: list, size: int, report=None) -> dict:
     """Run every job; any failed search stops the lot"""
     results = {}
-    if size == 1:
-        for job in jobs:
-            done, bracket = run_one(job)
-            results[done.key] = bracket
-            if report:
-                report(done, bracket)
-        return results
-    with ProcessPoolExecutor(max_workers=size) as pool:
-        for done, bracket in pool.map(run_one, jobs):
-            results[done.key] = bracket
-            if report:
-                report(done, bracket)
+    for done, bracket in fan_out(run_one, jobs, size):
+        results[done.key] = bracket
+        if report:
+            report(done, bracket)
     return results

@@ -51,6 +51,39 @@ class Target:
         return self.expected[self.struck]
 
 
+def transient(session, setup: list, stop: float, measures: list, first_step: str = MAX_STEP) -> tuple:
+    """(values, retries) of one transient to stop s after the setup commands.
+
+    A run that stops with a time step too small is tried again with the next
+    integration rule and step of ATTEMPTS; the last failure fails the run.
+    """
+    retries = 0
+    for attempt, (method, step) in enumerate(ATTEMPTS, 1):
+        step = first_step if attempt == 1 else step
+        try:
+            return session.ask([*setup, f"option method={method}", f"tran {step} {stop * 1e9:.6g}n",
+                                *measures]), retries
+        except SimulationError as error:
+            if "Timestep too small" not in str(error) or attempt == len(ATTEMPTS):
+                raise
+            retries += 1
+
+
+def unsettled(volts: dict, vdd: float, pairs) -> list:
+    """Why one read leaves the state open, or nothing where it is decided.
+
+    Every net must stand within SETTLED of VDD of a rail, and the x and y of
+    each latch in pairs at opposite rails.
+    """
+    half = vdd / 2
+    reasons = [f"{node} reads {value:.3f} V" for node, value in volts.items()
+               if min(abs(value), abs(value - vdd)) > SETTLED * vdd]
+    for x, y in pairs:
+        if (volts[x] > half) == (volts[y] > half):
+            reasons.append(f"{x} and {y} both read {volts[x]:.3f} and {volts[y]:.3f} V")
+    return reasons
+
+
 def deck(target: Target, pulse: str) -> str:
     """The deck: circuit, unit pulse, strike source and initial conditions"""
     shape = PULSES[pulse].pwl(STRIKE)
@@ -95,16 +128,8 @@ class Striker:
             for index, read in enumerate(READS[:reads]):
                 measures.append(f"meas tran r{index}_{label(node)} find v({node}) "
                                 f"at={(STRIKE + read) * 1e9:g}n")
-        for number_of, (method, step) in enumerate(ATTEMPTS, 1):
-            commands = [f"option method={method}", f"alter vcharge dc={charge:.6g}",
-                        f"tran {step} {end * 1e9:g}n", *measures]
-            try:
-                values = self.session.ask(commands)
-                break
-            except SimulationError as error:
-                if "Timestep too small" not in str(error) or number_of == len(ATTEMPTS):
-                    raise
-                self.retries += 1
+        values, retries = transient(self.session, [f"alter vcharge dc={charge:.6g}"], end, measures)
+        self.retries += retries
         read = {}
         for node in self.target.expected:
             after = tuple(number(values, f"r{index}_{label(node)}") for index in range(reads))
@@ -113,15 +138,7 @@ class Striker:
 
     def unsettled(self, volts: dict) -> list:
         """Why one read-out leaves the state open, or nothing where it is decided"""
-        vdd, half = self.target.vdd, self.target.vdd / 2
-        reasons = []
-        for node, value in volts.items():
-            if min(abs(value), abs(value - vdd)) > SETTLED * vdd:
-                reasons.append(f"{node} reads {value:.3f} V")
-        for x, y in self.target.pairs:
-            if (volts[x] > half) == (volts[y] > half):
-                reasons.append(f"{x} and {y} both read {volts[x]:.3f} and {volts[y]:.3f} V")
-        return reasons
+        return unsettled(volts, self.target.vdd, self.target.pairs)
 
     def flips(self, charge: float) -> bool:
         """Whether this charge leaves any expected net in the other state"""

@@ -4,12 +4,11 @@ import argparse
 import csv
 import resource
 import sys
-from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
 from .. import bench_settings, states
-from ..ngspice import SimulationError, workers
+from ..ngspice import SimulationError, fan_out, workers
 from ..qcrit import search
 from ..qcrit.bench import HARDENED, PLAIN, tag
 from ..qcrit.divider import compared
@@ -113,19 +112,10 @@ def run_one(job: Job) -> Outcome:
 def run_all(jobs: list, size: int, report=None) -> dict:
     """Run every job; any failure stops the lot"""
     results = {}
-    if size == 1:
-        outcomes = map(run_one, jobs)
-    else:
-        pool = ProcessPoolExecutor(max_workers=size)
-        outcomes = pool.map(run_one, jobs)
-    try:
-        for outcome in outcomes:
-            results[outcome.job.key] = outcome
-            if report:
-                report(outcome)
-    finally:
-        if size != 1:
-            pool.shutdown(cancel_futures=True)
+    for outcome in fan_out(run_one, jobs, size):
+        results[outcome.job.key] = outcome
+        if report:
+            report(outcome)
     return results
 
 

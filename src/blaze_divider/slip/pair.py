@@ -7,7 +7,7 @@ from .. import states
 from ..characterise.spice import clock as clock_pwl
 from ..ngspice import Session, SimulationError, label, number, prepare
 from ..qcrit.pulses import PULSES
-from ..qcrit.strike import ATTEMPTS, SETTLED, SetupError, Undecided
+from ..qcrit.strike import SetupError, Undecided, transient, unsettled
 from . import clock
 
 NEXT_LOAD = 2e-15  # F on the second divider's Q
@@ -80,6 +80,7 @@ class Pair:
         self.clock = schedule
         self.max_step = max_step
         self.nets = expected_nets(Path(netlist_path).read_text(), cell)
+        self.pairs = [(f"x{name}.{latch}_x", f"x{name}.{latch}_y") for name in ("dut", "next") for latch in ("m", "s")]
         prepare(Path(folder))
         path = Path(folder) / "slip.sp"
         path.write_text(circuit(netlist_path, header, cell, net, vdd, end, schedule))
@@ -94,15 +95,9 @@ class Pair:
         self.runs += 1
         if stop > self.end:
             raise SimulationError(f"{self.cell} {self.net}: a run to {stop * 1e9:g} ns is past the clock's end")
-        for attempt, (method, step) in enumerate(ATTEMPTS, 1):
-            step = self.max_step if attempt == 1 else step
-            try:
-                return self.session.ask([*strike, f"option method={method}",
-                                         f"tran {step} {stop * 1e9:.6g}n", *commands])
-            except SimulationError as error:
-                if "Timestep too small" not in str(error) or attempt == len(ATTEMPTS):
-                    raise
-                self.retries += 1
+        values, retries = transient(self.session, strike, stop, commands, self.max_step)
+        self.retries += retries
+        return values
 
     def _reads(self, indices: list) -> list:
         return [f"meas tran r{k}_{label(node)} find v({node}) at={self.clock.quiet(k) * 1e9:.6g}n"
@@ -113,15 +108,7 @@ class Pair:
 
     def unsettled(self, volts: dict) -> list:
         """Why one read leaves the phase open, or nothing where it is decided"""
-        vdd, half = self.vdd, self.vdd / 2
-        reasons = [f"{node} reads {value:.3f} V" for node, value in volts.items()
-                   if min(abs(value), abs(value - vdd)) > SETTLED * vdd]
-        for name in ("dut", "next"):
-            for latch in ("m", "s"):
-                x, y = f"x{name}.{latch}_x", f"x{name}.{latch}_y"
-                if x in volts and y in volts and (volts[x] > half) == (volts[y] > half):
-                    reasons.append(f"{x} and {y} both read {volts[x]:.3f} and {volts[y]:.3f} V")
-        return reasons
+        return unsettled(volts, self.vdd, self.pairs)
 
     def measure_reference(self, last: int) -> Reference:
         """Run with no strike; find the closing instants and CLK to Q, and check that both divide"""
