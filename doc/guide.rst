@@ -532,7 +532,7 @@ The latch hardening steps come from Improving Soft Error Tolerance of Flip-Flops
      - a second NMOS in series with the feedback inverter's NMOS, with the same gate and width (Section 5.1.3)
    * - ``clock_buffer``
      - 1, 2
-     - the widths of the local clock buffer, the two inverters that make ``clkb`` and ``clkp``. Buffer 1 has 0.76 um devices. Buffer 2 fills each of the buffer's columns, with 1.52 um PMOS and 0.81 um NMOS devices, so it takes no more area
+     - the widths of the local clock buffer, the two inverters that make ``clkb`` and ``clkp``. Buffer 1 has 0.76 um devices. Buffer 2 widens the same devices in the same columns, to 1.52 um PMOS and 0.81 um NMOS, so it takes no more area
    * - ``parallel_pmos_width``
      - um
      - the width of the PMOS that ``parallel_pmos`` adds

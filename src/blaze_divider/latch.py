@@ -25,7 +25,7 @@ STACK_FINGERS = (1, 2)
 RATIOS = (1.0, 1.5, 2.0)
 
 # Widths in um of the local clock buffer's NMOS and PMOS. Buffer 1 is the plain
-# cell's. Buffer 2 fills each column as far as the row lets, so it costs no
+# cell's. Buffer 2 widens the same devices in the same columns, so it costs no
 # area: the PMOS takes twice the plain width and the NMOS its column's 0.81 um.
 CLOCK_BUFFERS = {1: {"n": 0.76, "p": 0.76}, 2: {"n": 0.81, "p": 1.52}}
 # The sizing sweep picks the hardened cells' buffer against the clkb and clkp rows
