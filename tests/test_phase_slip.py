@@ -290,14 +290,21 @@ def test_bench_refuses_missing_settings(args, message, capsys, monkeypatch):
 class StubSession:
     """Answers the pair's measures from a function of node, time and the strike's charge"""
 
-    def __init__(self, volts):
+    def __init__(self, volts, folder):
         self.volts = volts
+        self.folder = folder
         self.charge = 0.0
+        self.start = 0.0
         self.stops = []
 
     def ask(self, commands):
         values, stop = {}, None
         for command in commands:
+            # Take a restarted deck's start from its title
+            if command.startswith("source "):
+                title = (self.folder / command.split()[1]).read_text().splitlines()[0]
+                match = re.search(r"at (\S+) ns$", title)
+                self.start = float(match[1]) * 1e-9 if match else 0.0
             # Take the charge from whichever polarity carries it
             if command.startswith("alter vcharge_n"):
                 self.charge = float(command.split("dc=")[1])
@@ -308,7 +315,7 @@ class StubSession:
                 self.stops.append(stop)
             match = re.match(r"meas tran (\S+) find v\((\S+)\) at=(\S+)n", command)
             if match:
-                values[match[1]] = str(self.volts(match[2], float(match[3]) * 1e-9, self.charge))
+                values[match[1]] = str(self.volts(match[2], float(match[3]) * 1e-9 + self.start, self.charge))
             match = re.match(r"meas tran (rise|fall|dq)(\d)", command)
             if match:
                 values[f"{match[1]}{match[2]}"] = {"rise": "1.2e-9", "fall": "2.7e-9", "dq": "5e-10"}[match[1]]
@@ -328,17 +335,26 @@ def dividing(node, time, charge, flip_at=None):
     level = {"Q": q, "Q2": q2}.get(name)
     if level is None:
         own = q if node.startswith("xdut") else q2
-        level = states.levels(own, 0)[name]
+        level = states.levels(own, 0).get(name, 0)
     return 3.3 * level
 
 
-def stub_pair(monkeypatch, tmp_path, volts):
-    session = StubSession(volts)
+def stub_pair(monkeypatch, tmp_path, volts, from_power_up=False):
+    session = StubSession(volts, tmp_path)
     monkeypatch.setattr(pair, "prepare", lambda folder: folder.mkdir(parents=True, exist_ok=True))
     monkeypatch.setattr(pair, "Session", lambda path, program: session)
     netlist = ROOT / "spice" / "bd33_div2_1.spice"
-    made = pair.Pair(netlist, "* header", "bd33_div2_1", "m_x", "study", 3.3, tmp_path, 30e-9)
+    made = pair.Pair(netlist, "* header", "bd33_div2_1", "m_x", "study", 3.3, tmp_path, 30e-9,
+                     from_power_up=from_power_up)
     return made, session
+
+
+def ready(made, level=0):
+    """The reference run and one master window that ends at 1.2 ns, with its restart"""
+    made.measure_reference(bench.LAST_READ)
+    case = window.Case("rise0", level, anchor=1.2e-9, span=0.5e-9)
+    made.hold_states([case])
+    return case
 
 
 def test_stub_pair_that_divides_gives_its_reference(monkeypatch, tmp_path):
@@ -367,38 +383,89 @@ def test_unstruck_pair_between_the_rails_fails(monkeypatch, tmp_path):
 @pytest.mark.parametrize("charge, flipped", [(9.9, False), (10.0, True)])
 def test_phase_read_against_the_reference(monkeypatch, tmp_path, charge, flipped):
     made, session = stub_pair(monkeypatch, tmp_path, lambda n, t, c: dividing(n, t, c, flip_at=10.0))
-    made.measure_reference(bench.LAST_READ)
-    assert made.flips(0, 1.1e-9, charge) is flipped
+    case = ready(made)
+    assert made.flips(case, 1.1e-9, charge) is flipped
+
+    # The restarted run stops at the first quiet instant after the edge at 1 ns
+    start = pair.restart_time(case, clock.REGULAR)
+    assert session.stops[-1] == pytest.approx((clock.quiet(1) - start) * 1e9 + 1e-3)
+
+
+@pytest.mark.parametrize("charge, flipped", [(9.9, False), (10.0, True)])
+def test_run_from_power_up_is_read_near_two_periods_on(monkeypatch, tmp_path, charge, flipped):
+    made, session = stub_pair(monkeypatch, tmp_path, lambda n, t, c: dividing(n, t, c, flip_at=10.0),
+                              from_power_up=True)
+    case = ready(made)
+    assert made.flips(case, 1.1e-9, charge) is flipped
     assert session.stops[-1] == pytest.approx(clock.quiet(clock.read_index(1.1e-9)) * 1e9 + 1e-3)
 
 
+def test_restart_holds_every_node_at_its_unstruck_voltage(monkeypatch, tmp_path):
+    made, _ = stub_pair(monkeypatch, tmp_path, dividing)
+    case = ready(made)
+    start = pair.restart_time(case, clock.REGULAR)
+    deck = (tmp_path / made.restarts["rise0"].deck).read_text()
+    print(deck)
+    assert made.restarts["rise0"].start == start
+    for node in made.nodes:
+        assert f"v({node})={dividing(node, start, 0.0):.6g}" in deck
+    assert "v(xdut.m_fn)=" in deck and "v(xnext.s_fp)=" in deck
+
+    # CLK stands low at the restart and rises 1 ns after the unstruck run's start
+    assert f"vclk CLK 0 pwl(0.000000e+00 0 {clock.rise(0) - start - clock.HALF_EDGE:.6e} 0 " in deck
+
+
+def test_restart_must_follow_its_own_reference(monkeypatch, tmp_path):
+    made, _ = stub_pair(monkeypatch, tmp_path, dividing)
+    case = ready(made)
+    made.flips(case, 1.1e-9, 5.0)
+    with pytest.raises(ngspice.SimulationError, match="no longer holds"):
+        made.hold_states([case])
+
+
+def test_case_without_a_restart_fails(monkeypatch, tmp_path):
+    made, _ = stub_pair(monkeypatch, tmp_path, dividing)
+    made.measure_reference(bench.LAST_READ)
+    with pytest.raises(ngspice.SimulationError, match="has no restart"):
+        made.flips(window.Case("rise0", 0, anchor=1.2e-9, span=0.5e-9), 1.1e-9, 5.0)
+
+
+def test_restart_before_the_run_starts_fails(monkeypatch, tmp_path):
+    made, _ = stub_pair(monkeypatch, tmp_path, dividing)
+    made.measure_reference(bench.LAST_READ)
+    with pytest.raises(ngspice.SimulationError, match="would restart at"):
+        made.hold_states([window.Case("rise0", 0, anchor=0.3e-9, span=0.25e-9)])
+
+
 def test_undecided_first_read_is_read_later(monkeypatch, tmp_path):
-    first = clock.read_index(1.1e-9)
+    first = clock.first_read(1.1e-9)
 
     def volts(node, time, charge):
         if charge and node == "Q" and abs(time - clock.quiet(first)) < 1e-12:
             return 1.6
         return dividing(node, time, charge)
     made, session = stub_pair(monkeypatch, tmp_path, volts)
-    made.measure_reference(bench.LAST_READ)
-    assert made.flips(0, 1.1e-9, 5.0) is False
+    case = ready(made)
+    assert made.flips(case, 1.1e-9, 5.0) is False
+    start = pair.restart_time(case, clock.REGULAR)
     assert len(session.stops) == 3 and session.stops[-1] > session.stops[-2]
+    assert session.stops[-1] == pytest.approx((clock.quiet(clock.last_read(1.1e-9)) - start) * 1e9 + 1e-3)
 
 
 def test_never_decided_run_fails(monkeypatch, tmp_path):
     def volts(node, time, charge):
         return 1.6 if charge and node == "Q2" and time > 2e-9 else dividing(node, time, charge)
     made, _ = stub_pair(monkeypatch, tmp_path, volts)
-    made.measure_reference(bench.LAST_READ)
+    case = ready(made)
     with pytest.raises(strike.Undecided, match="Q2 reads"):
-        made.flips(0, 1.1e-9, 5.0)
+        made.flips(case, 1.1e-9, 5.0)
 
 
 def test_struck_net_on_the_wrong_side_fails(monkeypatch, tmp_path):
     made, _ = stub_pair(monkeypatch, tmp_path, dividing)
-    made.measure_reference(bench.LAST_READ)
+    case = ready(made, level=1)
     with pytest.raises(strike.SetupError, match="case needs 1"):
-        made.flips(1, 1.1e-9, 5.0)
+        made.flips(case, 1.1e-9, 5.0)
 
 
 @pytest.mark.parametrize("spoil", ["missing", "garbled"])
@@ -417,6 +484,86 @@ def test_missing_or_garbled_output_fails(monkeypatch, tmp_path, spoil):
     session.ask = spoiled
     with pytest.raises(ngspice.SimulationError):
         made.measure_reference(bench.LAST_READ)
+
+
+@pytest.mark.parametrize("spoil", ["missing", "garbled"])
+def test_missing_or_garbled_state_fails(monkeypatch, tmp_path, spoil):
+    made, session = stub_pair(monkeypatch, tmp_path, dividing)
+    made.measure_reference(bench.LAST_READ)
+    asked = session.ask
+
+    def spoiled(commands):
+        values = asked(commands)
+        if "s3" in values:
+            if spoil == "missing":
+                del values["s3"]
+            else:
+                values["s3"] = "nan"
+        return values
+    session.ask = spoiled
+    with pytest.raises(ngspice.SimulationError, match="s3"):
+        made.hold_states([window.Case("rise0", 0, anchor=1.2e-9, span=0.5e-9)])
+
+
+# Restart instants and the nets that a restart holds
+
+
+@pytest.mark.parametrize("strike_time, edge", [(0.5e-9, 1.0e-9), (0.999e-9, 1.0e-9), (1.001e-9, 2.5e-9),
+                                               (2.4e-9, 2.5e-9), (2.6e-9, 4.0e-9)])
+def test_first_read_comes_after_the_next_edge(strike_time, edge):
+    k = clock.first_read(strike_time)
+    print(f"strike at {strike_time * 1e9:.3f} ns: next edge {edge * 1e9:.2f} ns, read {k} at {clock.quiet(k) * 1e9:.2f} ns")
+    assert clock.quiet(k) > edge
+    assert clock.quiet(k - 1) <= edge
+    assert k <= clock.read_index(strike_time) <= clock.last_read(strike_time) - clock.LATER_READS
+
+
+@pytest.mark.parametrize("schedule", [clock.REGULAR, clock.STRETCHED])
+def test_first_read_of_a_stretched_phase_is_the_old_read(schedule):
+    # Mid-way through the first phases the next edge is so far that both reads meet
+    for strike_time in (schedule.rise(0) + schedule.first_phase / 2, schedule.fall(0) + schedule.first_phase / 2):
+        if schedule is clock.STRETCHED:
+            assert schedule.first_read(strike_time) == schedule.read_index(strike_time)
+        assert schedule.first_read(strike_time) <= schedule.read_index(strike_time)
+
+
+@pytest.mark.parametrize("offset, moved", [(-pair.EDGE_GAP - clock.HALF_EDGE - 1e-12, False),
+                                           (-pair.EDGE_GAP - clock.HALF_EDGE + 1e-12, True),
+                                           (0.0, True),
+                                           (pair.EDGE_GAP + clock.HALF_EDGE - 1e-12, True),
+                                           (pair.EDGE_GAP + clock.HALF_EDGE + 1e-12, False)])
+def test_restart_keeps_clear_of_each_edge(offset, moved):
+    for edge in (clock.rise(1), clock.fall(1)):
+        time = edge + offset
+        found = clock.REGULAR.clear_of_edges(time, pair.EDGE_GAP)
+        print(f"{time * 1e9:.4f} ns -> {found * 1e9:.4f} ns")
+        assert found == (pytest.approx(edge - clock.HALF_EDGE - pair.EDGE_GAP) if moved else time)
+
+
+def test_restart_comes_a_lead_before_the_window():
+    case = window.Case("fall0", 1, anchor=2.75e-9, span=0.55e-9)
+    assert pair.restart_time(case, clock.REGULAR) == pytest.approx(2.75e-9 - 0.55e-9 - pair.LEAD)
+
+
+def test_inner_nets_leave_out_the_ports():
+    text = (ROOT / "spice" / "bd33_div2h20_1.spice").read_text()
+    nets = pair.inner_nets(text, "bd33_div2h20_1")
+    print(nets)
+    assert not {"CLK", "Q", "VDD", "VSS"} & set(nets)
+    assert {"m_x", "m_y", "m_f", "s_x", "s_y", "s_f", "qm", "clkb", "clkp"} <= set(nets)
+    assert len(nets) == len(set(nets))
+
+
+def test_inner_nets_join_continued_lines():
+    text = ".subckt cell A Y VDD VSS\nM1 Y A mid\n+ VSS sg13_hv_nmos w=1u\nC1 mid VSS 1f\n.ends\n"
+    assert pair.inner_nets(text, "cell") == ["mid"]
+
+
+@pytest.mark.parametrize("text", ["", ".subckt other A Y\nM1 Y A n VSS nmos w=1u\n.ends\n",
+                                  ".subckt cell A Y VDD VSS\nM1 Y A VDD VSS nmos w=1u\n.ends\n"])
+def test_netlist_without_the_cell_or_its_inner_nets_fails(text):
+    with pytest.raises(ValueError):
+        pair.inner_nets(text, "cell")
 
 
 # The pair in ngspice
@@ -442,8 +589,9 @@ def test_storing_node_agrees_with_the_static_bench(tmp_path):
     with pair.Pair(netlist, header, "bd33_div2_1", "m_y", "study", vdd, tmp_path / "slip",
                    clock.quiet(bench.LAST_READ) + clock.PERIOD / 2) as made:
         made.measure_reference(bench.LAST_READ)
-        slip = window.least(lambda case, time, charge: made.flips(case.level, time, charge),
-                            [window.Case("high", level, middle)])
+        case = window.Case("high", level, middle)
+        made.hold_states([case])
+        slip = window.least(made.flips, [case])
     target = divider.target(netlist, header, "bd33_div2_1", "m_y", (q, 1), vdd)
     with strike.Striker(target, "study", tmp_path / "static") as striker:
         static = search.search(striker.flips)

@@ -3,6 +3,7 @@
 import csv
 import itertools
 import json
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -10,6 +11,7 @@ import pytest
 from blaze_divider import report
 from blaze_divider.qcrit import search
 from blaze_divider.slip import bench
+from blaze_divider.slip.pair import CLOCK_NETS
 from blaze_divider.qcrit.bench import COLUMNS, HARDENED, PLAIN, tag
 from blaze_divider.qcrit.divider import states_of
 from blaze_divider.states import levels
@@ -205,9 +207,10 @@ def expected_figures(cells=PAIR):
 
 
 def figure_name(row):
-    """The figure that a spec row such as slip_h10_m_x reads, from the bench that strikes its net"""
+    """The figure that a spec row such as slip_h10_m_x reads, printed by net by its cell's bench"""
     cell, net = row.removeprefix("slip_").split("_", 1)
-    return f"{report.slip_bench(net)}.{cell}_{net}"
+    group = "clock" if net in CLOCK_NETS else "latch"
+    return f"slip_{group}_{cell}.{net}"
 
 
 def spec_config(path, cells=PAIR):
@@ -297,6 +300,8 @@ def put(column, value):
     put("high_fc", "10.0"),
     put("case", "rise2"),
     put("case", "high"),
+    put("case", "high_q1"),
+    put("case", "low_q0"),
     put("offset_ps", "0.1"),
     put("level", "2"),
     put("least", ""),
@@ -379,14 +384,14 @@ def test_slip_section_renders_the_sample(tmp_path):
         "Net ``m_f``, held against plain ``m_x``.",
         "",
         "==============  ==========  ===========  ============  =====  ===================",
-        "Cell            Least (fC)  Margin (fC)  Case          Level  Before closing (ps)",
+        "Cell            Least (fC)  Margin (fC)  Case          Level  Before its end (ps)",
         "==============  ==========  ===========  ============  =====  ===================",
         "bd33_div2h10_1  55.6-56.0   +36.7        window rise1  1      48.1",
         "==============  ==========  ===========  ============  =====  ===================",
     ]) in page
     assert "bd33_div2_1     67.4-67.8   reference    CLK low  1      mid-level" in page
     assert "bd33_div2_1     18.7-18.9   m_x  window rise0  149.1" in page
-    assert "bd33_div2h10_1  qm    qm       slip_latch.h10_qm    +3.1" in page
+    assert "bd33_div2h10_1  qm    qm       slip_latch_h10.qm    +3.1" in page
     assert page.count("At typ") == page.count("At slow") == 1
     assert "Pulse" not in page
 
@@ -409,7 +414,7 @@ def test_slip_figure_that_is_no_number_fails(tmp_path, value):
 
 def test_slip_figure_without_its_spec_row_fails(tmp_path):
     leasts = report.read_slip_runs(folders(write_slip(tmp_path)), PAIR, ("study",))
-    with pytest.raises(report.ReportError, match="reads slip_clock.h10_clkb"):
+    with pytest.raises(report.ReportError, match="reads slip_clock_h10.clkb"):
         report.slip_text(expected_figures(), [], leasts, cells=PAIR)
 
 
@@ -419,9 +424,9 @@ def test_slip_figure_must_agree_with_the_csv(tmp_path, step, agrees):
     figures = expected_figures()
     figures["spec.slip_h10_s_x"] += step
     if agrees:
-        assert "slip_latch.h10_s_x   +11.7" in slip_section(tmp_path, figures)
+        assert "slip_latch_h10.s_x   +11.7" in slip_section(tmp_path, figures)
     else:
-        with pytest.raises(report.ReportError, match="h10_s_x is 11.6[0-9]*, but the CSVs give 11.6804"):
+        with pytest.raises(report.ReportError, match="slip_latch_h10.s_x is 11.6[0-9]*, but the CSVs give 11.6804"):
             slip_section(tmp_path, figures)
 
 
@@ -450,9 +455,9 @@ def test_slip_figure_is_the_least_over_corners(tmp_path, lower):
     print(page)
     assert "bd33_div2h10_1  63.3-63.9   +22.6" in sections[lower]
     assert "bd33_div2h10_1  68.3-68.9   +27.6" in sections[({*report.CORNERS} - {lower}).pop()]
-    assert "bd33_div2h10_1  m_y   m_y      slip_latch.h10_m_y   +22.6" in page
+    assert "bd33_div2h10_1  m_y   m_y      slip_latch_h10.m_y   +22.6" in page
     figures["spec.slip_h10_m_y"] += 5
-    with pytest.raises(report.ReportError, match="h10_m_y is 27.5856, but the CSVs give 22.5856"):
+    with pytest.raises(report.ReportError, match="slip_latch_h10.m_y is 27.5856, but the CSVs give 22.5856"):
         slip_section(tmp_path / "again", figures, spoil)
 
 
@@ -467,18 +472,36 @@ def test_censored_net_is_not_compared_without_a_figure(tmp_path):
     clkb = figures.pop("spec.slip_h10_clkb")
     page = slip_section(tmp_path, figures, spoil)
     print(page)
-    assert "bd33_div2h10_1  clkb  clkb     slip_clock.h10_clkb  not compared" in page
+    assert "bd33_div2h10_1  clkb  clkb     slip_clock_h10.clkb  not compared" in page
     with pytest.raises(report.ReportError, match="above the ceiling"):
         slip_section(tmp_path / "again", figures | {"spec.slip_h10_clkb": clkb}, spoil)
 
 
+def only_group(group):
+    """A spoiler that keeps the rows of one net group's nets"""
+    def spoil(corner, header, rows):
+        return header, [row for row in rows if (row[2] in CLOCK_NETS) == (group == "clock")]
+    return spoil
+
+
+def write_benches(base, groups=("clock", "latch"), spoil=None):
+    """Each hardened cell's phase-slip bench folder of each group, with plain beside the cell"""
+    places = {corner: [] for corner in report.CORNERS}
+    for group, cell in itertools.product(groups, HARDENED):
+        folder = base / f"slip_{group}_{tag(cell)}"
+        write_slip(folder, (PLAIN, cell), spoil=only_group(group))
+        if spoil:
+            spoil(folder, cell)
+        for corner in report.CORNERS:
+            places[corner].append(folder / corner)
+    return places
+
+
 def signoff_run(tmp_path):
-    """A run folder with the static benches, the phase-slip bench and their figures, and a configuration"""
+    """A run folder with the static benches, the phase-slip benches and their figures, and a configuration"""
     (tmp_path / "run").mkdir()
     run = write_run(tmp_path / "run")
-    for bench in report.SLIP_BENCHES:
-        write_slip(run / "spec" / bench, ALL, spoil=lambda corner, header, rows, bench=bench:
-                   (header, [row for row in rows if report.slip_bench(row[2]) == bench]))
+    write_benches(run / "spec")
     data = json.loads((run / "report.json").read_text())
     data["figures"] |= expected_figures(ALL)
     (run / "report.json").write_text(json.dumps(data))
@@ -493,7 +516,8 @@ def test_report_appends_phase_slip(tmp_path, monkeypatch):
     page = out.read_text()
     print(page[page.index("Phase slip"):][:3000])
     assert page.index("Brackets") < page.index("Phase slip") < page.index("Figures")
-    assert page.count("slip_latch.h20_s_f") == 1
+    assert page.count("slip_latch_h20.s_f") == 1
+    assert "slip_latch_h10, slip_latch_h15 and slip_latch_h20" in page
 
 
 @pytest.mark.parametrize("spoil", ["csv", "figure"])
@@ -528,9 +552,95 @@ def test_slip_page_with_one_pulse_fails(tmp_path):
 
 
 def test_net_struck_by_both_benches_fails(tmp_path):
-    # The same CSV in the clock bench's folder and the latch bench's strikes every net twice
-    places = {corner: [write_slip(tmp_path / bench) / corner for bench in report.SLIP_BENCHES]
+    # The same CSV in two benches' folders strikes every net of h10 twice
+    places = {corner: [write_slip(tmp_path / bench) / corner for bench in report.SLIP_BENCHES[:2]]
               for corner in report.CORNERS}
-    with pytest.raises(report.ReportError, match="again at"):
+    with pytest.raises(report.ReportError, match=f"strikes {H10} clkb again at typ"):
         report.read_slip_runs(places, PAIR, ("study",))
 
+
+def test_plain_agreeing_across_benches_is_taken_once(tmp_path):
+    # Read six benches that each strike plain
+    leasts = report.read_slip_runs(write_benches(tmp_path), ALL, ("study",))
+    found = {net: (s.bracket.low, s.bracket.high) for (corner, cell, net, _), s in leasts.items()
+             if corner == "slow" and cell == PLAIN}
+    assert found == {net: bracket for (cell, net), bracket in least_rows().items() if cell == PLAIN}
+
+
+@pytest.mark.parametrize("column", ["low_fc", "high_fc"])
+@pytest.mark.parametrize("lower", [0, 1])
+def test_plain_differing_between_benches_fails(tmp_path, column, lower):
+    # Lower one end of plain m_x's least at slow in the first or the second latch bench
+    def spoil(folder, cell):
+        if cell != HARDENED[lower]:
+            return
+        path = folder / "slow" / report.SLIP_CSV
+        with open(path, newline="") as stream:
+            lines = list(csv.reader(stream))
+        number = next(k for k, row in enumerate(lines) if row[1:3] == [PLAIN, "m_x"] and row[-1] == "1")
+        index = bench.COLUMNS.index(column)
+        lines[number][index] = f"{float(lines[number][index]) - 0.05:.4f}"
+        with open(path, "w", newline="") as stream:
+            csv.writer(stream).writerows(lines)
+    places = write_benches(tmp_path, ("latch",), spoil)
+
+    # Expect the lowered bracket on its own bench's side of the message
+    same, moved = "18.73 to 18.87 fC", ("18.68 to 18.87 fC" if column == "low_fc" else "18.73 to 18.82 fC")
+    first, second = (moved, same) if lower == 0 else (same, moved)
+    with pytest.raises(report.ReportError, match=f"plain m_x at slow with study: .*slip_latch_h10/slow finds its "
+                                                 f"least at {first}, but .*slip_latch_h15/slow finds it at {second}"):
+        report.read_slip_runs(places, ALL, ("study",))
+
+
+def spoil_clock(change):
+    """A spoiler that changes plain clkb's least row at slow"""
+    def spoil(corner, header, rows):
+        if corner == "slow":
+            number = next(k for k, row in enumerate(rows) if row[1:3] == [PLAIN, "clkb"] and row[-1] == "1")
+            rows[number] = change(list(rows[number]))
+        return header, rows
+    return spoil
+
+
+@pytest.mark.parametrize("change", [
+    put("case", "rise0"),
+    put("case", "fall1"),
+    lambda row: put("offset_ps", "0.1")(put("case", "high_q1")(row)),
+    lambda row: put("offset_ps", "812.5")(put("case", "low_q0")(row)),
+    put("case", "high_q2"),
+])
+def test_garbled_clock_line_fails(tmp_path, change):
+    write_slip(tmp_path, spoil=spoil_clock(change))
+    with pytest.raises(report.ReportError, match="slow/phase_slip.csv line [0-9]+ is garbled"):
+        report.read_slip_runs(folders(tmp_path), PAIR, ("study",))
+
+
+@pytest.mark.parametrize("case", list(report.PHASES))
+def test_phase_window_renders_with_its_label(tmp_path, case):
+    # Move plain clkb's least at slow into a phase of the regular clock
+    def change(row):
+        return put("offset_ps", "-812.5")(put("case", case)(row))
+    page = slip_section(tmp_path, spoil=spoil_clock(change))
+
+    # Find the label and the time before the phase's end
+    label = f"CLK {case.split('_')[0]}, Q = {case[-1]}"
+    slow = page[page.index("At slow"):]
+    assert f"bd33_div2_1     67.4-67.8   reference    {label}  1      812.5" in slow
+    assert "CLK low  1      mid-level" in page[:page.index("At slow")]
+
+
+def test_slip_benches_match_the_signoff_configuration(monkeypatch):
+    # Read the phase-slip benches
+    monkeypatch.chdir(ROOT)
+    with open(report.CONFIG, "rb") as stream:
+        benches = {row["name"]: row for row in tomllib.load(stream)["bench"] if row["name"].startswith("slip_")}
+    assert sorted(benches) == sorted(report.SLIP_BENCHES)
+
+    # Check each figure's bench and the cells it strikes
+    for row in report.spec_rows(report.CONFIG):
+        if row["name"].startswith("slip_"):
+            net = row["name"].split("_", 2)[2]
+            name = report.slip_bench(row["cell"], net)
+            assert row["figure"] == f"{name}.{net}"
+            assert benches[name]["cell"] == [PLAIN, row["cell"]]
+            assert benches[name]["command"].endswith(f"--cell {row['cell']}")

@@ -16,7 +16,7 @@ from .qcrit import search
 from .rst import commit, table
 from .qcrit.bench import HARDENED, PLAIN, PULSE_NAMES, tag
 from .qcrit.divider import compared, states_of
-from .slip import window
+from .slip import clock, window
 from .slip.bench import COLUMNS as SLIP_COLUMNS
 from .slip.pair import CLOCK_NETS
 
@@ -29,14 +29,18 @@ CORNERS = ("typ", "slow")
 PULSES = PULSE_NAMES
 CONFIG = Path("signoff/bd33.toml")
 
-# The phase-slip bench runs in signoff with the study's pulse, as one bench for the clock
-# nets and one for qm and the latch nets, and in make qcrit-all with both pulses
-SLIP_BENCHES = ("slip_clock", "slip_latch")
+# The phase-slip bench runs in signoff with the study's pulse, as a bench for each hardened
+# cell and net group that strikes plain too, and in make qcrit-all with both pulses
 SLIP_CSV = "phase_slip.csv"
 SLIP_PULSES = ("study",)
 SLIP_NETS = (*CLOCK_NETS, "qm", "m_x", "m_y", "m_f", "s_x", "s_y", "s_f")
+SLIP_GROUPS = {"clock": CLOCK_NETS, "latch": SLIP_NETS[len(CLOCK_NETS):]}
 SHARED_NETS = (*CLOCK_NETS, "qm", "m_x", "m_y", "s_x", "s_y")
+# A clock net is struck once mid-way through each stretched CLK level and across each phase
+# of the regular clock, and a latch net across the window before each closing instant
 CLOCK_CASES = ("high", "low")
+PHASES = {"high_q1": "CLK high, Q = 1", "low_q1": "CLK low, Q = 1",
+          "high_q0": "CLK high, Q = 0", "low_q0": "CLK low, Q = 0"}
 WINDOWS = ("rise0", "rise1", "fall0", "fall1")
 # The CSV and the printed figure each round to 1e-4 fC, so a margin read back from the CSV
 # differs from signoff's figure by a few 1e-4 fC at most
@@ -45,6 +49,17 @@ AGREE = 1e-3  # fC
 
 class ReportError(Exception):
     """A figure or a bracket that the report needs is missing or unreadable"""
+
+
+def slip_bench(cell: str, net: str) -> str:
+    """The signoff bench that strikes a hardened cell's net"""
+    group = next((name for name, nets in SLIP_GROUPS.items() if net in nets), None)
+    if group is None:
+        raise ReportError(f"no phase-slip bench strikes {net}")
+    return f"slip_{group}_{tag(cell)}"
+
+
+SLIP_BENCHES = tuple(slip_bench(cell, nets[0]) for nets in SLIP_GROUPS.values() for cell in HARDENED)
 
 
 def read_brackets(path: Path) -> dict:
@@ -245,9 +260,9 @@ def open_text(brackets: dict, name: str) -> str:
 class Strike:
     """One strike time of a net, with its bracket or the charge of its one run"""
 
-    case: str  # rise0, rise1, fall0, fall1 (a window), or high, low (the CLK level)
+    case: str  # a latch window in WINDOWS, a clock phase in PHASES, or high, low (a stretched CLK level)
     level: int  # the struck net's level
-    offset: float  # ps from the window's closing instant, or from the middle of the CLK level
+    offset: float  # ps from the end of the window or phase, or from the middle of the stretched level
     bracket: search.Bracket = None
     charge: float = None  # fC
     least: bool = False
@@ -284,7 +299,7 @@ def _strike(line: list, corner: str) -> tuple:
         raise ValueError(f"{net} is held against {row['compared']}, not {compared(net)}")
     if row["pulse"] not in PULSES:
         raise ValueError(f"unknown pulse {row['pulse']}")
-    if case not in (*WINDOWS, *CLOCK_CASES) or (case in CLOCK_CASES) != (net in CLOCK_NETS):
+    if case not in (*WINDOWS, *PHASES, *CLOCK_CASES) or (case in WINDOWS) == (net in CLOCK_NETS):
         raise ValueError(f"{net} is not struck in case {case}")
 
     # Check the time and the outcome
@@ -366,22 +381,43 @@ def slip_leasts(strikes: dict, cells, pulses) -> dict:
     return found
 
 
+def same_plain(key: tuple, first: list, again: list, sources: tuple):
+    """Check that two folders' strikes of one plain net found the same least bracket"""
+    corner, _, net, pulse = key
+    what = f"plain {net} at {corner} with {pulse}"
+    brackets = [least_strike(strikes, f"{what} in {folder}").bracket
+                for strikes, folder in zip((first, again), sources)]
+    if (brackets[0].low, brackets[0].high) != (brackets[1].low, brackets[1].high):
+        raise ReportError(f"{what}: {sources[0]} finds its least at {brackets[0]}, "
+                          f"but {sources[1]} finds it at {brackets[1]}")
+
+
 def read_slip_runs(folders: dict, cells, pulses) -> dict:
-    """The least of every net at every corner, from the CSV in each of a corner's folders"""
-    strikes = {}
+    """The least of every net at every corner, from the CSV in each of a corner's folders.
+
+    Every signoff bench strikes plain beside its own hardened cell, so plain's
+    nets come from several folders. Their runs are deterministic, so the
+    strikes of the first folder stand for all, once the others agree with them.
+    """
+    strikes, sources = {}, {}
     for corner, places in folders.items():
         for folder in places:
             found = read_slip(Path(folder) / SLIP_CSV, corner)
-            twice = sorted(set(found) & set(strikes))
+
+            # Refuse a hardened net that an earlier folder struck
+            twice = sorted(key for key in found.keys() & strikes.keys() if key[1] != PLAIN)
             if twice:
                 raise ReportError(f"{folder} strikes {twice[0][1]} {twice[0][2]} again at {corner}")
-            strikes |= found
+
+            # Compare plain with the folder that struck it first
+            for key in sorted(found.keys() & strikes.keys()):
+                same_plain(key, strikes[key], found[key], (sources[key], folder))
+
+            # Keep the first folder's strikes
+            for key, group in found.items():
+                if key not in strikes:
+                    strikes[key], sources[key] = group, folder
     return slip_leasts(strikes, cells, pulses)
-
-
-def slip_bench(net: str) -> str:
-    """The signoff bench that strikes a net"""
-    return SLIP_BENCHES[0] if net in CLOCK_NETS else SLIP_BENCHES[1]
 
 
 def slip_nets(leasts: dict, corner: str, cell: str) -> list:
@@ -404,8 +440,11 @@ def slip_margin(leasts: dict, corner: str, cell: str, net: str, pulse: str):
 
 
 def _case(strike: Strike) -> tuple:
+    """The case's label, and the strike time in ps before the end of its window or phase"""
     if strike.case in CLOCK_CASES:
         return f"CLK {strike.case}", "mid-level"
+    if strike.case in PHASES:
+        return PHASES[strike.case], f"{abs(strike.offset):.1f}"
     return f"window {strike.case}", f"{abs(strike.offset):.1f}"
 
 
@@ -434,7 +473,7 @@ def slip_corner(leasts: dict, corner: str, cells, pulses) -> list:
                 rows.append([cell, *[pulse] * bool(shown), _bracket(strike.bracket), margin, case,
                              strike.level, before])
         lines += [f"Net ``{net}``{against}.", "",
-                  table(["Cell", *shown, "Least (fC)", "Margin (fC)", "Case", "Level", "Before closing (ps)"], rows),
+                  table(["Cell", *shown, "Least (fC)", "Margin (fC)", "Case", "Level", "Before its end (ps)"], rows),
                   ""]
 
     # Give each cell's least over its nets
@@ -444,29 +483,41 @@ def slip_corner(leasts: dict, corner: str, cells, pulses) -> list:
         case, before = _case(strike)
         rows.append([cell, _bracket(strike.bracket), net, *[pulse] * bool(shown), case, before])
     lines += [f"Each cell's least over all its nets at {corner}.", "",
-              table(["Cell", "Least (fC)", "Net", *shown, "Case", "Before closing (ps)"], rows), ""]
+              table(["Cell", "Least (fC)", "Net", *shown, "Case", "Before its end (ps)"], rows), ""]
     return lines
 
 
 HALVED = {1: "once", 2: "twice"}.get(window.REFINEMENTS, f"{window.REFINEMENTS} times")
 SLIP_ABOUT = [
     "The phase-slip bench keeps CLK running, drives a second divider from Q, and strikes one net of",
-    "the first divider at a time. A strike counts as a slip when the phase of either divider, read",
-    "two CLK periods later, differs from that of the unstruck run. The local clock nets ``clkb`` and",
-    "``clkp`` are struck mid-way through CLK high and CLK low. Every latch net and ``qm`` is struck",
-    "while its latch is transparent, in a window that ends at the cell's own closing instant (the",
-    "``clkp`` crossing that shuts the latch's input gate in the unstruck run) and begins one CLK to Q",
-    "delay earlier. The windows rise0 and rise1 come before the first and second rising CLK edges,",
-    "where the master closes, and fall0 and fall1 before the falling edges, where the slave closes.",
-    f"Each window is stepped at {window.STEP * 1e12:g} ps or less, and the step is then halved "
-    f"{HALVED} around the least",
-    "strike time. If you change the clock buffer, the windows move with the closing instants.",
+    "the first divider at a time. A strike counts as a slip when the phase of either divider, read at",
+    "a quiet instant after the next CLK edge, differs from that of the unstruck run.",
+    "",
+    "The local clock nets ``clkb`` and ``clkp`` are struck in two ways. For the first, the bench",
+    f"stretches the first CLK high and CLK low to {clock.STRETCH * 1e9:g} ns and strikes once mid-way "
+    "through each, so",
+    "that every strike ends before the next edge. For the second, it strikes them across each phase of",
+    f"the regular {clock.PERIOD * 1e9:g} ns clock, CLK high and CLK low, once where Q is 1 and once where "
+    "Q is 0.",
+    "",
+    "Every latch net and ``qm`` is struck while its latch is transparent, in a window that begins one",
+    "CLK to Q delay before the cell's own closing instant, the ``clkp`` crossing that shuts the latch's",
+    "input gate in the unstruck run. The windows rise0 and rise1 come before the first and second",
+    "rising CLK edges, where the master closes, and fall0 and fall1 before the falling edges, where",
+    "the slave closes.",
+    "",
+    "A latch window ends at the closing instant, and a clock phase ends at the start of the next CLK",
+    f"edge. Each window and phase is stepped at {window.STEP * 1e12:g} ps or less, and the step is then "
+    f"halved {HALVED}",
+    "around the least strike time. If you change the clock buffer, the latch windows move with the",
+    "closing instants.",
     "",
     "A net's least is its lowest bracket over all strike times, in fC. Beside it you find the case",
-    "that set it, the struck net's level, and the strike time in ps before the closing instant. A",
-    "hardened net's margin is its lower bracket minus plain's upper bracket, and the split feedback's",
-    "``m_f`` and ``s_f`` are held against plain ``m_x`` and ``s_x``. Where both cells are above",
-    f"{search.CEILING:g} fC, the search's ceiling, the net is not compared.",
+    "that set it, the struck net's level, and the strike time in ps before the end of its window or",
+    "phase. A strike mid-way through a stretched level shows mid-level there instead. A hardened net's",
+    "margin is its lower bracket minus plain's upper bracket, and the split feedback's ``m_f`` and",
+    f"``s_f`` are held against plain ``m_x`` and ``s_x``. Where both cells are above {search.CEILING:g} fC, the",
+    "search's ceiling, the net is not compared.",
     "",
 ]
 
@@ -494,7 +545,7 @@ def slip_figures(figures: dict, rows: list, leasts: dict, cells) -> list:
         if cell == PLAIN:
             continue
         for net in slip_nets(leasts, CORNERS[0], cell):
-            name = f"{slip_bench(net)}.{tag(cell)}_{net}"
+            name = f"{slip_bench(cell, net)}.{net}"
             margin = search.least(slip_margin(leasts, corner, cell, net, pulse)
                                   for corner in CORNERS for pulse in SLIP_PULSES)
             names = [row.get("name") for row in rows if row.get("figure") == name]
@@ -516,13 +567,22 @@ def slip_figures(figures: dict, rows: list, leasts: dict, cells) -> list:
     return found
 
 
+def _series(names: list) -> str:
+    return ", ".join(names[:-1]) + f" and {names[-1]}" if len(names) > 1 else names[0]
+
+
 def slip_text(figures: dict, rows: list, leasts: dict, name: str = "signoff's last run",
               cells=(PLAIN, *HARDENED)) -> str:
     """The phase-slip section of doc/qcrit.rst"""
+    benches = {group: _series([slip_bench(cell, nets[0]) for cell in HARDENED])
+               for group, nets in SLIP_GROUPS.items()}
     lines = ["Phase slip", "----------", "", *SLIP_ABOUT,
-             f"In signoff, the benches {SLIP_BENCHES[0]} (the clock nets) and {SLIP_BENCHES[1]} (qm and the latch nets)",
-             "strike with the study's pulse at each corner, and the figures",
-             f"come from {name}.", ""]
+             "In signoff, each bench strikes plain and one hardened cell with the study's pulse at each",
+             f"corner. The benches {benches['clock']}",
+             f"strike the clock nets, and {benches['latch']} strike qm",
+             "and the latch nets. Every bench of a group strikes plain in the same way, so the report takes",
+             "plain's strikes once, after it has checked that every bench found the same least bracket for",
+             f"each of plain's nets. The figures come from {name}.", ""]
     for corner in CORNERS:
         lines += slip_corner(leasts, corner, cells, SLIP_PULSES)
     lines += ["Figures", "~~~~~~~", "",

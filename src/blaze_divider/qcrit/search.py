@@ -121,6 +121,26 @@ def halve(flips, low: float, high: float) -> Bracket:
     return Bracket(low, high, runs)
 
 
+def descend(flips, high: float, first: float = 0.1, limit: int = RUN_LIMIT) -> Bracket:
+    """Bracket the least charge below high, which flips, stepping down to a charge that holds.
+
+    The first step is first of high, and each step after it twice the one
+    before, so a least just below high is bracketed in a few runs and one far
+    below in about as many as halving from 0 would take. No charge at or
+    below 0 is run, because a strike of 0 holds.
+    """
+    if not (high > 0 and 0 < first < 1):
+        raise SearchError(f"a descent from {high} fC by {first} of it does not fall")
+    run = Runs(flips, limit, "descent")
+    step = first * high
+    low = high - step
+    while low > 0 and run(low):
+        high, step = low, 2 * step
+        low = high - step
+    bracket = halve(run, max(low, 0.0), high)
+    return Bracket(bracket.low, bracket.high, run.count)
+
+
 def margin(hardened: Bracket, plain: Bracket):
     """Hardened lower end minus plain upper end in fC, or None where both are censored"""
     if hardened.censored and plain.censored:

@@ -2,9 +2,13 @@
 
 import argparse
 import csv
+import fcntl
+import hashlib
+import pickle
+import re
 import resource
 import sys
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 from .. import bench_settings, states
@@ -61,7 +65,7 @@ def cases(net: str, reference) -> list:
         high = times.rise(0) + times.first_phase / 2
         low = times.fall(0) + times.first_phase / 2
         level = 0 if net == "clkb" else 1
-        return [window.Case("high", level, high), window.Case("low", 1 - level, low)]
+        return [window.Case("high", level, high, schedule=times), window.Case("low", 1 - level, low, schedule=times)]
     if net == "qm" or net.startswith("m_"):
         return [window.Case(name, states.levels(q, 0)[net], reference.closes[name], reference.clk_to_q)
                 for name, q in MASTER_CASES]
@@ -83,6 +87,8 @@ class Job:
     pulse: str
     folder: str
     start: float = None
+    from_power_up: bool = False
+    share: str = None  # folder where the benches of one run keep plain's outcomes
 
     @property
     def key(self) -> tuple:
@@ -95,24 +101,73 @@ class Outcome:
     reference: object
     least: window.Least
     runs: int
+    shared: bool = False  # taken from another bench of the same run
+
+
+def _sources() -> str:
+    """A digest of the package's sources, so that a share never serves another version's outcome"""
+    digest = hashlib.sha256()
+    for path in sorted(Path(__file__).resolve().parents[1].rglob("*.py")):
+        digest.update(path.read_bytes())
+    return digest.hexdigest()
+
+
+def share_key(job: Job) -> str:
+    """What decides a job's outcome: its cell's netlist, the corner's header, net, pulse, start and sources"""
+    text = Path(job.netlist).read_text()
+    match = re.search(rf"(?ims)^\.subckt\s+{re.escape(job.cell)}\b.*?^\.ends", text)
+    if not match:
+        raise ValueError(f"the netlist holds no subcircuit {job.cell}")
+    digest = hashlib.sha256()
+    for part in (match[0], job.header, job.cell, job.net, job.pulse, repr(job.vdd), repr(job.start),
+                 repr(job.from_power_up), _sources()):
+        digest.update(part.encode() + b"\0")
+    return digest.hexdigest()[:20]
+
+
+def run_shared(job: Job) -> Outcome:
+    """A job's outcome from its share where another bench has made it, or made here and left there.
+
+    One lock per outcome lets the first bench make it while any other that
+    needs it waits, so plain is struck once per run and corner.
+    """
+    folder = Path(job.share)
+    folder.mkdir(parents=True, exist_ok=True)
+    stem = f"{job.cell}_{job.net}_{job.pulse}_{share_key(job)}"
+    path = folder / f"{stem}.pickle"
+    with open(folder / f"{stem}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if path.is_file():
+            outcome = pickle.loads(path.read_bytes())
+            return replace(outcome, job=job, shared=True)
+        outcome = run_one(replace(job, share=None))
+        written = path.with_suffix(".part")
+        written.write_bytes(pickle.dumps(replace(outcome, job=job)))
+        written.rename(path)
+        return replace(outcome, job=job)
 
 
 def run_one(job: Job) -> Outcome:
     """Find one net's least phase-slip charge"""
     times, last = schedule(job.net), last_read(job.net)
     with Pair(Path(job.netlist), job.header, job.cell, job.net, job.pulse, job.vdd, Path(job.folder),
-              times.quiet(last) + clock.PERIOD / 2, schedule=times) as pair:
-        reference = pair.measure_reference(last)
-        found = window.least(lambda case, time, charge: pair.flips(case.level, time, charge),
-                             cases(job.net, reference), start=job.start,
+              times.quiet(last) + clock.PERIOD / 2, from_power_up=job.from_power_up) as pair:
+        reference = pair.measure_reference(last, times)
+        struck = cases(job.net, reference)
+        pair.hold_states(struck)
+        found = window.least(pair.flips, struck, start=job.start,
                              scan_from=SCAN_FROM if job.net in CLOCK_NETS else None)
         return Outcome(job, reference, found, pair.runs)
+
+
+def run_job(job: Job) -> Outcome:
+    return run_shared(job) if job.share else run_one(job)
 
 
 def run_all(jobs: list, size: int, report=None) -> dict:
     """Run every job; any failure stops the lot"""
     results = {}
-    for outcome in fan_out(run_one, jobs, size):
+    for outcome in fan_out(run_job, jobs, size):
         results[outcome.job.key] = outcome
         if report:
             report(outcome)
@@ -161,6 +216,12 @@ def main(argv=None):
                         help="strike the clock nets, the latch nets and qm, or all (default all)")
     parser.add_argument("--cell", choices=HARDENED,
                         help="strike plain and this hardened cell only, and print its figures by net")
+    parser.add_argument("--share", help="folder where the benches of one run keep plain's outcomes, so that each "
+                                            "of plain's nets is struck once per corner; in signoff give "
+                                            "$SIGNOFF_DIR/../../slip_plain, which each run empties first")
+    parser.add_argument("--from-power-up", action="store_true",
+                        help="start every run from power-up and read it near two periods after the strike, "
+                             "as the first version of the bench did, to compare its figures")
     args = parser.parse_args(argv)
 
     status = bench_settings.resolve(args, "phase_slip")
@@ -179,12 +240,14 @@ def main(argv=None):
 
     def progress(outcome):
         found, job = outcome.least, outcome.job
+        made = "taken from the share" if outcome.shared else "made here"
         print(f"phase_slip: {args.corner} {job.cell} {job.net} {job.pulse}: {found.bracket} at "
-              f"{found.case.name} {found.time * 1e9:.4f} ns, {outcome.runs} runs", file=sys.stderr)
+              f"{found.case.name} {found.time * 1e9:.4f} ns, {outcome.runs} runs, {made}", file=sys.stderr)
 
     def job(cell, net, pulse, start=None):
+        share = args.share if cell == PLAIN else None
         return Job(str(netlist), header, args.vdd, cell, net, pulse,
-                   str(folder / "runs" / f"{cell}_{net}_{pulse}"), start)
+                   str(folder / "runs" / f"{cell}_{net}_{pulse}"), start, args.from_power_up, share)
 
     try:
         first = [job(PLAIN, net, pulse) for net in struck_nets(text, PLAIN, args.nets) for pulse in pulses]
@@ -197,9 +260,11 @@ def main(argv=None):
         return 1
 
     write_csv(folder / "phase_slip.csv", args.corner, results)
-    runs = sum(outcome.runs for outcome in results.values())
+    runs = sum(outcome.runs for outcome in results.values() if not outcome.shared)
+    taken = sum(outcome.runs for outcome in results.values() if outcome.shared)
     seconds = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"phase_slip: {args.corner}: {args.nets} nets of plain and {', '.join(cells)}: {len(results)} searches, {runs} runs, "
+    print(f"phase_slip: {args.corner}: {args.nets} nets of plain and {', '.join(cells)}: {len(results)} searches, "
+          f"{runs} runs made here and {taken} taken from the share, "
           f"{(seconds.ru_utime + seconds.ru_stime) / 60:.1f} core-minutes", file=sys.stderr)
     print(f"runs = {runs}")
     for (cell, net), value in margins(results, pulses, cells).items():

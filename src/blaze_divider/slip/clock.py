@@ -2,11 +2,14 @@
 
 from dataclasses import dataclass
 
+from ..characterise.spice import ramp
+
 PERIOD = 3e-9  # s
 FIRST_RISE = 1e-9  # s, after the state set by .ic has settled
 SLEW = 50e-12  # s, 20% to 80%
 QUIET = 0.1  # of a period before each rising edge, where both dividers are read
 LATER_READS = 3
+HALF_EDGE = ramp(SLEW) / 2  # s, from the start of an edge to its middle
 
 # The first high and low phases of a clock net's runs. A strike on clkb or
 # clkp mid-way through a 1.5 ns phase at slow held clkb past the next edge,
@@ -48,6 +51,34 @@ class Clock:
             k += 1
         return k
 
+    def first_read(self, strike: float) -> int:
+        """The first quiet instant after the first CLK edge that follows the strike.
+
+        A long strike on clkb can merge with the next edge, so no read comes
+        before that edge has passed.
+        """
+        k = 0
+        while self.rise(k) < strike and self.fall(k) < strike:
+            k += 1
+        edge = self.rise(k) if self.rise(k) >= strike else self.fall(k)
+        while self.quiet(k) <= edge:
+            k += 1
+        return k
+
+    def last_read(self, strike: float) -> int:
+        """The last quiet instant at which a run struck at this time may still be read"""
+        return self.read_index(strike) + LATER_READS
+
+    def clear_of_edges(self, time: float, gap: float) -> float:
+        """The time, or the start of an edge less gap where the time falls within gap of that edge"""
+        k = 0
+        while min(self.rise(k), self.fall(k)) - HALF_EDGE - gap <= time:
+            for middle in (self.rise(k), self.fall(k)):
+                if middle - HALF_EDGE - gap < time < middle + HALF_EDGE + gap:
+                    return middle - HALF_EDGE - gap
+            k += 1
+        return time
+
     def edges(self, end: float) -> list:
         """(middle, slew) of every CLK edge up to end, for a PWL that starts low"""
         found, k = [], 0
@@ -74,6 +105,7 @@ STRETCHED = Clock(STRETCH)
 # The regular clock's schedule, which the latch nets' runs use
 rise, fall, quiet, read_index, edges, level = (REGULAR.rise, REGULAR.fall, REGULAR.quiet, REGULAR.read_index,
                                                REGULAR.edges, REGULAR.level)
+first_read, last_read = REGULAR.first_read, REGULAR.last_read
 
 
 def phases(k: int) -> tuple:

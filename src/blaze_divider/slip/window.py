@@ -4,6 +4,7 @@ import math
 from dataclasses import dataclass, field
 
 from ..qcrit import search
+from . import clock
 
 STEP = 25e-12  # s, the coarsest step through a window
 REFINEMENTS = 2
@@ -13,14 +14,16 @@ REFINEMENTS = 2
 class Case:
     """One setting of a struck net: a window before a closing instant, or one clock level.
 
-    A window runs from anchor - span to anchor. A clock net has no window, so
-    its span is 0 and it is struck at the anchor alone.
+    A window runs from anchor - span to anchor. A clock net struck mid-way
+    through a stretched phase has no window, so its span is 0 and it is struck
+    at the anchor alone.
     """
 
     name: str  # rise0, rise1, fall0, fall1, high or low
     level: int  # the struck net's level
     anchor: float  # s
     span: float = 0.0  # s
+    schedule: clock.Clock = clock.REGULAR  # the CLK of the case's runs
 
 
 @dataclass(frozen=True)
@@ -82,9 +85,9 @@ def least(flips, cases: list, start: float = None, step: float = STEP, scan_from
     flips. The least sample is then refined REFINEMENTS times, halving the
     step, on both sides within its window.
 
-    Every search after the first is a fresh bracket below the old least, so
-    each window is visited in spread order, which reaches a dip in a few
-    searches where a walk from one end would search at every step down.
+    Every search after the first steps down from the old least, so each
+    window is visited in spread order, which reaches a dip in a few searches
+    where a walk from one end would search at every step down.
 
     With scan_from, the first time of every case is scanned up from that
     charge instead, and start is not used. A strike on a clock net 0.75 ns
@@ -123,7 +126,7 @@ def least(flips, cases: list, start: float = None, step: float = STEP, scan_from
             if charge <= 0 or not run(charge):
                 found.samples.append(Sample(case, time, charge=charge))
                 return
-            bracket = search.halve(run, 0.0, charge)
+            bracket = search.descend(run, charge)
         found.samples.append(Sample(case, time, bracket=bracket, flipped=not bracket.censored))
         found.bracket, found.case, found.time, found.step = bracket, case, time, used
 
