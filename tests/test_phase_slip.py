@@ -1,5 +1,6 @@
 """Phase-slip bench: strike times, the least over them, the pair of dividers and the figures"""
 
+import dataclasses
 import re
 from pathlib import Path
 
@@ -177,7 +178,10 @@ def test_clock_nets_are_struck_mid_way_through_stretched_phases():
         edges = [middle for middle, _ in stretched.edges(20e-9)]
         assert min(abs(case.anchor - edge) for edge in edges) == pytest.approx(clock.STRETCH / 2)
         assert stretched.level(case.anchor) == (1 if case.name == "high" else 0)
-    assert bench.schedule("clkp") is clock.STRETCHED and bench.schedule("m_x") is clock.REGULAR
+        assert case.schedule is stretched
+    assert bench.schedules("clkp") == (clock.STRETCHED,)
+    assert bench.schedules("clkp", phases=True) == (clock.STRETCHED, clock.REGULAR)
+    assert bench.schedules("m_x") == bench.schedules("m_x", phases=True) == (clock.REGULAR,)
 
 
 def test_stretched_clock_keeps_the_period_after_its_first_cycle():
@@ -203,16 +207,62 @@ def test_phases_of_two_dividers():
     assert [clock.phases(k) for k in range(6)] == [(0, 0), (1, 1), (0, 1), (1, 0), (0, 0), (1, 1)]
 
 
+# The clock nets' own crossings in an unstruck run at slow: clkp follows CLK about 0.3 ns late, clkb less
+CROSSINGS = {"clkp": {"up0": 1.33e-9, "down0": 2.83e-9, "up1": 4.34e-9, "down1": 5.83e-9, "up2": 7.33e-9, "down2": 8.83e-9},
+             "clkb": {"down0": 1.15e-9, "up0": 2.65e-9, "down1": 4.15e-9, "up1": 5.65e-9, "down2": 7.15e-9, "up2": 8.65e-9}}
+
+
+def regular(net=None):
+    crossings = CROSSINGS.get(net)
+    return pair.Reference({"rise0": 1.2e-9, "rise1": 4.2e-9, "fall0": 2.7e-9, "fall1": 5.7e-9}, 0.5e-9, {},
+                          clock.REGULAR, crossings)
+
+
 def test_cases_follow_each_latch():
-    reference = pair.Reference({"rise0": 1.2e-9, "rise1": 4.2e-9, "fall0": 2.7e-9, "fall1": 5.7e-9}, 0.5e-9, {})
+    reference = regular()
     assert [(c.name, c.level) for c in bench.cases("m_x", reference)] == [("rise0", 0), ("rise1", 1)]
     assert [(c.name, c.level) for c in bench.cases("qm", reference)] == [("rise0", 0), ("rise1", 1)]
     assert [(c.name, c.level) for c in bench.cases("s_y", reference)] == [("fall0", 0), ("fall1", 1)]
-    assert [(c.name, c.level) for c in bench.cases("clkb", reference)] == [("high", 0), ("low", 1)]
-    assert [(c.name, c.level) for c in bench.cases("clkp", reference)] == [("high", 1), ("low", 0)]
-    assert all(c.span == 0.5e-9 for c in bench.cases("s_f", reference))
+    assert [(c.name, c.level) for c in bench.cases("clkb", None)] == [("high", 0), ("low", 1)]
+    assert [(c.name, c.level) for c in bench.cases("clkp", None)] == [("high", 1), ("low", 0)]
+    assert all(c.span == 0.5e-9 and c.step == window.STEP for c in bench.cases("s_f", reference))
     with pytest.raises(ValueError):
         bench.cases("q_n", reference)
+
+
+@pytest.mark.parametrize("net", ["clkb", "clkp"])
+def test_clock_net_is_struck_across_each_of_its_own_phases(net):
+    found = bench.cases(net, regular(net))
+    crossings = sorted(CROSSINGS[net].values())
+    print([(c.name, c.level, round((c.anchor - c.span) * 1e9, 3), round(c.anchor * 1e9, 3)) for c in found])
+    assert [c.name for c in found] == ["high_q1", "low_q1", "high_q0", "low_q0"]
+    high = 0 if net == "clkb" else 1
+    assert [c.level for c in found] == [high, 1 - high, high, 1 - high]
+    for case, (start, end) in zip(found, zip(crossings, crossings[1:])):
+        assert case.anchor - case.span == pytest.approx(start + bench.EDGE_GUARD)
+        assert case.anchor == pytest.approx(end - bench.EDGE_GUARD)
+        assert case.schedule is clock.REGULAR and case.step == window.PHASE_STEP
+        times, used = window.coarse(case)
+        assert used <= 250e-12 * (1 + 1e-9) and len(times) == 7
+
+        # The CLK level of the phase is the net's own, inverted on clkb
+        assert clock.level((case.anchor - case.span + case.anchor) / 2) == (case.level if net == "clkp" else 1 - case.level)
+
+
+@pytest.mark.parametrize("gap, fails", [(2 * bench.EDGE_GUARD - 1e-12, True), (2 * bench.EDGE_GUARD + 1e-12, False)])
+def test_phase_too_short_for_its_guards_fails(gap, fails):
+    crossings = dict(CROSSINGS["clkp"], down0=CROSSINGS["clkp"]["up0"] + gap)
+    reference = dataclasses.replace(regular("clkp"), crossings=crossings)
+    if fails:
+        with pytest.raises(ValueError, match="stays 1 for only"):
+            bench.cases("clkp", reference)
+    else:
+        assert bench.cases("clkp", reference)[0].span == pytest.approx(gap - 2 * bench.EDGE_GUARD)
+
+
+def test_clock_net_without_its_crossings_fails():
+    with pytest.raises((KeyError, TypeError)):
+        bench.cases("clkp", regular(None))
 
 
 def test_struck_nets_need_every_shared_net():
@@ -683,3 +733,164 @@ def test_latch_time_with_a_band_below_the_least_is_found():
     found = window.least(flips, [case])
     print(found.bracket)
     assert found.bracket.low <= 20.0
+
+
+# Plain's outcomes shared by the benches of one run
+
+
+def share_job(tmp_path, netlist_text=None, share="share"):
+    netlist = tmp_path / "cells.spice"
+    if netlist_text is not None or not netlist.exists():
+        netlist.write_text(netlist_text or (ROOT / "spice" / "bd33_div2_1.spice").read_text())
+    return bench.Job(str(netlist), "* header", 3.3, PLAIN, "m_x", "study", str(tmp_path / "runs"),
+                     share=str(tmp_path / share))
+
+
+def counting(monkeypatch):
+    made = []
+
+    def run_one(job):
+        made.append(job)
+        assert job.share is None
+        return outcome(job.cell, job.net, job.pulse, 18.7, 18.9)
+    monkeypatch.setattr(bench, "run_one", run_one)
+    return made
+
+
+def test_second_bench_takes_plain_from_the_share(monkeypatch, tmp_path):
+    made = counting(monkeypatch)
+    first = bench.run_job(share_job(tmp_path))
+    second = bench.run_job(share_job(tmp_path))
+    print(f"first shared {first.shared}, second shared {second.shared}, {len(made)} made")
+    assert len(made) == 1 and not first.shared and second.shared
+    assert second.least.bracket == first.least.bracket
+    assert second.job == share_job(tmp_path)
+
+
+def test_changed_netlist_is_struck_again(monkeypatch, tmp_path):
+    made = counting(monkeypatch)
+    bench.run_job(share_job(tmp_path))
+    original = (ROOT / "spice" / "bd33_div2_1.spice").read_text()
+    text = original.replace("w=0.760u", "w=0.800u", 1)
+    assert text != original
+    assert not bench.run_job(share_job(tmp_path, text)).shared
+    assert len(made) == 2
+
+
+def test_other_share_is_struck_again(monkeypatch, tmp_path):
+    made = counting(monkeypatch)
+    bench.run_job(share_job(tmp_path))
+    bench.run_job(share_job(tmp_path, share="elsewhere"))
+    assert len(made) == 2
+
+
+def test_share_without_the_cell_fails(monkeypatch, tmp_path):
+    counting(monkeypatch)
+    with pytest.raises(ValueError, match="no subcircuit bd33_div2_1"):
+        bench.run_job(share_job(tmp_path, "* nothing\n"))
+
+
+def test_garbled_share_fails(monkeypatch, tmp_path):
+    counting(monkeypatch)
+    bench.run_job(share_job(tmp_path))
+    for path in (tmp_path / "share").glob("*.pickle"):
+        path.write_bytes(b"garbage")
+    with pytest.raises(ngspice.SimulationError, match="garbled"):
+        bench.run_job(share_job(tmp_path))
+
+
+def test_bench_waits_for_the_share_being_made(monkeypatch, tmp_path):
+    import threading
+    import time
+
+    made, started = [], threading.Event()
+
+    def run_one(job):
+        made.append(job)
+        started.set()
+        time.sleep(0.5)
+        return outcome(job.cell, job.net, job.pulse, 18.7, 18.9)
+    monkeypatch.setattr(bench, "run_one", run_one)
+    found = {}
+    first = threading.Thread(target=lambda: found.setdefault("first", bench.run_job(share_job(tmp_path))))
+    first.start()
+    started.wait()
+    found["second"] = bench.run_job(share_job(tmp_path))
+    first.join()
+    print({name: result.shared for name, result in found.items()})
+    assert len(made) == 1 and found["second"].shared and not found["first"].shared
+
+
+# New start against the old
+
+
+def test_restart_and_power_up_give_the_same_bracket(tmp_path):
+    # Strike plain m_x 149 ps before the master closes at the first rising edge, where its least was found
+    netlist = ROOT / "build" / "extracted" / "bd33_div2_1.spice"
+    assert netlist.is_file(), f"{netlist} is missing; run make extract first"
+    header, vdd = own_header("typ")
+    found = {}
+    for name, from_power_up in (("restart", False), ("power-up", True)):
+        with pair.Pair(netlist, header, "bd33_div2_1", "m_x", "study", vdd, tmp_path / name,
+                       clock.quiet(bench.LAST_READ) + clock.PERIOD / 2, from_power_up=from_power_up) as made:
+            reference = made.measure_reference(bench.LAST_READ)
+            cases = bench.cases("m_x", reference)
+            made.hold_states(cases)
+            case = cases[0]
+            time = case.anchor - 149e-12
+            found[name] = search.search(lambda charge: made.flips(case, time, charge))
+        print(f"{name}: {found[name]} in {found[name].runs} runs")
+    restart, power_up = found["restart"], found["power-up"]
+    assert abs(restart.low - power_up.low) < search.resolution(power_up.low)
+    assert abs(restart.high - power_up.high) < search.resolution(power_up.low)
+
+
+# A strike from a random draw of strike times
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: a random draw (seed 20261220) slipped plain clkp at slow with "
+                                       "56.6 fC 0.72 ns after a rising CLK edge, but the bench's own strike there "
+                                       "holds at 56.6 fC with Q at 1 and at 0 (with Q at 1 it slips at 58.4 fC, "
+                                       "with Q at 0 it holds up to 60 fC)")
+def test_drawn_clkp_strike_slips_plain_at_slow(tmp_path):
+    netlist = ROOT / "build" / "extracted" / "bd33_div2_1.spice"
+    assert netlist.is_file(), f"{netlist} is missing; run make extract first"
+    header, vdd = own_header("slow")
+    last = bench.LAST_READ
+    with pair.Pair(netlist, header, "bd33_div2_1", "clkp", "study", vdd, tmp_path,
+                   clock.quiet(last) + clock.PERIOD / 2) as made:
+        made.measure_reference(last)
+
+        # Strike with Q at 1 and at 0, 0.72 ns after the first and the second rising edge
+        cases = [window.Case(f"q{1 - k}", 1, clock.rise(k) + 0.72e-9) for k in (0, 1)]
+        made.hold_states(cases)
+        slipped = {case.name: made.flips(case, case.anchor, 56.6) for case in cases}
+    print(slipped)
+    assert any(slipped.values())
+
+
+@pytest.mark.parametrize("level, censored", [(57.9, False), (58.4, False), (58.5, True)])
+def test_scan_stops_at_its_ceiling(level, censored):
+    flips = lambda charge: charge >= level
+    found = search.scan(flips, 5.0, ceiling=58.4)
+    print(f"flips from {level} fC: {found} in {found.runs} runs")
+    assert found.censored is censored
+    assert found.low == 58.4 if censored else found.low < level <= found.high <= 58.4
+
+
+@pytest.mark.parametrize("ceiling", [0.0, -1.0, search.CEILING + 1e-9])
+def test_scan_ceiling_past_its_limits_fails(ceiling):
+    with pytest.raises(search.SearchError, match="cannot stop at"):
+        search.scan(lambda charge: charge > 10.0, 5.0, ceiling=ceiling)
+
+
+def test_later_clock_case_is_scanned_only_up_to_the_least_so_far():
+    cases = [window.Case("high", 0, 1.75e-9), window.Case("low", 1, 3.25e-9)]
+    qcrits = {"high": 58.4, "low": 500.0}
+    flips, runs = stub(lambda case: (lambda time: qcrits[case.name]))
+    found = window.least(flips, cases, scan_from=bench.SCAN_FROM)
+    low = [charge for name, _, charge in runs if name == "low"]
+    print(f"{found.bracket} at {found.case.name}; low case run at {[round(c, 1) for c in low]}")
+    assert found.case.name == "high"
+    assert max(low) <= found.samples[0].bracket.low + 1e-9
+    assert found.samples[1].bracket.censored

@@ -173,3 +173,47 @@ def test_bench_on_a_netlist_without_the_cells_fails(tmp_path):
     args = ["--netlist", str(tmp_path / "cells.spice"), "--header", str(tmp_path / "header.spice"),
             "--dir", str(tmp_path), "--corner", "typ", "--vdd", "3.3", "--corners", "8"]
     assert bench.main(args) == 1
+
+
+# Descent from a charge that flips
+
+
+@pytest.mark.parametrize("level", [29.9, 29.0, 27.1, 20.0, 8.0, 0.3])
+def test_descent_brackets_a_least_below_its_start(level):
+    flips = threshold(level)
+    found = search.descend(flips, 30.0)
+    print(f"threshold at {level} fC: {found} in {found.runs} runs, charges {[round(c, 2) for c in flips.calls]}")
+    assert found.low < level <= found.high
+    assert found.high - found.low < search.resolution(found.low)
+    assert found.runs == len(flips.calls) and 0.0 not in flips.calls
+
+
+def test_descent_to_a_near_least_is_shorter_than_halving_from_zero():
+    near = search.descend(threshold(29.0), 30.0).runs
+    halved = search.halve(threshold(29.0), 0.0, 30.0).runs
+    print(f"descent {near} runs, halving from 0 {halved} runs")
+    assert near < halved
+
+
+def test_descent_where_the_first_step_already_holds():
+    flips = threshold(28.0)
+    found = search.descend(flips, 30.0)
+    assert flips.calls[0] == pytest.approx(27.0)
+    assert 27.0 <= found.low < 28.0 <= found.high <= 30.0
+
+
+@pytest.mark.parametrize("high, first", [(0.0, 0.1), (-1.0, 0.1), (30.0, 0.0), (30.0, 1.0), (30.0, -0.1)])
+def test_descent_that_does_not_fall_fails(high, first):
+    with pytest.raises(search.SearchError, match="does not fall"):
+        search.descend(threshold(10.0), high, first)
+
+
+@pytest.mark.parametrize("first", [1e-6, 0.999])
+def test_descent_just_inside_its_step_limits(first):
+    found = search.descend(threshold(10.0), 30.0, first)
+    assert found.low < 10.0 <= found.high
+
+
+def test_descent_stops_at_its_run_limit():
+    with pytest.raises(search.SearchError, match="more than 3 runs"):
+        search.descend(threshold(1.0), 30.0, limit=3)

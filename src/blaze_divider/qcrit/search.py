@@ -52,13 +52,13 @@ class Runs:
         self.count += 1
         return self.flips(charge)
 
-    def climb(self, low: float, high: float, factor: float) -> Bracket:
-        """Raise high by factor up to CEILING until it flips, then halve down to the resolution"""
+    def climb(self, low: float, high: float, factor: float, ceiling: float = CEILING) -> Bracket:
+        """Raise high by factor up to ceiling until it flips, then halve down to the resolution"""
         while not self(high):
             low = high
-            if high >= CEILING:
+            if high >= ceiling:
                 return Bracket(low, ABOVE, self.count)
-            high = min(high * factor, CEILING)
+            high = min(high * factor, ceiling)
         bracket = halve(self, low, high)
         return Bracket(bracket.low, bracket.high, self.count)
 
@@ -89,21 +89,24 @@ def search(flips, start: float = None, limit: int = RUN_LIMIT) -> Bracket:
     return run.climb(low, high, 2.0)
 
 
-def scan(flips, floor: float, factor: float = 2 ** 0.5, limit: int = RUN_LIMIT) -> Bracket:
-    """Bracket the least charge that flips, stepping up from floor by factor to CEILING.
+def scan(flips, floor: float, factor: float = 2 ** 0.5, limit: int = RUN_LIMIT, ceiling: float = CEILING) -> Bracket:
+    """Bracket the least charge that flips, stepping up from floor by factor to ceiling.
 
     Unlike search, it never takes a hold at a high charge to cover the charges
     below it, so a node that flips only over a band of charge is still found
-    where the band is wider than one step.
+    where the band is wider than one step. A node that holds at the ceiling
+    gives a bracket from the ceiling up, which is censored.
     """
     if not (floor > 0 and factor > 1):
         raise SearchError(f"a scan from {floor} fC by {factor} does not rise")
+    if not 0 < ceiling <= CEILING:
+        raise SearchError(f"a scan cannot stop at {ceiling} fC")
     run = Runs(flips, limit, "scan")
 
     # Control: with no strike the state must hold
     if run(0.0):
         raise NoHold("the node flipped with no strike")
-    return run.climb(0.0, floor, factor)
+    return run.climb(0.0, min(floor, ceiling), factor, ceiling)
 
 
 def halve(flips, low: float, high: float) -> Bracket:

@@ -26,6 +26,8 @@ MASTER_CASES = (("rise0", 0), ("rise1", 1))
 SLAVE_CASES = (("fall0", 1), ("fall1", 0))
 # Each level of a clock net is scanned up from this charge in fC
 SCAN_FROM = 5.0
+# A clock net's phase window keeps this far from the net's own mid-supply crossings
+EDGE_GUARD = 50e-12  # s
 # The last read that any run of a latch net may need
 LAST_READ = clock.read_index(clock.fall(1) + clock.PERIOD / 2) + clock.LATER_READS
 COLUMNS = ("corner", "cell", "net", "compared", "pulse", "case", "clk", "level", "strike_ns",
@@ -46,26 +48,53 @@ def struck_nets(netlist: str, cell: str, group: str = "all") -> list:
     return found
 
 
-def schedule(net: str) -> clock.Clock:
-    """The clock of a net's runs: stretched first phases for a clock net"""
-    return clock.STRETCHED if net in CLOCK_NETS else clock.REGULAR
-
-
-def last_read(net: str) -> int:
-    """The last read that any run of a net may need"""
+def schedules(net: str, phases: bool = False) -> tuple:
+    """The clocks of a net's runs: a clock net's stretched first phases, and the regular clock where its phases
+    are struck too"""
     if net in CLOCK_NETS:
-        return clock.STRETCHED.read_index(cases(net, None)[-1].anchor) + clock.LATER_READS
+        return (clock.STRETCHED, clock.REGULAR) if phases else (clock.STRETCHED,)
+    return (clock.REGULAR,)
+
+
+def last_read(net: str, times: clock.Clock = clock.REGULAR) -> int:
+    """The last read that any run of a net on one clock may need"""
+    if times == clock.STRETCHED:
+        return times.read_index(cases(net, None)[-1].anchor) + clock.LATER_READS
     return LAST_READ
 
 
+def phase_cases(net: str, reference) -> list:
+    """A clock net's windows across each phase of the regular clock, between its own crossings.
+
+    The net lags CLK by its buffer's delay, so each window runs from
+    EDGE_GUARD after the net crosses mid-supply into its level to EDGE_GUARD
+    before it crosses out, and CLK's own edges would put the early strikes
+    on the net's old level.
+    """
+    crossings = reference.crossings
+    level = 0 if net == "clkb" else 1
+    into, out = ("down", "up") if net == "clkb" else ("up", "down")
+    found = []
+    for k, q in ((0, 1), (1, 0)):
+        for name, start, end, own in ((f"high_q{q}", f"{into}{k}", f"{out}{k}", level),
+                                      (f"low_q{q}", f"{out}{k}", f"{into}{k + 1}", 1 - level)):
+            begin, anchor = crossings[start] + EDGE_GUARD, crossings[end] - EDGE_GUARD
+            if anchor <= begin:
+                raise ValueError(f"{net} stays {own} for only {(crossings[end] - crossings[start]) * 1e12:.0f} ps in {name}")
+            found.append(window.Case(name, own, anchor, anchor - begin, clock.REGULAR, window.PHASE_STEP))
+    return found
+
+
 def cases(net: str, reference) -> list:
-    """Where and at which level a net is struck"""
+    """Where and at which level a net is struck, on the reference's clock"""
     if net in CLOCK_NETS:
-        times = clock.STRETCHED
-        high = times.rise(0) + times.first_phase / 2
-        low = times.fall(0) + times.first_phase / 2
-        level = 0 if net == "clkb" else 1
-        return [window.Case("high", level, high, schedule=times), window.Case("low", 1 - level, low, schedule=times)]
+        if reference is None or reference.schedule == clock.STRETCHED:
+            times = clock.STRETCHED
+            high = times.rise(0) + times.first_phase / 2
+            low = times.fall(0) + times.first_phase / 2
+            level = 0 if net == "clkb" else 1
+            return [window.Case("high", level, high, schedule=times), window.Case("low", 1 - level, low, schedule=times)]
+        return phase_cases(net, reference)
     if net == "qm" or net.startswith("m_"):
         return [window.Case(name, states.levels(q, 0)[net], reference.closes[name], reference.clk_to_q)
                 for name, q in MASTER_CASES]
@@ -89,6 +118,7 @@ class Job:
     start: float = None
     from_power_up: bool = False
     share: str = None  # folder where the benches of one run keep plain's outcomes
+    phases: bool = False  # strike a clock net across each phase of the regular clock too
 
     @property
     def key(self) -> tuple:
@@ -138,7 +168,12 @@ def run_shared(job: Job) -> Outcome:
     with open(folder / f"{stem}.lock", "w") as lock:
         fcntl.flock(lock, fcntl.LOCK_EX)
         if path.is_file():
-            outcome = pickle.loads(path.read_bytes())
+            try:
+                outcome = pickle.loads(path.read_bytes())
+            except (pickle.UnpicklingError, EOFError, AttributeError, ValueError) as error:
+                raise SimulationError(f"the share {path} is garbled: {error}") from None
+            if not isinstance(outcome, Outcome):
+                raise SimulationError(f"the share {path} is garbled: it holds no outcome")
             return replace(outcome, job=job, shared=True)
         outcome = run_one(replace(job, share=None))
         written = path.with_suffix(".part")
@@ -149,15 +184,21 @@ def run_shared(job: Job) -> Outcome:
 
 def run_one(job: Job) -> Outcome:
     """Find one net's least phase-slip charge"""
-    times, last = schedule(job.net), last_read(job.net)
-    with Pair(Path(job.netlist), job.header, job.cell, job.net, job.pulse, job.vdd, Path(job.folder),
-              times.quiet(last) + clock.PERIOD / 2, from_power_up=job.from_power_up) as pair:
-        reference = pair.measure_reference(last, times)
-        struck = cases(job.net, reference)
-        pair.hold_states(struck)
-        found = window.least(pair.flips, struck, start=job.start,
+    plan = schedules(job.net, job.phases)
+    end = max(times.quiet(last_read(job.net, times)) for times in plan) + clock.PERIOD / 2
+    with Pair(Path(job.netlist), job.header, job.cell, job.net, job.pulse, job.vdd, Path(job.folder), end,
+              from_power_up=job.from_power_up) as pair:
+
+        # Run each clock unstruck, then keep its cases' restarts while ngspice holds that run
+        struck = []
+        for times in plan:
+            reference = pair.measure_reference(last_read(job.net, times), times)
+            found = cases(job.net, reference)
+            pair.hold_states(found)
+            struck += found
+        least = window.least(pair.flips, struck, start=job.start,
                              scan_from=SCAN_FROM if job.net in CLOCK_NETS else None)
-        return Outcome(job, reference, found, pair.runs)
+        return Outcome(job, pair.reference, least, pair.runs)
 
 
 def run_job(job: Job) -> Outcome:
@@ -196,7 +237,7 @@ def write_csv(path: Path, corner: str, results: dict):
                 bracket = sample.bracket
                 writer.writerow([
                     corner, cell, net, compared(net) if cell != PLAIN else net, pulse, sample.case.name,
-                    schedule(net).level(sample.time), sample.case.level, f"{sample.time * 1e9:.4f}",
+                    sample.case.schedule.level(sample.time), sample.case.level, f"{sample.time * 1e9:.4f}",
                     f"{(sample.time - sample.case.anchor) * 1e12:.1f}",
                     "" if sample.charge is None else f"{sample.charge:.4f}", int(sample.flipped),
                     "" if bracket is None else f"{bracket.low:.4f}",
@@ -219,6 +260,9 @@ def main(argv=None):
     parser.add_argument("--share", help="folder where the benches of one run keep plain's outcomes, so that each "
                                             "of plain's nets is struck once per corner; in signoff give "
                                             "$SIGNOFF_DIR/../../slip_plain, which each run empties first")
+    parser.add_argument("--phases", action="store_true",
+                        help="strike the clock nets across each phase of the regular clock too, stepped at "
+                             f"{window.PHASE_STEP * 1e12:g} ps or less (make qcrit-all)")
     parser.add_argument("--from-power-up", action="store_true",
                         help="start every run from power-up and read it near two periods after the strike, "
                              "as the first version of the bench did, to compare its figures")
@@ -247,7 +291,7 @@ def main(argv=None):
     def job(cell, net, pulse, start=None):
         share = args.share if cell == PLAIN else None
         return Job(str(netlist), header, args.vdd, cell, net, pulse,
-                   str(folder / "runs" / f"{cell}_{net}_{pulse}"), start, args.from_power_up, share)
+                   str(folder / "runs" / f"{cell}_{net}_{pulse}"), start, args.from_power_up, share, args.phases)
 
     try:
         first = [job(PLAIN, net, pulse) for net in struck_nets(text, PLAIN, args.nets) for pulse in pulses]

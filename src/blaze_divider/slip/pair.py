@@ -23,6 +23,7 @@ MAX_STEP = "50p"
 # never within EDGE_GAP of a CLK edge, so that CLK stands still at the restart
 LEAD = 100e-12  # s
 EDGE_GAP = 20e-12  # s
+CROSSINGS = 3  # of each sense of a struck clock net, read from its unstruck run
 
 
 class DivideError(SimulationError):
@@ -37,6 +38,7 @@ class Reference:
     clk_to_q: float  # s, the greater of Q's rise and fall delays
     outputs: dict  # quiet index -> (Q, Q2) levels
     schedule: clock.Clock = clock.REGULAR
+    crossings: dict = None  # "up0", "down0" ... -> s, the struck clock net's own mid-supply crossings
 
 
 @dataclass(frozen=True)
@@ -227,6 +229,9 @@ class Pair:
                 f"meas tran dq{k} trig v(CLK) val={self.vdd / 2:g} rise={k + 1} "
                 f"targ v(Q) val={self.vdd / 2:g} cross={k + 1}",
             ]
+        if self.net in CLOCK_NETS:
+            commands += [f"meas tran {name}{k} when v(xdut.{self.net})={self.vdd / 2:g} {kind}={k + 1}"
+                         for k in range(CROSSINGS) for name, kind in (("up", "rise"), ("down", "fall"))]
         values = self._run(self._strike(0.0, 1, 0.0), commands, schedule.quiet(last) + 1e-12)
         outputs = {}
         for k in range(last + 1):
@@ -243,7 +248,10 @@ class Pair:
         delays = [number(values, f"dq{k}") for k in (0, 1)]
         if min(delays) <= 0:
             raise DivideError(f"{self.cell}: CLK to Q reads {delays}")
-        reference = Reference(closes, max(delays), outputs, schedule)
+        crossings = None
+        if self.net in CLOCK_NETS:
+            crossings = {f"{name}{k}": number(values, f"{name}{k}") for k in range(CROSSINGS) for name in ("up", "down")}
+        reference = Reference(closes, max(delays), outputs, schedule, crossings)
         self.references[schedule] = reference
         self.plotted = schedule
         return reference

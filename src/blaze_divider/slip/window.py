@@ -6,7 +6,8 @@ from dataclasses import dataclass, field
 from ..qcrit import search
 from . import clock
 
-STEP = 25e-12  # s, the coarsest step through a window
+STEP = 25e-12  # s, the coarsest step through a latch window
+PHASE_STEP = 250e-12  # s, the coarsest step through a phase of a clock net
 REFINEMENTS = 2
 
 
@@ -19,11 +20,12 @@ class Case:
     at the anchor alone.
     """
 
-    name: str  # rise0, rise1, fall0, fall1, high or low
+    name: str  # rise0, rise1, fall0, fall1, high, low, high_q1, low_q1, high_q0 or low_q0
     level: int  # the struck net's level
     anchor: float  # s
     span: float = 0.0  # s
     schedule: clock.Clock = clock.REGULAR  # the CLK of the case's runs
+    step: float = STEP  # s, the coarsest step through the window
 
 
 @dataclass(frozen=True)
@@ -49,8 +51,9 @@ class Least:
     runs: int = 0
 
 
-def coarse(case: Case, step: float = STEP) -> tuple:
-    """Times through a case's window at most step apart, ending at its anchor, and the step used"""
+def coarse(case: Case, step: float = None) -> tuple:
+    """Times through a case's window at most its step apart, ending at its anchor, and the step used"""
+    step = case.step if step is None else step
     if case.span < 0 or step <= 0:
         raise ValueError(f"{case.name}: a window of {case.span} s cannot be stepped at {step} s")
     if case.span == 0:
@@ -76,8 +79,10 @@ def spread(times: list) -> list:
     return [times[k] for k in order]
 
 
-def least(flips, cases: list, start: float = None, step: float = STEP, scan_from: float = None) -> Least:
+def least(flips, cases: list, start: float = None, step: float = None, scan_from: float = None) -> Least:
     """Least charge that flips over every case, each window stepped and then refined.
+
+    Each window is stepped at its case's own step, or at step where given.
 
     flips(case, time, charge) runs one strike. The first time gets a full
     search, from start where given. Each later time is first run once at the
@@ -111,7 +116,9 @@ def least(flips, cases: list, start: float = None, step: float = STEP, scan_from
         run = counted(case, time)
         if scan_from is not None and case.name not in scanned:
             scanned.add(case.name)
-            bracket = search.scan(run, scan_from)
+
+            # Stop at the least so far, above which no charge can lower it
+            bracket = search.scan(run, scan_from, ceiling=found.bracket.low if found.bracket else search.CEILING)
             found.samples.append(Sample(case, time, bracket=bracket, flipped=not bracket.censored))
 
             # Keep the case with the lower bracket. Where two overlap, its upper end may
