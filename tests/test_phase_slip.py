@@ -849,24 +849,17 @@ def test_restart_and_power_up_give_the_same_bracket(tmp_path):
 
 
 @pytest.mark.xfail(strict=True, reason="listed miss: a random draw (seed 20261220) slipped plain clkp at slow with "
-                                       "56.6 fC 0.72 ns after a rising CLK edge, but the bench's own strike there "
-                                       "holds at 56.6 fC with Q at 1 and at 0 (with Q at 1 it slips at 58.4 fC, "
-                                       "with Q at 0 it holds up to 60 fC)")
-def test_drawn_clkp_strike_slips_plain_at_slow(tmp_path):
+                                       "56.6 fC 0.72 ns after a rising CLK edge, but signoff's bench strikes the clock "
+                                       "nets mid-way through stretched phases only, where plain clkp's least at slow "
+                                       "is 58.40 fC; the phase windows of make qcrit-all (--phases) find 56.59 fC "
+                                       "0.75 ns after the first rising edge")
+def test_bench_finds_the_drawn_clkp_slip(tmp_path):
     netlist = ROOT / "build" / "extracted" / "bd33_div2_1.spice"
     assert netlist.is_file(), f"{netlist} is missing; run make extract first"
     header, vdd = own_header("slow")
-    last = bench.LAST_READ
-    with pair.Pair(netlist, header, "bd33_div2_1", "clkp", "study", vdd, tmp_path,
-                   clock.quiet(last) + clock.PERIOD / 2) as made:
-        made.measure_reference(last)
-
-        # Strike with Q at 1 and at 0, 0.72 ns after the first and the second rising edge
-        cases = [window.Case(f"q{1 - k}", 1, clock.rise(k) + 0.72e-9) for k in (0, 1)]
-        made.hold_states(cases)
-        slipped = {case.name: made.flips(case, case.anchor, 56.6) for case in cases}
-    print(slipped)
-    assert any(slipped.values())
+    found = bench.run_one(bench.Job(str(netlist), header, vdd, PLAIN, "clkp", "study", str(tmp_path))).least
+    print(f"plain clkp at slow: {found.bracket} at {found.case.name} {found.time * 1e9:.4f} ns")
+    assert found.bracket.low <= 56.6
 
 
 @pytest.mark.parametrize("level, censored", [(57.9, False), (58.4, False), (58.5, True)])
