@@ -83,7 +83,8 @@ report:
 	$(PY) -m blaze_divider.report
 
 # Strike the open latch's nodes too, at both corners, outside signoff; writes doc/qcrit_open.rst
-# Then run the phase-slip bench with both pulses at both corners; writes doc/phase_slip.rst
+# Then run the phase-slip bench with both pulses at both corners, with the clock nets struck across
+# each phase of the regular clock too; writes doc/phase_slip.rst
 qcrit-all: $(EXTRACT_DONE)
 	mkdir -p build/qcrit-all
 	cat build/extracted/bd33_div2*_1.spice > build/qcrit-all/cells.spice
@@ -93,7 +94,7 @@ qcrit-all: $(EXTRACT_DONE)
 	done
 	$(PY) -m blaze_divider.report --open build/qcrit-all --out doc/qcrit_open.rst
 	for corner in typ slow; do \
-	  $(PY) -m blaze_divider.slip.bench --pulses study,dexp --own --corner $$corner --corners 1 \
+	  $(PY) -m blaze_divider.slip.bench --pulses study,dexp --phases --own --corner $$corner --corners 1 \
 	    --netlist build/qcrit-all/cells.spice --dir build/qcrit-all/slip/$$corner || exit 1; \
 	done
 	$(PY) -m blaze_divider.report --slip build/qcrit-all/slip --out doc/phase_slip.rst

@@ -643,4 +643,5 @@ def test_slip_benches_match_the_signoff_configuration(monkeypatch):
             name = report.slip_bench(row["cell"], net)
             assert row["figure"] == f"{name}.{net}"
             assert benches[name]["cell"] == [PLAIN, row["cell"]]
-            assert benches[name]["command"].endswith(f"--cell {row['cell']}")
+            assert f"--cell {row['cell']} " in benches[name]["command"]
+            assert '--share "$SIGNOFF_DIR/../../slip_plain"' in benches[name]["command"]
