@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the library went through one design review before any design work began. Three reviewers each hunted one kind of failure (ordinary operation, limits and mode changes, and budgets) and worked concrete cases. Their findings R1 to R15 are in the first table. A second review of the plan came later, and its four cases S1 to S4 are in the second table. After the first cells landed, one reviewer read the requirements, the whole plan and its changes, the phase-slip bench with a hardened local clock among them, and its findings P1 to P5 are in the third table. A third review read the plan after it changed again, once the critical-charge bench and the Liberty files had landed, and its findings T1 to T4 are in the fourth table.
+The plan of the library went through one design review before any design work began. Three reviewers each hunted one kind of failure (ordinary operation, limits and mode changes, and budgets) and worked concrete cases. Their findings R1 to R15 are in the first table. A second review of the plan came later, and its four cases S1 to S4 are in the second table. After the first cells landed, one reviewer read the requirements, the whole plan and its changes, the phase-slip bench with a hardened local clock among them, and its findings P1 to P5 are in the third table. A third review read the plan after it changed again, once the critical-charge bench and the Liberty files had landed, and its findings T1 to T4 are in the fourth table. A fourth review read the plan once the routed block, the phase-slip benches and the quiet output had landed and CI had grown to 43.7 minutes on two cores. Its findings U1 and U4, on the phase-slip benches' budget, are in the fifth table.
 
 The last column names the test or run that covers each finding now. Where that part is not built yet, it says "planned" and names the part. ``signoff/pending`` lists every planned part with its reason.
 
@@ -200,3 +200,28 @@ Findings of the third review
      - medium
      - The bench ``quiet`` measures Q over each falling CLK edge, with Q at 1 and at 0, at 20 ps and 2 ns input slew and with 2 fF and 80 fF on Q. The bench also found Q moving 1.07 V off its rail, because the master latch took its input from Q. The master now takes it from ``qm``, an inverter of its own.
      - The rows ``quiet_div2_1`` to ``quiet_div2h20_1`` (at most 10% of VDD), which read 0.51% to 0.60% in the CI run at 0a86256. The fault ``master_from_q`` feeds the master from Q again and is caught at 32.1%. ``tests/test_quiet.py`` covers moves just past and just inside 10%, the largest case in both orders, and missing or garbled waves. ``tests/test_quiet_output.py`` checks that only the output inverter reaches Q in every variant's circuit, schematic and layout.
+
+
+Findings of the fourth review
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 26 8 26 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - U1. The whole-phase clock sweep added before the speed-up pushes a signoff run to its time limit
+     - At 43bf38a one corner of ``slip_latch`` ran on one worker for 16 to 25 core-minutes inside a 29-minute bench session. Eleven strike times per clock level, each with a scan from 5 fC where it slips, add about 1,100 runs, which takes the session past 30 minutes.
+     - high
+     - The faster runs landed first. Each struck run restarts from the unstruck run's state 100 ps before its window and is read at the first quiet instant after the first CLK edge that follows the strike, never before. The benches are split into ``slip_clock_h10`` to ``slip_latch_h20``, one per hardened cell and net group, and plain's nets are struck once per run and corner and shared among them. Each later search steps down from the least so far, and each clock case's scan stops there. The whole-phase clock windows came after these, and they run in ``make qcrit-all`` only, because the benches are still above their share without them.
+     - The guide's Phase slip section. At 1377a7d the restarted runs and the runs from power-up gave the same 54 figures within the search's resolution, in 65.5 and 81.7 core-minutes. In the run of ``make test`` at df9d56d the six benches made 5,800 runs in 72.9 core-minutes, and no bench took more than 15 core-minutes at a corner, against 30 minutes allowed. They are still over their share, and ``signoff/pending`` lists it. The phase windows took 1,774 runs for the clock nets in a run at df9d56d, and ``signoff/pending`` lists them as not in signoff. ``tests/test_phase_slip.py`` holds the first read after the next edge, the restart against the start from power-up on one strike, and the share of plain's nets.
+   * - U4. The budget table's measured column did not add up
+     - Its parts came to 23.7 minutes against a total of 15.6, and the phase-slip row said none while 22 minutes had been measured.
+     - low
+     - ``.ci/run`` prints the wall time of each CI stage and of each signoff check, and the phase-slip benches' core-minutes, so every measured column comes from one CI log.
+     - The lines ``ci: STAGE took N s``, ``ci: CHECK STATUS N s`` and ``ci: phase-slip benches: N core-minutes`` that ``.ci/run`` prints. In the run of ``make test`` at df9d56d on eight cores, signoff's summary gave spec 743 s, arcs 206 s, logic 171 s, abutment 152 s and faults 139 s.
+
