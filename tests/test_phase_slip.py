@@ -777,6 +777,14 @@ def test_changed_netlist_is_struck_again(monkeypatch, tmp_path):
     assert len(made) == 2
 
 
+def test_phase_windows_are_struck_apart_from_the_stretched_phases(monkeypatch, tmp_path):
+    made = counting(monkeypatch)
+    bench.run_job(share_job(tmp_path))
+    assert not bench.run_job(dataclasses.replace(share_job(tmp_path), phases=True)).shared
+    assert bench.run_job(dataclasses.replace(share_job(tmp_path), phases=True)).shared
+    assert len(made) == 2
+
+
 def test_other_share_is_struck_again(monkeypatch, tmp_path):
     made = counting(monkeypatch)
     bench.run_job(share_job(tmp_path))

@@ -143,14 +143,14 @@ def _sources() -> str:
 
 
 def share_key(job: Job) -> str:
-    """What decides a job's outcome: its cell's netlist, the corner's header, net, pulse, start and sources"""
+    """What decides a job's outcome: its cell's netlist, the corner's header, net, pulse, start, cases and sources"""
     text = Path(job.netlist).read_text()
     match = re.search(rf"(?ims)^\.subckt\s+{re.escape(job.cell)}\b.*?^\.ends", text)
     if not match:
         raise ValueError(f"the netlist holds no subcircuit {job.cell}")
     digest = hashlib.sha256()
     for part in (match[0], job.header, job.cell, job.net, job.pulse, repr(job.vdd), repr(job.start),
-                 repr(job.from_power_up), _sources()):
+                 repr(job.from_power_up), repr(job.phases), _sources()):
         digest.update(part.encode() + b"\0")
     return digest.hexdigest()[:20]
 
@@ -198,7 +198,7 @@ def run_one(job: Job) -> Outcome:
             struck += found
         least = window.least(pair.flips, struck, start=job.start,
                              scan_from=SCAN_FROM if job.net in CLOCK_NETS else None)
-        return Outcome(job, pair.reference, least, pair.runs)
+        return Outcome(job, reference, least, pair.runs)
 
 
 def run_job(job: Job) -> Outcome:
