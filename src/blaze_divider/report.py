@@ -17,7 +17,7 @@ from .rst import commit, table
 from .qcrit.bench import HARDENED, PLAIN, PULSE_NAMES, tag
 from .qcrit.divider import compared, states_of
 from .slip import clock, window
-from .slip.bench import COLUMNS as SLIP_COLUMNS
+from .slip.bench import COLUMNS as SLIP_COLUMNS, EDGE_GUARD
 from .slip.pair import CLOCK_NETS
 
 RUN = Path("build/signoff/bd33")
@@ -488,38 +488,44 @@ def slip_corner(leasts: dict, corner: str, cells, pulses) -> list:
 
 
 HALVED = {1: "once", 2: "twice"}.get(window.REFINEMENTS, f"{window.REFINEMENTS} times")
-SLIP_ABOUT = [
-    "The phase-slip bench keeps CLK running, drives a second divider from Q, and strikes one net of",
-    "the first divider at a time. A strike counts as a slip when the phase of either divider, read at",
-    "a quiet instant after the next CLK edge, differs from that of the unstruck run.",
-    "",
-    "The local clock nets ``clkb`` and ``clkp`` are struck in two ways. For the first, the bench",
-    f"stretches the first CLK high and CLK low to {clock.STRETCH * 1e9:g} ns and strikes once mid-way "
-    "through each, so",
-    "that every strike ends before the next edge. For the second, it strikes them across each phase of",
-    f"the regular {clock.PERIOD * 1e9:g} ns clock, CLK high and CLK low, once where Q is 1 and once where "
-    "Q is 0.",
-    "",
-    "Every latch net and ``qm`` is struck while its latch is transparent, in a window that begins one",
-    "CLK to Q delay before the cell's own closing instant, the ``clkp`` crossing that shuts the latch's",
-    "input gate in the unstruck run. The windows rise0 and rise1 come before the first and second",
-    "rising CLK edges, where the master closes, and fall0 and fall1 before the falling edges, where",
-    "the slave closes.",
-    "",
-    "A latch window ends at the closing instant, and a clock phase ends at the start of the next CLK",
-    f"edge. Each window and phase is stepped at {window.STEP * 1e12:g} ps or less, and the step is then "
-    f"halved {HALVED}",
-    "around the least strike time. If you change the clock buffer, the latch windows move with the",
-    "closing instants.",
-    "",
-    "A net's least is its lowest bracket over all strike times, in fC. Beside it you find the case",
-    "that set it, the struck net's level, and the strike time in ps before the end of its window or",
-    "phase. A strike mid-way through a stretched level shows mid-level there instead. A hardened net's",
-    "margin is its lower bracket minus plain's upper bracket, and the split feedback's ``m_f`` and",
-    f"``s_f`` are held against plain ``m_x`` and ``s_x``. Where both cells are above {search.CEILING:g} fC, the",
-    "search's ceiling, the net is not compared.",
-    "",
-]
+def slip_about(phases: bool) -> list:
+    """Lines that explain a phase-slip page, with the clock nets' phase windows where the run struck them"""
+    lines = [
+        "The phase-slip bench keeps CLK running, drives a second divider from Q, and strikes one net of",
+        "the first divider at a time. A strike counts as a slip when the phase of either divider, read at",
+        "a quiet instant after the next CLK edge, differs from that of the unstruck run.",
+        "",
+        f"The local clock nets ``clkb`` and ``clkp`` are struck once mid-way through the first CLK high and "
+        f"CLK low, each stretched to {clock.STRETCH * 1e9:g} ns so that every strike ends before the next edge.",
+    ]
+    if phases:
+        lines += [
+            f"They are also struck across each phase of the regular {clock.PERIOD * 1e9:g} ns clock, CLK high "
+            "and CLK low, once where Q is 1 and once where Q is 0. Each phase runs from "
+            f"{EDGE_GUARD * 1e12:g} ps after the net's own mid-supply crossing into its level to "
+            f"{EDGE_GUARD * 1e12:g} ps before its next crossing, and is stepped at {window.PHASE_STEP * 1e12:g} "
+            "ps or less.",
+        ]
+    lines += [
+        "",
+        "Every latch net and ``qm`` is struck while its latch is transparent, in a window that begins one",
+        "CLK to Q delay before the cell's own closing instant, the ``clkp`` crossing that shuts the latch's",
+        "input gate in the unstruck run. The windows rise0 and rise1 come before the first and second",
+        "rising CLK edges, where the master closes, and fall0 and fall1 before the falling edges, where",
+        f"the slave closes. Each window is stepped at {window.STEP * 1e12:g} ps or less, and the step is then "
+        f"halved {HALVED} around the least",
+        "strike time. If you change the clock buffer, the windows move with the closing instants.",
+        "",
+        "A net's least is its lowest bracket over all strike times, in fC. Beside it you find the case",
+        "that set it, the struck net's level, and the strike time in ps before the end of its window"
+        + (" or phase." if phases else "."),
+        "A strike mid-way through a stretched level shows mid-level there instead. A hardened net's",
+        "margin is its lower bracket minus plain's upper bracket, and the split feedback's ``m_f`` and",
+        f"``s_f`` are held against plain ``m_x`` and ``s_x``. Where both cells are above {search.CEILING:g} fC, the",
+        "search's ceiling, the net is not compared.",
+        "",
+    ]
+    return lines
 
 
 def spec_rows(config: Path) -> list:
@@ -576,7 +582,7 @@ def slip_text(figures: dict, rows: list, leasts: dict, name: str = "signoff's la
     """The phase-slip section of doc/qcrit.rst"""
     benches = {group: _series([slip_bench(cell, nets[0]) for cell in HARDENED])
                for group, nets in SLIP_GROUPS.items()}
-    lines = ["Phase slip", "----------", "", *SLIP_ABOUT,
+    lines = ["Phase slip", "----------", "", *slip_about(phases=False),
              "In signoff, each bench strikes plain and one hardened cell with the study's pulse at each",
              f"corner. The benches {benches['clock']}",
              f"strike the clock nets, and {benches['latch']} strike qm",
@@ -600,7 +606,7 @@ def slip_page(leasts: dict, name: str, cells=(PLAIN, *HARDENED), pulses=PULSES) 
         "Phase slip with both pulses",
         "===========================",
         "",
-        *SLIP_ABOUT,
+        *slip_about(phases=True),
         "The bench struck with the study's pulse (study) and with the double exponential (dexp), and the",
         f"figures come from {name}. In signoff the same bench runs with the study's pulse alone, and",
         "``doc/qcrit.rst`` gives its figures.",
