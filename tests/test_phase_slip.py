@@ -895,3 +895,37 @@ def test_later_clock_case_is_scanned_only_up_to_the_least_so_far():
     assert found.case.name == "high"
     assert max(low) <= found.samples[0].bracket.low + 1e-9
     assert found.samples[1].bracket.censored
+
+
+# Where each window is entered
+
+
+def test_window_is_entered_at_its_hint():
+    times = [1.0, 1.1, 1.2, 1.3, 1.4, 1.5]
+    order = window.leading(times, 1.5, 0.21)
+    print(order)
+    assert order[0] == 1.3 and sorted(order) == times
+    assert window.leading(times, 1.5) == window.spread(times)
+
+
+def test_hint_changes_the_runs_but_not_the_least():
+    case = window.Case("rise0", 0, anchor=1.2e-9, span=0.5e-9)
+    times, used = window.coarse(case)
+    centre = times[13]
+    shape = v_shape(centre, 20.0, 0.2)
+    found = {}
+    for name, hint in (("no hint", None), ("hint", case.anchor - centre)):
+        flips, runs = stub(lambda case: shape)
+        found[name] = window.least(flips, [case], hint=hint)
+        print(f"{name}: {found[name].bracket} at {(found[name].time - centre) * 1e12:+.1f} ps in {found[name].runs} runs")
+    assert found["hint"].bracket.low == pytest.approx(found["no hint"].bracket.low, abs=search.resolution(20.0))
+    assert found["hint"].runs < found["no hint"].runs
+
+
+def test_second_window_is_entered_at_the_least_so_far():
+    cases = [window.Case("rise0", 0, 1.2e-9, 0.5e-9), window.Case("rise1", 1, 4.2e-9, 0.5e-9)]
+    flips, runs = stub(lambda case: v_shape(case.anchor - 150e-12, 20.0, 0.2))
+    window.least(flips, cases)
+    first_rise1 = next(time for name, time, _ in runs if name == "rise1")
+    print(f"rise1 entered {(cases[1].anchor - first_rise1) * 1e12:.1f} ps before its end")
+    assert abs(cases[1].anchor - first_rise1 - 150e-12) <= window.STEP / 2

@@ -1,5 +1,6 @@
 """Qcrit search and margins"""
 
+import dataclasses
 import math
 
 import pytest
@@ -217,3 +218,31 @@ def test_descent_just_inside_its_step_limits(first):
 def test_descent_stops_at_its_run_limit():
     with pytest.raises(search.SearchError, match="more than 3 runs"):
         search.descend(threshold(1.0), 30.0, limit=3)
+
+
+# Plain's brackets shared by the benches of one run
+
+
+def test_second_bench_takes_plains_bracket_from_the_share(monkeypatch, tmp_path):
+    from blaze_divider.qcrit import run
+
+    made = []
+
+    def run_one(job):
+        made.append(job)
+        assert job.share is None
+        return job, Bracket(30.0, 30.3, 9)
+    monkeypatch.setattr(run, "run_one", run_one)
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt bd33_div2_1 CLK Q VDD VSS\nM1 Q CLK VSS VSS nmos w=1u\n.ends\n")
+    job = run.Job(str(netlist), "* header", 3.3, PLAIN, "m_x", (0, 1), "study", str(tmp_path / "runs"),
+                  share=str(tmp_path / "share"))
+    taken = set()
+    first = run.run_all([job], 1, taken=taken)
+    second = run.run_all([job], 1, taken=taken)
+    print(f"{len(made)} made, taken {taken}")
+    assert len(made) == 1 and first == second and taken == {job.key}
+
+    # Another state is searched again
+    other = run.run_all([dataclasses.replace(job, state=(1, 1))], 1, taken=taken)
+    assert len(made) == 2 and list(other.values())[0] == Bracket(30.0, 30.3, 9)

@@ -23,14 +23,14 @@ def tag(cell: str) -> str:
     return cell.removeprefix("bd33_div2").removesuffix("_1")
 
 
-def plain_jobs(netlist, header, vdd, folder, pulses, nodes_for):
+def plain_jobs(netlist, header, vdd, folder, pulses, nodes_for, share=None):
     jobs = []
     for clk in (1, 0):
         for node in nodes_for(PLAIN, clk):
             for state in divider.states_of(node):
                 for pulse in pulses:
                     jobs.append(Job(netlist, header, vdd, PLAIN, node, state, pulse,
-                                    str(folder / f"{PLAIN}_{node}_q{state[0]}c{state[1]}_{pulse}")))
+                                    str(folder / f"{PLAIN}_{node}_q{state[0]}c{state[1]}_{pulse}"), share=share))
     return jobs
 
 
@@ -102,6 +102,9 @@ def main(argv=None):
                              "(default: every hardened cell, with figures named CELL_NODE)")
     parser.add_argument("--all", action="store_true",
                         help="also strike the open latch's nodes, which have no pass mark")
+    parser.add_argument("--share", help="folder where the benches of one run keep plain's brackets, so that each of "
+                                        "plain's nodes is searched once per corner; in signoff give "
+                                        "$SIGNOFF_DIR/../../qcrit_plain, which each run empties first")
     args = parser.parse_args(argv)
 
     status = bench_settings.resolve(args, "qcrit")
@@ -126,8 +129,9 @@ def main(argv=None):
               f"{job.pulse}: {bracket} in {bracket.runs} runs", file=sys.stderr)
 
     try:
-        first = plain_jobs(netlist, header, args.vdd, folder / "runs", pulses, nodes_for)
-        results = run_all(first, size, progress)
+        taken = set()
+        first = plain_jobs(netlist, header, args.vdd, folder / "runs", pulses, nodes_for, args.share)
+        results = run_all(first, size, progress, taken)
         cells = (args.cell,) if args.cell else HARDENED
         second = hardened_jobs(netlist, header, args.vdd, folder / "runs", pulses, nodes_for, results, cells)
         results |= run_all(second, size, progress)
@@ -141,8 +145,10 @@ def main(argv=None):
     write_csv(folder / "qcrit_div2.csv", args.corner, results, starts)
     if args.all:
         write_csv(folder / "qcrit_div2_open.csv", args.corner, opened, {})
-    runs = sum(bracket.runs for bracket in (*results.values(), *opened.values()))
-    print(f"qcrit: {args.corner}: plain and {', '.join(cells)}: {len(results)} searches, {runs} runs", file=sys.stderr)
+    runs = sum(bracket.runs for key, bracket in (*results.items(), *opened.items()) if key not in taken)
+    shared = sum(results[key].runs for key in taken)
+    print(f"qcrit: {args.corner}: plain and {', '.join(cells)}: {len(results)} searches, {runs} runs made here "
+          f"and {shared} taken from the share", file=sys.stderr)
     print(f"runs = {runs}")
     for (cell, node), value in margins(results, pulses, cells).items():
         if value is None:

@@ -1,8 +1,9 @@
 """Searches fanned out over a process pool"""
 
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
+from .. import share
 from ..ngspice import fan_out
 from . import divider, search, strike
 
@@ -21,6 +22,7 @@ class Job:
     folder: str
     start: float = None
     corner: str = ""
+    share: str = None  # folder where the benches of one run keep plain's brackets
 
     @property
     def key(self) -> tuple:
@@ -35,11 +37,31 @@ def run_one(job: Job):
     return job, bracket
 
 
-def run_all(jobs: list, size: int, report=None) -> dict:
-    """Run every job; any failed search stops the lot"""
+def run_shared(job: Job):
+    """Bracket one node, or take its bracket from the share where another bench of the run has made it.
+
+    Return the job, its bracket and whether it was taken.
+    """
+    key = share.key(share.subcircuit(job.netlist, job.cell), job.header, job.cell, job.node, job.state, job.pulse,
+                    job.vdd, job.start)
+    stem = f"{job.cell}_{job.node}_q{job.state[0]}c{job.state[1]}_{job.pulse}_{key}"
+    bracket, taken = share.take_or_make(job.share, stem, lambda: run_one(replace(job, share=None))[1], search.Bracket)
+    return job, bracket, taken
+
+
+def run_job(job: Job):
+    if job.share:
+        return run_shared(job)
+    return (*run_one(job), False)
+
+
+def run_all(jobs: list, size: int, report=None, taken: set = None) -> dict:
+    """Run every job, adding to taken the keys of the brackets from the share; any failed search stops the lot"""
     results = {}
-    for done, bracket in fan_out(run_one, jobs, size):
+    for done, bracket, shared in fan_out(run_job, jobs, size):
         results[done.key] = bracket
+        if shared and taken is not None:
+            taken.add(done.key)
         if report:
             report(done, bracket)
     return results

@@ -2,16 +2,12 @@
 
 import argparse
 import csv
-import fcntl
-import hashlib
-import pickle
-import re
 import resource
 import sys
 from dataclasses import dataclass, replace
 from pathlib import Path
 
-from .. import bench_settings, states
+from .. import bench_settings, share, states
 from ..ngspice import SimulationError, fan_out, workers
 from ..qcrit import search
 from ..qcrit.bench import HARDENED, PLAIN, tag
@@ -119,6 +115,7 @@ class Job:
     from_power_up: bool = False
     share: str = None  # folder where the benches of one run keep plain's outcomes
     phases: bool = False  # strike a clock net across each phase of the regular clock too
+    hint: float = None  # s before a window's end where its first search goes
 
     @property
     def key(self) -> tuple:
@@ -134,52 +131,14 @@ class Outcome:
     shared: bool = False  # taken from another bench of the same run
 
 
-def _sources() -> str:
-    """A digest of the package's sources, so that a share never serves another version's outcome"""
-    digest = hashlib.sha256()
-    for path in sorted(Path(__file__).resolve().parents[1].rglob("*.py")):
-        digest.update(path.read_bytes())
-    return digest.hexdigest()
-
-
-def share_key(job: Job) -> str:
-    """What decides a job's outcome: its cell's netlist, the corner's header, net, pulse, start, cases and sources"""
-    text = Path(job.netlist).read_text()
-    match = re.search(rf"(?ims)^\.subckt\s+{re.escape(job.cell)}\b.*?^\.ends", text)
-    if not match:
-        raise ValueError(f"the netlist holds no subcircuit {job.cell}")
-    digest = hashlib.sha256()
-    for part in (match[0], job.header, job.cell, job.net, job.pulse, repr(job.vdd), repr(job.start),
-                 repr(job.from_power_up), repr(job.phases), _sources()):
-        digest.update(part.encode() + b"\0")
-    return digest.hexdigest()[:20]
-
-
 def run_shared(job: Job) -> Outcome:
-    """A job's outcome from its share where another bench has made it, or made here and left there.
-
-    One lock per outcome lets the first bench make it while any other that
-    needs it waits, so plain is struck once per run and corner.
-    """
-    folder = Path(job.share)
-    folder.mkdir(parents=True, exist_ok=True)
-    stem = f"{job.cell}_{job.net}_{job.pulse}_{share_key(job)}"
-    path = folder / f"{stem}.pickle"
-    with open(folder / f"{stem}.lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        if path.is_file():
-            try:
-                outcome = pickle.loads(path.read_bytes())
-            except (pickle.UnpicklingError, EOFError, AttributeError, ValueError) as error:
-                raise SimulationError(f"the share {path} is garbled: {error}") from None
-            if not isinstance(outcome, Outcome):
-                raise SimulationError(f"the share {path} is garbled: it holds no outcome")
-            return replace(outcome, job=job, shared=True)
-        outcome = run_one(replace(job, share=None))
-        written = path.with_suffix(".part")
-        written.write_bytes(pickle.dumps(replace(outcome, job=job)))
-        written.rename(path)
-        return replace(outcome, job=job)
+    """A job's outcome from its share where another bench of the run has made it, or made here and left there"""
+    subcircuit = share.subcircuit(job.netlist, job.cell)
+    key = share.key(subcircuit, job.header, job.cell, job.net, job.pulse, job.vdd, job.start, job.from_power_up,
+                    job.phases, job.hint)
+    outcome, taken = share.take_or_make(job.share, f"{job.cell}_{job.net}_{job.pulse}_{key}",
+                                        lambda: replace(run_one(replace(job, share=None)), job=job), Outcome)
+    return replace(outcome, job=job, shared=taken)
 
 
 def run_one(job: Job) -> Outcome:
@@ -196,7 +155,7 @@ def run_one(job: Job) -> Outcome:
             found = cases(job.net, reference)
             pair.hold_states(found)
             struck += found
-        least = window.least(pair.flips, struck, start=job.start,
+        least = window.least(pair.flips, struck, start=job.start, hint=job.hint,
                              scan_from=SCAN_FROM if job.net in CLOCK_NETS else None)
         return Outcome(job, reference, least, pair.runs)
 
@@ -288,15 +247,21 @@ def main(argv=None):
         print(f"phase_slip: {args.corner} {job.cell} {job.net} {job.pulse}: {found.bracket} at "
               f"{found.case.name} {found.time * 1e9:.4f} ns, {outcome.runs} runs, {made}", file=sys.stderr)
 
-    def job(cell, net, pulse, start=None):
-        share = args.share if cell == PLAIN else None
+    def job(cell, net, pulse, plain=None):
+        kept = args.share if cell == PLAIN else None
+        start = hint = None
+        if plain is not None:
+            start = search.start_above(plain.bracket)
+            if plain.case.span:
+                hint = plain.case.anchor - plain.time
         return Job(str(netlist), header, args.vdd, cell, net, pulse,
-                   str(folder / "runs" / f"{cell}_{net}_{pulse}"), start, args.from_power_up, share, args.phases)
+                   str(folder / "runs" / f"{cell}_{net}_{pulse}"), start, args.from_power_up, kept, args.phases, hint)
 
     try:
         first = [job(PLAIN, net, pulse) for net in struck_nets(text, PLAIN, args.nets) for pulse in pulses]
         results = run_all(first, size, progress)
-        second = [job(cell, net, pulse, search.start_above(results[(PLAIN, compared(net), pulse)].least.bracket))
+        # Start each hardened net above plain's least, and enter its windows where plain's least lies
+        second = [job(cell, net, pulse, results[(PLAIN, compared(net), pulse)].least)
                   for cell in cells for net in struck_nets(text, cell, args.nets) for pulse in pulses]
         results |= run_all(second, size, progress)
     except (SimulationError, search.SearchError, ValueError) as error:

@@ -79,7 +79,17 @@ def spread(times: list) -> list:
     return [times[k] for k in order]
 
 
-def least(flips, cases: list, start: float = None, step: float = None, scan_from: float = None) -> Least:
+def leading(times: list, anchor: float, offset: float = None) -> list:
+    """The times in spread order, with the one nearest offset before the anchor moved to the front"""
+    order = spread(times)
+    if offset is None or not order:
+        return order
+    first = min(order, key=lambda time: abs(anchor - time - offset))
+    return [first] + [time for time in order if time != first]
+
+
+def least(flips, cases: list, start: float = None, step: float = None, scan_from: float = None,
+          hint: float = None) -> Least:
     """Least charge that flips over every case, each window stepped and then refined.
 
     Each window is stepped at its case's own step, or at step where given.
@@ -92,7 +102,11 @@ def least(flips, cases: list, start: float = None, step: float = None, scan_from
 
     Every search after the first steps down from the old least, so each
     window is visited in spread order, which reaches a dip in a few searches
-    where a walk from one end would search at every step down.
+    where a walk from one end would search at every step down. A window is
+    entered at the offset of the least so far before its anchor, or at hint
+    (s before the anchor) while there is none, because a dip sits at much
+    the same place before the closing instant in the other window and in
+    the other cells. The order changes only how many runs it takes.
 
     With scan_from, the first time of every case is scanned up from that
     charge instead, and start is not used. A strike on a clock net 0.75 ns
@@ -137,10 +151,13 @@ def least(flips, cases: list, start: float = None, step: float = None, scan_from
         found.samples.append(Sample(case, time, bracket=bracket, flipped=not bracket.censored))
         found.bracket, found.case, found.time, found.step = bracket, case, time, used
 
-    # Step through every window
+    # Step through every window, from its hint or the least so far
     for case in cases:
         times, used = coarse(case, step)
-        for time in spread(times):
+        offset = hint
+        if found.case is not None and found.case.span and case.span:
+            offset = found.case.anchor - found.time
+        for time in leading(times, case.anchor, offset):
             visit(case, time, used)
 
     # Halve the step around the least sample
