@@ -217,11 +217,11 @@ Findings of the fourth review
    * - U1. The whole-phase clock sweep added before the speed-up pushes a signoff run to its time limit
      - At 43bf38a one corner of ``slip_latch`` ran on one worker for 16 to 25 core-minutes inside a 29-minute bench session. Eleven strike times per clock level, each with a scan from 5 fC where it slips, add about 1,100 runs, which takes the session past 30 minutes.
      - high
-     - The faster runs landed first. Each struck run restarts from the unstruck run's state 100 ps before its window and is read at the first quiet instant after the first CLK edge that follows the strike, never before. The benches are split into ``slip_clock_h10`` to ``slip_latch_h20``, one per hardened cell and net group, and plain's nets are struck once per run and corner and shared among them. Each later search steps down from the least so far, and each clock case's scan stops there. The whole-phase clock windows came after these, and they run in ``make qcrit-all`` only, because the benches are still above their share without them.
-     - The guide's Phase slip section. At 1377a7d the restarted runs and the runs from power-up gave the same 54 figures within the search's resolution, in 65.5 and 81.7 core-minutes. In the run of ``make test`` at df9d56d the six benches made 5,800 runs in 72.9 core-minutes, and no bench took more than 15 core-minutes at a corner, against 30 minutes allowed. They are still over their share, and ``signoff/pending`` lists it. The phase windows took 1,774 runs for the clock nets in a run at df9d56d, and ``signoff/pending`` lists them as not in signoff. ``tests/test_phase_slip.py`` holds the first read after the next edge, the restart against the start from power-up on one strike, and the share of plain's nets.
+     - The faster runs landed first. Each struck run restarts from the unstruck run's state 100 ps before its window and is read at the first quiet instant after the first CLK edge that follows the strike, never before. The benches are split into ``slip_clock_h10`` to ``slip_latch_h20``, one per hardened cell and net group, and plain's nets are struck once per run and corner and shared among them. Each later search steps down from the least so far, each window is entered where the least lies (for a hardened net, where plain's least lies), and each clock case's scan stops at the least so far. The whole-phase clock windows came after these, and they run in ``make qcrit-all`` only, because the benches are still above their share without them.
+     - The guide's Phase slip section. At 1377a7d the restarted runs and the runs from power-up gave the same 54 figures within the search's resolution, in 65.5 and 81.7 core-minutes. In the clean-clone CI run at b8e9565 under two cores the six benches made 5,161 runs in 61.0 core-minutes, no bench took more than 15 minutes against 30 allowed, and the whole run took 70 min 45 s. They are still over their share, and ``signoff/pending`` lists it. The phase windows took 1,774 runs for the clock nets in a run at df9d56d, and ``signoff/pending`` lists them as not in signoff. ``tests/test_phase_slip.py`` holds the first read after the next edge, the restart against the start from power-up on one strike, and the share of plain's nets.
    * - U4. The budget table's measured column did not add up
      - Its parts came to 23.7 minutes against a total of 15.6, and the phase-slip row said none while 22 minutes had been measured.
      - low
      - ``.ci/run`` prints the wall time of each CI stage and of each signoff check, and the phase-slip benches' core-minutes, so every measured column comes from one CI log.
-     - The lines ``ci: STAGE took N s``, ``ci: CHECK STATUS N s`` and ``ci: phase-slip benches: N core-minutes`` that ``.ci/run`` prints. In the run of ``make test`` at df9d56d on eight cores, signoff's summary gave spec 743 s, arcs 206 s, logic 171 s, abutment 152 s and faults 139 s.
+     - The lines ``ci: STAGE took N s``, ``ci: CHECK STATUS N s`` and ``ci: phase-slip benches: N core-minutes`` that ``.ci/run`` prints. In the clean-clone CI run at b8e9565 under two cores, install, generation and extraction took 92 s, characterisation 1,037 s, the block 51 s, and the tests and signoff 3,062 s, of which signoff's spec check took 2,455 s and its faults 435 s.
 

@@ -571,7 +571,7 @@ The steps pull against each other on the upper inverter's node. A wider feedback
 Critical charge
 ---------------
 
-The critical charge (Qcrit) of a storage node is the least charge of a strike that leaves the divider in the other state. The project's benches ``qcrit_h10``, ``qcrit_h15`` and ``qcrit_h20`` measure it on the extracted netlists at both corners, and signoff runs each bench once per corner. Each bench strikes the plain divider and one hardened divider, so a change to one hardened cell runs only that cell's searches again. Each strike is a current pulse that carries exactly the charge Q.
+The critical charge (Qcrit) of a storage node is the least charge of a strike that leaves the divider in the other state. The project's benches ``qcrit_h10``, ``qcrit_h15`` and ``qcrit_h20`` measure it on the extracted netlists at both corners, and signoff runs each bench once per corner. Each bench holds one hardened divider against the plain one, so a change to one hardened cell runs only that cell's searches again. The first bench of a run and corner to need one of plain's searches makes it and leaves the bracket in ``qcrit_plain`` beside the benches' run folders (``--share``), and the other benches of that run take it from there, as the phase-slip benches below share plain's nets. Each strike is a current pulse that carries exactly the charge Q.
 
 .. list-table::
    :header-rows: 1
@@ -645,7 +645,7 @@ A struck run is read 0.3 ns before the first rising CLK edge that comes after th
      - the window before the slave closes at the first and at the second falling CLK edge
      - Q = 1 and Q = 0 while CLK is high
 
-A latch closes when ``clkp`` crosses mid-supply after the CLK edge, and each window runs from that closing instant back by one CLK to Q delay (the greater of Q's rise and fall delays). Both are read from the unstruck run of the same cell at the same corner, so the window follows each cell's own clock buffer. The window is stepped at 25 ps or less, and the step is then halved twice around the least strike time. The first strike time of a net is searched as in the critical-charge bench. Each later time is first run once at the lower end of the least bracket so far. Where that run slips, the search steps down from that charge, first by a tenth of it and then by twice the step before, until a charge holds, and then halves the bracket to the resolution. All runs of one net share one ngspice process, which loads one deck for each window.
+A latch closes when ``clkp`` crosses mid-supply after the CLK edge, and each window runs from that closing instant back by one CLK to Q delay (the greater of Q's rise and fall delays). Both are read from the unstruck run of the same cell at the same corner, so the window follows each cell's own clock buffer. The window is stepped at 25 ps or less, and the step is then halved twice around the least strike time. The first strike time of a net is searched as in the critical-charge bench. Each later time is first run once at the lower end of the least bracket so far. Where that run slips, the search steps down from that charge, first by a tenth of it and then by twice the step before, until a charge holds, and then halves the bracket to the resolution. A window is entered at the offset before its end of the least found so far, and a hardened net's first window at that of plain's least on the net it is held against, because a dip sits at much the same place before the closing instant in both windows and in every cell. The other times follow from both ends inwards. This order changes how many runs a net takes, not its least. All runs of one net share one ngspice process, which loads one deck for each window.
 
 Each level of a clock net is scanned on its own, up from 5 fC in steps of the square root of two, and the scan's bracket is then halved to the same resolution. A scan stops at the least charge found so far on the net, because no charge above it can lower the net's least. The clock nets' phases are stretched because, at slow with the 3 ns period, a strike on ``clkb`` mid-way through CLK low (0.75 ns before the next edge) held ``clkb`` past that edge, so the edge made no toggle of its own and the strike slipped nothing. In a probe of the plain cell at slow with 3 ns periods, such a strike slipped at no charge from 30 fC to 200 fC. With 4 ns phases it slips from 56.1 fC.
 
@@ -653,7 +653,7 @@ Every bench needs plain's least on each net that it compares. The first bench of
 
 The rows ``slip_h10_clkb`` to ``slip_h20_s_f`` hold each hardened net against the plain net of the same name, at both corners. The hardened net's least lower bracket over its strike times must exceed the plain net's least upper bracket. ``m_f`` and ``s_f`` are held against plain ``m_x`` and ``s_x``, the nodes that the plain tri-state drives. A hardened net that does not slip at 2,000 fC beats every finite plain net, and where both hold at 2,000 fC the figure is not printed and the row stays open.
 
-In the signoff run of ``make test`` at commit df9d56d, all 27 rows passed at both corners. The least margin was 2.5 fC, on ``qm`` of ``bd33_div2h10_1`` at slow. ``qm`` is the same inverter in every divider, and its margins are the smallest (2.5 fC to 5.5 fC). The weakest net of every divider is ``m_x``, struck 130 ps to 270 ps before the master closes. In plain at typ, that is 18.7 fC, half of the 37.9 fC that ``m_x`` needs while it stores.
+In the clean-clone CI run at commit b8e9565, all 27 rows passed at both corners. The least margin was 2.6 fC, on ``qm`` of ``bd33_div2h10_1`` at slow. ``qm`` is the same inverter in every divider, and its margins are the smallest (2.6 fC to 5.2 fC). The weakest net of every divider is ``m_x``, struck 134 ps to 211 ps before the master closes. In plain at typ, that is 18.7 fC, half of the 37.9 fC that ``m_x`` needs while it stores.
 
 .. list-table::
    :header-rows: 1
@@ -666,10 +666,10 @@ In the signoff run of ``make test`` at commit df9d56d, all 27 rows passed at bot
      - 18.7 (``m_x``, 149 ps before the first rising edge closes the master)
      - 14.5 (``m_x``, 211 ps before the first)
    * - ``bd33_div2h10_1``
-     - 36.5 (``m_x``, 192 ps before the second)
-     - 29.6 (``m_x``, 269 ps before the second)
+     - 36.6 (``m_x``, 192 ps before the second)
+     - 29.7 (``m_x``, 171 ps before the first)
    * - ``bd33_div2h15_1``
-     - 37.1 (``m_x``, 134 ps before the first)
+     - 37.2 (``m_x``, 134 ps before the first)
      - 29.3 (``m_x``, 173 ps before the first)
    * - ``bd33_div2h20_1``
      - 37.4 (``m_x``, 135 ps before the first)
@@ -677,9 +677,9 @@ In the signoff run of ``make test`` at commit df9d56d, all 27 rows passed at bot
 
 The figures are lower brackets, with the study's pulse. On the clock nets, plain slips at 67.2 fC (``clkb`` and ``clkp``) at typ and 56.1 fC (``clkb``) at slow, and the hardened dividers' least is 95.5 fC or more at typ and 77.1 fC or more at slow. ``doc/qcrit.rst`` gives every net's least, with the case and strike time that set it, and ``make report`` writes it from the last signoff run. Each bench writes every strike time, with its bracket or its one run, to ``phase_slip.csv`` in its run folder.
 
-The option ``--from-power-up`` starts every struck run from power-up instead and reads it near two periods after the strike, as the first version of the bench did. Both ways ran at commit 1377a7d on the same extracted netlists, bench after bench, with four runs at once on one machine of eight cores. All 54 figures (27 rows at two corners) agreed within the search's resolution, 0.2 fC or 1% of the lower bracket, whichever is larger. The largest difference was 2.07 fC on ``clkp`` of ``bd33_div2h20_1`` at typ, where the resolution is 2.16 fC. The restarted runs took 65.5 core-minutes for 5,812 runs, and the runs from power-up 81.7 for 5,796. The figures of the run at df9d56d also agree within the resolution with those of the first version of the bench, run at 77d9ac3 on the same netlists. ``tests/test_phase_slip.py`` strikes plain ``m_x`` at typ 149 ps before the master closes in both ways and requires the same bracket.
+The option ``--from-power-up`` starts every struck run from power-up instead and reads it near two periods after the strike, as the first version of the bench did. Both ways ran at commit 1377a7d on the same extracted netlists, bench after bench, with four runs at once on one machine of eight cores. All 54 figures (27 rows at two corners) agreed within the search's resolution, 0.2 fC or 1% of the lower bracket, whichever is larger. The largest difference was 2.07 fC on ``clkp`` of ``bd33_div2h20_1`` at typ, where the resolution is 2.16 fC. The restarted runs took 65.5 core-minutes for 5,812 runs, and the runs from power-up 81.7 for 5,796. The figures of the CI run at b8e9565 also agree within the resolution with those of the first version of the bench, run at 77d9ac3 on the same netlists, the largest difference being 0.95 of the resolution. ``tests/test_phase_slip.py`` strikes plain ``m_x`` at typ 149 ps before the master closes in both ways and requires the same bracket.
 
-The six benches made 5,800 runs and took 72.9 core-minutes at both corners in the run at df9d56d, by their own count of ngspice's CPU time, with signoff's other checks running beside them on eight cores. The plan gives them 6 wall minutes on two cores, about 12 core-minutes, so they are still over their share, and ``signoff/pending`` lists the overrun. Most of a run is the strike itself. ngspice puts a breakpoint at each of the pulse's 41 corners, so a restarted run of 3 ns takes about 266 time points, some 180 of them at those corners, and evaluating the devices takes most of each. About half of all runs are the single run at each 25 ps strike time, which no search can save.
+The six benches made 5,161 runs and took 61.0 core-minutes at both corners in the clean-clone CI run at b8e9565 under ``taskset -c 0,1``, by their own count of ngspice's CPU time, and the whole run took 70 min 45 s. In the CI run at 05749be, before each window was entered where the least lies, they made 5,800 runs in 53.5 core-minutes and the whole run took 65 min 4 s. The machine ran slower during the later run, so the core-minutes do not compare: the characterisation of the same cells took 1,037 s against 696 s. The plan gives the benches 6 wall minutes on two cores, about 12 core-minutes, so they are still over their share, and ``signoff/pending`` lists the overrun. Most of a run is the strike itself. ngspice puts a breakpoint at each of the pulse's 41 corners, so a restarted run of 3 ns takes about 266 time points, some 180 of them at those corners, and evaluating the devices takes most of each. About half of all runs are the single run at each 25 ps strike time, which no search can save.
 
 ``make qcrit-all`` also strikes the clock nets across each phase of the regular 3 ns clock (``--phases``). Each net is struck in four windows, CLK high and CLK low with Q at 1 and with Q at 0, each from 50 ps after the net's own mid-supply crossing into its level to 50 ps before its next crossing. The net's own crossings are taken from the unstruck run, because ``clkp`` crosses about 0.3 ns after CLK at slow and would still stand at its old level early in CLK's phase. Each window is stepped at 250 ps or less and refined twice around the least, and its first time is scanned as the stretched phases are. In a run at df9d56d with the study's pulse, plain ``clkp`` slipped at 56.6 fC at slow, 0.75 ns after the first rising CLK edge with Q at 1, below the 58.4 fC of the stretched phase, and at 65.5 fC at typ, 0.45 ns after that edge. Plain ``clkb`` slipped at 65.1 fC at typ, 0.38 ns after the first falling edge, below its 67.2 fC, and kept its 56.1 fC at slow. No hardened clock net slipped below its stretched-phase least, so these windows raise the margin of every clock row. They took 1,774 runs for the eight clock nets at both corners, against about 610 without them, which is why signoff's benches leave them out for now.
 
@@ -690,7 +690,7 @@ Note these limits of the bench:
 - In signoff the clock nets are struck at one time per CLK level, mid-way through a 4 ns phase, so plain ``clkp`` at slow holds 1.8 fC more there than the least that ``make qcrit-all`` finds across the phase. ``tests/test_phase_slip.py`` keeps a random draw's slip of plain ``clkp`` at 56.6 fC as an expected failure of the signoff bench.
 - A restarted run holds every node of both dividers at its voltage in the unstruck run, but the devices' own internal nodes start from the operating point at those voltages, not from the unstruck run.
 
-The fault ``weak_clock_pmos`` leaves the plain 0.76 um PMOS in the hardened ``clkb`` inverter, and ``slip_h10_clkb`` then fails by 2.2 fC at typ and 3.1 fC at slow. The fault ``plain_clock_buffer`` gives the hardened dividers all of clock buffer 1, and it is not caught: ``slip_h15_clkb`` keeps 7.3 fC at typ and 5.9 fC at slow, because the hardened latches load ``clkb`` more. It stands in ``signoff/pending`` as a listed miss. Both figures come from the fault runs of ``make test`` at df9d56d, each of which ran only its own cell's clock bench again.
+The fault ``weak_clock_pmos`` leaves the plain 0.76 um PMOS in the hardened ``clkb`` inverter, and ``slip_h10_clkb`` then fails by 2.2 fC at typ and 3.1 fC at slow. The fault ``plain_clock_buffer`` gives the hardened dividers all of clock buffer 1, and it is not caught: ``slip_h15_clkb`` keeps 7.3 fC at typ and 5.9 fC at slow, because the hardened latches load ``clkb`` more. It stands in ``signoff/pending`` as a listed miss. Both figures come from the fault runs of ``make test`` at df9d56d and of the CI run at b8e9565, which agree, and each fault ran only its own cell's clock bench again.
 
 To run the benches outside signoff, give them the four extracted netlists in one file, for example ``python -m blaze_divider.slip.bench --own --corner typ --netlist cells.spice --dir build/slip/typ``. ``--nets clock`` or ``--nets latch`` strikes one group, ``--cell`` strikes plain and one hardened divider, ``--share FOLDER`` takes plain's nets from other runs of the bench with the same folder, ``--pulses study,dexp`` adds the double exponential, and ``--phases`` adds the whole-phase windows of the clock nets.
 
