@@ -697,7 +697,7 @@ To run the benches outside signoff, give them the four extracted netlists in one
 Generating a variant
 --------------------
 
-``make cells`` regenerates every cell of the library into ``build/``. Any other combination of the hardening steps can be generated as a schematic for a study, with ``--variant NAME --steps STEP=VALUE,...``. The schematic is written to ``build/study/spice/NAME.spice``, apart from the library's views, so ``make views`` never copies it into the tree. NAME is ``bd33_`` followed by letters, digits and underscores, and it must not be the name of a library cell. Run the generator from the project's ``.venv`` (``make`` creates it) with ``PDK_ROOT`` set. This command lists what it can generate and how to ask for it:
+``make cells`` regenerates every cell of the library into ``build/``. Any other combination of the hardening steps can be generated as a schematic for a study, with ``--variant NAME --steps STEP=VALUE,...``. The schematic is written to ``build/study/spice/NAME.spice``, apart from the library's views, so ``make views`` never copies it into the tree. A call with ``--variant`` writes that schematic alone, and you build any library cells in a separate call. NAME is ``bd33_`` followed by letters, digits and underscores, and it must not be the name of a library cell. Run the generator from the project's ``.venv`` (``make`` creates it) with ``PDK_ROOT`` set. This command lists what it can generate and how to ask for it:
 
 .. code-block:: sh
 
@@ -705,7 +705,7 @@ Generating a variant
 
 Every device width must be at least the kit's 0.30 um and fit one active column of the row, which holds an NMOS of up to 0.81 um and a PMOS of up to 1.57 um. The upper PMOS and the parallel PMOS count as one device there, because the layout draws them as one, so ``parallel_pmos_width`` can be at most 0.81 um with today's 0.76 um upper PMOS. The stacked NMOS gets more width as a second stack in parallel, not as a wider device.
 
-The generator stops with a message and writes nothing on bad input. This happens for a ratio other than 1.0, 1.5 and 2.0, an unknown cell or step, a width past its bound or one that is no number, a study name that is a library cell's or not a plain cell name, a kit other than ihp-sg13g2, or a missing ``PDK_ROOT``. It lays out every cell and renders every view before it writes any file, so a failure at any step leaves the files as they were. Each file is written to a temporary file and then renamed, with mode 0644, so a stopped run leaves no half-written view and every user of a shared install can read the views.
+The generator stops with a message and writes nothing on bad input. This happens for a ratio other than 1.0, 1.5 and 2.0, an unknown cell or step, a width past its bound or one that is no number, a ``parallel_pmos_width`` without ``parallel_pmos=1``, a study name that is a library cell's or not a plain cell name, cells given beside ``--variant``, a kit other than ihp-sg13g2, or a missing ``PDK_ROOT``. It lays out every cell and renders every view before it writes any file, so a failure at any step leaves the files as they were. Each file is written to a temporary file and then renamed, with mode 0644, so a stopped run leaves no half-written view and every user of a shared install can read the views.
 
 What is not built yet
 ---------------------

@@ -36,7 +36,8 @@ def test_widths_from_the_kit_least_to_the_column_pass(kind, width):
 def test_widths_past_a_bound_or_not_a_width_fail(kind, width):
     netlist = circuit()
     print(f"{kind} {width} um")
-    with pytest.raises(ValueError, match=r"takes 0.3 to (0.81|1.57) um"):
+    article = {"nmos": "an NMOS", "pmos": "a PMOS"}[kind]
+    with pytest.raises(ValueError, match=rf"; {article} takes 0.3 to (0.81|1.57) um"):
         getattr(netlist, kind)("m1", "y", "A", "VSS", width)
     assert netlist.devices == []
 

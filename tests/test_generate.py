@@ -82,6 +82,55 @@ def test_bad_study_steps_fail_and_write_nothing(tmp_path, capsys, steps, message
 
 
 @pytest.mark.parametrize("steps", [
+    "parallel_pmos_width=5",
+    "parallel_pmos_width=0.29",
+    "parallel_pmos=0,parallel_pmos_width=0.5",
+    "split_feedback=1,parallel_pmos_width=0.81",
+])
+def test_parallel_width_without_the_parallel_pmos_fails(tmp_path, capsys, steps):
+    status, out = run(tmp_path, "--variant", "bd33_div2s_1", "--steps", steps)
+    error = capsys.readouterr().err
+    print(error)
+    assert status == 2
+    assert ("generate: parallel_pmos_width needs parallel_pmos=1; add parallel_pmos=1"
+            " or leave the width out") in error
+    assert written(tmp_path) == []
+
+
+@pytest.mark.parametrize("width", ["0.3", "0.5", "0.81"])
+def test_parallel_width_with_the_parallel_pmos_passes(tmp_path, width):
+    status, out = run(tmp_path, "--variant", "bd33_div2s_1",
+                      "--steps", f"parallel_pmos=1,parallel_pmos_width={width}")
+    assert status == 0
+    text = (out / "build" / "study" / "spice" / "bd33_div2s_1.spice").read_text()
+    line = next(line for line in text.splitlines() if line.startswith("Xm_up_p2 "))
+    print(line)
+    assert f"w={float(width):.3f}u" in line
+
+
+def test_parallel_width_under_the_kit_least_names_a_pmos(tmp_path, capsys):
+    status, out = run(tmp_path, "--variant", "bd33_div2s_1",
+                      "--steps", "parallel_pmos=1,parallel_pmos_width=0.29")
+    error = capsys.readouterr().err
+    print(error)
+    assert status == 2
+    assert "is 0.29 um wide; a PMOS takes 0.3 to 1.57 um" in error
+    assert written(tmp_path) == []
+
+
+@pytest.mark.parametrize("cells", [["bd33_div2_1"], ["bd33_div2_1", "bd33_tap_1"]])
+def test_cells_beside_a_variant_fail_and_write_nothing(tmp_path, capsys, cells):
+    status, out = run(tmp_path, "--variant", "bd33_div2x_1",
+                      "--steps", "parallel_pmos=1", *cells)
+    error = capsys.readouterr().err
+    print(error)
+    assert status == 2
+    assert (f"generate: --variant takes no cells ({', '.join(cells)}); build the cells"
+            " in a separate call, or give the variant alone") in error
+    assert written(tmp_path) == []
+
+
+@pytest.mark.parametrize("steps", [
     "split_feedback=1,split_feedback=0",
     "split_feedback=0,split_feedback=1",
     "parallel_pmos=1,parallel_pmos_width=0.5,parallel_pmos_width=0.5",

@@ -21,6 +21,17 @@ def test_unknown_step_fails():
         LatchSpec.from_steps(thick_oxide=True)
 
 
+@pytest.mark.parametrize("steps", [{}, {"parallel_pmos": False}, {"stacked_nmos": True}])
+def test_parallel_width_needs_the_parallel_pmos(steps):
+    with pytest.raises(ValueError, match="parallel_pmos_width needs parallel_pmos=1"):
+        LatchSpec.from_steps(parallel_pmos_width=0.5, **steps)
+
+
+def test_parallel_width_with_the_parallel_pmos_passes():
+    spec = LatchSpec.from_steps(parallel_pmos=True, parallel_pmos_width=0.5)
+    assert spec.parallel_pmos_width == 0.5
+
+
 def test_switch_must_be_boolean():
     with pytest.raises(ValueError):
         LatchSpec(split_feedback=1)

@@ -30,9 +30,10 @@ class Circuit:
             raise ValueError(f"device {name} added twice to {self.name}")
         least, greatest = self.width_bounds[kind]
         if not (math.isfinite(width) and least - 1e-9 <= width <= greatest + 1e-9):
+            article = "an" if kind == "nmos" else "a"
             raise ValueError(
                 f"device {name} of {self.name} is {width} um wide; "
-                f"an {kind.upper()} takes {least} to {greatest} um"
+                f"{article} {kind.upper()} takes {least} to {greatest} um"
             )
         self.devices.append(Device(name, kind, drain, gate, source, round(width, 3), self.length))
 

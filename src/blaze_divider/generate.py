@@ -196,9 +196,10 @@ def main(argv=None):
             " (all three switches set, lower-latch PMOS at 1.0, 1.5, 2.0), bd33_tap_1,"
             " bd33_fill_1, bd33_fill_2, bd33_fill_4. Steps for --steps:"
             " lower_pmos_ratio=1.0|1.5|2.0, split_feedback=0|1, parallel_pmos=0|1,"
-            " stacked_nmos=0|1, clock_buffer=1|2, parallel_pmos_width=UM. A --variant writes only its"
-            " schematic, into OUT/study/spice, for the sizing study; layouts exist for"
-            " the released cells. Every width is bounded by one column of the row"
+            " stacked_nmos=0|1, clock_buffer=1|2, parallel_pmos_width=UM (with parallel_pmos=1)."
+            " A --variant writes only its schematic, into OUT/study/spice, for the sizing"
+            " study, and takes no cells; layouts exist for the released cells. Every"
+            " width is bounded by one column of the row"
             f" ({default.nmos_max_width} um NMOS, {default.pmos_max_width} um PMOS, the upper"
             " and the parallel PMOS together) and is at least the kit's"
             f" {default.device_least_width:.2f} um."
@@ -220,6 +221,11 @@ def main(argv=None):
         canvas = CANVASES[args.library]
         check_kit(canvas, args.kit)
         if args.variant:
+            if args.cells:
+                raise GenerateError(
+                    f"--variant takes no cells ({', '.join(args.cells)}); build the cells"
+                    " in a separate call, or give the variant alone"
+                )
             path = write_study(args.variant, args.steps, canvas, Path(args.out) / "study")
             print(f"generate: {args.variant} (schematic {path})")
             return 0

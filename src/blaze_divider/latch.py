@@ -75,6 +75,13 @@ class LatchSpec:
             raise ValueError(
                 f"unknown hardening step {', '.join(unknown)}; the steps are {', '.join(STEPS)}"
             )
+
+        # Refuse a width that no device would take
+        if "parallel_pmos_width" in steps and not steps.get("parallel_pmos"):
+            raise ValueError(
+                "parallel_pmos_width needs parallel_pmos=1; add parallel_pmos=1"
+                " or leave the width out"
+            )
         return cls(**steps)
 
     @classmethod
