@@ -506,6 +506,18 @@ The bench ``quiet`` measures how far Q moves off its rail at a falling CLK edge,
 
 The Verilog models carry ``specify`` path delays ``(posedge CLK => (Q +: ~Q))``. They are the typical table's entries at 0.1 ns input slew and 6 fF load. For any other load or corner, time your design with the Liberty files.
 
+Pulse width and period in OpenSTA
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+OpenSTA applies each divider's minimum pulse widths and minimum period to CLK, and ``report_check_types -min_pulse_width -min_period`` reports them as it does for the kit's flip-flops. Two parts of each divider's Liberty group are there for OpenSTA:
+
+- Both constraint groups name Q as ``related_output_pin``. OpenSTA then reads the period at the load on Q, which matters because the period grows with it: at typ and 0.02 ns slew, from 0.63 ns at 2 fF to 1.30 ns at 80 fF in the typical file committed at 9e90744. Without it, OpenSTA read the tables at the least load.
+- The cell has an internal pin ``clkp``, its buffered clock, with a hold check of 0 against CLK's rising edge. That check can never fail, because ``clkp`` follows CLK through two inverters. It is there because OpenSTA 3.1.0, the version on the build machine, applies a clock pin's ``min_pulse_width`` and ``minimum_period`` groups only where that pin is also the related pin of some other timing check in the cell. A divider has no data pin, so it has no such check. The Liberty files committed up to 9e90744 lacked it, and OpenSTA read their tables and still reported "0.00 required pulse width" and "0.00 min period", met at any clock.
+
+The fourth review got the same zero with the tables rewritten as one-dimensional over the clock's slew, with the kit's CLK pin group of ``sg13g2_dfrbpq_1`` pasted into the divider, and with pin attributes. In the trials of this change, a scalar table gave the zero too, and so did the pin attributes ``min_pulse_width_high`` and ``min_pulse_width_low``. The pin attribute ``min_period`` was applied, but only with the period table taken out, and as one figure for every slew and load. The divider's own CLK pin group, pasted into the kit's flip-flop, was applied. Any check from CLK made OpenSTA apply both groups in the divider: a setup, hold, recovery, skew or non-sequential check, on an added input pin, on Q, on CLK itself or on an internal pin. A ``nochange`` check did not. The internal pin was taken because OpenSTA then reports no other path or check. In a trial on ``bd33_div2_1`` at both corners, signoff's liberty and arcs checks passed with it, and its arcs check printed that it does not simulate the hold on ``clkp``, since no input sequence shows it.
+
+``tests/test_sta_clock.py`` runs OpenSTA on each divider at both corners, at 0.02 ns slew with 2 fF on Q and at 0.3 ns slew with 80 fF. It sets the period, the high time and the low time in turn 10% above and 10% below the Liberty figure. Above must be met and below violated, and OpenSTA's required figure must equal the table's within 0.5 ps. The same test fails on ``tests/cases/unapplied_clock_limits.lib``, the typical file of 9e90744 cut to ``bd33_div2_1``. signoff does not simulate the minimum period; its arcs check simulates each pulse width.
+
 The hardening steps
 -------------------
 

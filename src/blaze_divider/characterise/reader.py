@@ -97,3 +97,24 @@ def summary(path: Path, point: tuple = VERILOG_POINT) -> dict:
             "leakage": float(cell["cell_leakage_power"]),
         }
     return found
+
+
+def clock_limits(path: Path, point: tuple) -> dict:
+    """Least high and low CLK pulse and least period of each divider, in ns, at one entry
+    of its constraint tables (slew index, load index)"""
+    found = {}
+    for cell in dividers(read(path)):
+        name = str(cell.args[0])
+        clock = pin(cell, "CLK")
+
+        def constraint(kind):
+            return single([one for one in clock.get_groups("timing")
+                           if str(one.get("timing_type", "")) == kind], f"{name} CLK {kind}")
+
+        pulse, period = constraint("min_pulse_width"), constraint("minimum_period")
+        found[name] = {
+            "high": entry(pulse, "rise_constraint", point, name),
+            "low": entry(pulse, "fall_constraint", point, name),
+            "period": max(entry(period, "rise_constraint", point, name), entry(period, "fall_constraint", point, name)),
+        }
+    return found

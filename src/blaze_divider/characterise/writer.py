@@ -11,6 +11,8 @@ from . import grid
 
 # Units of the file; tables are scaled from SI by these
 NS, PF, PJ, PW = 1e-9, 1e-12, 1e-12, 1e-12
+# The cell's buffered clock net, named as in the guide's net table
+CLOCK_INTERNAL = "clkp"
 LEAKAGE_WHEN = {(q, clk): f"{'' if clk else '!'}CLK & {'' if q else '!'}Q" for q, clk in states.STATES}
 
 
@@ -58,8 +60,10 @@ def divider_cell(figures, area: float) -> Group:
     axes = [slews, loads]
     constraint_axes = [np.array(grid.CONSTRAINT_SLEWS) / NS, np.array(grid.CONSTRAINT_LOADS) / PF]
 
-    # Clock pin with its pulse widths, period and the energy of a falling edge
+    # Clock pin with its pulse widths, period and the energy of a falling edge. Both
+    # constraints name Q as their related output pin, so that a timer reads them at Q's load
     rise_cap, fall_cap = (charge / PF for charge in figures.pin.clock_charge)
+    constraint = [Attribute("related_pin", quoted("CLK")), Attribute("related_output_pin", quoted("Q"))]
     clock = Group("pin", ["CLK"], attributes=[
         Attribute("direction", "input"), Attribute("clock", "true"),
         Attribute("capacitance", float(f"{(rise_cap + fall_cap) / 2:.6g}")),
@@ -67,11 +71,11 @@ def divider_cell(figures, area: float) -> Group:
         Attribute("fall_capacitance", float(f"{fall_cap:.6g}")),
         *related(),
     ], groups=[
-        Group("timing", [], attributes=[Attribute("related_pin", quoted("CLK")), Attribute("timing_type", "min_pulse_width")], groups=[
+        Group("timing", [], attributes=[*constraint, Attribute("timing_type", "min_pulse_width")], groups=[
             table("rise_constraint", "constraint_template", constraint_axes, figures.pulse("high") / NS),
             table("fall_constraint", "constraint_template", constraint_axes, figures.pulse("low") / NS),
         ]),
-        Group("timing", [], attributes=[Attribute("related_pin", quoted("CLK")), Attribute("timing_type", "minimum_period")], groups=[
+        Group("timing", [], attributes=[*constraint, Attribute("timing_type", "minimum_period")], groups=[
             table("rise_constraint", "constraint_template", constraint_axes, figures.period() / NS),
             table("fall_constraint", "constraint_template", constraint_axes, figures.period() / NS),
         ]),
@@ -97,6 +101,16 @@ def divider_cell(figures, area: float) -> Group:
         ]),
     ])
 
+    # The buffered clock inside the cell, as an internal pin that holds a zero hold check
+    # against CLK. It checks nothing: OpenSTA 3.1.0 applies a clock pin's pulse width and
+    # period only where that pin is the related pin of some other check, and a divider has
+    # no data pin, so without it both read 0 (see the guide's Timing and power models)
+    buffered = Group("pin", [CLOCK_INTERNAL], attributes=[Attribute("direction", "internal")], groups=[
+        Group("timing", [], attributes=[Attribute("related_pin", quoted("CLK")), Attribute("timing_type", "hold_rising")],
+              groups=[Group(kind, ["scalar"], attributes=[Attribute("values", [quoted("0")])])
+                      for kind in ("rise_constraint", "fall_constraint")]),
+    ])
+
     # Leakage in each state and its mean
     leakage = [Group("leakage_power", [], attributes=[
         Attribute("when", quoted(LEAKAGE_WHEN[state])), Attribute("value", float(f"{figures.leakage[state] / PW:.6g}")),
@@ -105,7 +119,7 @@ def divider_cell(figures, area: float) -> Group:
     state = Group("ff", ["IQ", "IQN"], attributes=[Attribute("clocked_on", quoted("CLK")), Attribute("next_state", quoted("IQN"))])
     return Group("cell", [figures.cell], attributes=[
         Attribute("area", float(f"{area:.6g}")), Attribute("cell_leakage_power", float(f"{mean:.6g}")),
-    ], groups=[*supply_pins(), state, *leakage, clock, output])
+    ], groups=[*supply_pins(), state, *leakage, clock, output, buffered])
 
 
 def physical_cell(name: str, area: float) -> Group:
