@@ -26,7 +26,7 @@ Four more targets serve the critical-charge study. None of them runs in `make te
 | Target | Does |
 |---|---|
 | `make report` | writes `doc/qcrit.rst` from the figures, brackets and phase-slip charges of the last `signoff run`, and simulates nothing |
-| `make qcrit-all` | runs the critical-charge bench outside signoff with the open latches' nodes too, and the phase-slip bench with both pulses and with the clock nets struck across each phase, into `build/qcrit-all/`, and writes `doc/qcrit_open.rst` and `doc/phase_slip.rst` |
+| `make qcrit-all` | runs the critical-charge bench outside signoff with the open latches' nodes too, and the phase-slip bench with both pulses and with the clock nets struck across each phase, into `build/qcrit-all/`, and writes `doc/qcrit_open.rst` and `doc/phase_slip.rst` (46 minutes on 6 cores in the run at 9e90744 that wrote the committed pages) |
 | `make sizing` | runs the sizing sweep on the schematics and writes `doc/sizing.rst` (about 25 minutes on 6 cores), then the clock-buffer sweep, which writes `doc/clock_buffer.rst` |
 | `make sizing-clock` | runs the clock-buffer sweep alone (about 5 minutes on 2 cores) |
 
@@ -66,7 +66,7 @@ The Liberty files are written, and read back for the Verilog delays and the repo
 - `doc/guide.rst` is the user guide: the row, placing and routing the cells in OpenROAD-flow-scripts, the cells, the divider's behaviour, its timing and power models, the hardening steps, the critical-charge bench and how to generate a variant.
 - `doc/qcrit.rst` gives the critical charge of every storage node, plain beside hardened, with each divider's delay, energy and leakage from the Liberty files, and the least phase-slip charge of every struck net. `make report` writes it.
 - `doc/qcrit_open.rst` gives the critical charge of the open latch's nodes, which have no pass mark. `make qcrit-all` writes it.
-- `doc/phase_slip.rst` gives the least phase-slip charge of every struck net with both pulses, the clock nets struck across each phase too. `make qcrit-all` writes it, and the tree has no copy until a run of it is committed.
+- `doc/phase_slip.rst` gives the least phase-slip charge of every struck net with both pulses, the clock nets struck across each phase too. `make qcrit-all` writes it.
 - `doc/sizing.rst` gives the sizing sweep that set the hardened latch's widths. `make sizing` writes it.
 - `doc/clock_buffer.rst` gives the clock-buffer sweep that chose the hardened dividers' clock buffer. `make sizing` and `make sizing-clock` write it.
 - `doc/design_review.rst` lists every finding of the plan's design review with its fix and the test or run that covers it.
