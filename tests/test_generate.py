@@ -73,28 +73,15 @@ def test_unknown_cell_fails_and_writes_nothing(tmp_path, capsys):
     ("clock_buffer=3", "clock_buffer 3 is not one of"),
     ("clock_buffer=0", "clock_buffer 0 is not one of"),
     ("clock_buffer=two", "clock_buffer takes a buffer number"),
+    *[(steps, "generate: parallel_pmos_width needs parallel_pmos=1; add parallel_pmos=1 or leave the width out")
+      for steps in ("parallel_pmos_width=5", "parallel_pmos_width=0.29", "parallel_pmos=0,parallel_pmos_width=0.5",
+                    "split_feedback=1,parallel_pmos_width=0.81")],
 ])
 def test_bad_study_steps_fail_and_write_nothing(tmp_path, capsys, steps, message):
     status, out = run(tmp_path, "--variant", "bd33_div2s_1", "--steps", steps)
     assert status == 2
     assert message in capsys.readouterr().err
     assert written(out) == []
-
-
-@pytest.mark.parametrize("steps", [
-    "parallel_pmos_width=5",
-    "parallel_pmos_width=0.29",
-    "parallel_pmos=0,parallel_pmos_width=0.5",
-    "split_feedback=1,parallel_pmos_width=0.81",
-])
-def test_parallel_width_without_the_parallel_pmos_fails(tmp_path, capsys, steps):
-    status, out = run(tmp_path, "--variant", "bd33_div2s_1", "--steps", steps)
-    error = capsys.readouterr().err
-    print(error)
-    assert status == 2
-    assert ("generate: parallel_pmos_width needs parallel_pmos=1; add parallel_pmos=1"
-            " or leave the width out") in error
-    assert written(tmp_path) == []
 
 
 @pytest.mark.parametrize("width", ["0.3", "0.5", "0.81"])
