@@ -106,9 +106,6 @@ def parse(text: str, cases: list) -> dict:
         raise StaError(f"OpenSTA printed the cases {names}, not {[case.name for case in cases]}")
     found = {}
     for name, body in zip(names, parts[2::2]):
-        halves = body.split("Pin: u0/CLK\n", 1)
-        if len(halves) != 2:
-            raise StaError(f"case {name}: no check of u0/CLK")
         found[name] = (pulse_check(body, f"case {name}"), period_check(body, f"case {name}"))
     return found
 
