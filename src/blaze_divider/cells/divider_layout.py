@@ -34,16 +34,13 @@ class DividerLayout(SizedCell):
         nb = self.nmos(name=f"{prefix}_fb_nb", net=gate_net, w_size="min")
         f2_nsd = self.signal_nsd(name=f"{prefix}f2_nsd", net=f_net, with_contact=True)
         columns = [
-            self.activecolumn(name=f"col_{prefix}_fb2b", connect=False,
-                              elements=(n2b, self.vdd_sd(name=f"{prefix}fb2b_vdd")), left=()),
+            self.activecolumn(name=f"col_{prefix}_fb2b", connect=False, elements=(n2b,), left=()),
             self.activecolumn(name=f"col_{prefix}fsb", connect=False, elements=(
                 self.signal_nsd(name=f"{prefix}fsb_nsd", net=fsb, with_contact=False),
-                self.vdd_sd(name=f"{prefix}fsb_vdd"),
             ), left=()),
-            self.activecolumn(name=f"col_{prefix}_fbb", connect=False,
-                              elements=(nb, self.vdd_sd(name=f"{prefix}fbb_vdd")), left=()),
+            self.activecolumn(name=f"col_{prefix}_fbb", connect=False, elements=(nb,), left=()),
             self.activecolumn(name=f"col_{prefix}f2", connect=False,
-                              elements=(f2_nsd, self.vdd_sd(name=f"{prefix}f2_vdd")), left=()),
+                              elements=(f2_nsd,), left=()),
             self.activecolumn(name=f"{prefix}_fgap", connect=False, elements=(), left=()),
             self.activecolumn(name=f"{prefix}_fvv", connect=False, elements=(
                 self.vss_sd(name=f"{prefix}_fvv_vss"), self.vdd_sd(name=f"{prefix}_fvv_vdd"),
@@ -76,6 +73,12 @@ class DividerLayout(SizedCell):
 
         def supply(name):
             return column(name, self.vss_sd(name=f"{name}_vss"), self.vdd_sd(name=f"{name}_vdd"))
+
+        # The stacks' VSS column has no PMOS beside it, so it takes no VDD contact
+        def stack_supply(name):
+            if not hard:
+                return supply(name)
+            return column(name, self.vss_sd(name=f"{name}_vss"))
 
         pad, knot, pknot = self.polypad, self.m1knot, self.polyknot
         prow, mrow, mcol = self.polyrow, self.m1row, self.m1column
@@ -211,7 +214,7 @@ class DividerLayout(SizedCell):
             m_fs = net("m_fs")
             col_mfs = column("col_mfs", self.signal_nsd(name="mfs_nsd", net=m_fs, with_contact=False),
                              self.vdd_sd(name="mfs_vdd"))
-            col_m_fb2 = column("col_m_fb2", m_fb_n2, self.vdd_sd(name="mfb2_vdd"))
+            col_m_fb2 = column("col_m_fb2", m_fb_n2)
             master_cols += [col_mfs, col_m_fb2]
 
             # The second stack mirrors the first about the VSS column, and its
@@ -297,7 +300,7 @@ class DividerLayout(SizedCell):
             s_fs = net("s_fs")
             col_sfs = column("col_sfs", self.signal_nsd(name="sfs_nsd", net=s_fs, with_contact=False),
                              self.vdd_sd(name="sfs_vdd"))
-            col_s_fb2 = column("col_s_fb2", s_fb_n2, self.vdd_sd(name="sfb2_vdd"))
+            col_s_fb2 = column("col_s_fb2", s_fb_n2)
             slave_cols += [col_sfs, col_s_fb2]
             extra, after_vv3, sf2_row, sf2_m1col = self._finger("s", s_y, s_f, sf_knot)
             f_rows.append(sf2_row)
@@ -327,8 +330,8 @@ class DividerLayout(SizedCell):
             activecolumns=(
                 col_clkb_sd, col_clkb, supply("vv0"), col_clkp, col_clkp_sd, gap,
                 col_q_sd, col_q, supply("vv1"), col_qm, col_qm_sd, col_m_in, col_mx_sd,
-                col_m_fc, col_mf, *master_cols, supply("vv2"), *after_vv2, col_m_up,
-                col_my_sd, col_s_in, col_sx_sd, col_s_fc, col_sf, *slave_cols, supply("vv3"),
+                col_m_fc, col_mf, *master_cols, stack_supply("vv2"), *after_vv2, col_m_up,
+                col_my_sd, col_s_in, col_sx_sd, col_s_fc, col_sf, *slave_cols, stack_supply("vv3"),
                 *after_vv3, col_s_up, col_sy_sd,
             ),
             polyrows=(
