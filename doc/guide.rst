@@ -45,6 +45,42 @@ The NWell and the thick-oxide marker reach past the outline. The outline shape a
 
 The rail taps of every divider and of the tap cell run the full width of the cell, so abutted cells join their taps as well as their rails. The fill cells contain no diffusion, so they need no tie, and they carry the wells and the tap implant under the rails so that a neighbour's tap stays enclosed. That implant is as tall as the tap's, because a lower band left a 0.30 um notch between two taps' implants across ``bd33_fill_1``. The tap rule is much tighter than the kit's latch-up rule (LU.a allows 20 um) because latch-up from a heavy ion is a real hazard where these cells fly. It costs no extra cells inside a row, but you must place ``bd33_tap_1`` at both ends of every row.
 
+Transistor columns
+~~~~~~~~~~~~~~~~~~
+
+The dividers are drawn by c4m-flexcell as one row of active columns. Each column holds at most one NMOS and one PMOS, and their gates meet the rest of the cell on five horizontal poly rows in the band between the two. The divider needs all five: the lowest and the highest join the NMOS and PMOS gates to their contacts, and the three between carry ``clkp``, ``s_y`` and ``clkb`` along the cell. The rows are 0.30 um poly pads (Cnt.a 0.16 um with Cnt.d 0.07 um on each side) at a pitch of 0.48 um (Gat.b 0.18 um between pads), centred 2.98 um above the cell's bottom edge, so they fill the band from 1.87 um to 4.09 um.
+
+The poly rows, not the wells, set the widest device of a column. The table gives each edge.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 58
+
+   * - Edge
+     - y (um)
+     - Set by
+   * - NMOS diffusion, bottom
+     - 0.99
+     - the VSS source contact sits with its Metal1 top at the rail's top edge (1.22 um) and Cnt.c (0.07 um) encloses it. pSD.j1 (0.40 um from the tap's pSD, which ends at 0.585 um) would allow 0.985 um
+   * - NMOS diffusion, top
+     - 1.80
+     - 0.07 um below the lowest poly row, by Gat.d and by Cnt.e (0.14 um from a poly contact, which lies 0.07 um inside its pad)
+   * - PMOS diffusion, bottom
+     - 4.16
+     - 0.07 um above the highest poly row, by the same rules
+   * - PMOS diffusion, top
+     - 5.73
+     - the VDD source contact sits with its Metal1 bottom at the rail's bottom edge (5.50 um), plus Cnt.c
+
+A column therefore holds an NMOS of up to 0.81 um and a PMOS of up to 1.57 um. The wells alone would allow 1.33 um and 2.17 um, because NW.d1 keeps N+ diffusion 0.62 um below the NWell edge (2.32 um) and NW.c1 keeps P+ diffusion 0.62 um above it (3.56 um). The Metal1 rows of the band and the pins' bars lie over poly and diffusion and do not limit a width. The generator refuses a wider device with a message that gives the room left.
+
+Columns are placed at half the contacted gate pitch, 0.415 um (a 0.45 um gate, Cnt.f 0.11 um on each side and a 0.16 um contact). The generator takes two smaller steps that the kit's rules allow:
+
+- An empty column between two contacted source/drain columns is stepped so that their diffusions are exactly Act.b (0.21 um) apart, 0.51 um from one contact to the next instead of 0.83 um.
+- A gate beside a source/drain without a contact is stepped at half the uncontacted gate pitch, 0.35 um, where the other row of the two columns has no gate beside a contact. The gates are then Gat.b1 (0.25 um) apart.
+
+In the hardened dividers, the stacked NMOS devices and their inner nodes take the second step, because the columns above them carry no PMOS diffusion.
+
 Placing the cells
 -----------------
 
@@ -298,7 +334,7 @@ Every cell also has the supply ports VDD and VSS.
 
 The four dividers have the same ports and function, so you can exchange them in a netlist without other changes.
 
-The widths below are the cells' SIZE in the LEF that ``make cells`` wrote at commit 69df672. The areas are the figures ``CELL.area_um2`` of ``signoff run signoff/bd33.toml --only drc,lvs,abutment,lef,original`` on that build.
+The widths below are the cells' SIZE in the LEF that ``make cells`` wrote at commit 39f40ae. The areas are the figures ``CELL.area_um2`` of ``signoff run signoff/bd33.toml --only drc,lvs`` on that build.
 
 .. list-table::
    :header-rows: 1
@@ -313,9 +349,9 @@ The widths below are the cells' SIZE in the LEF that ``make cells`` wrote at com
      - 25
      - 80.64
    * - ``bd33_div2h10_1``, ``bd33_div2h15_1``, ``bd33_div2h20_1``
-     - 19.68
-     - 41
-     - 132.25
+     - 18.72
+     - 39
+     - 125.80
    * - ``bd33_tap_1``, ``bd33_fill_1``
      - 0.48
      - 1
@@ -329,7 +365,7 @@ The widths below are the cells' SIZE in the LEF that ``make cells`` wrote at com
      - 4
      - 12.90
 
-A hardened divider is 64% larger than the plain one. Most of the difference is the stacked feedback NMOS, which is drawn as two stacks side by side in each latch (see The hardening steps). The three hardened cells share one width, because the wider feedback PMOS devices fit the row's height without another column.
+A hardened divider is 56% larger than the plain one. Most of the difference is the stacked feedback NMOS, which is drawn as two stacks side by side in each latch (see The hardening steps), because a 1.62 um NMOS does not fit one column (see Transistor columns). The three hardened cells share one width, because the wider feedback PMOS devices fit the row's height without another column.
 
 The divide-by-2 dividers
 ------------------------
@@ -576,7 +612,7 @@ In the sweep run that started at commit 218ce43 (``make sizing``, with ``qm`` in
 
 The clock buffer was chosen afterwards by a second sweep (``doc/clock_buffer.rst``), which strikes ``clkb`` and ``clkp`` of plain and of the three released latches with each buffer on the phase-slip bench, on the schematics, at both corners and with both pulses. In its run that started at commit e6a0868, buffer 1 gave h10 a least gain of only 1.3% over plain, and buffer 2 gave 44.6% for h10, 57.5% for h15 and 69.1% for h20. Buffer 2 is the first to reach the 5% target, and it costs no area.
 
-The stacked NMOS puts a third device in series in the path that restores x to 0. With one stack, ``s_x`` of ``bd33_div2h10_1`` came out 1 to 5 fC below the plain node after extraction in the bench runs of 2026-12-20 made before the second stack was drawn, both at 0.76 um and at 0.81 um, even though the schematic sweep showed a gain at 0.81 um. The second stack restores that path, and every compared node now beats the plain one at both corners. The second stack sits on the far side of the latch's VSS column and shares its diffusion, and its feedback node joins the first in Metal1 between the poly rows. The schematic states the same two stacks, so LVS compares like with like.
+The stacked NMOS puts a third device in series in the path that restores x to 0. With one stack, ``s_x`` of ``bd33_div2h10_1`` came out 1 to 5 fC below the plain node after extraction in the bench runs of 2026-12-20 made before the second stack was drawn, both at 0.76 um and at 0.81 um, even though the schematic sweep showed a gain at 0.81 um. The second stack restores that path, and every compared node now beats the plain one at both corners. The second stack sits on the far side of the latch's VSS column and shares its diffusion, and its feedback node joins the first in Metal1 between the poly rows. The columns of the stacks' NMOS-only devices have no PMOS diffusion above them. The schematic states the same two stacks, so LVS compares like with like.
 
 The steps pull against each other on the upper inverter's node. A wider feedback PMOS and the split transmission gate both speed the pull-up that completes an upset of y at 1, and only the parallel PMOS resists it. In the released cells y is not the weakest node, probably because it also carries the gates of both stacks. No run has isolated that cause.
 

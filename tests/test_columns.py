@@ -7,7 +7,9 @@ import pytest
 
 from blaze_divider.canvas import bd33
 from blaze_divider.cells import divider
-from blaze_divider.cells.columns import WIDTH_TOLERANCE, SizedConstraints, WidthError, jogs
+from blaze_divider.cells.columns import (
+    WIDTH_TOLERANCE, SizedConstraints, WidthError, bare_step, gap_step, jogs,
+)
 from blaze_divider.cells.divider_layout import DividerLayout
 from blaze_divider.cells.factory import factory
 from blaze_divider.generate import divider_widths
@@ -164,3 +166,117 @@ def test_larger_active_contact_space_narrows_the_row():
     nmos_max, pmos_max = sized_alone(lambda **primitives: 0.24)
     assert nmos_max == pytest.approx(bd33.nmos_max_width - 0.1)
     assert pmos_max == pytest.approx(bd33.pmos_max_width - 0.1)
+
+
+# Column steps
+
+ACT_B = 0.21
+ACTIVE = SimpleNamespace(mask="active")
+
+
+def diffusion(width, contact=True):
+    """A source/drain whose drawn diffusion is width um across"""
+    box = SimpleNamespace(width=width)
+    return SimpleNamespace(
+        with_contact=contact, _unplaced=SimpleNamespace(bounds=lambda mask: box),
+    )
+
+
+def column(nmos=None, pmos=None, nsd=None, psd=None, left_jog=False, right_jog=False):
+    return SimpleNamespace(
+        _nmos=nmos, _pmos=pmos, _nsd=nsd, _psd=psd, _leftjog=left_jog, _rightjog=right_jog,
+        _is_empty=all(part is None for part in (nmos, pmos, nsd, psd)),
+    )
+
+
+def around_gap(left, right):
+    return gap_step([left, column(), right], 1, ACTIVE, ACT_B)
+
+
+def test_gap_between_contacted_diffusions_steps_by_act_b():
+    step = around_gap(column(nsd=diffusion(0.30), psd=diffusion(0.30)),
+                      column(nsd=diffusion(0.30)))
+    print(f"gap step {step:.3f} um")
+    assert step == pytest.approx(0.5 * (0.15 + ACT_B + 0.15))
+
+
+def test_wider_diffusion_beside_a_gap_widens_the_step():
+    narrow = around_gap(column(nsd=diffusion(0.30)), column(nsd=diffusion(0.30)))
+    wider = around_gap(column(nsd=diffusion(0.31), psd=diffusion(0.30)), column(nsd=diffusion(0.30)))
+    assert wider == pytest.approx(narrow + 0.0025)
+
+
+def test_gap_beside_a_transistor_keeps_the_library_step():
+    assert around_gap(column(nmos="n", psd=diffusion(0.30)), column(nsd=diffusion(0.30))) is None
+    assert around_gap(column(nsd=diffusion(0.30)), column(pmos="p")) is None
+
+
+def test_gap_beside_a_jog_keeps_the_library_step():
+    assert around_gap(column(nsd=diffusion(0.30), right_jog=True), column(nsd=diffusion(0.30))) is None
+    assert around_gap(column(nsd=diffusion(0.30)), column(nsd=diffusion(0.30), left_jog=True)) is None
+
+
+def test_gap_beside_an_undrawn_diffusion_keeps_the_library_step():
+    undrawn = SimpleNamespace(with_contact=True, _unplaced=None)
+    assert around_gap(column(nsd=undrawn), column(nsd=diffusion(0.30))) is None
+
+
+def test_only_an_inner_empty_column_is_a_gap():
+    sd = column(nsd=diffusion(0.30))
+    assert gap_step([column(), sd, sd], 0, ACTIVE, ACT_B) is None
+    assert gap_step([sd, sd, column()], 2, ACTIVE, ACT_B) is None
+    assert gap_step([sd, sd, sd], 1, ACTIVE, ACT_B) is None
+
+
+def test_gate_beside_a_bare_source_drain_takes_the_bare_step():
+    gate = column(nmos="n")
+    bare = column(nsd=diffusion(0.37, contact=False))
+    assert bare_step(gate, bare)
+    assert bare_step(bare, gate)
+
+
+def test_gate_beside_a_contact_needs_the_contacted_step():
+    assert not bare_step(column(nmos="n"), column(nsd=diffusion(0.30)))
+    assert not bare_step(column(nmos="n", pmos="p"),
+                         column(nsd=diffusion(0.37, contact=False), psd=diffusion(0.30)))
+
+
+def test_contact_over_an_empty_row_allows_the_bare_step():
+    # a VDD contact above a bare source/drain meets no PMOS gate beside it
+    assert bare_step(column(nsd=diffusion(0.37, contact=False), psd=diffusion(0.30)),
+                     column(nmos="n"))
+
+
+def test_bare_step_needs_a_gate():
+    assert not bare_step(column(nsd=diffusion(0.37, contact=False)), column(psd=diffusion(0.30)))
+    assert not bare_step(column(nsd=diffusion(0.37, contact=False)),
+                         column(nsd=diffusion(0.37, contact=False)))
+
+
+def test_bare_step_beside_a_jog_keeps_the_library_step():
+    assert not bare_step(column(nmos="n"), column(nsd=diffusion(0.37, contact=False), left_jog=True))
+    assert not bare_step(column(nsd=diffusion(0.37, contact=False), right_jog=True), column(nmos="n"))
+
+
+def test_hardened_steps_are_the_kits():
+    # Act.b parts the diffusions across each gap and Gat.b1 the gates across a bare node
+    cell = build("bd33_div2h20_1", "steps")
+    ac_canvas = factory(bd33).canvas._ac_canvas
+    xs = {column.name: column._x for column in cell.layout_constraints.activecolumns}
+    for prefix in ("m", "s"):
+        into = xs[f"{prefix}_fgap"] - xs[f"col_{prefix}f2"]
+        out = xs[f"{prefix}_fvv"] - xs[f"{prefix}_fgap"]
+        bare = xs[f"col_{prefix}_fbb"] - xs[f"col_{prefix}_fb2b"]
+        print(f"{prefix}: gap {into:.3f} + {out:.3f} um, gates across the bare node {bare:.3f} um")
+        assert into + out == pytest.approx(0.30 + ACT_B)
+        assert bare == pytest.approx(ac_canvas._min_gate_pitch)
+        assert bare - bd33.gate_length == pytest.approx(0.25)
+
+
+@pytest.mark.parametrize("variant,width", [
+    ("bd33_div2_1", 12.00), ("bd33_div2h10_1", 18.72), ("bd33_div2h20_1", 18.72),
+])
+def test_divider_is_no_wider_than_drawn_now(variant, width):
+    drawn = build(variant, "width").layout.boundary.right
+    print(f"{variant}: {drawn:.2f} um")
+    assert drawn <= width + 1e-6

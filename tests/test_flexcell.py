@@ -22,6 +22,10 @@ from blaze_divider.generate import divider_widths
 # changes, compare the copy with the new text before taking the new hash.
 SIZE_TRANSISTORS_SHA256 = "d7bb3fd3d32e5ebfe5129235e89552433d0640bf68cc00edacf2e5660a86bb17"
 
+# sha256 of c4m-flexcell 0.4.7's _Constraints._place_actcols, which
+# SizedConstraints._place_actcols copies with the gap and bare steps added
+PLACE_ACTCOLS_SHA256 = "5ecbfb8c9084e424dc2f0595b56b747ea524b47c7524996a627bb280502faf16"
+
 KW = inspect.Parameter.KEYWORD_ONLY
 
 
@@ -124,6 +128,23 @@ def test_constraints_signature():
 def test_copied_size_transistors_is_unchanged():
     text = inspect.getsource(acc._Constraints._size_transistors)
     assert hashlib.sha256(text.encode()).hexdigest() == SIZE_TRANSISTORS_SHA256
+
+
+def test_copied_place_actcols_is_unchanged():
+    text = inspect.getsource(acc._Constraints._place_actcols)
+    assert hashlib.sha256(text.encode()).hexdigest() == PLACE_ACTCOLS_SHA256
+
+
+def test_column_step_members(fab, constraints):
+    ac_canvas = fab.canvas._ac_canvas
+    for name in ("_min_actgap_dx", "_min_gate_pitch", "_min_contactedgate_pitch",
+                 "_min_actjog_dx", "_firstcol_dx", "_min_m1col_pitch"):
+        assert isinstance(getattr(ac_canvas, name), float)
+    columns = {column.name: column for column in constraints.activecolumns}
+    assert columns["m_fgap"]._is_empty
+    assert columns["col_mfsb"]._nsd.with_contact is False
+    assert columns["col_mf2"]._nsd._unplaced is not None
+    assert isinstance(columns["m_fvv"]._nsd, acc._VssSD)
 
 
 def test_constraints_of_a_built_cell(constraints):

@@ -73,7 +73,7 @@ def row_parts(column):
             parts.append("gate")
         elif sd is None:
             parts.append(None)
-        elif isinstance(sd, (acc._SignalNSD, acc._SignalPSD)) and not sd.with_contact:
+        elif not sd.with_contact:
             parts.append("bare")
         else:
             parts.append("contact")
@@ -105,7 +105,10 @@ class SizedConstraints(acc._Constraints):
     """Constraints that size each transistor from the cell's width table.
 
     c4m-flexcell sizes a transistor only to its least or greatest width, so
-    the divider's ratios need this one override.
+    the divider's ratios need the sizing override. Its column placement
+    steps every column by half the contacted gate pitch, so the placement
+    override takes the kit's smaller steps where a gap or a bare
+    source/drain allows them.
     """
 
     def _size_transistors(self) -> None:
@@ -181,7 +184,7 @@ class SizedConstraints(acc._Constraints):
 
 
     async def _place_actcols(self) -> None:
-        """c4m-flexcell's column placement, with narrow gaps between diffusions"""
+        """c4m-flexcell's column placement, with narrow gaps and bare steps"""
         cell = self.cell
         canvas = cell.canvas
         ac_canvas = cell.ac_canvas
