@@ -274,7 +274,7 @@ def test_hardened_steps_are_the_kits():
 
 
 @pytest.mark.parametrize("variant,width", [
-    ("bd33_div2_1", 12.00), ("bd33_div2h10_1", 18.72), ("bd33_div2h20_1", 18.72),
+    ("bd33_div2_1", 11.52), ("bd33_div2h10_1", 18.24), ("bd33_div2h20_1", 18.24),
 ])
 def test_divider_is_no_wider_than_drawn_now(variant, width):
     drawn = build(variant, "width").layout.boundary.right

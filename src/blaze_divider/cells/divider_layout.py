@@ -142,25 +142,24 @@ class DividerLayout(SizedCell):
 
         gap = column("gap")
 
-        # output inverter and the master's own inverter, both gated by s_y
-        qg_npad = pad(name="qg_npad", net=s_y)
-        qg_ppad = pad(name="qg_ppad", net=s_y)
-        sy_lpad = pad(name="sy_lpad", net=s_y)
-        q_nrow = prow(name="q_nrow", elements=(qg_npad, q_n, qm_n))
-        q_prow = prow(name="q_prow", elements=(qg_ppad, q_p, qm_p))
-
-        # The gate column keeps only a Metal1 pitch from clkp_pad0, because
-        # its own pads sit on other poly rows
-        qg_m1col = mcol(name="qg_m1col", elements=(qg_npad, sy_lpad, qg_ppad), left=(clkp_pad0,))
-
         # Q's diffusion ends at the gap, so that only q_n and q_p reach Q, and
         # qm's diffusion is the one that the master's input gate shares
-        col_q_sd = column("col_q_sd", q_nsd, q_psd, left=(qg_m1col,))
+        col_q_sd = column("col_q_sd", q_nsd, q_psd, left=(clkp_pad0,))
         col_q = column("col_q", q_n, q_p)
         col_qm = column("col_qm", qm_n, qm_p)
         col_qm_sd = column("col_qm_sd", qm_nsd, qm_psd)
         q_pin = self.m1pin(name="q_pin", elements=(q_nsd, q_psd))
         qm_m1col = mcol(name="qm_m1col", elements=(qm_nsd, qm_psd))
+
+        # Join the output inverter's and the master's own inverter's gates
+        # between them, above their VSS and VDD column, whose contacts lie
+        # under the rails; the gap then only parts two diffusions
+        qg_npad = pad(name="qg_npad", net=s_y, left=(col_q,))
+        qg_ppad = pad(name="qg_ppad", net=s_y, left=(col_q,))
+        sy_lpad = pad(name="sy_lpad", net=s_y, left=(col_q,))
+        q_nrow = prow(name="q_nrow", elements=(q_n, qg_npad, qm_n))
+        q_prow = prow(name="q_prow", elements=(q_p, qg_ppad, qm_p))
+        qg_m1col = mcol(name="qg_m1col", elements=(qg_npad, sy_lpad, qg_ppad))
 
         # master input gate
         col_m_in = column("col_m_in", m_in_n, m_in_p)
@@ -273,7 +272,8 @@ class DividerLayout(SizedCell):
         # s_x runs to the slave's upper inverter in poly
         sx_knot0, sx_knot1 = knot(name="sx_knot0", net=s_x), knot(name="sx_knot1", net=s_x)
         sx_knot = pknot(name="sx_knot", net=s_x)
-        sx_pad = pad(name="sx_pad", net=s_x, left=clkb_pad2)
+        # The pad keeps a Metal1 pitch from clkb_m1col2, whose pads sit on other poly rows
+        sx_pad = pad(name="sx_pad", net=s_x)
         sx_prow = prow(name="sx_prow", elements=(sx_pad, sx_knot))
         sx_nsdrow = mrow(name="sx_nsdrow", elements=(sx_nsd, sx_knot0))
         sx_psdrow = mrow(name="sx_psdrow", elements=(sx_psd, sx_knot1))
@@ -356,7 +356,7 @@ class DividerLayout(SizedCell):
                 self.multim1row(name="psdrowmax", rows=sy_psdrow),
             ),
             m1columns=tuple(c.multim1column for c in (
-                clkb_m1col0, clk_pin, clkp_sdm1col, qg_m1col, q_pin, qm_m1col,
+                clkb_m1col0, clk_pin, clkp_sdm1col, q_pin, qg_m1col, qm_m1col,
                 clkb_m1col1, clkp_pm1col0, mx_m1col0, *hop_cols, my_m1col0,
                 mx_m1col1, my_m1col1, clkp_pm1col1, clkb_m1col2,
                 sx_m1col, *hop_cols_s, sy_m1col,
