@@ -39,7 +39,7 @@ Every cell is drawn on the bd33 canvas. The numbers below are the library's spec
 
 The routing grid passes through the site centres, so a flipped cell keeps its grid. Use the same offsets for the routing tracks of Metal1 to Metal5 in your block. The cells leave Metal2 and above to the router.
 
-Each signal pin is reachable from two Metal2 tracks, so a pin is not lost when the router has used one of them. Where c4m-flexcell's pin is too narrow, the generator adds a horizontal Metal1 bar along a grid row, 0.21 um tall, from the pin to the next track. The bar holds a 0.19 um Via1 with 0.01 um of Metal1 above and below and 0.05 um at both ends (rules V1.a, V1.c and V1.c1). Every bar keeps 0.22 um from other Metal1 and 0.09 um from the cell's sides. In every divider of ``lef/bd33.lef`` as committed with this guide, CLK takes a Via1 on the tracks at x = 0.72 um and 1.20 um, both at y = 1.89 um. Q takes one on the track at x = 2.64 um at y = 4.41 um and on the track at x = 3.12 um at y = 1.89 um.
+Each signal pin is reachable from two Metal2 tracks, so a pin is not lost when the router has used one of them. Where c4m-flexcell's pin is too narrow, the generator adds a horizontal Metal1 bar along a grid row, 0.21 um tall, from the pin to the next track. The bar holds a 0.19 um Via1 with 0.01 um of Metal1 above and below and 0.05 um at both ends (rules V1.a, V1.c and V1.c1). Every bar keeps 0.22 um from other Metal1 and 0.09 um from the cell's sides. In every divider of ``lef/bd33.lef`` as committed with this guide, CLK takes a Via1 on the tracks at x = 0.72 um and 1.20 um, both at y = 1.89 um. Q takes one on the track at x = 2.64 um at y = 1.89 um and on the track at x = 3.12 um at y = 4.41 um.
 
 The NWell and the thick-oxide marker reach past the outline. The outline shape alone gives a cell's size, and the LEF abstracts take SIZE and ORIGIN from it.
 
@@ -79,7 +79,7 @@ Columns are placed at half the contacted gate pitch, 0.415 um (a 0.45 um gate, C
 - An empty column between two contacted source/drain columns is stepped so that their diffusions are exactly Act.b (0.21 um) apart, 0.51 um from one contact to the next instead of 0.83 um.
 - A gate beside a source/drain without a contact is stepped at half the uncontacted gate pitch, 0.35 um, where the other row of the two columns has no gate beside a contact. The gates are then Gat.b1 (0.25 um) apart.
 
-In the hardened dividers, the stacked NMOS devices and their inner nodes take the second step, because the columns above them carry no PMOS diffusion.
+In the plain divider, the inner nodes of the tri-state feedback (``m_fn``, ``m_fp``, ``s_fn``, ``s_fp``) take the second step. In the hardened dividers, the stacked NMOS devices and their inner nodes take it, because the columns above them carry no PMOS diffusion.
 
 Placing the cells
 -----------------
@@ -113,13 +113,13 @@ Every input pin carries ANTENNAGATEAREA and every output pin ANTENNADIFFAREA, in
 
    * - Pin
      - Statement
-     - Area in every divider of ``lef/bd33.lef`` as committed with this guide (um2)
+     - Area in ``lef/bd33.lef`` as committed with this guide (um2)
    * - CLK
      - ANTENNAGATEAREA
-     - 0.684 (two 0.76 um by 0.45 um gates)
+     - 0.684 in ``bd33_div2_1`` (two 0.76 um by 0.45 um gates) and 1.0485 in the hardened dividers (a 0.81 um and a 1.52 um gate, clock buffer 2)
    * - Q
      - ANTENNADIFFAREA
-     - 0.5776
+     - 0.5168 in every divider
 
 The files that describe the cells are listed below.
 
@@ -334,7 +334,7 @@ Every cell also has the supply ports VDD and VSS.
 
 The four dividers have the same ports and function, so you can exchange them in a netlist without other changes.
 
-The widths below are the cells' SIZE in the LEF that ``make cells`` wrote at commit 39f40ae. The areas are the figures ``CELL.area_um2`` of ``signoff run signoff/bd33.toml --only drc,lvs`` on that build.
+The widths below are the cells' SIZE in the LEF that ``make cells`` wrote at commit 7342b5d. The areas are the figures ``CELL.area_um2`` of ``signoff run signoff/bd33.toml --only drc,lvs`` on that build.
 
 .. list-table::
    :header-rows: 1
@@ -345,13 +345,13 @@ The widths below are the cells' SIZE in the LEF that ``make cells`` wrote at com
      - Sites
      - Area (um2)
    * - ``bd33_div2_1``
-     - 12.00
-     - 25
-     - 80.64
+     - 11.52
+     - 24
+     - 77.41
    * - ``bd33_div2h10_1``, ``bd33_div2h15_1``, ``bd33_div2h20_1``
-     - 18.72
-     - 39
-     - 125.80
+     - 18.24
+     - 38
+     - 122.57
    * - ``bd33_tap_1``, ``bd33_fill_1``
      - 0.48
      - 1
@@ -365,7 +365,7 @@ The widths below are the cells' SIZE in the LEF that ``make cells`` wrote at com
      - 4
      - 12.90
 
-A hardened divider is 56% larger than the plain one. Most of the difference is the stacked feedback NMOS, which is drawn as two stacks side by side in each latch (see The hardening steps), because a 1.62 um NMOS does not fit one column (see Transistor columns). The three hardened cells share one width, because the wider feedback PMOS devices fit the row's height without another column.
+A hardened divider is 58% larger than the plain one. Most of the difference is the stacked feedback NMOS, which is drawn as two stacks side by side in each latch (see The hardening steps), because a 1.62 um NMOS does not fit one column (see Transistor columns). The three hardened cells share one width, because the wider feedback PMOS devices fit the row's height without another column.
 
 The divide-by-2 dividers
 ------------------------

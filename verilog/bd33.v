@@ -15,7 +15,7 @@ module bd33_div2_1 (CLK, Q, VDD, VSS);
     Q <= ~Q;
 
   specify
-    (posedge CLK => (Q +: ~Q)) = (0.519, 0.567);
+    (posedge CLK => (Q +: ~Q)) = (0.499, 0.551);
   endspecify
 endmodule
 
@@ -32,7 +32,7 @@ module bd33_div2h10_1 (CLK, Q, VDD, VSS);
     Q <= ~Q;
 
   specify
-    (posedge CLK => (Q +: ~Q)) = (0.582, 0.481);
+    (posedge CLK => (Q +: ~Q)) = (0.573, 0.475);
   endspecify
 endmodule
 
@@ -49,7 +49,7 @@ module bd33_div2h15_1 (CLK, Q, VDD, VSS);
     Q <= ~Q;
 
   specify
-    (posedge CLK => (Q +: ~Q)) = (0.588, 0.496);
+    (posedge CLK => (Q +: ~Q)) = (0.579, 0.490);
   endspecify
 endmodule
 
@@ -66,7 +66,7 @@ module bd33_div2h20_1 (CLK, Q, VDD, VSS);
     Q <= ~Q;
 
   specify
-    (posedge CLK => (Q +: ~Q)) = (0.595, 0.512);
+    (posedge CLK => (Q +: ~Q)) = (0.586, 0.506);
   endspecify
 endmodule
 
