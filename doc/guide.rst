@@ -212,8 +212,8 @@ The flow reads the design's ``config.mk`` first and the platform's after it. The
      - ``lib/bd33_typ_3p30V_25C.lib``, ``build/gds/bd33_*.gds``
      - only bd33 views, so no 1.2 V sg13g2 cell can enter a 3.3 V row
    * - ``DIE_AREA``, ``CORE_AREA``
-     - 48.00 by 33.60 um, core from (4.80, 6.72) to (43.20, 26.88)
-     - the floorplan moves the core's lower edge up to a whole row height (IFP-0028), so give it on a multiple of 6.72 um and its left edge on a multiple of 0.48 um, which keeps the tracks on the cells' grid
+     - 48.00 by 33.60 um, core from (4.80, 6.72) to (44.64, 26.88)
+     - the floorplan moves the core's lower edge up to a whole row height (IFP-0028), so give it on a multiple of 6.72 um and its left edge on a multiple of 0.48 um, which keeps the tracks on the cells' grid. The core is 83 sites wide, so that the gaps the placer leaves take ``bd33_fill_1`` and ``bd33_fill_2`` as well as ``bd33_fill_4``. At 80 sites the 24- and 38-site dividers left only gaps of whole ``bd33_fill_4`` cells
    * - ``MAKE_TRACKS``
      - ``flow/prescaler45/make_tracks.tcl``
      - tracks at x = 0.24 + 0.48 i um and y = 0.21 + 0.42 j um on Metal1 to Metal5
@@ -278,7 +278,7 @@ With antenna repair off, the router's own antenna check still runs and found no 
 The block
 ~~~~~~~~~
 
-These figures come from the flow's reports and signoff's routed check in the CI run at 0a86256. The run of ``make test`` at 45aebf8, with the hardened dividers' wider clock buffer, gave the same figures.
+These figures come from the flow's reports and signoff's routed check on the block that ``make block`` built with the 24- and 38-site dividers.
 
 .. list-table::
    :header-rows: 1
@@ -289,15 +289,15 @@ These figures come from the flow's reports and signoff's routed check in the CI 
    * - die
      - 48.00 um by 33.60 um, 1612.8 um2
    * - core
-     - 38.40 um by 20.16 um (three rows), 774.1 um2
+     - 39.84 um by 20.16 um (three rows), 803.2 um2
    * - cells
-     - 35: 4 dividers, 6 ``bd33_tap_1`` and 25 fill cells
+     - 40: 4 dividers, 6 ``bd33_tap_1`` and 30 fill cells (3 ``bd33_fill_1``, 3 ``bd33_fill_2`` and 24 ``bd33_fill_4``)
    * - cell area without fill
-     - 496.7 um2
+     - 464.5 um2
    * - utilisation
-     - 64.2%
+     - 57.8%
    * - routed wire
-     - 83 um on Metal2 and Metal3, with 15 vias
+     - 84 um on Metal2 and Metal3, with 19 vias
    * - DRC and LVS
      - no violation in the kit's KLayout deck, and 120 devices matched, in signoff's routed check
 
