@@ -263,10 +263,10 @@ def test_hardened_steps_are_the_kits():
     cell = build("bd33_div2h20_1", "steps")
     ac_canvas = factory(bd33).canvas._ac_canvas
     xs = {column.name: column._x for column in cell.layout_constraints.activecolumns}
-    for prefix in ("m", "s"):
-        into = xs[f"{prefix}_fgap"] - xs[f"col_{prefix}f2"]
-        out = xs[f"{prefix}_fvv"] - xs[f"{prefix}_fgap"]
-        bare = xs[f"col_{prefix}_fbb"] - xs[f"col_{prefix}_fb2b"]
+    gaps = {"m": ("col_mf", "m_fgap", "m_vva"), "s": ("col_sf2", "s_fgap", "s_fvv")}
+    for prefix, (left, gap, right) in gaps.items():
+        into, out = xs[gap] - xs[left], xs[right] - xs[gap]
+        bare = abs(xs[f"col_{prefix}_fbb"] - xs[f"col_{prefix}_fb2b"])
         print(f"{prefix}: gap {into:.3f} + {out:.3f} um, gates across the bare node {bare:.3f} um")
         assert into + out == pytest.approx(0.30 + ACT_B)
         assert bare == pytest.approx(ac_canvas._min_gate_pitch)
@@ -274,7 +274,7 @@ def test_hardened_steps_are_the_kits():
 
 
 @pytest.mark.parametrize("variant,width", [
-    ("bd33_div2_1", 11.52), ("bd33_div2h10_1", 18.24), ("bd33_div2h20_1", 18.24),
+    ("bd33_div2_1", 11.52), ("bd33_div2h10_1", 17.76), ("bd33_div2h20_1", 17.76),
 ])
 def test_divider_is_no_wider_than_drawn_now(variant, width):
     drawn = build(variant, "width").layout.boundary.right

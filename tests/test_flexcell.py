@@ -143,8 +143,9 @@ def test_column_step_members(fab, constraints):
     columns = {column.name: column for column in constraints.activecolumns}
     assert columns["m_fgap"]._is_empty
     assert columns["col_mfsb"]._nsd.with_contact is False
-    assert columns["col_mf2"]._nsd._unplaced is not None
-    assert isinstance(columns["m_fvv"]._nsd, acc._VssSD)
+    assert columns["col_mf"]._nsd._unplaced is not None
+    assert isinstance(columns["m_vva"]._nsd, acc._VssSD)
+    assert isinstance(acc.MultiM1ColumnT, type)
 
 
 def test_constraints_of_a_built_cell(constraints):

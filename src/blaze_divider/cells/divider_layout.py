@@ -1,5 +1,7 @@
 """Divider layout on c4m-flexcell's active columns"""
 
+from c4m.flexcell import activecolumnscell as acc
+
 from .columns import SizedCell
 
 
@@ -70,6 +72,12 @@ class DividerLayout(SizedCell):
 
         def column(name, *elements, connect=False, left=()):
             return self.activecolumn(name=name, connect=connect, elements=elements, left=left)
+
+        # Metal1 columns at one x go in as one multi-column
+        def multi(m1column):
+            if isinstance(m1column, acc.MultiM1ColumnT):
+                return m1column
+            return m1column.multim1column
 
         def supply(name):
             return column(name, self.vss_sd(name=f"{name}_vss"), self.vdd_sd(name=f"{name}_vdd"))
@@ -161,90 +169,122 @@ class DividerLayout(SizedCell):
         q_prow = prow(name="q_prow", elements=(q_p, qg_ppad, qm_p))
         qg_m1col = mcol(name="qg_m1col", elements=(qg_npad, sy_lpad, qg_ppad))
 
-        # master input gate
+        # master input gate; its gate pads sit over qm's diffusion, one Metal1
+        # pitch apart, so that the clocked pair beside it keeps the contacted pitch
         col_m_in = column("col_m_in", m_in_n, m_in_p)
         col_mx_sd = column("col_mx_sd", mx_nsd, mx_psd)
-        clkb_npad1 = pad(name="clkb_npad1", net=clkb, left=(col_m_in,))
+        clkb_npad1 = pad(name="clkb_npad1", net=clkb, left=(col_qm,))
         clkb_pad1 = pad(name="clkb_pad1", net=clkb)
         m_in_nrow = prow(name="m_in_nrow", elements=(clkb_npad1, m_in_n))
         clkb_m1col1 = mcol(name="clkb_m1col1", elements=(clkb_npad1, clkb_pad1))
         clkp_pad1 = pad(name="clkp_pad1", net=clkp)
-        clkp_ppad0 = pad(name="clkp_ppad0", net=clkp, left=(col_m_in,))
-        clkp_pknot0 = knot(name="clkp_pknot0", net=clkp)
+        clkp_ppad0 = pad(name="clkp_ppad0", net=clkp, left=(col_qm,))
         m_in_prow = prow(name="m_in_prow", elements=(m_in_p, clkp_ppad0))
-        clkp_pm1row0 = mrow(name="clkp_pm1row0", elements=(clkp_ppad0, clkp_pknot0))
-        clkp_pm1col0 = mcol(name="clkp_pm1col0", elements=(clkp_pad1, clkp_pknot0))
+        clkp_pm1col0 = mcol(name="clkp_pm1col0", elements=(clkp_pad1, clkp_ppad0))
 
         # master feedback clocked pair
-        col_m_fc = column("col_m_fc", m_fc_n, m_fc_p, left=(clkb_npad1, clkp_ppad0))
+        col_m_fc = column("col_m_fc", m_fc_n, m_fc_p, left=(clkp_ppad0,))
 
         # m_x leaves its column on the PMOS row; a hardened latch takes it
         # under the feedback node in poly, because that node's drains are joined
         mx_knot0, mx_knot1, mx_knot2 = (knot(name=f"mx_knot{i}", net=m_x) for i in range(3))
         mx_nsdrow = mrow(name="mx_nsdrow", elements=(mx_nsd, mx_knot0))
         mx_m1col0 = mcol(name="mx_m1col0", elements=(mx_knot0, mx_knot1))
-        hop_rows, hop_cols, mx_psdrows = [], [], []
+        hop_rows, hop_cols, mx_psdrows, mf_nrows, mf_prows = [], [], [], [], []
         if hard:
+            # The master's feedback node is drawn twice: beside the clocked pair,
+            # where its drains are joined and m_x hops over it in poly, and
+            # between the two stacks, which meet there. The second one joins the
+            # first in Metal1 below and above the row that takes m_x on, so the
+            # two stacks need no diffusion break of their own.
             mx_knota, mx_knotb = knot(name="mx_knota", net=m_x), knot(name="mx_knotb", net=m_x)
             mx_hopl = pad(name="mx_hopl", net=m_x, left=col_m_fc)
             mx_hopcol_l = mcol(name="mx_hopcol_l", elements=(mx_hopl, mx_knota))
             col_mf = column("col_mf", mf_nsd, mf_psd, left=(mx_hopcol_l,))
-            mf_knot = knot(name="mf_knot", net=m_f)
-            mf_m1col = mcol(name="mf_m1col", elements=(mf_nsd, mf_knot, mf_psd))
+            mf_nknot, mf_pknot = knot(name="mf_nknot", net=m_f), knot(name="mf_pknot", net=m_f)
+            mf_m1col = mcol(name="mf_m1col", elements=(mf_nsd, mf_nknot, mf_pknot, mf_psd))
             mx_hopr = pad(name="mx_hopr", net=m_x, left=(mf_m1col,))
-            mx_hopcol_r = mcol(name="mx_hopcol_r", elements=(mx_hopr, mx_knotb))
+            mx_hopcol_r = mcol(name="mx_hopcol_r", elements=(mx_knotb, mx_hopr))
             hop_rows.append(prow(name="mx_hop", elements=(mx_hopl, mx_hopr)))
-            hop_cols += [mx_hopcol_l, mf_m1col, mx_hopcol_r]
-            mx_psdrows += [
-                mrow(name="mx_psdrow", elements=(mx_psd, mx_knot1, mx_knota)),
-                mrow(name="mx_psdrowb", elements=(mx_knotb, mx_knot2)),
+            mx_psdrows.append(mrow(name="mx_psdrow", elements=(mx_psd, mx_knot1, mx_knota)))
+            mx_frow = mrow(name="mx_frow", elements=(mx_knotb, mx_knot2))
+
+            # Stacks from VSS to the feedback node and back to VSS
+            m_fb_n2, m_fb_nb, m_fb_n2b = (mos(f"m_fb_{tail}", m_y, "n") for tail in ("n2", "nb", "n2b"))
+            m_fs, m_fsb = net("m_fs"), net("m_fsb")
+            mfm_nsd, mfm_psd = sds("mfm", m_f)
+            col_m_fb = column("col_m_fb", m_fb_n, m_fb_p)
+            master_cols = [
+                col_mf,
+                column("m_fgap"),
+                column("m_vva", self.vss_sd(name="m_vva_vss")),
+                column("col_m_fb2", m_fb_n2),
+                column("col_mfs", self.signal_nsd(name="mfs_nsd", net=m_fs, with_contact=False),
+                       self.vdd_sd(name="mfs_vdd")),
+                col_m_fb,
+                column("col_mfm", mfm_nsd, mfm_psd),
+                column("col_m_fbb", m_fb_nb),
+                column("col_mfsb", self.signal_nsd(name="mfsb_nsd", net=m_fsb, with_contact=False)),
+                column("col_m_fb2b", m_fb_n2b),
+                supply("vv2"),
             ]
-            fb_left = (mx_hopr,)
+            m_last = master_cols[-2]
+            mfm_nknot, mfm_pknot = knot(name="mfm_nknot", net=m_f), knot(name="mfm_pknot", net=m_f)
+            mfm_m1cols = self.multim1column(name="mfm_m1cols", columns=(
+                mcol(name="mfm_ncol", elements=(mfm_nsd, mfm_nknot)),
+                mcol(name="mfm_pcol", elements=(mfm_pknot, mfm_psd)),
+            ))
+            mf_nrows.append(mrow(name="mf_nrow", elements=(mf_nknot, mfm_nknot)))
+            mf_prows.append(mrow(name="mf_prow", elements=(mf_pknot, mfm_pknot)))
+            hop_cols += [mx_hopcol_l, mf_m1col, mx_hopcol_r, mfm_m1cols]
+
+            my_npad = pad(name="my_npad", net=m_y, left=(m_last,))
+            my_ppad = pad(name="my_ppad", net=m_y, left=(m_last,))
+            m_fb_nrow = prow(name="m_fb_nrow", elements=(
+                m_fb_n2, m_fb_n, m_fb_nb, m_fb_n2b, my_npad,
+            ))
         else:
             col_mf = column("col_mf", mf_nsd, mf_psd)
             mx_psdrows.append(mrow(name="mx_psdrow", elements=(mx_psd, mx_knot1, mx_knot2)))
-            fb_left = ()
 
-        # master feedback inverter, gate m_y
-        col_m_fb = column("col_m_fb", m_fb_n, m_fb_p, left=fb_left)
-        master_cols, after_vv2, f_rows = [col_m_fb], [], []
-        if hard:
-            m_fb_n2 = mos("m_fb_n2", m_y, "n")
-            m_fs = net("m_fs")
-            col_mfs = column("col_mfs", self.signal_nsd(name="mfs_nsd", net=m_fs, with_contact=False),
-                             self.vdd_sd(name="mfs_vdd"))
-            col_m_fb2 = column("col_m_fb2", m_fb_n2)
-            master_cols += [col_mfs, col_m_fb2]
-
-            # The second stack mirrors the first about the VSS column, and its
-            # feedback node joins the first in Metal1 between the poly rows
-            extra, after_vv2, mf2_row, mf2_m1col = self._finger("m", m_y, m_f, mf_knot)
-            f_rows.append(mf2_row)
-            hop_cols.append(mf2_m1col)
-            my_npad = pad(name="my_npad", net=m_y, left=(after_vv2[2], mf2_m1col))
-            my_ppad = pad(name="my_ppad", net=m_y, left=(after_vv2[2], mf2_m1col))
-            m_fb_nrow = prow(name="m_fb_nrow", elements=(m_fb_n, m_fb_n2, *extra, my_npad))
-        else:
+            # master feedback inverter, gate m_y
+            col_m_fb = column("col_m_fb", m_fb_n, m_fb_p)
+            master_cols = [col_mf, col_m_fb, supply("vv2")]
+            m_last = col_m_fb
             my_npad = pad(name="my_npad", net=m_y, left=col_m_fb)
             my_ppad = pad(name="my_ppad", net=m_y, left=col_m_fb)
             m_fb_nrow = prow(name="m_fb_nrow", elements=(m_fb_n, my_npad))
         m_fb_prow = prow(name="m_fb_prow", elements=(m_fb_p, my_ppad))
 
         # master upper inverter, gate m_x
-        m_last = after_vv2[2] if after_vv2 else master_cols[-1]
         mx_npad = pad(name="mx_npad", net=m_x, left=(m_last, my_npad))
         mx_ppad = pad(name="mx_ppad", net=m_x, left=(m_last, my_ppad))
-        mx_m1col1 = mcol(name="mx_m1col1", elements=(mx_npad, mx_ppad, mx_knot2))
+        # List the column's members from the bottom up; a hardened latch brings
+        # m_x in between the pads
+        mx_members = (mx_npad, mx_knot2, mx_ppad) if hard else (mx_npad, mx_ppad, mx_knot2)
+        mx_m1col1 = mcol(name="mx_m1col1", elements=mx_members)
         m_up_nrow = prow(name="m_up_nrow", elements=(mx_npad, m_up_n))
         m_up_prow = prow(name="m_up_prow", elements=(mx_ppad, m_up_p))
         col_m_up = column("col_m_up", m_up_n, m_up_p, left=(my_npad, my_ppad))
 
-        # m_y
+        # m_y; in a hardened latch m_x passes between its two pads, so the
+        # PMOS pad reaches m_y's diffusion over the top
         my_knot0 = knot(name="my_knot0", net=m_y)
         col_my_sd = column("col_my_sd", my_nsd, my_psd, left=(mx_npad, mx_ppad))
         my_nsdrow = mrow(name="my_nsdrow", elements=(my_knot0, my_nsd))
-        my_m1col0 = mcol(name="my_m1col0", elements=(my_knot0, my_npad, my_ppad))
         my_m1col1 = mcol(name="my_m1col1", elements=(my_nsd, my_psd))
+        my_psdrows = []
+        if hard:
+            my_pknot = knot(name="my_pknot", net=m_y)
+            my_m1col0 = self.multim1column(name="my_m1cols", columns=(
+                mcol(name="my_ncol", elements=(my_knot0, my_npad)),
+                mcol(name="my_pcol", elements=(my_ppad, my_pknot)),
+            ))
+            my_psdrows.append(mrow(name="my_psdrow", elements=(my_pknot, my_psd)))
+            f_rows = [mx_frow]
+        else:
+            my_m1col0 = mcol(name="my_m1col0", elements=(my_knot0, my_npad, my_ppad))
+            f_rows = []
 
         # slave input gate
         col_s_in = column("col_s_in", s_in_n, s_in_p, left=(clkb_pad1,))
@@ -330,7 +370,7 @@ class DividerLayout(SizedCell):
             activecolumns=(
                 col_clkb_sd, col_clkb, supply("vv0"), col_clkp, col_clkp_sd, gap,
                 col_q_sd, col_q, supply("vv1"), col_qm, col_qm_sd, col_m_in, col_mx_sd,
-                col_m_fc, col_mf, *master_cols, stack_supply("vv2"), *after_vv2, col_m_up,
+                col_m_fc, *master_cols, col_m_up,
                 col_my_sd, col_s_in, col_sx_sd, col_s_fc, col_sf, *slave_cols, stack_supply("vv3"),
                 *after_vv3, col_s_up, col_sy_sd,
             ),
@@ -347,15 +387,15 @@ class DividerLayout(SizedCell):
                 )),
             ),
             m1rows=(
-                self.multim1row(name="nsdrow", rows=(mx_nsdrow, my_nsdrow, sx_nsdrow)),
+                self.multim1row(name="nsdrow", rows=(mx_nsdrow, *mf_nrows, my_nsdrow, sx_nsdrow)),
                 self.multim1row(name="nsdrowmax", rows=sy_nsdrow),
                 clkp_m1row.multim1row,
                 *([self.multim1row(name="fm1row", rows=tuple(f_rows))] if f_rows else []),
-                self.multim1row(name="pm1row", rows=(clkp_pm1row0, clkp_pm1row1)),
-                self.multim1row(name="psdrow", rows=(*mx_psdrows, sx_psdrow)),
-                self.multim1row(name="psdrowmax", rows=sy_psdrow),
+                self.multim1row(name="pm1row", rows=(clkp_pm1row1,)),
+                self.multim1row(name="psdrow", rows=(*mx_psdrows, *mf_prows, sx_psdrow)),
+                self.multim1row(name="psdrowmax", rows=(*my_psdrows, sy_psdrow)),
             ),
-            m1columns=tuple(c.multim1column for c in (
+            m1columns=tuple(multi(c) for c in (
                 clkb_m1col0, clk_pin, clkp_sdm1col, q_pin, qg_m1col, qm_m1col,
                 clkb_m1col1, clkp_pm1col0, mx_m1col0, *hop_cols, my_m1col0,
                 mx_m1col1, my_m1col1, clkp_pm1col1, clkb_m1col2,
