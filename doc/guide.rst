@@ -334,7 +334,7 @@ Every cell also has the supply ports VDD and VSS.
 
 The four dividers have the same ports and function, so you can exchange them in a netlist without other changes.
 
-The widths below are the cells' SIZE in the LEF that ``make cells`` wrote at commit 7342b5d. The areas are the figures ``CELL.area_um2`` of ``signoff run signoff/bd33.toml --only drc,lvs`` on that build.
+The widths below are the cells' SIZE in the LEF that ``make cells`` wrote at commit d81897d. The areas are the figures ``CELL.area_um2`` of ``signoff run signoff/bd33.toml --only drc,lvs`` on that build.
 
 .. list-table::
    :header-rows: 1
@@ -349,9 +349,9 @@ The widths below are the cells' SIZE in the LEF that ``make cells`` wrote at com
      - 24
      - 77.41
    * - ``bd33_div2h10_1``, ``bd33_div2h15_1``, ``bd33_div2h20_1``
-     - 18.24
-     - 38
-     - 122.57
+     - 17.76
+     - 37
+     - 119.35
    * - ``bd33_tap_1``, ``bd33_fill_1``
      - 0.48
      - 1
@@ -365,7 +365,7 @@ The widths below are the cells' SIZE in the LEF that ``make cells`` wrote at com
      - 4
      - 12.90
 
-A hardened divider is 58% larger than the plain one. Most of the difference is the stacked feedback NMOS, which is drawn as two stacks side by side in each latch (see The hardening steps), because a 1.62 um NMOS does not fit one column (see Transistor columns). The three hardened cells share one width, because the wider feedback PMOS devices fit the row's height without another column.
+A hardened divider is 54% larger than the plain one. Most of the difference is the stacked feedback NMOS, which is drawn as two stacks side by side in each latch (see The hardening steps), because a 1.62 um NMOS does not fit one column (see Transistor columns). The three hardened cells share one width, because the wider feedback PMOS devices fit the row's height without another column.
 
 The divide-by-2 dividers
 ------------------------
@@ -612,7 +612,7 @@ In the sweep run that started at commit 218ce43 (``make sizing``, with ``qm`` in
 
 The clock buffer was chosen afterwards by a second sweep (``doc/clock_buffer.rst``), which strikes ``clkb`` and ``clkp`` of plain and of the three released latches with each buffer on the phase-slip bench, on the schematics, at both corners and with both pulses. In its run that started at commit e6a0868, buffer 1 gave h10 a least gain of only 1.3% over plain, and buffer 2 gave 44.6% for h10, 57.5% for h15 and 69.1% for h20. Buffer 2 is the first to reach the 5% target, and it costs no area.
 
-The stacked NMOS puts a third device in series in the path that restores x to 0. With one stack, ``s_x`` of ``bd33_div2h10_1`` came out 1 to 5 fC below the plain node after extraction in the bench runs of 2026-12-20 made before the second stack was drawn, both at 0.76 um and at 0.81 um, even though the schematic sweep showed a gain at 0.81 um. The second stack restores that path, and every compared node now beats the plain one at both corners. The second stack sits on the far side of the latch's VSS column and shares its diffusion, and its feedback node joins the first in Metal1 between the poly rows. The columns of the stacks' NMOS-only devices have no PMOS diffusion above them. The schematic states the same two stacks, so LVS compares like with like.
+The stacked NMOS puts a third device in series in the path that restores x to 0. With one stack, ``s_x`` of ``bd33_div2h10_1`` came out 1 to 5 fC below the plain node after extraction in the bench runs of 2026-12-20 made before the second stack was drawn, both at 0.76 um and at 0.81 um, even though the schematic sweep showed a gain at 0.81 um. The second stack restores that path, and every compared node now beats the plain one at both corners. The two stacks share diffusion, and the columns of their NMOS-only devices have no PMOS diffusion above them. In the slave latch, the second stack sits on the far side of the first stack's VSS column, and its feedback node joins the first in Metal1 between the poly rows. In the master latch, the two stacks run from a VSS column to the feedback node between them and on to a second VSS column. That node is drawn a second time beside the clocked pair, where its NMOS and PMOS drains are joined, and ``m_x`` crosses it in poly into the diffusion break that follows. The two drawings of the node are joined in Metal1 below and above the row that carries ``m_x`` on to the upper inverter. The schematic states the same two stacks, so LVS compares like with like.
 
 The steps pull against each other on the upper inverter's node. A wider feedback PMOS and the split transmission gate both speed the pull-up that completes an upset of y at 1, and only the parallel PMOS resists it. In the released cells y is not the weakest node, probably because it also carries the gates of both stacks. No run has isolated that cause.
 

@@ -15,7 +15,7 @@ module bd33_div2_1 (CLK, Q, VDD, VSS);
     Q <= ~Q;
 
   specify
-    (posedge CLK => (Q +: ~Q)) = (0.499, 0.551);
+    (posedge CLK => (Q +: ~Q)) = (0.499, 0.548);
   endspecify
 endmodule
 
@@ -32,7 +32,7 @@ module bd33_div2h10_1 (CLK, Q, VDD, VSS);
     Q <= ~Q;
 
   specify
-    (posedge CLK => (Q +: ~Q)) = (0.573, 0.475);
+    (posedge CLK => (Q +: ~Q)) = (0.571, 0.472);
   endspecify
 endmodule
 
@@ -49,7 +49,7 @@ module bd33_div2h15_1 (CLK, Q, VDD, VSS);
     Q <= ~Q;
 
   specify
-    (posedge CLK => (Q +: ~Q)) = (0.579, 0.490);
+    (posedge CLK => (Q +: ~Q)) = (0.577, 0.486);
   endspecify
 endmodule
 
@@ -66,7 +66,7 @@ module bd33_div2h20_1 (CLK, Q, VDD, VSS);
     Q <= ~Q;
 
   specify
-    (posedge CLK => (Q +: ~Q)) = (0.586, 0.506);
+    (posedge CLK => (Q +: ~Q)) = (0.583, 0.502);
   endspecify
 endmodule
 

@@ -73,7 +73,7 @@ class DividerLayout(SizedCell):
         def column(name, *elements, connect=False, left=()):
             return self.activecolumn(name=name, connect=connect, elements=elements, left=left)
 
-        # Metal1 columns at one x go in as one multi-column
+        # Pass Metal1 columns at one x as one multi-column
         def multi(m1column):
             if isinstance(m1column, acc.MultiM1ColumnT):
                 return m1column
@@ -82,7 +82,7 @@ class DividerLayout(SizedCell):
         def supply(name):
             return column(name, self.vss_sd(name=f"{name}_vss"), self.vdd_sd(name=f"{name}_vdd"))
 
-        # The stacks' VSS column has no PMOS beside it, so it takes no VDD contact
+        # The slave stacks' VSS column has no PMOS beside it, so it takes no VDD contact
         def stack_supply(name):
             if not hard:
                 return supply(name)
@@ -209,7 +209,7 @@ class DividerLayout(SizedCell):
             mx_psdrows.append(mrow(name="mx_psdrow", elements=(mx_psd, mx_knot1, mx_knota)))
             mx_frow = mrow(name="mx_frow", elements=(mx_knotb, mx_knot2))
 
-            # Stacks from VSS to the feedback node and back to VSS
+            # Run the stacks from VSS to the feedback node and back to VSS
             m_fb_n2, m_fb_nb, m_fb_n2b = (mos(f"m_fb_{tail}", m_y, "n") for tail in ("n2", "nb", "n2b"))
             m_fs, m_fsb = net("m_fs"), net("m_fsb")
             mfm_nsd, mfm_psd = sds("mfm", m_f)
