@@ -212,8 +212,8 @@ The flow reads the design's ``config.mk`` first and the platform's after it. The
      - ``lib/bd33_typ_3p30V_25C.lib``, ``build/gds/bd33_*.gds``
      - only bd33 views, so no 1.2 V sg13g2 cell can enter a 3.3 V row
    * - ``DIE_AREA``, ``CORE_AREA``
-     - 48.00 by 33.60 um, core from (4.80, 6.72) to (44.64, 26.88)
-     - the floorplan moves the core's lower edge up to a whole row height (IFP-0028), so give it on a multiple of 6.72 um and its left edge on a multiple of 0.48 um, which keeps the tracks on the cells' grid. The core is 83 sites wide, so that the gaps the placer leaves take ``bd33_fill_1`` and ``bd33_fill_2`` as well as ``bd33_fill_4``. At 80 sites the 24- and 38-site dividers left only gaps of whole ``bd33_fill_4`` cells
+     - 48.00 by 33.60 um, core from (4.80, 6.72) to (43.68, 26.88)
+     - the floorplan moves the core's lower edge up to a whole row height (IFP-0028), so give it on a multiple of 6.72 um and its left edge on a multiple of 0.48 um, which keeps the tracks on the cells' grid. The core is 81 sites wide, so that the gaps the placer leaves take ``bd33_fill_1`` and ``bd33_fill_2`` as well as ``bd33_fill_4``. Which width does that depends on the dividers' widths, so check the fill cells in ``6_final.def`` when a divider changes width
    * - ``MAKE_TRACKS``
      - ``flow/prescaler45/make_tracks.tcl``
      - tracks at x = 0.24 + 0.48 i um and y = 0.21 + 0.42 j um on Metal1 to Metal5
@@ -278,7 +278,7 @@ With antenna repair off, the router's own antenna check still runs and found no 
 The block
 ~~~~~~~~~
 
-These figures come from the flow's reports and signoff's routed check on the block that ``make block`` built with the 24- and 38-site dividers.
+These figures come from the flow's reports and signoff's routed check on the block that ``make block`` built with the 24- and 37-site dividers.
 
 .. list-table::
    :header-rows: 1
@@ -289,13 +289,13 @@ These figures come from the flow's reports and signoff's routed check on the blo
    * - die
      - 48.00 um by 33.60 um, 1612.8 um2
    * - core
-     - 39.84 um by 20.16 um (three rows), 803.2 um2
+     - 38.88 um by 20.16 um (three rows), 783.8 um2
    * - cells
-     - 40: 4 dividers, 6 ``bd33_tap_1`` and 30 fill cells (3 ``bd33_fill_1``, 3 ``bd33_fill_2`` and 24 ``bd33_fill_4``)
+     - 39: 4 dividers, 6 ``bd33_tap_1`` and 29 fill cells (4 ``bd33_fill_1``, 1 ``bd33_fill_2`` and 24 ``bd33_fill_4``)
    * - cell area without fill
-     - 464.5 um2
+     - 454.8 um2
    * - utilisation
-     - 57.8%
+     - 58.0%
    * - routed wire
      - 84 um on Metal2 and Metal3, with 19 vias
    * - DRC and LVS

@@ -30,7 +30,7 @@ override export DONT_USE_CELLS =
 
 # Three rows on the bd33 grid: the core's corner lies on a whole site and a whole row
 export DIE_AREA = 0 0 48.00 33.60
-export CORE_AREA = 4.80 6.72 44.64 26.88
+export CORE_AREA = 4.80 6.72 43.68 26.88
 export MAKE_TRACKS = $(BLOCK_DIR)/make_tracks.tcl
 export TAPCELL_TCL = $(BLOCK_DIR)/tapcell.tcl
 export PDN_TCL = $(BLOCK_DIR)/pdn.tcl
