@@ -455,7 +455,7 @@ Every figure is measured from state 0 with an ideal source on CLK whose edges ar
 
 The pulse width and period tables have three slews (0.02, 0.3 and 2 ns) by three loads (2, 15 and 80 fF). Each search starts from the result next to it and stops within 1 ps or 2%. Q's ``max_capacitance`` is the last load, 80 fF. The tap and fill cells appear with their area and rails only, and are marked ``dont_use`` and ``dont_touch``.
 
-The table below gives each divider's figures at 0.1 ns input slew and 6 fF load. Delay is CLK to Q rise / fall. Energy is the internal energy of one CLK period (a Q toggle and a CLK fall), without the load's own. Pulse widths and periods are at 0.02 ns slew and 2 fF. The figures come from the Liberty files committed at b6e0cd9, which ``make liberty-typ`` and ``make liberty-slow`` wrote from that commit's cells and characteriser.
+The table below gives each divider's figures at 0.1 ns input slew and 6 fF load. Delay is CLK to Q rise / fall. Energy is the internal energy of one CLK period (a Q toggle and a CLK fall), without the load's own. Pulse widths and periods are at 0.02 ns slew and 2 fF. The figures come from the Liberty files committed with the denser layouts (merged at cd6a29d), which ``make liberty-typ`` and ``make liberty-slow`` wrote from those cells and that characteriser.
 
 .. list-table::
    :header-rows: 1
@@ -471,68 +471,68 @@ The table below gives each divider's figures at 0.1 ns input slew and 6 fF load.
      - Minimum period (ns)
    * - ``bd33_div2_1``
      - typ
-     - 0.520 / 0.569
-     - 0.581
-     - 2.87
-     - 0.204
-     - 0.304
-     - 0.633
+     - 0.499 / 0.548
+     - 0.562
+     - 2.86
+     - 0.195
+     - 0.300
+     - 0.613
    * - ``bd33_div2_1``
      - slow
-     - 0.789 / 0.880
-     - 0.468
+     - 0.756 / 0.845
+     - 0.453
      - 338
+     - 0.283
+     - 0.483
+     - 0.987
+   * - ``bd33_div2h10_1``
+     - typ
+     - 0.571 / 0.472
+     - 0.753
+     - 3.61
+     - 0.287
      - 0.300
-     - 0.490
-     - 1.013
-   * - ``bd33_div2h10_1``
-     - typ
-     - 0.586 / 0.484
-     - 0.784
-     - 3.62
-     - 0.296
-     - 0.317
-     - 0.700
+     - 0.671
    * - ``bd33_div2h10_1``
      - slow
-     - 0.880 / 0.731
-     - 0.630
+     - 0.859 / 0.712
+     - 0.604
      - 444
-     - 0.439
-     - 0.512
-     - 1.100
+     - 0.424
+     - 0.483
+     - 1.040
    * - ``bd33_div2h15_1``
      - typ
-     - 0.592 / 0.499
-     - 0.809
+     - 0.577 / 0.486
+     - 0.778
      - 3.79
-     - 0.292
-     - 0.317
-     - 0.709
+     - 0.283
+     - 0.304
+     - 0.681
    * - ``bd33_div2h15_1``
      - slow
-     - 0.889 / 0.754
-     - 0.649
+     - 0.868 / 0.734
+     - 0.624
      - 476
-     - 0.431
-     - 0.512
-     - 1.100
+     - 0.424
+     - 0.490
+     - 1.067
    * - ``bd33_div2h20_1``
      - typ
-     - 0.598 / 0.515
-     - 0.837
-     - 3.98
-     - 0.292
-     - 0.325
-     - 0.719
+     - 0.583 / 0.502
+     - 0.805
+     - 3.97
+     - 0.283
+     - 0.312
+     - 0.690
    * - ``bd33_div2h20_1``
      - slow
-     - 0.898 / 0.778
-     - 0.672
+     - 0.877 / 0.758
+     - 0.645
      - 508
-     - 0.431
-     - 0.519
-     - 1.133
+     - 0.424
+     - 0.505
+     - 1.083
 
 At 100 MHz and typ, with 0.1 ns edges and 2 fF on Q, ``bd33_div2_1`` draws 59 uW from VDD and ``bd33_div2h20_1`` draws 85 uW. These figures come from one ngspice run of each cell in ``tests/test_liberty_figures.py``, which requires them to agree with the power built from the energies above within 3% (they agreed within 0.2% at both corners in a run at 45aebf8). ``tests/test_power.py`` holds the plain cell's power with no load against C V\ :sup:`2` f from its extracted capacitance, and in the same run the simulation lay 12% above the hand figure.
 
@@ -735,7 +735,7 @@ Note these limits of the bench:
 
 - A later strike time of a latch net is run once at the least charge so far. A time at which the phase slips only over a band of charge that lies wholly below that charge would not be found. ``tests/test_phase_slip.py`` keeps this case as an expected failure.
 - A window ends at the closing instant. At both corners, the least of ``s_y`` in every divider and of ``s_f`` in every hardened one sits at that end, and so does that of ``m_f`` in h15 and h20 at slow, so a strike just after it may need less charge. Neither this bench nor the critical-charge bench, whose CLK stands still, strikes there.
-- In signoff the clock nets are struck at one time per CLK level, mid-way through a 4 ns phase, so plain ``clkp`` at slow holds 1.8 fC more there than the least that ``make qcrit-all`` finds across the phase. ``tests/test_phase_slip.py`` keeps a random draw's slip of plain ``clkp`` at 56.6 fC as an expected failure of the signoff bench.
+- In signoff the clock nets are struck at one time per CLK level, mid-way through a 4 ns phase. On the denser layout (cd6a29d), plain ``clkb`` at typ holds 2.5 fC more there (66.8 fC) than the least that the whole-phase windows find (64.3 fC, CLK low with Q at 1), in a run of the bench on plain's four clock cases at that commit. ``clkp`` at typ and both nets at slow came out equal. ``tests/test_phase_slip.py`` keeps the ``clkb`` case as an expected failure of the signoff bench. On the 25-site plain cell, the same gap showed on ``clkp`` at slow, where a random draw slipped it at 56.6 fC, and that case now passes.
 - A restarted run holds every node of both dividers at its voltage in the unstruck run, but the devices' own internal nodes start from the operating point at those voltages, not from the unstruck run.
 
 The fault ``weak_clock_pmos`` leaves the plain 0.76 um PMOS in the hardened ``clkb`` inverter, and ``slip_h10_clkb`` then fails by 2.2 fC at typ and 3.1 fC at slow. The fault ``plain_clock_buffer`` gives the hardened dividers all of clock buffer 1, and it is not caught: ``slip_h15_clkb`` keeps 7.3 fC at typ and 5.9 fC at slow, because the hardened latches load ``clkb`` more. It stands in ``signoff/pending`` as a listed miss. Both figures come from the fault runs of ``make test`` at df9d56d and of the CI run at b8e9565, which agree, and each fault ran only its own cell's clock bench again.
