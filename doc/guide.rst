@@ -538,7 +538,7 @@ At 100 MHz and typ, with 0.1 ns edges and 2 fF on Q, ``bd33_div2_1`` draws 59 uW
 
 Q is driven only by the output inverter. The master latch takes its input from ``qm``, a second inverter from ``s_y``, so when CLK falls and the master's input gate opens against the master's keeper, the disturbance stays on ``qm`` and never reaches Q. The first drawn dividers fed the master from Q itself, and Q then moved up to 1.07 V off its rail at each falling CLK edge at typ (``bd33_div2_1``, 20 ps edge, 2 fF on Q).
 
-The bench ``quiet`` measures how far Q moves off its rail at a falling CLK edge, on the extracted netlists, and signoff runs it once per corner. Each divider starts with Q at 0 and CLK low and is given two CLK periods, so Q stands at 1 over the first falling edge and at 0 over the second. The move is the largest distance of Q from its rail between the start of a falling CLK edge and the start of the next rising edge. It is taken with 20 ps and 2 ns input slew (20% to 80%) and with 2 fF and 80 fF on Q, and the largest of these eight cases is the figure of the cell. The rows ``quiet_div2_1`` to ``quiet_div2h20_1`` require at most 10% of the corner's VDD, which is 0.33 V at typ and 0.30 V at slow, because Q of one divider is the clock of the next. The bench fails if Q is not settled at its rail when CLK starts to fall or when the next rising edge is due. Every case is written to ``quiet.csv`` in the bench's run folder. In the signoff run of ``make test`` at commit 45aebf8, the largest move was 0.56% of VDD (18.5 mV) for ``bd33_div2_1`` and 0.81% to 0.85% for the hardened dividers at typ, and 0.60% and 0.88% to 0.92% at slow. Before the hardened dividers took clock buffer 2, they read 0.51% to 0.56% (CI run at 0a86256). The fault ``master_from_q`` feeds the master from Q again, and the bench then reads 32.1% at typ. To run the bench outside signoff, give it the four extracted netlists in one file, for example ``python -m blaze_divider.quiet --own --corner typ --netlist cells.spice --dir build/quiet/typ``.
+The bench ``quiet`` measures how far Q moves off its rail at a falling CLK edge, on the extracted netlists, and signoff runs it once per corner. Each divider starts with Q at 0 and CLK low and is given two CLK periods, so Q stands at 1 over the first falling edge and at 0 over the second. The move is the largest distance of Q from its rail between the start of a falling CLK edge and the start of the next rising edge. It is taken with 20 ps and 2 ns input slew (20% to 80%) and with 2 fF and 80 fF on Q, and the largest of these eight cases is the figure of the cell. The rows ``quiet_div2_1`` to ``quiet_div2h20_1`` require at most 10% of the corner's VDD, which is 0.33 V at typ and 0.30 V at slow, because Q of one divider is the clock of the next. The bench fails if Q is not settled at its rail when CLK starts to fall or when the next rising edge is due. Every case is written to ``quiet.csv`` in the bench's run folder. In the signoff run of the spec group at commit cd6a29d, on the denser layouts, the largest move was 1.91% of VDD (63 mV) for ``bd33_div2_1`` and 2.21% to 2.35% for the hardened dividers at typ, and 2.07% and 2.42% to 2.56% at slow. Before the denser layouts, in the signoff run of ``make test`` at commit 45aebf8, they read 0.56% (18.5 mV), 0.81% to 0.85%, 0.60% and 0.88% to 0.92%; which part of the new layout couples more onto Q has not been looked into. Before the hardened dividers took clock buffer 2, they read 0.51% to 0.56% (CI run at 0a86256). The fault ``master_from_q`` feeds the master from Q again, and the bench then reads 32.1% at typ. To run the bench outside signoff, give it the four extracted netlists in one file, for example ``python -m blaze_divider.quiet --own --corner typ --netlist cells.spice --dir build/quiet/typ``.
 
 The Verilog models carry ``specify`` path delays ``(posedge CLK => (Q +: ~Q))``. They are the typical table's entries at 0.1 ns input slew and 6 fF load. For any other load or corner, time your design with the Liberty files.
 
@@ -641,7 +641,7 @@ Each search first runs with no strike. The state must be there before the strike
 
 The margin of a hardened node is its lower bracket minus the plain node's upper bracket, and signoff's spec rows ``qcrit_h10_m_x`` to ``qcrit_h20_s_f`` require the least margin over states and pulses to be above 0 at both corners. ``m_f`` and ``s_f`` are held against plain ``m_x`` and ``s_x``. A hardened node that does not flip at 2,000 fC beats every finite plain node. Where both nodes hold at 2,000 fC, the margin is not printed, so the row stays open and never passes.
 
-In the signoff run of ``make test`` at commit 45aebf8, every one of the 18 rows passed at both corners. The least margin was 7.1 fC, on ``s_x`` of ``bd33_div2h10_1`` at the slow corner. The weakest node of every divider is ``s_x`` while it stores 1, struck with the double exponential.
+In the signoff run of the spec group at commit cd6a29d, on the denser layouts, every one of the 18 rows passed at both corners. The least margin was 7.5 fC, on ``m_x`` of ``bd33_div2h10_1`` at the slow corner. Before the denser layouts it was 7.1 fC, on ``s_x`` of the same cell (CI run at 9e796f0); the master's nodes lost 2 fC to 4 fC with their wiring, and the slave's gained up to 1.8 fC. The weakest node of every divider is ``s_x`` while it stores 1, struck with the double exponential.
 
 .. list-table::
    :header-rows: 1
@@ -651,17 +651,17 @@ In the signoff run of ``make test`` at commit 45aebf8, every one of the 18 rows 
      - Weakest node at typ (fC)
      - Weakest node at slow (fC)
    * - ``bd33_div2_1``
-     - 35.4
-     - 29.7
+     - 34.0
+     - 28.3
    * - ``bd33_div2h10_1``
-     - 44.3
-     - 37.0
+     - 43.7
+     - 36.2
    * - ``bd33_div2h15_1``
-     - 53.9
-     - 45.0
+     - 52.9
+     - 43.9
    * - ``bd33_div2h20_1``
-     - 62.8
-     - 52.3
+     - 61.5
+     - 51.3
 
 The figures are lower brackets. ``doc/qcrit.rst`` lists every bracket, plain beside hardened, with each cell's area. ``make report`` writes it from the last signoff run and simulates nothing, so run it after ``make test``. ``make qcrit-all`` runs the same bench outside signoff with the open latch's nodes too, which have no pass mark, and writes them to ``doc/qcrit_open.rst``. It also runs the phase-slip bench below with both pulses and writes ``doc/phase_slip.rst``. ``make sizing`` reruns the sizing sweep on the schematics and writes ``doc/sizing.rst`` and ``doc/clock_buffer.rst``.
 
@@ -701,7 +701,7 @@ Every bench needs plain's least on each net that it compares. The first bench of
 
 The rows ``slip_h10_clkb`` to ``slip_h20_s_f`` hold each hardened net against the plain net of the same name, at both corners. The hardened net's least lower bracket over its strike times must exceed the plain net's least upper bracket. ``m_f`` and ``s_f`` are held against plain ``m_x`` and ``s_x``, the nodes that the plain tri-state drives. A hardened net that does not slip at 2,000 fC beats every finite plain net, and where both hold at 2,000 fC the figure is not printed and the row stays open.
 
-In the clean-clone CI run at commit b8e9565, all 27 rows passed at both corners. The least margin was 2.6 fC, on ``qm`` of ``bd33_div2h10_1`` at slow. ``qm`` is the same inverter in every divider, and its margins are the smallest (2.6 fC to 5.2 fC). The weakest net of every divider is ``m_x``, struck 134 ps to 211 ps before the master closes. In plain at typ, that is 18.7 fC, half of the 37.9 fC that ``m_x`` needs while it stores.
+In the signoff run of the spec group at commit cd6a29d, on the denser layouts, all 27 rows passed at both corners. The least margin was 0.37 fC, on ``qm`` of ``bd33_div2h10_1`` at slow, less than the search's resolution there, though the two brackets do not overlap. Before the denser layouts it was 2.6 fC (CI run at b8e9565). ``qm`` is the same inverter in every divider, and its margins are the smallest (0.37 fC to 3.8 fC). The weakest net of every divider is ``m_x``, struck 124 ps to 271 ps before the master closes. In plain at typ, that is 18.1 fC, half of the 36.5 fC that ``m_x`` needs while it stores.
 
 .. list-table::
    :header-rows: 1
@@ -711,19 +711,19 @@ In the clean-clone CI run at commit b8e9565, all 27 rows passed at both corners.
      - Least phase-slip charge at typ (fC)
      - Least phase-slip charge at slow (fC)
    * - ``bd33_div2_1``
-     - 18.7 (``m_x``, 149 ps before the first rising edge closes the master)
-     - 14.5 (``m_x``, 211 ps before the first)
+     - 18.1 (``m_x``, 150 ps before the first rising edge closes the master)
+     - 13.8 (``m_x``, 208 ps before the first)
    * - ``bd33_div2h10_1``
-     - 36.6 (``m_x``, 192 ps before the second)
-     - 29.7 (``m_x``, 171 ps before the first)
+     - 32.9 (``m_x``, 196 ps before the second)
+     - 26.4 (``m_x``, 271 ps before the second)
    * - ``bd33_div2h15_1``
-     - 37.2 (``m_x``, 134 ps before the first)
-     - 29.3 (``m_x``, 173 ps before the first)
+     - 34.7 (``m_x``, 124 ps before the first)
+     - 27.0 (``m_x``, 174 ps before the first)
    * - ``bd33_div2h20_1``
-     - 37.4 (``m_x``, 135 ps before the first)
-     - 29.7 (``m_x``, 175 ps before the first)
+     - 35.2 (``m_x``, 125 ps before the first)
+     - 27.6 (``m_x``, 171 ps before the first)
 
-The figures are lower brackets, with the study's pulse. On the clock nets, plain slips at 67.2 fC (``clkb`` and ``clkp``) at typ and 56.1 fC (``clkb``) at slow, and the hardened dividers' least is 95.5 fC or more at typ and 77.1 fC or more at slow. ``doc/qcrit.rst`` gives every net's least, with the case and strike time that set it, and ``make report`` writes it from the last signoff run. Each bench writes every strike time, with its bracket or its one run, to ``phase_slip.csv`` in its run folder.
+The figures are lower brackets, with the study's pulse. On the clock nets, plain slips at 65.4 fC (``clkp``) at typ and 55.0 fC (``clkp``) at slow, and the hardened dividers' least is 94.0 fC or more at typ and 75.6 fC or more at slow. ``doc/qcrit.rst`` gives every net's least, with the case and strike time that set it, and ``make report`` writes it from the last signoff run. Each bench writes every strike time, with its bracket or its one run, to ``phase_slip.csv`` in its run folder.
 
 The option ``--from-power-up`` starts every struck run from power-up instead and reads it near two periods after the strike, as the first version of the bench did. Both ways ran at commit 1377a7d on the same extracted netlists, bench after bench, with four runs at once on one machine of eight cores. All 54 figures (27 rows at two corners) agreed within the search's resolution, 0.2 fC or 1% of the lower bracket, whichever is larger. The largest difference was 2.07 fC on ``clkp`` of ``bd33_div2h20_1`` at typ, where the resolution is 2.16 fC. The restarted runs took 65.5 core-minutes for 5,812 runs, and the runs from power-up 81.7 for 5,796. The figures of the CI run at b8e9565 also agree within the resolution with those of the first version of the bench, run at 77d9ac3 on the same netlists, the largest difference being 0.95 of the resolution. ``tests/test_phase_slip.py`` strikes plain ``m_x`` at typ 149 ps before the master closes in both ways and requires the same bracket.
 
