@@ -538,7 +538,7 @@ At 100 MHz and typ, with 0.1 ns edges and 2 fF on Q, ``bd33_div2_1`` draws 59 uW
 
 Q is driven only by the output inverter. The master latch takes its input from ``qm``, a second inverter from ``s_y``, so when CLK falls and the master's input gate opens against the master's keeper, the disturbance stays on ``qm`` and never reaches Q. The first drawn dividers fed the master from Q itself, and Q then moved up to 1.07 V off its rail at each falling CLK edge at typ (``bd33_div2_1``, 20 ps edge, 2 fF on Q).
 
-The bench ``quiet`` measures how far Q moves off its rail at a falling CLK edge, on the extracted netlists, and signoff runs it once per corner. Each divider starts with Q at 0 and CLK low and is given two CLK periods, so Q stands at 1 over the first falling edge and at 0 over the second. The move is the largest distance of Q from its rail between the start of a falling CLK edge and the start of the next rising edge. It is taken with 20 ps and 2 ns input slew (20% to 80%) and with 2 fF and 80 fF on Q, and the largest of these eight cases is the figure of the cell. The rows ``quiet_div2_1`` to ``quiet_div2h20_1`` require at most 10% of the corner's VDD, which is 0.33 V at typ and 0.30 V at slow, because Q of one divider is the clock of the next. The bench fails if Q is not settled at its rail when CLK starts to fall or when the next rising edge is due. Every case is written to ``quiet.csv`` in the bench's run folder. In the signoff run of the spec group at commit cd6a29d, on the denser layouts, the largest move was 1.91% of VDD (63 mV) for ``bd33_div2_1`` and 2.21% to 2.35% for the hardened dividers at typ, and 2.07% and 2.42% to 2.56% at slow. Before the denser layouts, in the signoff run of ``make test`` at commit 45aebf8, they read 0.56% (18.5 mV), 0.81% to 0.85%, 0.60% and 0.88% to 0.92%; which part of the new layout couples more onto Q has not been looked into. Before the hardened dividers took clock buffer 2, they read 0.51% to 0.56% (CI run at 0a86256). The fault ``master_from_q`` feeds the master from Q again, and the bench then reads 32.1% at typ. To run the bench outside signoff, give it the four extracted netlists in one file, for example ``python -m blaze_divider.quiet --own --corner typ --netlist cells.spice --dir build/quiet/typ``.
+The bench ``quiet`` measures how far Q moves off its rail at a falling CLK edge, on the extracted netlists, and signoff runs it once per corner. Each divider starts with Q at 0 and CLK low and is given two CLK periods, so Q stands at 1 over the first falling edge and at 0 over the second. The move is the largest distance of Q from its rail between the start of a falling CLK edge and the start of the next rising edge. It is taken with 20 ps and 2 ns input slew (20% to 80%) and with 2 fF and 80 fF on Q, and the largest of these eight cases is the figure of the cell. The rows ``quiet_div2_1`` to ``quiet_div2h20_1`` require at most 10% of the corner's VDD, which is 0.33 V at typ and 0.30 V at slow, because Q of one divider is the clock of the next. The bench fails if Q is not settled at its rail when CLK starts to fall or when the next rising edge is due. Every case is written to ``quiet.csv`` in the bench's run folder. In the signoff run of the spec group at commit cd6a29d, on the denser layouts, the largest move was 1.91% of VDD (63 mV) for ``bd33_div2_1`` and 2.21% to 2.35% for the hardened dividers at typ, and 2.07% and 2.42% to 2.56% at slow. Before the denser layouts, in the signoff run of ``make test`` at commit 45aebf8, they read 0.56% (18.5 mV), 0.81% to 0.85%, 0.60% and 0.88% to 0.92%. The rise comes from Q's source/drain column, which now stands beside ``clkp``'s poly pad: in the extracted netlists of ``bd33_div2_1``, the coupling from ``clkp`` to Q grew from 0.10 fF (9e796f0) to 0.46 fF (cd6a29d), while that from ``s_y`` to Q fell from 0.62 fF to 0.19 fF. Before the hardened dividers took clock buffer 2, they read 0.51% to 0.56% (CI run at 0a86256). The fault ``master_from_q`` feeds the master from Q again, and the bench then reads 32.1% at typ. To run the bench outside signoff, give it the four extracted netlists in one file, for example ``python -m blaze_divider.quiet --own --corner typ --netlist cells.spice --dir build/quiet/typ``.
 
 The Verilog models carry ``specify`` path delays ``(posedge CLK => (Q +: ~Q))``. They are the typical table's entries at 0.1 ns input slew and 6 fF load. For any other load or corner, time your design with the Liberty files.
 
