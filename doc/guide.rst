@@ -727,7 +727,7 @@ The figures are lower brackets, with the study's pulse. On the clock nets, plain
 
 The option ``--from-power-up`` starts every struck run from power-up instead and reads it near two periods after the strike, as the first version of the bench did. Both ways ran at commit 1377a7d on the same extracted netlists, bench after bench, with four runs at once on one machine of eight cores. All 54 figures (27 rows at two corners) agreed within the search's resolution, 0.2 fC or 1% of the lower bracket, whichever is larger. The largest difference was 2.07 fC on ``clkp`` of ``bd33_div2h20_1`` at typ, where the resolution is 2.16 fC. The restarted runs took 65.5 core-minutes for 5,812 runs, and the runs from power-up 81.7 for 5,796. The figures of the CI run at b8e9565 also agree within the resolution with those of the first version of the bench, run at 77d9ac3 on the same netlists, the largest difference being 0.95 of the resolution. ``tests/test_phase_slip.py`` strikes plain ``m_x`` at typ 149 ps before the master closes in both ways and requires the same bracket.
 
-The six benches made 5,161 runs and took 61.0 core-minutes at both corners in the clean-clone CI run at b8e9565 under ``taskset -c 0,1``, by their own count of ngspice's CPU time, and the whole run took 70 min 45 s. In the CI run at 05749be, before each window was entered where the least lies, they made 5,800 runs in 53.5 core-minutes and the whole run took 65 min 4 s. The machine ran slower during the later run, so the core-minutes do not compare: the characterisation of the same cells took 1,037 s against 696 s. The plan gives the benches 6 wall minutes on two cores, about 12 core-minutes, so they are still over their share, and ``signoff/pending`` lists the overrun. Most of a run is the strike itself. ngspice puts a breakpoint at each of the pulse's 41 corners, so a restarted run of 3 ns takes about 266 time points, some 180 of them at those corners, and evaluating the devices takes most of each. About half of all runs are the single run at each 25 ps strike time, which no search can save.
+The six benches made 5,161 runs and took 57.0 core-minutes at both corners in the clean-clone CI run at 9e796f0 under ``taskset -c 0,1``, by their own count of ngspice's CPU time, and the whole run took 66 min 46 s, with the two cores busy for 93% of it. The CI run at b8e9565 made the same runs in 61.0 core-minutes and took 70 min 45 s. In the CI run at 05749be, before each window was entered where the least lies, they made 5,800 runs in 53.5 core-minutes and the whole run took 65 min 4 s. The machine ran slower during the later run, so the core-minutes do not compare: the characterisation of the same cells took 1,037 s against 696 s. The plan gives the benches 6 wall minutes on two cores, about 12 core-minutes, so they are still over their share, and ``signoff/pending`` lists the overrun. Most of a run is the strike itself. ngspice puts a breakpoint at each of the pulse's 41 corners, so a restarted run of 3 ns takes about 266 time points, some 180 of them at those corners, and evaluating the devices takes most of each. About half of all runs are the single run at each 25 ps strike time, which no search can save.
 
 ``make qcrit-all`` also strikes the clock nets across each phase of the regular 3 ns clock (``--phases``). Each net is struck in four windows, CLK high and CLK low with Q at 1 and with Q at 0, each from 50 ps after the net's own mid-supply crossing into its level to 50 ps before its next crossing. The net's own crossings are taken from the unstruck run, because ``clkp`` crosses about 0.3 ns after CLK at slow and would still stand at its old level early in CLK's phase. Each window is stepped at 250 ps or less and refined twice around the least, and its first time is scanned as the stretched phases are. In a run at df9d56d with the study's pulse, plain ``clkp`` slipped at 56.6 fC at slow, 0.75 ns after the first rising CLK edge with Q at 1, below the 58.4 fC of the stretched phase, and at 65.5 fC at typ, 0.45 ns after that edge. Plain ``clkb`` slipped at 65.1 fC at typ, 0.38 ns after the first falling edge, below its 67.2 fC, and kept its 56.1 fC at slow. No hardened clock net slipped below its stretched-phase least, so these windows raise the margin of every clock row. They took 1,774 runs for the eight clock nets at both corners, against about 610 without them, which is why signoff's benches leave them out for now.
 
