@@ -856,32 +856,31 @@ def test_restart_and_power_up_give_the_same_bracket(tmp_path):
 # A strike from a random draw of strike times
 
 
-# A random draw (seed 20261220) slipped plain clkp of the 25-site cell at slow with 56.6 fC
-# 0.72 ns after a rising CLK edge, where signoff's bench, which strikes the clock nets
-# mid-way through stretched phases, found 58.40 fC; this case was a listed miss then. On
-# the 24-site cell of the denser layout the bench finds 55.0 to 55.5 fC, and the bench with
-# --phases found the same least there (run on plain's four clock cases at cd6a29d), so the
-# case passes.
-def test_bench_finds_the_drawn_clkp_slip(tmp_path):
-    netlist = ROOT / "build" / "extracted" / "bd33_div2_1.spice"
-    assert netlist.is_file(), f"{netlist} is missing; run make extract first"
-    header, vdd = own_header("slow")
-    found = bench.run_one(bench.Job(str(netlist), header, vdd, PLAIN, "clkp", "study", str(tmp_path))).least
-    print(f"plain clkp at slow: {found.bracket} at {found.case.name} {found.time * 1e9:.4f} ns")
-    assert found.bracket.low <= 56.6
+# Plain's clock nets against slips found outside signoff's bench, which strikes them only
+# mid-way through stretched phases. A random draw (seed 20261220) slipped plain clkp of the
+# 25-site cell at slow with 56.6 fC 0.72 ns after a rising CLK edge, where the bench found
+# 58.40 fC; that case was a listed miss then. On the 24-site cell of the denser layout the
+# bench finds 55.0 to 55.5 fC, and the bench with --phases found the same least there (run on
+# plain's four clock cases at cd6a29d), so the case passes. The same run found plain clkb at
+# typ below the bench's least, which is now the listed miss.
+CLOCK_SLIPS = [
+    pytest.param("slow", "clkp", 56.6, id="drawn_clkp_slow"),
+    pytest.param("typ", "clkb", 64.75, id="clkb_typ_low_phase", marks=pytest.mark.xfail(
+        strict=True, reason="listed miss: on the 24-site cell, the bench with --phases found plain clkb at typ "
+                            "slipping at 64.34 to 64.75 fC with CLK low and Q = 1, 2.88 ns into the regular clock, "
+                            "where signoff's bench, which strikes it mid-way through the stretched low phase, "
+                            "finds 66.82 fC")),
+]
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: on the 24-site cell, the bench with --phases found plain clkb at "
-                                       "typ slipping at 64.34 to 64.75 fC with CLK low and Q = 1, 2.88 ns into the "
-                                       "regular clock, where signoff's bench, which strikes it mid-way through the "
-                                       "stretched low phase, finds 66.82 fC")
-def test_bench_finds_plain_clkb_across_the_low_phase(tmp_path):
+@pytest.mark.parametrize("corner, net, slipped", CLOCK_SLIPS)
+def test_bench_finds_a_plain_clock_slip(tmp_path, corner, net, slipped):
     netlist = ROOT / "build" / "extracted" / "bd33_div2_1.spice"
     assert netlist.is_file(), f"{netlist} is missing; run make extract first"
-    header, vdd = own_header("typ")
-    found = bench.run_one(bench.Job(str(netlist), header, vdd, PLAIN, "clkb", "study", str(tmp_path))).least
-    print(f"plain clkb at typ: {found.bracket} at {found.case.name} {found.time * 1e9:.4f} ns")
-    assert found.bracket.low <= 64.75
+    header, vdd = own_header(corner)
+    found = bench.run_one(bench.Job(str(netlist), header, vdd, PLAIN, net, "study", str(tmp_path))).least
+    print(f"plain {net} at {corner}: {found.bracket} at {found.case.name} {found.time * 1e9:.4f} ns")
+    assert found.bracket.low <= slipped
 
 
 @pytest.mark.parametrize("level, censored", [(57.9, False), (58.4, False), (58.5, True)])
