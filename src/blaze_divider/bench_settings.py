@@ -4,7 +4,7 @@ import os
 import sys
 from pathlib import Path
 
-from .corners import own_header
+from .corners import LIMITS, own_header
 
 SETTINGS = ("netlist", "header", "dir", "corner", "vdd")
 
@@ -22,16 +22,19 @@ def add_arguments(parser):
     parser.add_argument("--corners", type=int, default=2,
                         help="corners that run at once, which share the cores (default 2)")
     parser.add_argument("--own", action="store_true",
-                        help="take the corner's models and vdd from signoff/bd33.limits.toml, outside signoff")
+                        help="take the corner's models and vdd from the locked limits, outside signoff")
 
 
-def resolve(args, name: str) -> int:
+def resolve(args, name: str, limits: Path = LIMITS) -> int:
     """Write the corner's own header where asked; 0, or the exit status for a missing setting"""
     if args.own and args.corner:
         try:
-            header_text, args.vdd = own_header(args.corner)
+            header_text, args.vdd = own_header(args.corner, limits)
         except KeyError:
-            print(f"{name}: no corner {args.corner} in the limits", file=sys.stderr)
+            print(f"{name}: no corner {args.corner} in {limits}", file=sys.stderr)
+            return 2
+        except OSError as error:
+            print(f"{name}: cannot read the limits: {error}", file=sys.stderr)
             return 2
         args.header = str(Path(args.dir) / "header.spice") if args.dir else None
         if args.header:
