@@ -3,7 +3,7 @@
 import pytest
 
 from blaze_divider.qcrit.search import ABOVE, Bracket, SearchError
-from blaze_divider.steps import bench, nodes
+from blaze_divider.steps import bench, nodes, report
 
 SIZING_HEAD = """Sizing sweep
 ============
@@ -159,3 +159,90 @@ def test_rows_take_the_study_pulse_only(tmp_path):
     status = bench.main(["--rows", "switches", "--pulses", "dexp", "--own", "--corner", "typ",
                          "--netlist", str(tmp_path / "cells.spice"), "--dir", str(tmp_path / "run")])
     assert status == 2
+
+
+# Page writer
+def all_brackets(corners=report.CORNERS, shift=None):
+    """A bracket for every storing node of every cell, 1 fC wide, from a made-up rule"""
+    found = {}
+    for corner in corners:
+        for index, cell in enumerate(report.CELLS):
+            nodes_of = ["m_x", "m_y", "s_x", "s_y"] + (["m_f", "s_f"] if "nosplit" not in cell and (
+                cell in (bench.STUDY, bench.ALONE["split_feedback"]) or "_no" in cell) else [])
+            for node in nodes_of:
+                for state in ((0, 1), (1, 1)) if node.startswith("m") else ((0, 0), (1, 0)):
+                    for pulse in report.PULSES:
+                        low = 30.0 + 2 * index + (shift or {}).get((cell, node), 0.0)
+                        found[(corner, cell, node, state, pulse)] = Bracket(low, low + 1.0, 10)
+    return found
+
+
+def short_runs(corners=report.CORNERS):
+    return {(corner, cell): (500.0, 520.0, 600.0, 5.0, 100.0, 6.0) for corner in corners for cell in report.CELLS}
+
+
+def areas():
+    return {cell: (0.48 * (37 if cell != bench.PLAIN else 24), 6.72) for cell in report.CELLS}
+
+
+def test_the_page_gives_each_row_and_every_cell():
+    sizing = {s: (*bench.SWITCH_NODES[s], 0.25) for s in bench.SWITCHES}
+    text = report.page(all_brackets(), areas(), short_runs(), "a test run", sizing)
+    assert "This page was written from a test run." in text
+    for cell in report.CELLS:
+        assert report.SHORT[cell] in text
+    assert "Section 5.1.3" in text and "Section 5.3" in text
+
+
+@pytest.mark.parametrize("first", [0, 1])
+def test_the_page_picks_the_weakest_node_in_either_order(first):
+    brackets = all_brackets(shift={(bench.RIVAL, "m_x"): -20.0, (bench.RIVAL, "s_y"): -10.0})
+    items = list(brackets.items())
+    if first:
+        items.reverse()
+    found = report.weakest(dict(items), "typ", bench.RIVAL, "study")
+    assert (found[0], found[2]) == (pytest.approx(30.0 + 2 * list(report.CELLS).index(bench.RIVAL) - 20.0), "m_x")
+
+
+def test_a_missing_corner_fails_the_page():
+    sizing = {s: (*bench.SWITCH_NODES[s], 0.25) for s in bench.SWITCHES}
+    with pytest.raises(report.ReportError, match="no bracket"):
+        report.page(all_brackets(corners=("typ", "slow")), areas(), short_runs(), "a test run", sizing)
+
+
+def test_a_missing_short_run_fails_the_page():
+    sizing = {s: (*bench.SWITCH_NODES[s], 0.25) for s in bench.SWITCHES}
+    with pytest.raises(report.ReportError, match="no short run"):
+        report.page(all_brackets(), areas(), short_runs(corners=("typ", "slow")), "a test run", sizing)
+
+
+@pytest.mark.parametrize("body,message", [
+    ("", "holds no short run"),
+    ("corner,cell,clk_q_rise_ps,clk_q_fall_ps,energy_fj,period_ns,slew_ps,load_ff\n"
+     "typ,bd33_div2_1,500,5x0,600,5,100,6\n", "garbled"),
+    ("corner,cell,clk_q_rise_ps\ntyp,bd33_div2_1,500\n", "garbled"),
+])
+def test_a_garbled_short_run_fails(tmp_path, body, message):
+    path = tmp_path / "short_run.csv"
+    path.write_text(body)
+    with pytest.raises(report.ReportError, match=message):
+        report.read_short(path)
+
+
+def test_a_missing_short_run_file_fails(tmp_path):
+    with pytest.raises(report.ReportError, match="cannot read"):
+        report.read_short(tmp_path / "short_run.csv")
+
+
+def test_a_lef_without_a_study_cell_fails(tmp_path):
+    lef = tmp_path / "cells.lef"
+    lef.write_text("MACRO bd33_div2_1\n  SIZE 11.52 BY 6.72 ;\nEND bd33_div2_1\n")
+    with pytest.raises(report.ReportError, match="no LEF size"):
+        report.read_areas([lef])
+
+
+def test_lef_sizes_are_read(tmp_path):
+    lef = tmp_path / "cells.lef"
+    lef.write_text("".join(f"MACRO {cell}\n  CLASS CORE ;\n  SIZE 17.76 BY 6.72 ;\nEND {cell}\n"
+                           for cell in report.CELLS))
+    assert report.read_areas([lef])[bench.RIVAL] == (17.76, 6.72)
