@@ -25,7 +25,7 @@ def build(variant, tag, changes=(), drop=()):
     name = f"{variant}_{tag}"
     print(f"laying out {name} with {dict(changes)}")
     return factory(bd33).getcreate_cell(
-        name=name, cell_class=DividerLayout, widths=widths, hardened=spec.has_switches,
+        name=name, cell_class=DividerLayout, widths=widths, spec=spec,
     )
 
 

@@ -49,7 +49,7 @@ def constraints(fab):
     widths = divider_widths(divider.divider_circuit("bd33_div2h20_1", spec, bd33))
     print("laying out bd33_div2h20_1 for its constraints")
     cell = fab.getcreate_cell(
-        name="bd33_div2h20_1_flexcell", cell_class=DividerLayout, widths=widths, hardened=True,
+        name="bd33_div2h20_1_flexcell", cell_class=DividerLayout, widths=widths, spec=spec,
     )
     return cell.layout_constraints
 

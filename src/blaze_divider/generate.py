@@ -20,6 +20,9 @@ LEF_CLASSES = {"div2": "CORE", "tap": "CORE WELLTAP", "fill": "CORE SPACER"}
 # A study variant's name after the library prefix; a path or a space has no place in it
 VARIANT_TAIL = re.compile(r"[A-Za-z0-9_]+")
 
+# The library's cells are released; the other sets are drawn for the step study only
+SETS = ("library", "study", "combos")
+
 
 class GenerateError(Exception):
     """Bad input: the generator stops and writes nothing"""
@@ -48,20 +51,41 @@ def divider_widths(circuit):
     return widths
 
 
-def plan(names, library):
-    """Check every requested cell before anything is built"""
-    from .cells import basic, divider
+def set_cells(cell_set):
+    """The cells of a set in their order: divider name -> LatchSpec, supply cell name -> None"""
+    from .cells import basic, divider, steps
 
-    known = {**divider.VARIANTS, **basic.CELLS}
+    if cell_set not in SETS:
+        raise GenerateError(f"unknown set {cell_set}; the sets are {', '.join(SETS)}")
+    if cell_set == "study":
+        return dict(steps.STUDY)
+    if cell_set == "combos":
+        return dict(steps.COMBOS)
+    return {**divider.VARIANTS, **{name: None for name in basic.CELLS}}
+
+
+def plan(names, cell_set="library"):
+    """Check every requested cell before anything is built"""
+    known = set_cells(cell_set)
+
+    # Name the set of a cell that belongs to another one
+    for name in names:
+        for other in SETS:
+            if name not in known and name in set_cells(other):
+                raise GenerateError(
+                    f"cell {name} is in the {other} set, not in the {cell_set} set;"
+                    f" give --set {other} for it"
+                )
     unknown = [name for name in names if name not in known]
     if unknown:
         raise GenerateError(
-            f"unknown cell {', '.join(unknown)}; the cells are {', '.join(known)}"
+            f"unknown cell {', '.join(unknown)}; the cells of the {cell_set} set are"
+            f" {', '.join(known)}"
         )
     return [name for name in known if name in names]
 
 
-def build(names, canvas, out, views):
+def build(names, canvas, out, views, cell_set="library"):
     """Generate the cells and render every view, then write them all"""
     from .cells import basic, divider
     from .cells.divider_layout import DividerLayout
@@ -71,16 +95,17 @@ def build(names, canvas, out, views):
 
     fab = factory(canvas)
     out, views = Path(out), Path(views)
+    specs = set_cells(cell_set)
     cells = []
 
     # Lay out every cell
     for name in names:
-        if name in divider.VARIANTS:
-            spec = divider.VARIANTS[name]
+        spec = specs[name]
+        if spec is not None:
             circuit = divider.divider_circuit(name, spec, canvas)
             cell = fab.getcreate_cell(
                 name=name, cell_class=DividerLayout,
-                widths=divider_widths(circuit), hardened=spec.has_switches,
+                widths=divider_widths(circuit), spec=spec,
             )
             ports, kind, taps = DIVIDER_PORTS, "div2", True
         else:
@@ -106,8 +131,13 @@ def build(names, canvas, out, views):
              for name, _, _, ports, kind in cells],
             canvas,
         )
-        texts[views / "lef" / f"{canvas.library}.lef"] = lef_text
-        texts[views / "lef" / f"{canvas.site}.lef"] = site_text
+
+        # Give a study set a LEF of its own, on the library's site
+        if cell_set == "library":
+            texts[views / "lef" / f"{canvas.library}.lef"] = lef_text
+            texts[views / "lef" / f"{canvas.site}.lef"] = site_text
+        else:
+            texts[views / "lef" / f"{canvas.library}_{cell_set}.lef"] = lef_text
 
         # Write the set
         for name, *_ in cells:
@@ -151,16 +181,19 @@ def parse_steps(text):
 
 
 def check_variant(name, canvas):
-    """Refuse a study name that is a library cell's or that is no plain cell name"""
-    from .cells import basic, divider
-
+    """Refuse a study name that is a drawn cell's or that is no plain cell name"""
     prefix = f"{canvas.library}_"
     if not name.startswith(prefix) or not VARIANT_TAIL.fullmatch(name[len(prefix):]):
         raise GenerateError(
             f"variant {name!r} must be {prefix} followed by letters, digits and underscores"
         )
-    if name in divider.VARIANTS or name in basic.CELLS:
+    if name in set_cells("library"):
         raise GenerateError(f"variant {name} is a library cell; give the study its own name")
+    for cell_set in SETS[1:]:
+        if name in set_cells(cell_set):
+            raise GenerateError(
+                f"variant {name} is a cell of the {cell_set} set; give the study its own name"
+            )
 
 
 def write_study(name, steps, canvas, folder):
@@ -194,11 +227,15 @@ def main(argv=None):
         epilog=(
             "Cells: bd33_div2_1 (plain), bd33_div2h10_1, bd33_div2h15_1, bd33_div2h20_1"
             " (all three switches set, lower-latch PMOS at 1.0, 1.5, 2.0), bd33_tap_1,"
-            " bd33_fill_1, bd33_fill_2, bd33_fill_4. Steps for --steps:"
+            " bd33_fill_1, bd33_fill_2, bd33_fill_4. --set study draws the step study's"
+            " cells (bd33_step_*) and --set combos every combination of the three switches"
+            " and the three ratios (bd33_combo_s0p0n0_r10 to bd33_combo_s1p1n1_r20); each"
+            " writes its GDS, its schematics and a LEF of its own (VIEWS/lef/bd33_study.lef,"
+            " bd33_combos.lef), and names only cells of that set. Steps for --steps:"
             " lower_pmos_ratio=1.0|1.5|2.0, split_feedback=0|1, parallel_pmos=0|1,"
             " stacked_nmos=0|1, clock_buffer=1|2, parallel_pmos_width=UM (with parallel_pmos=1)."
             " A --variant writes only its schematic, into OUT/study/spice, for the sizing"
-            " study, and takes no cells; layouts exist for the released cells. Every"
+            " study, and takes no cells or --set. Every"
             " width is bounded by one column of the row"
             f" ({default.nmos_max_width} um NMOS, {default.pmos_max_width} um PMOS, the upper"
             " and the parallel PMOS together) and is at least the kit's"
@@ -210,6 +247,8 @@ def main(argv=None):
     parser.add_argument("--out", default="build",
                         help="folder for gds/ and study/ (default build)")
     parser.add_argument("--views", help="folder for spice/ and lef/ (default OUT/views)")
+    parser.add_argument("--set", dest="cell_set", default="library",
+                        help="cells to draw: library, study or combos (default library)")
     parser.add_argument("--variant", help="name of a study divider, with --steps")
     parser.add_argument("--steps", default="", help="STEP=VALUE,... of the study divider")
     parser.add_argument("cells", nargs="*", help="cells to build (default: all)")
@@ -220,7 +259,10 @@ def main(argv=None):
             raise GenerateError(f"unknown library {args.library}; the libraries are {', '.join(CANVASES)}")
         canvas = CANVASES[args.library]
         check_kit(canvas, args.kit)
+        set_cells(args.cell_set)
         if args.variant:
+            if args.cell_set != "library":
+                raise GenerateError(f"--variant takes no --set ({args.cell_set}); give the variant alone")
             if args.cells:
                 raise GenerateError(
                     f"--variant takes no cells ({', '.join(args.cells)}); build the cells"
@@ -231,9 +273,8 @@ def main(argv=None):
             return 0
         if args.steps:
             raise GenerateError("--steps needs --variant")
-        from .cells import basic, divider
-        names = plan(args.cells or [*divider.VARIANTS, *basic.CELLS], canvas.library)
-        build(names, canvas, args.out, args.views or Path(args.out) / "views")
+        names = plan(args.cells or list(set_cells(args.cell_set)), args.cell_set)
+        build(names, canvas, args.out, args.views or Path(args.out) / "views", args.cell_set)
     except GenerateError as error:
         print(f"generate: {error}", file=sys.stderr)
         return 2

@@ -8,18 +8,21 @@ from .columns import SizedCell
 class DividerLayout(SizedCell):
     """Static divide-by-2 laid out as one row of active columns.
 
-    A hardened layout has all three switches of LatchSpec set: the feedback
-    node PREFIX_f joins its NMOS and PMOS drains (split_feedback), a second
-    NMOS PREFIX_fb_n2 sits under the feedback NMOS (stacked_nmos), and the
-    parallel PMOS is drawn as extra width of the upper inverter's PMOS, which
-    LVS merges with the schematic's two parallel devices. It also draws the
-    stack's second finger, PREFIX_fb_nb over PREFIX_fb_n2b, so the width
-    table must hold both.
+    The layout follows the two switches of LatchSpec that change the circuit's
+    nets. With split_feedback, the feedback node PREFIX_f joins its NMOS and
+    PMOS drains, and m_x hops over that join in poly; without it the two
+    nodes stay apart as PREFIX_fn and PREFIX_fp. With stacked_nmos, a second
+    NMOS PREFIX_fb_n2 sits under the feedback NMOS, and the stack's second
+    finger, PREFIX_fb_nb over PREFIX_fb_n2b, meets the feedback node on the
+    NMOS side, so the width table must hold both fingers. The other two
+    steps change widths only: the parallel PMOS is drawn as extra width of
+    the upper inverter's PMOS, which LVS merges with the schematic's two
+    parallel devices, and lower_pmos_ratio widens the feedback PMOS.
     """
 
-    def __init__(self, *, name, fab, widths, hardened):
+    def __init__(self, *, name, fab, widths, spec):
         self.widths = widths
-        self.hardened = hardened
+        self.spec = spec
         super().__init__(name=name, fab=fab)
 
     def _finger(self, prefix, gate_net, f_net, knot_f):
@@ -55,7 +58,7 @@ class DividerLayout(SizedCell):
 
     def build_generator(self):
         ckt = self.circuit
-        hard = self.hardened
+        split, stacked = self.spec.split_feedback, self.spec.stacked_nmos
 
         def net(name, external=False):
             return ckt.new_net(name=name, external=external)
@@ -84,7 +87,7 @@ class DividerLayout(SizedCell):
 
         # The slave stacks' VSS column has no PMOS beside it, so it takes no VDD contact
         def stack_supply(name):
-            if not hard:
+            if not stacked:
                 return supply(name)
             return column(name, self.vss_sd(name=f"{name}_vss"))
 
@@ -118,15 +121,20 @@ class DividerLayout(SizedCell):
         my_nsd, my_psd = sds("my", m_y)
         sx_nsd, sx_psd = sds("sx", s_x)
         sy_nsd, sy_psd = sds("sy", s_y)
-        if hard:
-            m_f, s_f = net("m_f"), net("s_f")
-            mf_nsd, mf_psd = sds("mf", m_f)
-            sf_nsd, sf_psd = sds("sf", s_f)
+        # Contact the feedback node where Metal1 joins it. Either switch
+        # contacts both of the master's sides and the slave's NMOS side, where
+        # the slave's stack meets the node; the slave's PMOS side takes a
+        # contact only with split_feedback.
+        if split:
+            m_fn = m_fp = net("m_f")
+            s_fn = s_fp = net("s_f")
         else:
-            mf_nsd = self.signal_nsd(name="mf_nsd", net=net("m_fn"), with_contact=False)
-            mf_psd = self.signal_psd(name="mf_psd", net=net("m_fp"), with_contact=False)
-            sf_nsd = self.signal_nsd(name="sf_nsd", net=net("s_fn"), with_contact=False)
-            sf_psd = self.signal_psd(name="sf_psd", net=net("s_fp"), with_contact=False)
+            m_fn, m_fp, s_fn, s_fp = net("m_fn"), net("m_fp"), net("s_fn"), net("s_fp")
+        joined = split or stacked
+        mf_nsd = self.signal_nsd(name="mf_nsd", net=m_fn, with_contact=joined)
+        mf_psd = self.signal_psd(name="mf_psd", net=m_fp, with_contact=joined)
+        sf_nsd = self.signal_nsd(name="sf_nsd", net=s_fn, with_contact=joined)
+        sf_psd = self.signal_psd(name="sf_psd", net=s_fp, with_contact=split)
 
         # CLK input and the clkb inverter
         clk_npad, clk_ppad = pad(name="clk_npad", net=clk), pad(name="clk_ppad", net=clk)
@@ -185,34 +193,66 @@ class DividerLayout(SizedCell):
         # master feedback clocked pair
         col_m_fc = column("col_m_fc", m_fc_n, m_fc_p, left=(clkp_ppad0,))
 
-        # m_x leaves its column on the PMOS row; a hardened latch takes it
-        # under the feedback node in poly, because that node's drains are joined
+        # m_x leaves its column on the PMOS row. A stacked latch takes it on
+        # to the upper inverter on the Metal1 row between the feedback node's
+        # NMOS and PMOS joins, and a split latch takes it under the node's
+        # drains in poly, because they are joined there
         mx_knot0, mx_knot1, mx_knot2 = (knot(name=f"mx_knot{i}", net=m_x) for i in range(3))
         mx_nsdrow = mrow(name="mx_nsdrow", elements=(mx_nsd, mx_knot0))
-        mx_m1col0 = mcol(name="mx_m1col0", elements=(mx_knot0, mx_knot1))
-        hop_rows, hop_cols, mx_psdrows, mf_nrows, mf_prows = [], [], [], [], []
-        if hard:
-            # The master's feedback node is drawn twice: beside the clocked pair,
-            # where its drains are joined and m_x hops over it in poly, and
-            # between the two stacks, which meet there. The second one joins the
-            # first in Metal1 below and above the row that takes m_x on, so the
-            # two stacks need no diffusion break of their own.
+        hop_rows, hop_cols, mx_psdrows, mf_nrows, mf_prows, f_rows = [], [], [], [], [], []
+        if stacked and not split:
+            mx_knot3 = knot(name="mx_knot3", net=m_x)
+            mx_m1col0 = mcol(name="mx_m1col0", elements=(mx_knot0, mx_knot3, mx_knot1))
+            f_rows.append(mrow(name="mx_frow", elements=(mx_knot3, mx_knot2)))
+        else:
+            mx_m1col0 = mcol(name="mx_m1col0", elements=(mx_knot0, mx_knot1))
+        if split:
+            # The master's feedback node joins its drains beside the clocked
+            # pair, and m_x hops over it in poly
             mx_knota, mx_knotb = knot(name="mx_knota", net=m_x), knot(name="mx_knotb", net=m_x)
             mx_hopl = pad(name="mx_hopl", net=m_x, left=col_m_fc)
             mx_hopcol_l = mcol(name="mx_hopcol_l", elements=(mx_hopl, mx_knota))
             col_mf = column("col_mf", mf_nsd, mf_psd, left=(mx_hopcol_l,))
-            mf_nknot, mf_pknot = knot(name="mf_nknot", net=m_f), knot(name="mf_pknot", net=m_f)
-            mf_m1col = mcol(name="mf_m1col", elements=(mf_nsd, mf_nknot, mf_pknot, mf_psd))
+            if stacked:
+                mf_nknot, mf_pknot = knot(name="mf_nknot", net=m_fn), knot(name="mf_pknot", net=m_fp)
+                mf_m1col = mcol(name="mf_m1col", elements=(mf_nsd, mf_nknot, mf_pknot, mf_psd))
+            else:
+                mf_m1col = mcol(name="mf_m1col", elements=(mf_nsd, mf_psd))
             mx_hopr = pad(name="mx_hopr", net=m_x, left=(mf_m1col,))
-            mx_hopcol_r = mcol(name="mx_hopcol_r", elements=(mx_knotb, mx_hopr))
             hop_rows.append(prow(name="mx_hop", elements=(mx_hopl, mx_hopr)))
             mx_psdrows.append(mrow(name="mx_psdrow", elements=(mx_psd, mx_knot1, mx_knota)))
-            mx_frow = mrow(name="mx_frow", elements=(mx_knotb, mx_knot2))
 
+            # Come back up to the Metal1 row that the stack leaves free, or to the PMOS row
+            if stacked:
+                mx_hopcol_r = mcol(name="mx_hopcol_r", elements=(mx_knotb, mx_hopr))
+                f_rows.append(mrow(name="mx_frow", elements=(mx_knotb, mx_knot2)))
+            else:
+                mx_hopcol_r = mcol(name="mx_hopcol_r", elements=(mx_hopr, mx_knotb))
+                mx_psdrows.append(mrow(name="mx_psdrow_r", elements=(mx_knotb, mx_knot2)))
+            hop_cols += [mx_hopcol_l, mf_m1col, mx_hopcol_r]
+        elif stacked:
+            # Keep the NMOS and PMOS joins apart, so that m_x passes between them
+            col_mf = column("col_mf", mf_nsd, mf_psd, left=(mx_m1col0,))
+            mf_nknot, mf_pknot = knot(name="mf_nknot", net=m_fn), knot(name="mf_pknot", net=m_fp)
+            hop_cols.append(self.multim1column(name="mf_m1cols", columns=(
+                mcol(name="mf_ncol", elements=(mf_nsd, mf_nknot)),
+                mcol(name="mf_pcol", elements=(mf_pknot, mf_psd)),
+            )))
+            mx_psdrows.append(mrow(name="mx_psdrow", elements=(mx_psd, mx_knot1)))
+        else:
+            col_mf = column("col_mf", mf_nsd, mf_psd)
+            mx_psdrows.append(mrow(name="mx_psdrow", elements=(mx_psd, mx_knot1, mx_knot2)))
+
+        if stacked:
+            # The master's feedback node is drawn twice: beside the clocked pair,
+            # and between the two stacks, which meet there. The second one joins
+            # the first in Metal1 below and above the row that takes m_x on, so
+            # the two stacks need no diffusion break of their own.
             # Run the stacks from VSS to the feedback node and back to VSS
             m_fb_n2, m_fb_nb, m_fb_n2b = (mos(f"m_fb_{tail}", m_y, "n") for tail in ("n2", "nb", "n2b"))
             m_fs, m_fsb = net("m_fs"), net("m_fsb")
-            mfm_nsd, mfm_psd = sds("mfm", m_f)
+            mfm_nsd = self.signal_nsd(name="mfm_nsd", net=m_fn, with_contact=True)
+            mfm_psd = self.signal_psd(name="mfm_psd", net=m_fp, with_contact=True)
             col_m_fb = column("col_m_fb", m_fb_n, m_fb_p)
             master_cols = [
                 col_mf,
@@ -229,14 +269,14 @@ class DividerLayout(SizedCell):
                 supply("vv2"),
             ]
             m_last = master_cols[-2]
-            mfm_nknot, mfm_pknot = knot(name="mfm_nknot", net=m_f), knot(name="mfm_pknot", net=m_f)
+            mfm_nknot, mfm_pknot = knot(name="mfm_nknot", net=m_fn), knot(name="mfm_pknot", net=m_fp)
             mfm_m1cols = self.multim1column(name="mfm_m1cols", columns=(
                 mcol(name="mfm_ncol", elements=(mfm_nsd, mfm_nknot)),
                 mcol(name="mfm_pcol", elements=(mfm_pknot, mfm_psd)),
             ))
             mf_nrows.append(mrow(name="mf_nrow", elements=(mf_nknot, mfm_nknot)))
             mf_prows.append(mrow(name="mf_prow", elements=(mf_pknot, mfm_pknot)))
-            hop_cols += [mx_hopcol_l, mf_m1col, mx_hopcol_r, mfm_m1cols]
+            hop_cols.append(mfm_m1cols)
 
             my_npad = pad(name="my_npad", net=m_y, left=(m_last,))
             my_ppad = pad(name="my_ppad", net=m_y, left=(m_last,))
@@ -244,11 +284,9 @@ class DividerLayout(SizedCell):
                 m_fb_n2, m_fb_n, m_fb_nb, m_fb_n2b, my_npad,
             ))
         else:
-            col_mf = column("col_mf", mf_nsd, mf_psd)
-            mx_psdrows.append(mrow(name="mx_psdrow", elements=(mx_psd, mx_knot1, mx_knot2)))
-
-            # master feedback inverter, gate m_y
-            col_m_fb = column("col_m_fb", m_fb_n, m_fb_p)
+            # master feedback inverter, gate m_y. Its PMOS gate runs to its pad
+            # on the poly row of m_x's hop, so it keeps clear of the hop's pad.
+            col_m_fb = column("col_m_fb", m_fb_n, m_fb_p, left=(mx_hopr,) if split else ())
             master_cols = [col_mf, col_m_fb, supply("vv2")]
             m_last = col_m_fb
             my_npad = pad(name="my_npad", net=m_y, left=col_m_fb)
@@ -259,32 +297,30 @@ class DividerLayout(SizedCell):
         # master upper inverter, gate m_x
         mx_npad = pad(name="mx_npad", net=m_x, left=(m_last, my_npad))
         mx_ppad = pad(name="mx_ppad", net=m_x, left=(m_last, my_ppad))
-        # List the column's members from the bottom up; a hardened latch brings
+        # List the column's members from the bottom up; a stacked latch brings
         # m_x in between the pads
-        mx_members = (mx_npad, mx_knot2, mx_ppad) if hard else (mx_npad, mx_ppad, mx_knot2)
+        mx_members = (mx_npad, mx_knot2, mx_ppad) if stacked else (mx_npad, mx_ppad, mx_knot2)
         mx_m1col1 = mcol(name="mx_m1col1", elements=mx_members)
         m_up_nrow = prow(name="m_up_nrow", elements=(mx_npad, m_up_n))
         m_up_prow = prow(name="m_up_prow", elements=(mx_ppad, m_up_p))
         col_m_up = column("col_m_up", m_up_n, m_up_p, left=(my_npad, my_ppad))
 
-        # m_y; in a hardened latch m_x passes between its two pads, so the
+        # m_y; in a stacked latch m_x passes between its two pads, so the
         # PMOS pad reaches m_y's diffusion over the top
         my_knot0 = knot(name="my_knot0", net=m_y)
         col_my_sd = column("col_my_sd", my_nsd, my_psd, left=(mx_npad, mx_ppad))
         my_nsdrow = mrow(name="my_nsdrow", elements=(my_knot0, my_nsd))
         my_m1col1 = mcol(name="my_m1col1", elements=(my_nsd, my_psd))
         my_psdrows = []
-        if hard:
+        if stacked:
             my_pknot = knot(name="my_pknot", net=m_y)
             my_m1col0 = self.multim1column(name="my_m1cols", columns=(
                 mcol(name="my_ncol", elements=(my_knot0, my_npad)),
                 mcol(name="my_pcol", elements=(my_ppad, my_pknot)),
             ))
             my_psdrows.append(mrow(name="my_psdrow", elements=(my_pknot, my_psd)))
-            f_rows = [mx_frow]
         else:
             my_m1col0 = mcol(name="my_m1col0", elements=(my_knot0, my_npad, my_ppad))
-            f_rows = []
 
         # slave input gate
         col_s_in = column("col_s_in", s_in_n, s_in_p, left=(clkb_pad1,))
@@ -321,10 +357,11 @@ class DividerLayout(SizedCell):
 
         # slave feedback
         slave_cols = []
-        if hard:
+        if joined:
             col_sf = column("col_sf", sf_nsd, sf_psd, left=(sx_m1col,))
-            sf_knot = knot(name="sf_knot", net=s_f)
-            sf_m1col = mcol(name="sf_m1col", elements=(sf_nsd, sf_knot, sf_psd))
+            sf_knot = knot(name="sf_knot", net=s_fn) if stacked else None
+            members = (sf_nsd, sf_knot, sf_psd if split else None)
+            sf_m1col = mcol(name="sf_m1col", elements=tuple(m for m in members if m is not None))
             hop_cols_s = [sf_m1col]
         else:
             col_sf = column("col_sf", sf_nsd, sf_psd)
@@ -335,14 +372,14 @@ class DividerLayout(SizedCell):
         # s_y
         sy_knot0, sy_knot1 = knot(name="sy_knot0", net=s_y), knot(name="sy_knot1", net=s_y)
         after_vv3 = []
-        if hard:
+        if stacked:
             s_fb_n2 = mos("s_fb_n2", s_y, "n")
             s_fs = net("s_fs")
             col_sfs = column("col_sfs", self.signal_nsd(name="sfs_nsd", net=s_fs, with_contact=False),
                              self.vdd_sd(name="sfs_vdd"))
             col_s_fb2 = column("col_s_fb2", s_fb_n2)
             slave_cols += [col_sfs, col_s_fb2]
-            extra, after_vv3, sf2_row, sf2_m1col = self._finger("s", s_y, s_f, sf_knot)
+            extra, after_vv3, sf2_row, sf2_m1col = self._finger("s", s_y, s_fn, sf_knot)
             f_rows.append(sf2_row)
             hop_cols_s.append(sf2_m1col)
             last = (after_vv3[2], sf2_m1col)
