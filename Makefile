@@ -9,6 +9,7 @@ LIBRARY := bd33
 # Each step leaves a stamp, so that make test after make builds nothing again
 SOURCES := $(shell find src -name '*.py') pyproject.toml
 CELLS_DONE := build/cells.done
+STUDY_DONE := build/steps/cells.done
 EXTRACT_DONE := build/extract.done
 LIB_TYP := build/views/lib/$(LIBRARY)_typ_3p30V_25C.lib
 LIB_SLOW := build/views/lib/$(LIBRARY)_slow_3p00V_125C.lib
@@ -17,9 +18,9 @@ BLOCK_DONE := build/block.done
 BLOCK_SOURCES := $(wildcard flow/prescaler45/*) lef/$(LIBRARY).lef lef/$(LIBRARY)_site.lef lib/$(LIBRARY)_typ_3p30V_25C.lib
 CHARACTERISE := $(PY) -m blaze_divider.characterise --lef build/views/lef/$(LIBRARY).lef
 
-.PHONY: all cells extract liberty-typ liberty-slow verilog block views views-models test report qcrit-all sizing sizing-clock clean
+.PHONY: all cells study-cells steps-views steps-draw extract liberty-typ liberty-slow verilog block views views-models test report qcrit-all sizing sizing-clock clean
 
-all: cells extract liberty-typ liberty-slow verilog block
+all: cells study-cells extract liberty-typ liberty-slow verilog block
 
 # Install the pinned packages once per change of pyproject.toml
 $(VENV)/installed: pyproject.toml
@@ -32,6 +33,24 @@ cells: $(CELLS_DONE)
 $(CELLS_DONE): $(VENV)/installed $(SOURCES)
 	$(PY) -m blaze_divider.generate --out build --views build/views
 	touch $@
+
+# Draw the step study's cells apart from the library; they never enter lef/, lib/ or verilog/
+study-cells: $(STUDY_DONE)
+
+$(STUDY_DONE): $(VENV)/installed $(SOURCES)
+	$(PY) -m blaze_divider.generate --set study --out build/steps --views build/steps/views
+	touch $@
+
+# Copy the study cells' schematics into the tree for a commit
+steps-views: $(STUDY_DONE)
+	mkdir -p spice/steps
+	cp build/steps/views/spice/*.spice spice/steps/
+
+# Draw all 24 step combinations and run signoff's drc and lvs on them
+steps-draw: $(VENV)/installed
+	$(PY) -m blaze_divider.generate --set combos --out build/combos --views build/combos/views
+	$(PY) -m blaze_divider.steps_config --set combos --folder build/combos --out build/combos/bd33_steps.toml
+	$(SIGNOFF) run build/combos/bd33_steps.toml --only drc,lvs
 
 # Extract the committed schematics' cells, which signoff matches against the layouts
 extract: $(EXTRACT_DONE)
