@@ -81,6 +81,23 @@ Columns are placed at half the contacted gate pitch, 0.415 um (a 0.45 um gate, C
 
 In the plain divider, the inner nodes of the tri-state feedback (``m_fn``, ``m_fp``, ``s_fn``, ``s_fp``) take the second step. In the hardened dividers, the stacked NMOS devices and their inner nodes take it, because the columns above them carry no PMOS diffusion.
 
+The layout follows each switch of the circuit on its own and draws only what that switch adds. With ``split_feedback``, Metal1 joins the feedback node's NMOS and PMOS drains, and the master's ``m_x`` passes under that join in poly. With ``stacked_nmos``, the two stacks meet the feedback node on the NMOS side, so Metal1 joins its two NMOS diffusions, and with ``split_feedback`` off the PMOS side of the master gets a join of its own. ``parallel_pmos`` and ``lower_pmos_ratio`` only widen devices in the columns they already have. The widths below hold for every ratio and with or without ``parallel_pmos``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20
+
+   * - Switches set
+     - Width (sites)
+   * - none (plain)
+     - 24
+   * - ``split_feedback``
+     - 27
+   * - ``stacked_nmos``
+     - 36
+   * - ``split_feedback`` and ``stacked_nmos``
+     - 37
+
 Placing the cells
 -----------------
 
@@ -753,7 +770,9 @@ Generating a variant
 
 Every device width must be at least the kit's 0.30 um and fit one active column of the row, which holds an NMOS of up to 0.81 um and a PMOS of up to 1.57 um. The upper PMOS and the parallel PMOS count as one device there, because the layout draws them as one, so ``parallel_pmos_width`` can be at most 0.81 um with today's 0.76 um upper PMOS. The stacked NMOS gets more width as a second stack in parallel, not as a wider device.
 
-The generator stops with a message and writes nothing on bad input. This happens for a ratio other than 1.0, 1.5 and 2.0, an unknown cell or step, a width past its bound or one that is no number, a ``parallel_pmos_width`` without ``parallel_pmos=1``, a study name that is a library cell's or not a plain cell name, cells given beside ``--variant``, a kit other than ihp-sg13g2, or a missing ``PDK_ROOT``. It lays out every cell and renders every view before it writes any file, so a failure at any step leaves the files as they were. Each file is written to a temporary file and then renamed, with mode 0644, so a stopped run leaves no half-written view and every user of a shared install can read the views.
+The step study also needs layouts, so the generator draws two sets of cells beside the library. ``--set study`` draws the study's cells (``bd33_step_*``), and ``--set combos`` draws every combination of the three switches and the three ratios, named ``bd33_combo_sSpPnN_rRR`` (``bd33_combo_s1p0n1_r15`` has ``split_feedback`` and ``stacked_nmos`` at ratio 1.5). Each set gets its GDS, its schematics and a LEF of its own (``bd33_study.lef`` or ``bd33_combos.lef``) on the library's site, and none of these cells ever enters ``lef/``, ``lib/`` or ``verilog/``. ``make study-cells`` draws the study's cells into ``build/steps/``, and ``make steps-views`` copies their schematics into ``spice/steps/``. ``make steps-draw`` draws all 24 combinations into ``build/combos/``, writes the signoff configuration ``build/combos/bd33_steps.toml`` for them and runs signoff's drc and lvs on every one. On two cores, ``make steps-draw`` took about 1.5 minutes, and all 24 cells passed both checks.
+
+The generator stops with a message and writes nothing on bad input. This happens for a ratio other than 1.0, 1.5 and 2.0, an unknown set, an unknown cell or one that is not in the chosen set, an unknown step, a width past its bound or one that is no number, a ``parallel_pmos_width`` without ``parallel_pmos=1``, a study name that is a drawn cell's or not a plain cell name, cells or ``--set`` given beside ``--variant``, a kit other than ihp-sg13g2, or a missing ``PDK_ROOT``. It lays out every cell and renders every view before it writes any file, so a failure at any step leaves the files as they were. Each file is written to a temporary file and then renamed, with mode 0644, so a stopped run leaves no half-written view and every user of a shared install can read the views.
 
 What is not built yet
 ---------------------
