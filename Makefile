@@ -10,6 +10,10 @@ LIBRARY := bd33
 SOURCES := $(shell find src -name '*.py') pyproject.toml
 CELLS_DONE := build/cells.done
 STUDY_DONE := build/steps/cells.done
+STEPS_CONFIG := signoff/bd33_steps.toml
+STEPS_RUN := build/steps/run
+STUDY_CELLS := bd33_step_all15 bd33_step_all15_nosplit bd33_step_all15_noparallel bd33_step_all15_nostacked \
+  bd33_step_split bd33_step_parallel bd33_step_stacked bd33_step_ratio15 bd33_step_rival
 EXTRACT_DONE := build/extract.done
 LIB_TYP := build/views/lib/$(LIBRARY)_typ_3p30V_25C.lib
 LIB_SLOW := build/views/lib/$(LIBRARY)_slow_3p00V_125C.lib
@@ -18,7 +22,7 @@ BLOCK_DONE := build/block.done
 BLOCK_SOURCES := $(wildcard flow/prescaler45/*) lef/$(LIBRARY).lef lef/$(LIBRARY)_site.lef lib/$(LIBRARY)_typ_3p30V_25C.lib
 CHARACTERISE := $(PY) -m blaze_divider.characterise --lef build/views/lef/$(LIBRARY).lef
 
-.PHONY: all cells study-cells steps-views steps-draw extract liberty-typ liberty-slow verilog block views views-models test report qcrit-all sizing sizing-clock clean
+.PHONY: all cells study-cells steps-views steps-draw steps extract liberty-typ liberty-slow verilog block views views-models test report qcrit-all sizing sizing-clock clean
 
 all: cells study-cells extract liberty-typ liberty-slow verilog block
 
@@ -51,6 +55,22 @@ steps-draw: $(VENV)/installed
 	$(PY) -m blaze_divider.generate --set combos --out build/combos --views build/combos/views
 	$(PY) -m blaze_divider.steps_config --set combos --folder build/combos --out build/combos/bd33_steps.toml
 	$(SIGNOFF) run build/combos/bd33_steps.toml --only drc,lvs
+
+# Step study outside CI: check every combination, then strike every storing node of each study cell
+# and plain with both pulses at the three corners, and time each cell; writes doc/steps.rst
+steps: steps-draw $(STUDY_DONE) $(EXTRACT_DONE)
+	$(SIGNOFF) extract $(STEPS_CONFIG)
+	mkdir -p $(STEPS_RUN)
+	cat build/extracted/bd33_div2_1.spice $(foreach cell,$(STUDY_CELLS),build/extracted/$(cell).spice) \
+	  > $(STEPS_RUN)/cells.spice
+	for corner in typ slow fast; do \
+	  $(PY) -m blaze_divider.steps.bench --rows all --pulses study,dexp --own --corner $$corner --corners 1 \
+	    --netlist $(STEPS_RUN)/cells.spice --dir $(STEPS_RUN)/$$corner || exit 1; \
+	  $(PY) -m blaze_divider.steps.short_run --netlist $(STEPS_RUN)/cells.spice --corner $$corner \
+	    --limits signoff/bd33_steps.limits.toml $(foreach cell,bd33_div2_1 $(STUDY_CELLS),--cell $(cell)) \
+	    --dir build/steps/short/$$corner || exit 1; \
+	done
+	$(PY) -m blaze_divider.steps.report
 
 # Extract the committed schematics' cells, which signoff matches against the layouts
 extract: $(EXTRACT_DONE)
@@ -93,9 +113,10 @@ views-models: $(LIB_TYP) $(LIB_SLOW) $(VERILOG)
 	cp $(LIB_TYP) $(LIB_SLOW) lib/
 	cp $(VERILOG) verilog/
 
-test: $(EXTRACT_DONE) $(LIB_TYP) $(LIB_SLOW) $(VERILOG) $(BLOCK_DONE)
+test: $(EXTRACT_DONE) $(STUDY_DONE) $(LIB_TYP) $(LIB_SLOW) $(VERILOG) $(BLOCK_DONE)
 	$(PY) -m pytest -q
 	$(SIGNOFF) run $(CONFIG)
+	$(SIGNOFF) run $(STEPS_CONFIG)
 
 # Write doc/qcrit.rst from the figures and CSVs of the last signoff run; it simulates nothing
 report:

@@ -604,7 +604,7 @@ The latch hardening steps come from Improving Soft Error Tolerance of Flip-Flops
 
 The first four parameters change both latches of a divider alike. ``clock_buffer`` changes the clock buffer that both latches share, which the reference study does not harden. The plain cell has every step at its first value. The released hardened cells set all three switches, take buffer 2 and take the three ratios.
 
-In the layouts, the parallel PMOS is drawn as extra width of the upper inverter's PMOS, which is the same device electrically. LVS merges the two parallel devices of the schematic and compares their total width. The split feedback node joins its NMOS and PMOS drains in Metal1. The layouts come from c4m-flexcell's active-column generator on the bd33 canvas. The clock buffer's devices keep their columns at either width. Layouts exist for the plain latch and the fully hardened one, with either clock buffer. Any other combination is a schematic for the sizing study.
+In the layouts, the parallel PMOS is drawn as extra width of the upper inverter's PMOS, which is the same device electrically. LVS merges the two parallel devices of the schematic and compares their total width. The split feedback node joins its NMOS and PMOS drains in Metal1. The layouts come from c4m-flexcell's active-column generator on the bd33 canvas. The clock buffer's devices keep their columns at either width. The layout follows each switch on its own (see Transistor columns), so every combination of the switches and ratios can be drawn, with either clock buffer.
 
 The widths are set in ``blaze_divider.latch``. The plain latch keeps 0.76 um for every device (``BASE_WIDTHS``). The hardened latch's own devices take the sizes that the sizing sweep chose (``doc/sizing.rst``).
 
