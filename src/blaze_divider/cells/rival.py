@@ -9,6 +9,7 @@ from ..canvas import CANVASES, Canvas
 from ..circuit import Circuit
 from ..latch import LatchSpec
 from .divider import divider_circuit
+from .rival_layout import FINGERS as DRAWN_FINGERS, JoinError, finger_net
 
 # The kit's width grid in um, and the factor grid in hundredths
 WIDTH_GRID = 0.005
@@ -72,13 +73,27 @@ def rival_circuit(name: str, factor: float, canvas: Canvas) -> Circuit:
     circuit = Circuit(name=name, ports=list(plain.ports), length=canvas.gate_length,
                       width_bounds=canvas.width_bounds)
 
-    # Give each device F fingers on its own nets
+    # Give each device F fingers; with two or more, each finger of a feedback
+    # stack runs through its own inner node, as the layout folds the stack
     for device in plain.devices:
         width = finger_width(factor, device.width, fingers)
         add = circuit.nmos if device.kind == "nmos" else circuit.pmos
         for index in range(fingers):
-            add(f"{device.name}_f{index}", device.drain, device.gate, device.source, width)
+            def node(name):
+                return finger_net(name, index) if fingers > 1 else name
+            add(f"{device.name}_f{index}", node(device.drain), device.gate,
+                node(device.source), width)
     return circuit
+
+
+def join_tracks(canvas: Canvas) -> tuple:
+    """Heights in um of the Metal2 tracks that join the two copies.
+
+    They lie midway between the routing grid's rows, at the Metal1 pitch,
+    which keeps M2.b between them and puts nine of them within the reach of
+    the signal columns' Metal1.
+    """
+    return tuple(round(y + 0.5 * canvas.m1_pitch, 6) for y in canvas.grid_ys()[:-1])
 
 
 def fingers_of(circuit: Circuit) -> int:
@@ -98,20 +113,27 @@ def rival_layout(circuit: Circuit, canvas: Canvas):
     """Draw the rival circuit on c4m-flexcell's active columns.
 
     One finger is the plain cell's drawing with the scaled widths, so
-    DividerLayout draws it. Two or more fingers have no drawing yet and are
-    refused.
+    DividerLayout draws it. Two fingers are the plain drawing once for each
+    finger (FingerHalvesLayout). More fingers have no drawing and are refused.
     """
     from .divider_layout import DividerLayout
     from .factory import factory
+    from .rival_layout import FingerHalvesLayout
 
     fingers = fingers_of(circuit)
-    if fingers != 1:
-        raise LayoutError(
-            f"{circuit.name}: no layout draws {fingers} fingers yet; one finger is drawn"
+    if fingers == 1:
+        widths = {device.name[:-len("_f0")]: device.width for device in circuit.devices}
+        return factory(canvas).getcreate_cell(
+            name=circuit.name, cell_class=DividerLayout, widths=widths, hardened=False,
         )
-    widths = {device.name[:-len("_f0")]: device.width for device in circuit.devices}
-    return factory(canvas).getcreate_cell(
-        name=circuit.name, cell_class=DividerLayout, widths=widths, hardened=False,
+    if fingers == DRAWN_FINGERS:
+        widths = {device.name: device.width for device in circuit.devices}
+        return factory(canvas).getcreate_cell(
+            name=circuit.name, cell_class=FingerHalvesLayout, widths=widths,
+            tracks=join_tracks(canvas),
+        )
+    raise LayoutError(
+        f"{circuit.name}: no layout draws {fingers} fingers; one and {DRAWN_FINGERS} are drawn"
     )
 
 
@@ -189,8 +211,8 @@ def build_rival(canvas: Canvas, factor: float = None):
 
 
 def main(argv=None):
-    from ..generate import DIVIDER_PORTS
-    from ..views import gds, spice
+    from ..generate import DIVIDER_PORTS, LEF_CLASSES
+    from ..views import gds, lef, spice
     from ..views.files import write_atomic
 
     parser = argparse.ArgumentParser(
@@ -200,7 +222,7 @@ def main(argv=None):
             f" scaled by the least factor whose drawing is as wide as {TARGET_CELL}."
         ),
     )
-    parser.add_argument("--out", required=True, help="folder for gds/ and spice/")
+    parser.add_argument("--out", required=True, help="folder for gds/, spice/ and lef/")
     parser.add_argument("--library", default="bd33", help="row canvas (bd33)")
     parser.add_argument("--factor", type=float,
                         help="draw this factor instead of searching for the rival's")
@@ -222,13 +244,16 @@ def main(argv=None):
         name, circuit, cell = build_rival(canvas, factor)
         sites = drawn_sites(cell, canvas)
 
-        # Write the layout and the schematic
+        # Write the layout, its abstract read back from it, and the schematic
         out = Path(args.out)
         (out / "gds").mkdir(parents=True, exist_ok=True)
-        gds.export(cell, canvas, DIVIDER_PORTS).write(str(out / "gds" / f"{name}.gds"))
+        layout_path = out / "gds" / f"{name}.gds"
+        gds.export(cell, canvas, DIVIDER_PORTS).write(str(layout_path))
+        lef.write_library([(name, layout_path, DIVIDER_PORTS, LEF_CLASSES["div2"])], canvas,
+                          out / "lef" / f"{name}.lef", out / "lef" / f"{canvas.site}.lef")
         write_atomic(out / "spice" / f"{name}.spice",
                      SPICE_HEADER + spice.subckt(circuit, canvas))
-    except RivalError as error:
+    except (RivalError, JoinError, lef.LefError) as error:
         print(f"rival: {error}", file=sys.stderr)
         return 2
     print(f"rival: {name} factor {factor:.2f}, {fingers} finger(s), {sites} sites")
