@@ -123,18 +123,24 @@ def rival_layout(circuit: Circuit, canvas: Canvas):
     fingers = fingers_of(circuit)
     if fingers == 1:
         widths = {device.name[:-len("_f0")]: device.width for device in circuit.devices}
-        return factory(canvas).getcreate_cell(
-            name=circuit.name, cell_class=DividerLayout, widths=widths, hardened=False,
-        )
-    if fingers == DRAWN_FINGERS:
+        arguments = {"cell_class": DividerLayout, "hardened": False}
+    elif fingers == DRAWN_FINGERS:
         widths = {device.name: device.width for device in circuit.devices}
-        return factory(canvas).getcreate_cell(
-            name=circuit.name, cell_class=FingerHalvesLayout, widths=widths,
-            tracks=join_tracks(canvas),
+        arguments = {"cell_class": FingerHalvesLayout, "tracks": join_tracks(canvas)}
+    else:
+        raise LayoutError(
+            f"{circuit.name}: no layout draws {fingers} fingers; one and {DRAWN_FINGERS} are drawn"
         )
-    raise LayoutError(
-        f"{circuit.name}: no layout draws {fingers} fingers; one and {DRAWN_FINGERS} are drawn"
-    )
+
+    # Refuse a name drawn before with other widths, which the factory would hand back unchanged
+    fab = factory(canvas)
+    drawn = {cell.name: cell for cell in fab.lib.cells}.get(fab.lib_name(name=circuit.name))
+    if drawn is not None and (type(drawn) is not arguments["cell_class"] or drawn.widths != widths):
+        raise LayoutError(
+            f"{circuit.name} is already drawn with other widths in this process;"
+            " draw each factor under its own name"
+        )
+    return fab.getcreate_cell(name=circuit.name, widths=widths, **arguments)
 
 
 def drawn_sites(cell, canvas: Canvas) -> int:
