@@ -149,16 +149,18 @@ class ContactHeightConstraints(SizedConstraints):
 class FingerHalvesLayout(DividerLayout):
     """The plain divider drawn once for each finger, side by side.
 
-    Every finger of every device lies in its own copy of the plain layout,
-    and the copies share every net but the feedback's inner nodes. Metal1
-    cannot cross a copy, so the shared nets that a copy cannot reach in its
-    own Metal1 are joined on Metal2 tracks (see add_joins). Only the first
-    copy carries the CLK and Q pins.
+    Finger 0 of every device lies in the first copy of the plain layout
+    and finger 1 in the second, and the copies share every net but the
+    feedback's inner nodes. The rails join the supplies. Metal1 and poly
+    cannot cross a copy, so every shared signal net is joined on a Metal2
+    track of its own (see add_joins). Only the first copy carries the CLK
+    and Q pins.
     """
 
     def __init__(self, *, name, fab, widths, tracks):
         self._index = None
-        self._halves = None
+        self._copies = None
+        self._nets = None
         super().__init__(name=name, fab=fab, widths=widths, hardened=False)
         self.joins = self.add_joins(tracks) if tracks else {}
 
@@ -211,8 +213,8 @@ class FingerHalvesLayout(DividerLayout):
             joins[name] = (y, x_left, x_right)
         return joins
 
-    # Name every element after its finger
     def _named(self, name):
+        """An element's name with its copy's finger"""
         return name if self._index is None else f"{name}_f{self._index}"
 
     def build_generator(self):
@@ -226,20 +228,22 @@ class FingerHalvesLayout(DividerLayout):
                 shared[wanted] = ckt.new_net(name=wanted, external=external)
             return shared[wanted]
 
+        # DividerLayout makes each net by name, so while a copy is drawn the
+        # circuit is a stand-in that hands the second copy the first one's nets
         class Nets:
             def __getattr__(self, attribute):
                 return new_net if attribute == "new_net" else getattr(ckt, attribute)
 
         # Draw each finger's copy and keep its parts
-        self._halves = []
+        self._copies = []
         self._nets = Nets()
         for index in range(FINGERS):
             self._index = index
             DividerLayout.build_generator(self)
         self._index = None
-        first, second = self._halves
+        first, second = self._copies
 
-        # Part the two copies by a diffusion gap and merge their rows
+        # Part the two copies by a diffusion gap and merge their rows by height
         self._gap = gap = self.activecolumn(name="halves_gap", connect=False, elements=())
         polyrows = tuple(
             self.multipolyrow(name=f"prow{i}", rows=(*a, *b))
@@ -261,15 +265,15 @@ class FingerHalvesLayout(DividerLayout):
 
     @property
     def circuit(self):
-        nets = getattr(self, "_nets", None)
-        if nets is not None and self._index is not None:
-            return nets
+        if self._index is not None:
+            return self._nets
         return super().circuit
 
     def constraints(self, **parts):
+        """Keep a copy's parts while copies are drawn"""
         if self._index is None:
             return super().constraints(**parts)
-        self._halves.append({key: tuple(value) for key, value in parts.items()})
+        self._copies.append({key: tuple(value) for key, value in parts.items()})
         return None
 
     # Keep the pins in the first copy; the second copy's pin columns are plain Metal1
@@ -279,6 +283,7 @@ class FingerHalvesLayout(DividerLayout):
         return super().m1pin(name=self._named(name), **arguments)
 
 
+# Name every element after its copy's finger
 def _renamed(factory):
     def method(self, *, name, **arguments):
         return getattr(DividerLayout, factory)(self, name=self._named(name), **arguments)
