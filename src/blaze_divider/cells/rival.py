@@ -79,10 +79,10 @@ def rival_circuit(name: str, factor: float, canvas: Canvas) -> Circuit:
         width = finger_width(factor, device.width, fingers)
         add = circuit.nmos if device.kind == "nmos" else circuit.pmos
         for index in range(fingers):
-            def node(name):
-                return finger_net(name, index) if fingers > 1 else name
-            add(f"{device.name}_f{index}", node(device.drain), device.gate,
-                node(device.source), width)
+            drain, source = device.drain, device.source
+            if fingers > 1:
+                drain, source = finger_net(drain, index), finger_net(source, index)
+            add(f"{device.name}_f{index}", drain, device.gate, source, width)
     return circuit
 
 
