@@ -123,7 +123,7 @@ def rival_layout(circuit: Circuit, canvas: Canvas):
     fingers = fingers_of(circuit)
     if fingers == 1:
         widths = {device.name[:-len("_f0")]: device.width for device in circuit.devices}
-        arguments = {"cell_class": DividerLayout, "hardened": False}
+        arguments = {"cell_class": DividerLayout, "spec": LatchSpec()}
     elif fingers == DRAWN_FINGERS:
         widths = {device.name: device.width for device in circuit.devices}
         arguments = {"cell_class": FingerHalvesLayout, "tracks": join_tracks(canvas)}
@@ -160,7 +160,7 @@ def target_sites(canvas: Canvas) -> int:
     circuit = divider_circuit(TARGET_CELL, spec, canvas)
     cell = factory(canvas).getcreate_cell(
         name=TARGET_CELL, cell_class=DividerLayout,
-        widths=divider_widths(circuit), hardened=spec.has_switches,
+        widths=divider_widths(circuit), spec=spec,
     )
     return drawn_sites(cell, canvas)
 

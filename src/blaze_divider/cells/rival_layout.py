@@ -4,6 +4,7 @@ from pdkmaster.technology import geometry as geo
 
 from c4m.flexcell import activecolumnscell as acc
 
+from ..latch import LatchSpec
 from .columns import SizedConstraints
 from .divider_layout import DividerLayout
 
@@ -161,7 +162,7 @@ class FingerHalvesLayout(DividerLayout):
         self._index = None
         self._copies = None
         self._nets = None
-        super().__init__(name=name, fab=fab, widths=widths, hardened=False)
+        super().__init__(name=name, fab=fab, widths=widths, spec=LatchSpec())
         self.joins = self.add_joins(tracks) if tracks else {}
 
     def add_joins(self, tracks):
