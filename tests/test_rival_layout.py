@@ -7,7 +7,7 @@ from blaze_divider.cells import rival
 from blaze_divider.cells.columns import WidthError
 from blaze_divider.cells.factory import factory
 from blaze_divider.cells.rival_layout import (
-    FingerHalvesLayout, JoinError, assign_tracks, landings,
+    FingerHalvesLayout, JoinError, assign_tracks, landings, track_ends,
 )
 
 # Metal1 of a signal contact must stay M1.e's 0.22 um off the 1.22 um rails
@@ -40,6 +40,21 @@ def test_landing_needs_via_and_enclosure():
 def test_landing_outside_the_span_is_left_out():
     print("a column left of and one right of the span")
     assert landings([rect(0.1, 1, 0.31, 3), rect(5.0, 1, 5.21, 3)], 0.3, 5.0) == []
+
+
+@pytest.mark.parametrize("left, right", [
+    ([(1.0, 1.0, 3.0), (2.0, 1.0, 3.0)], [(8.0, 1.0, 3.0), (9.0, 1.0, 3.0)]),
+    ([(2.0, 1.0, 3.0), (1.0, 1.0, 3.0)], [(9.0, 1.0, 3.0), (8.0, 1.0, 3.0)]),
+])
+def test_track_ends_are_nearest_the_other_copy(left, right):
+    print(f"left {left}, right {right}")
+    assert track_ends(left, right, (2.0,)) == {2.0: (2.0, 8.0)}
+
+
+def test_track_just_past_a_landing_is_not_reached():
+    print("a landing up to 1.999 against tracks 1.999 and 2.0")
+    ends = track_ends([(1.0, 1.0, 1.999)], [(8.0, 1.0, 3.0)], (1.999, 2.0))
+    assert ends == {1.999: (1.0, 8.0)}
 
 
 @pytest.mark.parametrize("options, expected", [
@@ -108,3 +123,13 @@ def test_tracks_out_of_reach_are_refused(canvas):
             name="bd33_rival_low", cell_class=FingerHalvesLayout,
             widths={d.name: d.width for d in circuit.devices}, tracks=(0.6,),
         )
+
+
+def test_least_factor_of_two_fingers_draws_widest(canvas):
+    print("factors 1.07 and 2.13, both two fingers")
+    sites = {}
+    for factor in (2.13, 1.07):
+        circuit = rival.rival_circuit(f"bd33_rival_widest_{round(factor * 100)}", factor, canvas)
+        sites[factor] = rival.drawn_sites(rival.rival_layout(circuit, canvas), canvas)
+        print(f"  {factor}: {sites[factor]} sites")
+    assert sites[1.07] >= sites[2.13]

@@ -191,11 +191,13 @@ def probe_sites(fingers: int, canvas: Canvas) -> int:
 def rival_factor(canvas: Canvas, target: int, sites_of=None) -> tuple:
     """The smallest factor on the 0.01 grid whose drawn layout is at least target sites wide.
 
-    The drawn width changes only with the finger count, because every finger
-    of a count fills the same columns, so one layout is drawn for each count,
-    at the count's least factor, and the least factor of the first count that
-    reaches the target is taken. sites_of(fingers) gives a count's width and
-    draws it by default. Return the factor, the finger count and the width.
+    Every finger of a count fills the same columns, and wider fingers only
+    drop the jogs that fingers narrower than a contact need, so a count's
+    least factor gives its widest drawing. One layout is therefore drawn for
+    each count, at the count's least factor, and the least factor of the
+    first count that reaches the target is taken. sites_of(fingers) gives a
+    count's width and draws it by default. Return the factor, the finger
+    count and the width.
     """
     if isinstance(target, bool) or not isinstance(target, int) or target < 1:
         raise RivalError(f"target {target!r} is not a whole number of sites")

@@ -53,6 +53,17 @@ def landings(rects, low, high):
     return found
 
 
+def track_ends(left, right, tracks):
+    """Map each track that both copies' landings reach to the Via1 x nearest the other copy"""
+    ends = {}
+    for y in tracks:
+        xs_left = [x for x, low, high in left if low - EPSILON <= y <= high + EPSILON]
+        xs_right = [x for x, low, high in right if low - EPSILON <= y <= high + EPSILON]
+        if xs_left and xs_right:
+            ends[y] = (max(xs_left), min(xs_right))
+    return ends
+
+
 def assign_tracks(options):
     """Give every net its own track; options maps a net to the tracks that it can take.
 
@@ -186,14 +197,8 @@ class FingerHalvesLayout(DividerLayout):
                 continue
             rects = [shape.shape.bounds for shape in
                      self.layout.filter_polygons(net=net, mask=metal1.mask, split=True)]
-            left = landings(rects, margin, split)
-            right = landings(rects, split, width - margin)
-            reached = {}
-            for y in tracks:
-                xs_left = [x for x, low, high in left if low - EPSILON <= y <= high + EPSILON]
-                xs_right = [x for x, low, high in right if low - EPSILON <= y <= high + EPSILON]
-                if xs_left and xs_right:
-                    reached[y] = (max(xs_left), min(xs_right))
+            reached = track_ends(landings(rects, margin, split),
+                                 landings(rects, split, width - margin), tracks)
             if not reached:
                 raise JoinError(f"{self.name}: net {name} reaches no common track in both copies")
             options[name], ends[name] = set(reached), reached
