@@ -99,7 +99,7 @@ def layout_ports(cell, net):
     spec = VARIANTS[cell]
     widths = divider_widths(divider_circuit(cell, spec, bd33))
     drawn = factory(bd33).getcreate_cell(
-        name=f"{cell}_quiet", cell_class=DividerLayout, widths=widths, hardened=spec.has_switches,
+        name=f"{cell}_quiet", cell_class=DividerLayout, widths=widths, spec=spec,
     )
     return sorted((port.inst.name, port.name) for port in drawn.circuit.nets[net].childports)
 

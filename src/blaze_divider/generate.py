@@ -58,7 +58,7 @@ def set_cells(cell_set):
     if cell_set not in SETS:
         raise GenerateError(f"unknown set {cell_set}; the sets are {', '.join(SETS)}")
     if cell_set == "study":
-        return dict(steps.STUDY)
+        return {**steps.STUDY, steps.RIVAL: steps.RIVAL}
     if cell_set == "combos":
         return dict(steps.COMBOS)
     return {**divider.VARIANTS, **{name: None for name in basic.CELLS}}
@@ -87,9 +87,10 @@ def plan(names, cell_set="library"):
 
 def build(names, canvas, out, views, cell_set="library"):
     """Generate the cells and render every view, then write them all"""
-    from .cells import basic, divider
+    from .cells import basic, divider, steps
     from .cells.divider_layout import DividerLayout
     from .cells.factory import factory
+    from .cells.rival import build_rival
     from .views import gds, lef, spice
     from .views.files import replace_atomic, write_atomic
 
@@ -101,7 +102,10 @@ def build(names, canvas, out, views, cell_set="library"):
     # Lay out every cell
     for name in names:
         spec = specs[name]
-        if spec is not None:
+        if spec == steps.RIVAL:
+            _, circuit, cell = build_rival(canvas)
+            ports, kind, taps = DIVIDER_PORTS, "div2", True
+        elif spec is not None:
             circuit = divider.divider_circuit(name, spec, canvas)
             cell = fab.getcreate_cell(
                 name=name, cell_class=DividerLayout,

@@ -42,3 +42,6 @@ STUDY = {
     "bd33_step_stacked": LatchSpec(stacked_nmos=True),
     "bd33_step_ratio15": LatchSpec(lower_pmos_ratio=1.5),
 }
+
+# The rival is no LatchSpec: cells.rival draws the plain circuit in fingers, scaled up to h15's area
+RIVAL = "bd33_step_rival"
