@@ -759,6 +759,65 @@ The fault ``weak_clock_pmos`` leaves the plain 0.76 um PMOS in the hardened ``cl
 
 To run the benches outside signoff, give them the four extracted netlists in one file, for example ``python -m blaze_divider.slip.bench --own --corner typ --netlist cells.spice --dir build/slip/typ``. ``--nets clock`` or ``--nets latch`` strikes one group, ``--cell`` strikes plain and one hardened divider, ``--share FOLDER`` takes plain's nets from other runs of the bench with the same folder, ``--pulses study,dexp`` adds the double exponential, and ``--phases`` adds the whole-phase windows of the clock nets.
 
+The step study
+--------------
+
+The released hardened cells set all three switches at once, so the step study measures each switch on extracted layouts against the same cell without it, as the reference study measures its steps one by one. It has a sign-off configuration of its own, ``signoff/bd33_steps.toml``, which includes the locked ``signoff/bd33_steps.limits.toml`` with the typical, slow and fast (ff, 3.6 V, -40 C) corners. ``make`` draws its cells into ``build/steps/`` with the same generator as the library, ``make test`` runs signoff on it after the library, and none of these cells enters ``lef/``, ``lib/`` or ``verilog/``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 45 20
+
+   * - Study cell
+     - Circuit
+     - Sites
+   * - ``bd33_step_all15``
+     - ``bd33_div2h15_1`` under its study name
+     - 37
+   * - ``bd33_step_all15_nosplit``, ``_noparallel``, ``_nostacked``
+     - h15 with one switch off
+     - 36, 37, 27
+   * - ``bd33_step_split``, ``_parallel``, ``_stacked``
+     - plain with one switch on, ratio 1.0, clock buffer 1
+     - 27, 24, 36
+   * - ``bd33_step_ratio15``
+     - plain with ``lower_pmos_ratio`` 1.5
+     - 24
+   * - ``bd33_step_rival``
+     - plain with every width scaled by 1.07, each device in two fingers of 0.405 um
+     - 48
+
+Each switch is held to its own node and state, the one that the switch alone raises most in the sizing sweep on the schematics (``doc/sizing.rst``), by its least gain over both corners and both pulses. Only nodes that plain has are taken, because the row compares a node of h15 with the same node of h15 without the switch. A test holds the bench's table to the sizing page.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 15 20 45
+
+   * - Switch
+     - Node
+     - State
+     - Row in ``signoff/bd33_steps.toml``
+   * - ``split_feedback``
+     - ``s_x``
+     - Q = 1, CLK = 0
+     - ``step_split``
+   * - ``parallel_pmos``
+     - ``m_y``
+     - Q = 1, CLK = 1
+     - ``step_parallel``
+   * - ``stacked_nmos``
+     - ``s_y``
+     - Q = 0, CLK = 0
+     - ``step_stacked``
+
+The bench ``steps`` runs the static critical-charge search of the divide-by-2 bench on these nodes, with the study's pulse, at every corner. A row holds when h15's lower bracket exceeds the upper bracket of h15 without the switch. In the signoff run of ``signoff/bd33_steps.toml`` at 3812109 on two cores, every row held at every corner, with least margins of 6.8 fC for ``step_split``, 26.0 fC for ``step_parallel`` and 23.7 fC for ``step_stacked``, all at slow. The planted fault ``no_parallel_pmos`` takes the parallel PMOS out of every circuit, so h15 becomes the same circuit as h15 without it, and its ``[[fault]]`` in this configuration expects ``step_parallel`` to fail. In that run it did, at -0.58 to -0.38 fC. The library's configuration cannot catch the same fault, because its pass mark only asks that hardened beat plain, and h15's ``m_y`` still beats plain without the parallel PMOS.
+
+The rival answers whether the hardening beats plain upsizing of the same area. It is the plain circuit with every width scaled by the smallest factor, on a grid of 0.01, whose drawn layout is at least as wide as h15's. Any factor above 1.06 makes every NMOS two fingers, so the factor is chosen by drawn width and not by the factor alone, and 1.07 is the first factor that needs two fingers. The rival is drawn as two copies of the plain layout side by side, one finger of every device in each, and each latch's feedback stack keeps an inner node per finger. Nine nets (CLK, Q, ``clkb``, ``clkp``, ``qm``, ``m_x``, ``m_y``, ``s_x`` and ``s_y``) join the two copies on Metal2 tracks, which the rival's LEF covers with OBS. No Metal1-only drawing of two interleaved fingers was found. The rival is a study cell and is never placed in a block, so its Metal2 is not in the router's way. The bench ``rival`` strikes every storing node of h15 and of the rival, and the stretch row ``rival`` asks that h15's least lower bracket exceed the rival's least upper bracket. The goal ``rival_area_over_h15`` requires the rival's area to be at least h15's (154.83 um2 against 119.35 um2 in that run).
+
+Hardening does not beat this rival. In the run above the stretch row missed at every corner, by 7.4 to 11.7 fC, and ``doc/steps.rst`` shows that the rival's lower bracket is above h15's on nearly every node, state, pulse and corner. The cause is the rival's drawing rather than its widths. Its two copies and Metal2 joins put 9.5 to 13.3 fF of wiring capacitance on each storing node, against 3.3 to 7.0 fF in h15 (the extracted netlists of the run of ``make steps`` that wrote ``doc/steps.rst``). The rival pays for it in speed and energy. In the same run its CLK to Q at typ was 821 ps rising and 884 ps falling, against 577 ps and 486 ps for h15, and it took 1146 fJ per CLK cycle against 811 fJ.
+
+``make steps`` runs the whole study outside CI. It draws all 24 combinations and runs signoff's drc and lvs on them, strikes every storing node of the study cells and plain with both pulses at the three corners, times each cell in a short transient of its own (CLK to Q and energy per CLK cycle, at 100 ps CLK slew and 6 fF on Q), and writes ``doc/steps.rst``. That page also gives the reference study's own step results as context. Its run at 3812109 took 6 min 46 s on six cores. The short transient agreed with the committed Liberty files within 0.02% in delay and 0.11% in energy for ``bd33_div2_1`` and ``bd33_div2h15_1`` at typ and slow, in a comparison run while it was written.
+
 Generating a variant
 --------------------
 
@@ -770,11 +829,11 @@ Generating a variant
 
 Every device width must be at least the kit's 0.30 um and fit one active column of the row, which holds an NMOS of up to 0.81 um and a PMOS of up to 1.57 um. The upper PMOS and the parallel PMOS count as one device there, because the layout draws them as one, so ``parallel_pmos_width`` can be at most 0.81 um with today's 0.76 um upper PMOS. The stacked NMOS gets more width as a second stack in parallel, not as a wider device.
 
-The step study also needs layouts, so the generator draws two sets of cells beside the library. ``--set study`` draws the study's cells (``bd33_step_*``), and ``--set combos`` draws every combination of the three switches and the three ratios, named ``bd33_combo_sSpPnN_rRR`` (``bd33_combo_s1p0n1_r15`` has ``split_feedback`` and ``stacked_nmos`` at ratio 1.5). Each set gets its GDS, its schematics and a LEF of its own (``bd33_study.lef`` or ``bd33_combos.lef``) on the library's site, and none of these cells ever enters ``lef/``, ``lib/`` or ``verilog/``. ``make study-cells`` draws the study's cells into ``build/steps/``, and ``make steps-views`` copies their schematics into ``spice/steps/``. ``make steps-draw`` draws all 24 combinations into ``build/combos/``, writes the signoff configuration ``build/combos/bd33_steps.toml`` for them and runs signoff's drc and lvs on every one. On two cores, ``make steps-draw`` took about 1.5 minutes, and all 24 cells passed both checks.
+The step study also needs layouts, so the generator draws two sets of cells beside the library. ``--set study`` draws the study's cells (``bd33_step_*``), and ``--set combos`` draws every combination of the three switches and the three ratios, named ``bd33_combo_sSpPnN_rRR`` (``bd33_combo_s1p0n1_r15`` has ``split_feedback`` and ``stacked_nmos`` at ratio 1.5). Each set gets its GDS, its schematics and a LEF of its own (``bd33_study.lef`` or ``bd33_combos.lef``) on the library's site, and none of these cells ever enters ``lef/``, ``lib/`` or ``verilog/``. ``make study-cells`` draws the study's cells into ``build/steps/``, and ``make steps-views`` copies their schematics into ``spice/steps/``. ``make steps-draw`` draws all 24 combinations into ``build/combos/``, writes the signoff configuration ``build/combos/bd33_steps.toml`` for them and runs signoff's drc and lvs on every one. In the run of ``make steps`` at 3812109, all 24 cells passed both checks, with drc taking 14 s and lvs 5 s on six cores.
 
 The generator stops with a message and writes nothing on bad input. This happens for a ratio other than 1.0, 1.5 and 2.0, an unknown set, an unknown cell or one that is not in the chosen set, an unknown step, a width past its bound or one that is no number, a ``parallel_pmos_width`` without ``parallel_pmos=1``, a study name that is a drawn cell's or not a plain cell name, cells or ``--set`` given beside ``--variant``, a kit other than ihp-sg13g2, or a missing ``PDK_ROOT``. It lays out every cell and renders every view before it writes any file, so a failure at any step leaves the files as they were. Each file is written to a temporary file and then renamed, with mode 0644, so a stopped run leaves no half-written view and every user of a shared install can read the views.
 
 What is not built yet
 ---------------------
 
-The library is not finished. The inverter, buffer and tie cells, the TSPC divider, the 2/3 prescaler stages with their critical-charge bench, the ratio bench, the step study, the prescaler part of the routed block and the datasheet are still to come. ``signoff/pending`` lists every open item with its reason, and the last line of ``signoff run signoff/bd33.toml`` tells you whether the library is signed off (SIGNOFF PASS) or still open (SIGNOFF OPEN).
+The library is not finished. The inverter, buffer and tie cells, the TSPC divider, the 2/3 prescaler stages with their critical-charge bench, the ratio bench, the prescaler part of the routed block and the datasheet are still to come. ``signoff/pending`` lists every open item with its reason, and the last line of ``signoff run signoff/bd33.toml`` tells you whether the library is signed off (SIGNOFF PASS) or still open (SIGNOFF OPEN).

@@ -1,6 +1,10 @@
 """Step-study bench and its nodes"""
 
+import json
+
 import pytest
+
+from blaze_divider.cells.steps import COMBOS
 
 from blaze_divider.qcrit.search import ABOVE, Bracket, SearchError
 from blaze_divider.steps import bench, nodes, report
@@ -181,13 +185,20 @@ def short_runs(corners=report.CORNERS):
     return {(corner, cell): (500.0, 520.0, 600.0, 5.0, 100.0, 6.0) for corner in corners for cell in report.CELLS}
 
 
+COMBOS_SECONDS = {"drc": 14.0, "lvs": 5.0}
+
+
+def wiring():
+    return {cell: {"m_x": 3.0, "m_y": 3.0, "s_x": 3.0, "s_y": 5.0} for cell in report.CELLS}
+
+
 def areas():
     return {cell: (0.48 * (37 if cell != bench.PLAIN else 24), 6.72) for cell in report.CELLS}
 
 
 def test_the_page_gives_each_row_and_every_cell():
     sizing = {s: (*bench.SWITCH_NODES[s], 0.25) for s in bench.SWITCHES}
-    text = report.page(all_brackets(), areas(), short_runs(), "a test run", sizing)
+    text = report.page(all_brackets(), areas(), short_runs(), "a test run", sizing, COMBOS_SECONDS, wiring())
     assert "This page was written from a test run." in text
     for cell in report.CELLS:
         assert report.SHORT[cell] in text
@@ -207,13 +218,13 @@ def test_the_page_picks_the_weakest_node_in_either_order(first):
 def test_a_missing_corner_fails_the_page():
     sizing = {s: (*bench.SWITCH_NODES[s], 0.25) for s in bench.SWITCHES}
     with pytest.raises(report.ReportError, match="no bracket"):
-        report.page(all_brackets(corners=("typ", "slow")), areas(), short_runs(), "a test run", sizing)
+        report.page(all_brackets(corners=("typ", "slow")), areas(), short_runs(), "a test run", sizing, COMBOS_SECONDS, wiring())
 
 
 def test_a_missing_short_run_fails_the_page():
     sizing = {s: (*bench.SWITCH_NODES[s], 0.25) for s in bench.SWITCHES}
     with pytest.raises(report.ReportError, match="no short run"):
-        report.page(all_brackets(), areas(), short_runs(corners=("typ", "slow")), "a test run", sizing)
+        report.page(all_brackets(), areas(), short_runs(corners=("typ", "slow")), "a test run", sizing, COMBOS_SECONDS, wiring())
 
 
 @pytest.mark.parametrize("body,message", [
@@ -246,3 +257,43 @@ def test_lef_sizes_are_read(tmp_path):
     lef.write_text("".join(f"MACRO {cell}\n  CLASS CORE ;\n  SIZE 17.76 BY 6.72 ;\nEND {cell}\n"
                            for cell in report.CELLS))
     assert report.read_areas([lef])[bench.RIVAL] == (17.76, 6.72)
+
+
+def combos_run(path, drc="pass", drop=None):
+    items = [{"name": name, "status": "pass"} for name in COMBOS if name != drop]
+    path.write_text(json.dumps({"checks": {"drc": {"status": drc, "seconds": 14.0, "items": items},
+                                           "lvs": {"status": "pass", "seconds": 5.0, "items": items}}}))
+    return path
+
+
+def test_combos_that_all_passed_are_read(tmp_path):
+    assert report.read_combos(combos_run(tmp_path / "report.json")) == {"drc": 14.0, "lvs": 5.0}
+
+
+@pytest.mark.parametrize("drc,drop", [("fail", None), ("pass", "bd33_combo_s1p1n1_r20")])
+def test_a_combination_that_failed_or_was_not_run_fails(tmp_path, drc, drop):
+    with pytest.raises(report.ReportError, match="did not pass"):
+        report.read_combos(combos_run(tmp_path / "report.json", drc, drop))
+
+
+@pytest.mark.parametrize("body", ["", "{", '{"checks": {"drc": {"status": "pass", "items": []}}}'])
+def test_a_missing_or_garbled_combos_run_fails(tmp_path, body):
+    path = tmp_path / "report.json"
+    path.write_text(body)
+    with pytest.raises(report.ReportError):
+        report.read_combos(path)
+
+
+def test_node_capacitance_adds_both_ends(tmp_path):
+    path = tmp_path / "cell.spice"
+    path.write_text(".subckt c A B\nCw0 m_x m_y 1e-15\nCw1 m_x VSS 2e-15\n.ends\n")
+    found = report.node_capacitance(path)
+    assert found["m_x"] == pytest.approx(3.0) and found["m_y"] == pytest.approx(1.0)
+
+
+@pytest.mark.parametrize("body", ["Cw0 m_x m_y 1x\n", ".subckt c\n.ends\n"])
+def test_a_garbled_or_empty_netlist_fails(tmp_path, body):
+    path = tmp_path / "cell.spice"
+    path.write_text(body)
+    with pytest.raises(report.ReportError):
+        report.node_capacitance(path)
