@@ -816,7 +816,7 @@ The rival answers whether the hardening beats plain upsizing of the same area. I
 
 Hardening does not beat this rival. In the run above the stretch row missed at every corner, by 7.4 to 11.7 fC, and ``doc/steps.rst`` shows that the rival's lower bracket is above h15's on nearly every node, state, pulse and corner. The cause is the rival's drawing rather than its widths. Its two copies and Metal2 joins put 9.5 to 13.3 fF of wiring capacitance on each storing node, against 3.3 to 7.0 fF in h15 (the extracted netlists of the run of ``make steps`` that wrote ``doc/steps.rst``). The rival pays for it in speed and energy. In the same run its CLK to Q at typ was 821 ps rising and 884 ps falling, against 577 ps and 486 ps for h15, and it took 1146 fJ per CLK cycle against 811 fJ.
 
-``make steps`` runs the whole study outside CI. It draws all 24 combinations and runs signoff's drc and lvs on them, strikes every storing node of the study cells and plain with both pulses at the three corners, times each cell in a short transient of its own (CLK to Q and energy per CLK cycle, at 100 ps CLK slew and 6 fF on Q), and writes ``doc/steps.rst``. That page also gives the reference study's own step results as context. Its run at 3812109 took 6 min 46 s on six cores. The short transient agreed with the committed Liberty files within 0.02% in delay and 0.11% in energy for ``bd33_div2_1`` and ``bd33_div2h15_1`` at typ and slow, in a comparison run while it was written.
+``make steps`` runs the whole study outside CI. It draws all 24 combinations and runs signoff's drc and lvs on them, strikes every storing node of the study cells and plain with both pulses at the three corners, times each cell in a short transient of its own (CLK to Q and energy per CLK cycle, at 100 ps CLK slew and 6 fF on Q), and writes ``doc/steps.rst``. That page also gives the reference study's own step results as context. Its run at 3201de1, which wrote the committed page, took 7 min 23 s on six cores, two of them shared with other work. The short transient agreed with the committed Liberty files within 0.02% in delay and 0.11% in energy for ``bd33_div2_1`` and ``bd33_div2h15_1`` at typ and slow, in a comparison run while it was written.
 
 Generating a variant
 --------------------
@@ -829,7 +829,7 @@ Generating a variant
 
 Every device width must be at least the kit's 0.30 um and fit one active column of the row, which holds an NMOS of up to 0.81 um and a PMOS of up to 1.57 um. The upper PMOS and the parallel PMOS count as one device there, because the layout draws them as one, so ``parallel_pmos_width`` can be at most 0.81 um with today's 0.76 um upper PMOS. The stacked NMOS gets more width as a second stack in parallel, not as a wider device.
 
-The step study also needs layouts, so the generator draws two sets of cells beside the library. ``--set study`` draws the study's cells (``bd33_step_*``), and ``--set combos`` draws every combination of the three switches and the three ratios, named ``bd33_combo_sSpPnN_rRR`` (``bd33_combo_s1p0n1_r15`` has ``split_feedback`` and ``stacked_nmos`` at ratio 1.5). Each set gets its GDS, its schematics and a LEF of its own (``bd33_study.lef`` or ``bd33_combos.lef``) on the library's site, and none of these cells ever enters ``lef/``, ``lib/`` or ``verilog/``. ``make study-cells`` draws the study's cells into ``build/steps/``, and ``make steps-views`` copies their schematics into ``spice/steps/``. ``make steps-draw`` draws all 24 combinations into ``build/combos/``, writes the signoff configuration ``build/combos/bd33_steps.toml`` for them and runs signoff's drc and lvs on every one. In the run of ``make steps`` at 3812109, all 24 cells passed both checks, with drc taking 14 s and lvs 5 s on six cores.
+The step study also needs layouts, so the generator draws two sets of cells beside the library. ``--set study`` draws the study's cells (``bd33_step_*``), and ``--set combos`` draws every combination of the three switches and the three ratios, named ``bd33_combo_sSpPnN_rRR`` (``bd33_combo_s1p0n1_r15`` has ``split_feedback`` and ``stacked_nmos`` at ratio 1.5). Each set gets its GDS, its schematics and a LEF of its own (``bd33_study.lef`` or ``bd33_combos.lef``) on the library's site, and none of these cells ever enters ``lef/``, ``lib/`` or ``verilog/``. ``make study-cells`` draws the study's cells into ``build/steps/``, and ``make steps-views`` copies their schematics into ``spice/steps/``. ``make steps-draw`` draws all 24 combinations into ``build/combos/``, writes the signoff configuration ``build/combos/bd33_steps.toml`` for them and runs signoff's drc and lvs on every one. In the run of ``make steps`` at 3201de1, all 24 cells passed both checks, with drc taking 15 s and lvs 5 s on six cores.
 
 The generator stops with a message and writes nothing on bad input. This happens for a ratio other than 1.0, 1.5 and 2.0, an unknown set, an unknown cell or one that is not in the chosen set, an unknown step, a width past its bound or one that is no number, a ``parallel_pmos_width`` without ``parallel_pmos=1``, a study name that is a drawn cell's or not a plain cell name, cells or ``--set`` given beside ``--variant``, a kit other than ihp-sg13g2, or a missing ``PDK_ROOT``. It lays out every cell and renders every view before it writes any file, so a failure at any step leaves the files as they were. Each file is written to a temporary file and then renamed, with mode 0644, so a stopped run leaves no half-written view and every user of a shared install can read the views.
 
