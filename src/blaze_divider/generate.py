@@ -53,7 +53,7 @@ def divider_widths(circuit):
 
 def set_cells(cell_set):
     """The cells of a set in their order: divider name -> LatchSpec, supply cell name -> None"""
-    from .cells import basic, divider, steps
+    from .cells import basic, divider, steps, tspc
 
     if cell_set not in SETS:
         raise GenerateError(f"unknown set {cell_set}; the sets are {', '.join(SETS)}")
@@ -61,7 +61,7 @@ def set_cells(cell_set):
         return {**steps.STUDY, steps.RIVAL: steps.RIVAL}
     if cell_set == "combos":
         return dict(steps.COMBOS)
-    return {**divider.VARIANTS, **{name: None for name in basic.CELLS}}
+    return {**divider.VARIANTS, tspc.NAME: tspc.NAME, **{name: None for name in basic.CELLS}}
 
 
 def plan(names, cell_set="library"):
@@ -87,10 +87,11 @@ def plan(names, cell_set="library"):
 
 def build(names, canvas, out, views, cell_set="library"):
     """Generate the cells and render every view, then write them all"""
-    from .cells import basic, divider, steps
+    from .cells import basic, divider, steps, tspc
     from .cells.divider_layout import DividerLayout
     from .cells.factory import factory
     from .cells.rival import build_rival
+    from .cells.tspc_layout import TspcLayout
     from .views import gds, lef, spice
     from .views.files import replace_atomic, write_atomic
 
@@ -104,6 +105,10 @@ def build(names, canvas, out, views, cell_set="library"):
         spec = specs[name]
         if spec == steps.RIVAL:
             _, circuit, cell = build_rival(canvas)
+            ports, kind, taps = DIVIDER_PORTS, "div2", True
+        elif spec == tspc.NAME:
+            circuit = tspc.tspc_circuit(canvas)
+            cell = fab.getcreate_cell(name=name, cell_class=TspcLayout, widths=tspc.layout_widths(circuit))
             ports, kind, taps = DIVIDER_PORTS, "div2", True
         elif spec is not None:
             circuit = divider.divider_circuit(name, spec, canvas)
@@ -230,7 +235,8 @@ def main(argv=None):
         description="Generate bd33 cells: schematics, GDS, LEF and Verilog.",
         epilog=(
             "Cells: bd33_div2_1 (plain), bd33_div2h10_1, bd33_div2h15_1, bd33_div2h20_1"
-            " (all three switches set, lower-latch PMOS at 1.0, 1.5, 2.0), bd33_tap_1,"
+            " (all three switches set, lower-latch PMOS at 1.0, 1.5, 2.0), bd33_div2t_1"
+            " (TSPC), bd33_tap_1,"
             " bd33_fill_1, bd33_fill_2, bd33_fill_4. --set study draws the step study's"
             " cells (bd33_step_*) and --set combos every combination of the three switches"
             " and the three ratios (bd33_combo_s0p0n0_r10 to bd33_combo_s1p1n1_r20); each"
