@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from blaze_divider.cells import divider
+from blaze_divider.cells import divider, tspc
 
 # The routing grid of the row in nm: Metal2 tracks at x = 240 + 480 i, rows at y = 210 + 420 j
 TRACK_X0, TRACK_PITCH = 240, 480
@@ -232,7 +232,7 @@ def test_deck_gives_the_via1_rules(rules):
     assert rules["V1.c1"] > rules["V1.c"]
 
 
-@pytest.mark.parametrize("name", list(divider.VARIANTS))
+@pytest.mark.parametrize("name", [*divider.VARIANTS, tspc.NAME])
 def test_every_signal_pin_takes_two_tracks(library, rules, name):
     print(name)
     assert name in library, f"no MACRO {name}"
@@ -244,7 +244,7 @@ def test_every_signal_pin_takes_two_tracks(library, rules, name):
 
 def test_no_other_cell_has_a_signal_pin(library):
     for name, (width, pins) in library.items():
-        if name in divider.VARIANTS:
+        if name in divider.VARIANTS or name == tspc.NAME:
             continue
         uses = sorted(use for use, _ in pins.values())
         print(f"{name}: {uses}")

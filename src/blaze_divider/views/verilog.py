@@ -83,7 +83,7 @@ def write(path, models, delays: dict = None) -> None:
 
 def main(argv=None) -> int:
     """Write the Verilog models of the cells in a Liberty file, with its delays"""
-    from ..cells import basic, divider
+    from ..cells import basic, divider, tspc
     from ..characterise import reader
     from ..library import library_cells
 
@@ -97,7 +97,7 @@ def main(argv=None) -> int:
         delays = reader.delays(args.lib)
         models = []
         for name in args.cells or library_cells(args.config):
-            if name in divider.VARIANTS:
+            if name in divider.VARIANTS or name == tspc.NAME:
                 models.append((name, "div2"))
             elif name in basic.CELLS:
                 models.append((name, basic.CELLS[name][0]))
