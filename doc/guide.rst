@@ -342,6 +342,9 @@ Every cell also has the supply ports VDD and VSS.
    * - ``bd33_div2h20_1``
      - as ``bd33_div2h10_1``, and in a fifth step, ``lower_pmos_ratio`` 2.0
      - CLK, Q
+   * - ``bd33_div2t_1``
+     - true single-phase clock (TSPC) divide-by-2, which holds its state on floating nodes (see The TSPC divider)
+     - CLK, Q
    * - ``bd33_tap_1``
      - substrate and well tie, row end
      - none
@@ -349,7 +352,7 @@ Every cell also has the supply ports VDD and VSS.
      - rails only, with the wells and the tap implant under the rails so that the neighbours' taps stay enclosed
      - none
 
-The four dividers have the same ports and function, so you can exchange them in a netlist without other changes.
+The five dividers have the same ports and function, so you can exchange them in a netlist without other changes. Note that the TSPC divider needs a running clock, because it keeps its state on floating nodes.
 
 The widths below are the cells' SIZE in the LEF that ``make cells`` wrote at commit d81897d. The areas are the figures ``CELL.area_um2`` of ``signoff run signoff/bd33.toml --only drc,lvs`` on that build.
 
@@ -369,6 +372,10 @@ The widths below are the cells' SIZE in the LEF that ``make cells`` wrote at com
      - 17.76
      - 37
      - 119.35
+   * - ``bd33_div2t_1``
+     - 9.60
+     - 20
+     - 64.51
    * - ``bd33_tap_1``, ``bd33_fill_1``
      - 0.48
      - 1
@@ -382,7 +389,7 @@ The widths below are the cells' SIZE in the LEF that ``make cells`` wrote at com
      - 4
      - 12.90
 
-A hardened divider is 54% larger than the plain one. Most of the difference is the stacked feedback NMOS, which is drawn as two stacks side by side in each latch (see The hardening steps), because a 1.62 um NMOS does not fit one column (see Transistor columns). The three hardened cells share one width, because the wider feedback PMOS devices fit the row's height without another column.
+The row of ``bd33_div2t_1`` is from the build at commit 5841815 and the drc and lvs run on it. A hardened divider is 54% larger than the plain one. Most of the difference is the stacked feedback NMOS, which is drawn as two stacks side by side in each latch (see The hardening steps), because a 1.62 um NMOS does not fit one column (see Transistor columns). The three hardened cells share one width, because the wider feedback PMOS devices fit the row's height without another column.
 
 The divide-by-2 dividers
 ------------------------
@@ -423,6 +430,65 @@ The internal nets have the same names in every variant, so you can compare a har
    * - ``m_fs``, ``s_fs``, ``m_fsb``, ``s_fsb``
      - node between the stacked feedback NMOS devices, in the first and the second stack
      - ``stacked_nmos`` on
+
+The TSPC divider
+----------------
+
+``bd33_div2t_1`` is the nine-transistor true single-phase clock flip-flop of Yuan and Svensson (High-speed CMOS circuit technique, IEEE JSSC, February 1989) with its inverted output fed back as its data input. Like the static dividers, it buffers CLK through two inverters (``clkb``, then ``clkp``) and clocks the flip-flop from ``clkp`` alone. The buffer sharpens a slow CLK edge. On the bare flip-flop, a slow edge keeps the clocked NMOS and PMOS of a stage on together, and data can race through.
+
+The flip-flop has three stages. The first stage makes ``a`` from ``qb`` while CLK is low and is shut while CLK is high. The second stage precharges ``b`` to VDD while CLK is low and pulls it down while CLK is high if ``a`` is high. The third stage drives ``qb`` from ``b`` while CLK is high and is shut while CLK is low. Each rising CLK edge therefore inverts ``qb``, and Q follows as its inverse. ``qb`` itself is the data input of the first stage. A separate inverter for the feedback, as ``qm`` is in the static dividers, would put an even number of inversions in the loop and the cell would not divide. The load you connect to Q still never reaches a storing node, because the output inverter drives Q from ``qb`` and no other device connects to Q.
+
+A storing node is a net that drives a gate and is joined to neither rail in some CLK level, so it holds its level on its own capacitance. The table gives each storing node and the CLK level in which it floats. In the other level the node is driven. ``a`` floats only while ``qb`` is low, and ``b`` only while ``a`` is low. The inner nodes of the series stacks (``a_p``, ``b_n``, ``qb_n``) also float at times, but they drive no gate, so they hold no state.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 45 20
+
+   * - Net
+     - Node
+     - Floats while CLK is
+   * - ``a``
+     - output of the first stage, the second stage's input
+     - high
+   * - ``b``
+     - precharged output of the second stage, the third stage's input
+     - high
+   * - ``qb``
+     - output of the third stage, the first stage's input and the output inverter's input
+     - low
+
+The device widths are in the table below, in um. Every gate is 0.45 um long.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 20
+
+   * - Stage
+     - NMOS
+     - PMOS
+   * - clock buffer (``clkb``, ``clkp``)
+     - 0.81
+     - 1.52
+   * - first stage (series PMOS ``a_pd``, ``a_pc``)
+     - 0.81
+     - 1.52 each
+   * - second stage (series NMOS ``b_nd``, ``b_nc``)
+     - 0.81 each
+     - 0.76
+   * - third stage (series NMOS ``qb_nc``, ``qb_nd``)
+     - 0.81 each
+     - 1.52
+   * - output inverter (Q)
+     - 0.76
+     - 0.76
+
+In the first and the third stage, the clocked device of the series pair sits next to the stage's output, so the output never shares charge with the pair's inner node while it floats. In the second stage the clocked NMOS sits at VSS, so the NMOS driven by ``a`` parts ``b`` from the inner node whenever ``b`` floats.
+
+signoff's ``start`` key sets ``qb`` to VDD, ``a`` to 0 and ``b`` to VDD, which is state 0 (Q = 0 with CLK low). ``python -m blaze_divider.tspc_run`` runs the schematic from a VDD ramp at power-up at both corners, with 20 ps and 2 ns CLK edges, 2 fF and 80 fF on Q and a 100 MHz and a 10 MHz clock, and checks over 24 CLK cycles that Q toggles on every rising edge and holds over every falling edge. In the run at commit 5841815, all 16 combinations divided.
+
+The TSPC divider is not characterised yet, so the Liberty files and the Verilog models do not contain it. Its longest clock phase, which a divider that stores on floating nodes has as well as a shortest, is not measured yet either.
+
+The layout places Q and the output inverter first, then the three stages and then the clock buffer, so CLK is near the cell's right side and Q at its left side. ``qb`` runs back from the third stage to the first stage and the output inverter along the middle poly row. The columns that it crosses keep their NMOS gates on the two lower poly rows and their PMOS gates on the two upper rows.
 
 Timing and power models
 -----------------------
@@ -836,4 +902,4 @@ The generator stops with a message and writes nothing on bad input. This happens
 What is not built yet
 ---------------------
 
-The library is not finished. The inverter, buffer and tie cells, the TSPC divider, the 2/3 prescaler stages with their critical-charge bench, the ratio bench, the prescaler part of the routed block and the datasheet are still to come. ``signoff/pending`` lists every open item with its reason, and the last line of ``signoff run signoff/bd33.toml`` tells you whether the library is signed off (SIGNOFF PASS) or still open (SIGNOFF OPEN).
+The library is not finished. The inverter, buffer and tie cells, the TSPC divider's Liberty and Verilog models and its benches, the 2/3 prescaler stages with their critical-charge bench, the ratio bench, the prescaler part of the routed block and the datasheet are still to come. ``signoff/pending`` lists every open item with its reason, and the last line of ``signoff run signoff/bd33.toml`` tells you whether the library is signed off (SIGNOFF PASS) or still open (SIGNOFF OPEN).
