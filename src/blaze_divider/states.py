@@ -14,7 +14,19 @@ def levels(q: int, clk: int) -> dict:
     else:
         master = {"m_x": q, "m_y": 1 - q, "m_f": q}
     slave = {"s_x": q, "s_y": 1 - q, "s_f": q}
-    return {**master, **slave, "qm": q}
+    return {**master, **slave, "qm": q, **tspc_levels(q, clk)}
+
+
+def tspc_levels(q: int, clk: int) -> dict:
+    """The TSPC divider's stage nets in one state.
+
+    While CLK is low, a follows Q and b is precharged. While CLK is high, b
+    holds the value it evaluated at the rising edge, the complement of Q, and
+    a is 0: driven so from qb when Q is 0, floating since the edge when Q is 1.
+    """
+    if clk:
+        return {"a": 0, "b": q, "qb": 1 - q}
+    return {"a": q, "b": 1, "qb": 1 - q}
 
 
 def storing(clk: int) -> str:
