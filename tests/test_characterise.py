@@ -287,6 +287,20 @@ def test_the_leakage_deck_holds_each_state_in_its_own_copy():
         assert f"v(Q{k})={3.3 * q:g}" in text
         assert f"v(xdut{k}.m_x)={3.3 * (1 - q if clk else q):g}" in text
     assert "xdut4" not in text
+    assert ".nodeset " in text and "\nop\n" in text and ".ic " not in text
+
+
+def test_a_cell_with_floating_nets_is_held_and_read_after_a_short_run():
+    cell = spice.Cell("bd33_div2t_1", "/nonexistent.spice", ("a", "b", "qb"))
+    text = spice.leakage_deck(cell, CORNER)
+    print(text)
+    assert cell.floating and not MODEL_CELL.floating
+    assert ".ic " in text and ".nodeset" not in text and "\nop\n" not in text
+    assert f"tran {spice.HELD_STEP} {spice.HELD_STOP}" in text
+    assert "let supply3 = -i(vdd3)[last]" in text and "let output0 = v(Q0)[last]" in text
+    for k, (q, clk) in enumerate(((0, 0), (0, 1), (1, 0), (1, 1))):
+        assert f"v(xdut{k}.qb)={3.3 * (1 - q):g}" in text
+        assert f"v(xdut{k}.b)={3.3 * (q if clk else 1):g}" in text
 
 
 def test_no_ngspice_fails(tmp_path):

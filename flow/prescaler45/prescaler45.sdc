@@ -6,6 +6,7 @@ create_generated_clock -name MON0 -source [get_ports CLK] -divide_by 2 [get_pins
 create_generated_clock -name MON1 -source [get_pins div0/Q] -divide_by 2 [get_pins div1/Q]
 create_generated_clock -name MON2 -source [get_pins div1/Q] -divide_by 2 [get_pins div2/Q]
 create_generated_clock -name MON3 -source [get_pins div2/Q] -divide_by 2 [get_pins div3/Q]
+create_generated_clock -name MON4 -source [get_pins div3/Q] -divide_by 2 [get_pins div4/Q]
 
 # Drive and load the ports
 set_input_transition 0.1 [get_ports CLK]

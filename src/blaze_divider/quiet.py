@@ -13,7 +13,7 @@ from . import bench_settings
 from .characterise.spice import Cell, Corner, Transients, Waves, ramp
 from .ngspice import SimulationError, fan_out, workers
 
-CELLS = ("bd33_div2_1", "bd33_div2h10_1", "bd33_div2h15_1", "bd33_div2h20_1")
+CELLS = ("bd33_div2_1", "bd33_div2h10_1", "bd33_div2h15_1", "bd33_div2h20_1", "bd33_div2t_1")
 SLEWS = (20e-12, 2e-9)
 LOADS = (2e-15, 80e-15)
 COLUMNS = ("corner", "cell", "slew_ps", "load_ff", "q", "excursion_v", "excursion_pct", "at_ns", "settle_mv")

@@ -4,6 +4,8 @@ import re
 
 # (Q, CLK) states; the master stores while CLK is high and the slave while it is low
 STATES = ((0, 0), (0, 1), (1, 0), (1, 1))
+# The TSPC's nets that float in some state, which an operating point alone cannot hold
+FLOATING_NETS = ("a", "b", "qb")
 LATCH_NETS = ("x", "y", "f")
 
 

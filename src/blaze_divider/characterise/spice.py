@@ -41,6 +41,11 @@ class Cell:
     netlist: str
     nets: tuple = field(default=())
 
+    @property
+    def floating(self) -> bool:
+        """Whether some net holds its state on a floating node"""
+        return any(net in states.FLOATING_NETS for net in self.nets)
+
     @classmethod
     def extracted(cls, name: str, netlist: Path) -> "Cell":
         text = Path(netlist).read_text()
@@ -151,6 +156,11 @@ class Transients:
         self.close()
 
 
+# Length and step of the short run that reads a floating cell's leakage
+HELD_STOP = "10n"
+HELD_STEP = "10p"
+
+
 def leakage_deck(cell: Cell, corner: Corner) -> str:
     """One DC run of four copies of the cell, each with its own supplies and held in one state"""
     lines = [f"* {cell.name} leakage at {corner.name}", corner.header.rstrip(), f'.include "{cell.netlist}"']
@@ -165,12 +175,21 @@ def leakage_deck(cell: Cell, corner: Corner) -> str:
         guesses.append(f"v(Q{k})={corner.vdd * q:g}")
         prints += [f"let supply{k} = -i(vdd{k})", f"let input{k} = -i(vclk{k})", f"let output{k} = v(Q{k})"]
     names = " ".join(f"supply{k} input{k} output{k}" for k in range(len(states.STATES)))
+
+    # Hold a cell with floating nets in its states through the operating point and read the
+    # currents a short while later, because a DC solution lets those nets drift to either rail
+    if cell.floating:
+        solve = [f".ic {' '.join(guesses)}"]
+        analysis = [f"tran {HELD_STEP} {HELD_STOP}", "let last = length(time) - 1"]
+        prints = [line.replace(")", ")[last]") for line in prints]
+    else:
+        solve, analysis = [f".nodeset {' '.join(guesses)}"], ["op"]
     lines += [
-        f".nodeset {' '.join(guesses)}",
+        *solve,
         ".option gmin=1e-15 klu",
         ".control",
         "set num_threads=1",
-        "op",
+        *analysis,
         *prints,
         f"print {names}",
         "quit",
