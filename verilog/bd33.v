@@ -70,6 +70,23 @@ module bd33_div2h20_1 (CLK, Q, VDD, VSS);
   endspecify
 endmodule
 
+module bd33_div2t_1 (CLK, Q, VDD, VSS);
+  input CLK;
+  output Q;
+  inout VDD;
+  inout VSS;
+  reg Q;
+
+  initial Q = 1'b0;
+
+  always @(posedge CLK)
+    Q <= ~Q;
+
+  specify
+    (posedge CLK => (Q +: ~Q)) = (0.343, 0.351);
+  endspecify
+endmodule
+
 module bd33_tap_1 (VDD, VSS);
   inout VDD;
   inout VSS;
