@@ -10,7 +10,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from .. import bench_settings, states
-from ..characterise.spice import OPTIONS, MeasureError, Waves, clock, ramp
+from ..characterise.spice import OPTIONS, MeasureError, Waves, ramp
 from ..ngspice import Session, SimulationError, fan_out, number, prepare, workers
 
 PORTS = ("CLK", "Q", "VDD", "VSS")
@@ -145,13 +145,31 @@ def check_clock(waves: Waves, schedule: Schedule, vdd: float):
     edges, _ = schedule.edges()
     half = ramp(schedule.slew) / 2
     for k, (middle, _) in enumerate(edges):
-        centre = waves.crossing("v(CLK)", vdd / 2, k % 2 == 0, middle - half - GUARD, middle + half + GUARD)
+        try:
+            centre = waves.crossing("v(CLK)", vdd / 2, k % 2 == 0, middle - half - GUARD, middle + half + GUARD)
+        except MeasureError as error:
+            raise SetupError(f"CLK edge {k}: {error}") from None
         if abs(centre - middle) > CLOCK_TOLERANCE:
             raise SetupError(f"CLK edge {k} crosses mid-supply at {centre * 1e9:.4f} ns; "
                              f"the bench set {middle * 1e9:.4f} ns")
     count = waves.crossings("v(CLK)", vdd / 2, 0.0, schedule.stop)
     if count != len(edges):
         raise SetupError(f"CLK crosses mid-supply {count} times; the bench set {len(edges)} edges")
+
+
+def clock(edges: list, vdd: float) -> str:
+    """PWL points of CLK, which starts low; each edge is (time at 50%, slew) and turns CLK over.
+
+    Times are written to 13 digits, because at 100 us six digits leave 100 ps
+    steps, which bend a 20 ps edge.
+    """
+    level, points = 0, [(0.0, 0.0)]
+    for middle, slew in edges:
+        half = ramp(slew) / 2
+        points.append((middle - half, vdd * level))
+        level = 1 - level
+        points.append((middle + half, vdd * level))
+    return " ".join(f"{moment:.12e} {volts:.6g}" for moment, volts in points)
 
 
 def rail(volts: float, vdd: float):
