@@ -383,3 +383,11 @@ def test_real_held_phase_at_typ(tmp_path, monkeypatch):
         verdict = phases.judge(runs.waves(schedule), schedule, vdd)
     print(verdict)
     assert verdict.passed
+
+
+def test_a_reference_that_toggles_at_the_fastest_clock_fails_the_bench(stand_in, monkeypatch, capsys):
+    monkeypatch.setenv("FAKE_FMAX", f"bd33_div2_1={phases.FASTEST * 2:g}")
+    assert phases.main(stand_in) == 1
+    out, err = capsys.readouterr()
+    print(err.strip().splitlines()[-1])
+    assert "no bound" in err and out == ""

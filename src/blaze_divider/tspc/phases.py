@@ -27,10 +27,10 @@ AFTER = 4  # regular periods after it
 GUARD = 10e-12  # s between a read and the start of the next rising edge
 
 # Held phase: doubled from FIRST until a run fails, then halved down to SHARE of the
-# lower end. The ceiling is a hundred times the 1 us that the phase rows ask for and
-# well past the 15 us that thick-oxide leakage was estimated to allow a 3 fF node,
-# so a TSPC is expected to fail below it and show its margin, while one run of
-# 100 us with a held clock still takes only seconds.
+# lower end. The ceiling lies a hundred times above the 1 us that a TSPC must hold.
+# A floating node of 3 fF with 0.2 nA of thick-oxide leakage moves 1 V in 15 us, so
+# a TSPC should fail below the ceiling and show its margin, while a 100 us run with
+# a held clock still takes seconds.
 FIRST = 10e-9
 CEILING = 100e-6
 SHARE = 0.05
@@ -92,7 +92,7 @@ class Schedule:
         held = [(1, self.stretch), (0, half)] if self.level else [(1, half), (0, self.stretch)]
         return regular * self.before + held + regular * self.after
 
-    def edges(self) -> list:
+    def edges(self) -> tuple:
         """(middle, slew) of every edge, and the middle of the rising edge that would follow"""
         found, moment = [], LEAD
         for _, length in self.phases():
@@ -118,7 +118,7 @@ class Schedule:
 
     @property
     def settled_reads(self) -> int:
-        """Reads that come before the held phase, or only the first where nothing is held"""
+        """How many reads come before the held phase; only the first where nothing is held"""
         return self.before + 1 if self.stretch else 1
 
     def max_step(self) -> float:
@@ -430,7 +430,7 @@ def jobs_for(cell: str, reference: str, netlist: str, header: str, vdd: float, c
     return jobs
 
 
-def collect(folder: Path, jobs: list, path: Path):
+def collect(jobs: list, path: Path):
     """Join every search's CSV into one, for the searches that wrote one"""
     with open(path, "w", newline="") as stream:
         writer = csv.writer(stream)
@@ -505,24 +505,27 @@ def main(argv=None):
         print(f"phases: the bench failed: {error}", file=sys.stderr)
         return 1
     finally:
-        collect(folder, jobs, folder / "phases.csv")
+        collect(jobs, folder / "phases.csv")
     runs = sum(bracket.runs for bracket in results.values())
     print(f"phases: {args.corner}: {runs} runs in {time.monotonic() - started:.1f} s", file=sys.stderr)
+
+    # Bound the ratio before any figure is printed
+    toggling = results[(args.cell, "toggle", TOGGLE_SLEW)]
+    reference = results[(args.reference, "toggle", TOGGLE_SLEW)] if args.reference else None
+    try:
+        ratio = toggle_ratio(toggling, reference) if reference else None
+    except SearchError as error:
+        print(f"phases: the bench failed: {error}", file=sys.stderr)
+        return 1
 
     # Print the longest phases, the toggling frequencies and their ratio
     for slew in SLEWS:
         for level in LEVELS:
-            print(f"{figure_name(level, slew)} = {results[(args.cell, 'high' if level else 'low', slew)].low * 1e9:.4f}")
-    toggling = results[(args.cell, "toggle", TOGGLE_SLEW)]
+            held = results[(args.cell, "high" if level else "low", slew)]
+            print(f"{figure_name(level, slew)} = {held.low * 1e9:.4f}")
     print(f"fmax_mhz = {toggling.low * 1e-6:.3f}")
-    if args.reference:
-        reference = results[(args.reference, "toggle", TOGGLE_SLEW)]
+    if reference:
         print(f"reference_fmax_mhz = {reference.low * 1e-6:.3f}")
-        try:
-            ratio = toggle_ratio(toggling, reference)
-        except SearchError as error:
-            print(f"phases: the bench failed: {error}", file=sys.stderr)
-            return 1
         print(f"toggle_ratio = {ratio:.4f}")
     return 0
 
