@@ -112,6 +112,19 @@ def test_the_ratio_is_the_least_its_brackets_allow(cell, reference, expected):
     assert ratio == pytest.approx(expected)
 
 
+@pytest.mark.parametrize("order", [1, -1])
+def test_the_least_bracket_is_picked_in_either_order(order):
+    brackets = [Bracket(2.5e-6, 2.6e-6), Bracket(100e-6, math.inf)][::order]
+    assert phases.least(brackets) == Bracket(2.5e-6, 2.6e-6)
+    equal_low = [Bracket(2.5e-6, 2.6e-6), Bracket(2.5e-6, 2.55e-6)][::order]
+    assert phases.least(equal_low) == Bracket(2.5e-6, 2.55e-6)
+
+
+def test_no_bracket_to_pick_fails():
+    with pytest.raises(SearchError):
+        phases.least([])
+
+
 def test_a_censored_cell_gives_its_fastest_clock_and_a_censored_reference_fails():
     assert phases.toggle_ratio(Bracket(5e9, math.inf), Bracket(1e9, 1.1e9)) == pytest.approx(5 / 1.1)
     with pytest.raises(SearchError, match="no bound"):
@@ -282,10 +295,11 @@ def test_a_cell_that_never_fails_is_printed_at_the_ceiling(stand_in, tmp_path, m
     assert 2.2 / 1.05 * (1 - 2 * phases.TOGGLE_SHARE) < found["toggle_ratio"] <= 2.2 / 1.05
     with open(tmp_path / "run" / "phases.csv") as stream:
         rows = list(csv.DictReader(stream))
-    searches = {(row["cell"], row["search"], row["slew_ps"]) for row in rows}
-    assert len(searches) == 6
+    searches = {(row["cell"], row["search"], row["slew_ps"], row["q_held"]) for row in rows}
+    assert len(searches) == 10
     held = [row for row in rows if row["search"] == "high" and row["slew_ps"] == "2000"]
-    assert len(held) == 15 and all(row["passed"] == "yes" for row in held)
+    assert len(held) == 30 and all(row["passed"] == "yes" for row in held)
+    assert {row["q_held"] for row in held} == {"0", "1"}
     assert float(held[-1]["stretch_ns"]) == pytest.approx(100000)
     assert all(row["passed"] == "yes" for row in rows if row["search"] != "toggle")
     assert any(row["passed"] == "no" for row in rows if row["search"] == "toggle")
@@ -302,6 +316,20 @@ def test_a_cell_that_loses_its_state_is_bracketed(stand_in, monkeypatch, capsys,
     assert set(found) == {"high_20ps_ns", "low_20ps_ns", "high_2ns_ns", "low_2ns_ns", "fmax_mhz"}
     for name in ("high_20ps_ns", "low_20ps_ns", "high_2ns_ns", "low_2ns_ns"):
         assert 3000 / (1 + phases.SHARE) < found[name] <= 3000
+
+
+@pytest.mark.parametrize("weak", ["0", "1"])
+def test_the_weaker_level_of_q_gives_the_figure(stand_in, tmp_path, monkeypatch, capsys, weak):
+    monkeypatch.setenv("FAKE_HOLD", "3e-6")
+    monkeypatch.setenv("FAKE_WEAK_Q", weak)
+    assert phases.main(stand_in) == 0
+    out, err = capsys.readouterr()
+    print(out + err)
+    assert 3000 / (1 + phases.SHARE) < figures(out)["low_2ns_ns"] <= 3000
+    assert f"low at 2000 ps, Q held at {1 - int(weak)}: at least 100000 ns" in err
+    with open(tmp_path / "run" / "phases.csv") as stream:
+        rows = list(csv.DictReader(stream))
+    assert {row["q_held"] for row in rows if row["passed"] == "no" and row["search"] != "toggle"} == {weak}
 
 
 def test_a_cell_that_fails_at_ten_nanoseconds_prints_zero(stand_in, monkeypatch, capsys):
@@ -391,3 +419,19 @@ def test_a_reference_that_toggles_at_the_fastest_clock_fails_the_bench(stand_in,
     out, err = capsys.readouterr()
     print(err.strip().splitlines()[-1])
     assert "no bound" in err and out == ""
+
+
+def test_phases_held_twice_at_one_level_of_q_fail_the_bench(stand_in, monkeypatch, capsys):
+    monkeypatch.setattr(phases, "AHEAD", (phases.BEFORE, phases.BEFORE + 2))
+    assert phases.main(stand_in + ["--reference", ""]) == 1
+    out, err = capsys.readouterr()
+    print(err.strip().splitlines()[-1])
+    assert "not once at each level" in err and out == ""
+
+
+@pytest.mark.parametrize("before", [3, 4])
+def test_the_verdict_names_the_level_of_q_through_the_held_phase(tmp_path, before):
+    schedule = Schedule(20e-12, level=0, stretch=200e-9, before=before)
+    verdict = phases.judge(made_up(tmp_path / "waves.txt", schedule), schedule, VDD)
+    print(f"{before} periods ahead: {verdict}")
+    assert verdict.passed and verdict.held == (before + 1) % 2

@@ -10,6 +10,7 @@ import numpy as np
 fault = os.environ.get("FAKE_FAULT", "none")
 hold = float(os.environ.get("FAKE_HOLD", "inf"))
 loss = os.environ.get("FAKE_LOSS", "drop")
+weak = os.environ.get("FAKE_WEAK_Q", "")  # the level of Q in which alone the cell loses a held phase
 
 # Read the supply, the cell and its highest toggling frequency from the deck
 deck = Path(sys.argv[-1]).read_text()
@@ -46,7 +47,7 @@ def q_corners(points):
         # Fail at the first rising edge after a phase longer than the cell holds
         lengths = [middles[j][0] - middles[j - 1][0] for j in (k - 1, k) if j > 0]
         toggles = 1
-        if any(length > hold for length in lengths):
+        if any(length > hold for length in lengths) and weak in ("", str(level)):
             toggles = 0 if loss == "drop" else 2
         for _ in range(toggles):
             begin = corners[-1][0] + MOVE if corners[-1][0] > middle else middle + DELAY

@@ -24,6 +24,12 @@ PERIOD = 20e-9
 LEAD = 5e-9  # s of CLK low before the middle of the first rising edge
 BEFORE = 3  # regular periods ahead of the held phase
 AFTER = 4  # regular periods after it
+
+# Each phase is held once after BEFORE periods and once after one more, so that
+# Q holds each level through it. A TSPC leaves a different node floating in each
+# state, and a stand-in with a leak on one of them held CLK low for 20 us in one
+# state and not in the other.
+AHEAD = (BEFORE, BEFORE + 1)
 GUARD = 10e-12  # s between a read and the start of the next rising edge
 
 # Held phase: doubled from FIRST until a run fails, then halved down to SHARE of the
@@ -57,7 +63,7 @@ SETTLED = 0.1
 # CLK's mid-supply crossing may lie this far from the edge asked for
 CLOCK_TOLERANCE = 1e-12
 
-COLUMNS = ("corner", "cell", "search", "slew_ps", "run", "stretch_ns", "period_ns", "passed", "reason")
+COLUMNS = ("corner", "cell", "search", "slew_ps", "run", "stretch_ns", "q_held", "period_ns", "passed", "seconds", "reason")
 
 
 class SetupError(SimulationError):
@@ -134,10 +140,11 @@ def running(slew: float, period: float) -> Schedule:
 
 @dataclass(frozen=True)
 class Verdict:
-    """Whether Q divided correctly, and the first thing that was wrong"""
+    """Whether Q divided correctly, the first thing that was wrong, and Q's level through the held phase"""
 
     passed: bool
     reason: str = ""
+    held: int = None
 
 
 def check_clock(waves: Waves, schedule: Schedule, vdd: float):
@@ -208,16 +215,17 @@ def judge(waves: Waves, schedule: Schedule, vdd: float, strict: bool = True) -> 
         raise Undecided(f"Q is {levels[-1]:.3f} V at the last read ({reads[-1] * 1e9:.4g} ns), between the rails")
 
     # Check each period's toggle and each read's level
+    held = (start + schedule.before + 1) % 2 if schedule.stretch else None
     for k in range(1, len(reads)):
         where = stage(schedule, k)
         count = waves.crossings("v(Q)", vdd / 2, reads[k - 1], reads[k])
         if count != 1:
-            return Verdict(False, f"Q crossed mid-supply {count} times in period {k} {where}")
+            return Verdict(False, f"Q crossed mid-supply {count} times in period {k} {where}", held)
         expected = (start + k) % 2
         if rail(levels[k], vdd) != expected:
             return Verdict(False, f"Q is {levels[k]:.3f} V at read {k} ({reads[k] * 1e9:.4g} ns) {where}, "
-                                  f"not at {expected * vdd:g} V")
-    return Verdict(True)
+                                  f"not at {expected * vdd:g} V", held)
+    return Verdict(True, "", held)
 
 
 @dataclass(frozen=True)
@@ -271,6 +279,13 @@ def climb(passes, first: float, ceiling: float, share: float, limit: int, middle
 def period_middle(low: float, high: float) -> float:
     """The frequency whose period lies half-way between those of low and high"""
     return 2 * low * high / (low + high)
+
+
+def least(brackets: list) -> Bracket:
+    """The bracket with the lowest passing end, and of those the lowest failing end"""
+    if not brackets:
+        raise SearchError("no bracket to pick from")
+    return min(brackets, key=lambda bracket: (bracket.low, bracket.high))
 
 
 def toggle_ratio(cell: Bracket, reference: Bracket) -> float:
@@ -359,7 +374,8 @@ class Runs:
 
 @dataclass(frozen=True)
 class Job:
-    """One search of one cell: a held level at one slew, or the toggling frequency where level is None"""
+    """One search of one cell: a held level at one slew after some periods, or the toggling frequency
+    where level is None"""
 
     cell: str
     netlist: str
@@ -369,6 +385,7 @@ class Job:
     folder: str
     slew: float = TOGGLE_SLEW
     level: int = None
+    before: int = None
     program: str = "ngspice"
 
     @property
@@ -377,33 +394,39 @@ class Job:
 
     @property
     def key(self) -> tuple:
-        return self.cell, self.search, self.slew
+        return self.cell, self.search, self.slew, self.before
 
 
-def row(job: Job, count: int, schedule: Schedule, verdict: Verdict) -> list:
+def row(job: Job, count: int, schedule: Schedule, verdict: Verdict, seconds: float) -> list:
     return [job.corner, job.cell, job.search, f"{job.slew * 1e12:g}", count,
-            f"{schedule.stretch * 1e9:.4f}" if schedule.stretch else "", f"{schedule.period * 1e9:.5f}",
-            "yes" if verdict.passed else "no", verdict.reason]
+            f"{schedule.stretch * 1e9:.4f}" if schedule.stretch else "",
+            "" if verdict.held is None else verdict.held, f"{schedule.period * 1e9:.5f}",
+            "yes" if verdict.passed else "no", f"{seconds:.1f}", verdict.reason]
 
 
 def run_job(job: Job) -> tuple:
-    """(key, bracket) of one search, each run's outcome written to the search's own CSV as it comes"""
+    """(key, bracket, Q's level through the held phase) of one search, each run's outcome written to
+    the search's own CSV as it comes"""
     folder = Path(job.folder)
     with Runs(job.cell, job.netlist, job.header, job.vdd, folder, job.program) as runs, \
             open(folder / "runs.csv", "w", newline="") as stream:
         writer = csv.writer(stream)
         writer.writerow(COLUMNS)
+        held = set()
 
         def passes(schedule, strict):
+            started = time.monotonic()
             try:
                 verdict = judge(runs.waves(schedule), schedule, job.vdd, strict)
             except SimulationError as error:
-                writer.writerow(row(job, runs.count, schedule, Verdict(False, f"error: {error}")))
+                writer.writerow(row(job, runs.count, schedule, Verdict(False, f"error: {error}"),
+                                    time.monotonic() - started))
                 stream.flush()
                 raise type(error)(f"{job.cell} {job.search} at {job.slew * 1e12:g} ps: {error}; "
                                   f"see {folder}") from None
-            writer.writerow(row(job, runs.count, schedule, verdict))
+            writer.writerow(row(job, runs.count, schedule, verdict, time.monotonic() - started))
             stream.flush()
+            held.add(verdict.held)
             return verdict.passed
 
         try:
@@ -411,20 +434,24 @@ def run_job(job: Job) -> tuple:
                 bracket = climb(lambda frequency: passes(running(job.slew, 1 / frequency), False),
                                 FIRST_FREQUENCY, FASTEST, TOGGLE_SHARE, TOGGLE_RUNS, period_middle)
             else:
-                bracket = climb(lambda stretch: passes(Schedule(job.slew, level=job.level, stretch=stretch), True),
+                bracket = climb(lambda stretch: passes(Schedule(job.slew, level=job.level, stretch=stretch,
+                                                                before=job.before), True),
                                 FIRST, CEILING, SHARE, PHASE_RUNS)
         except SearchError as error:
             raise SearchError(f"{job.cell} {job.search} at {job.slew * 1e12:g} ps: {error}") from None
-    return job.key, bracket
+    return job.key, bracket, held.pop() if len(held) == 1 else None
 
 
 def jobs_for(cell: str, reference: str, netlist: str, header: str, vdd: float, corner: str,
              folder: Path, program: str) -> list:
-    """Both held levels at both slews for the cell, and the toggling frequency of each cell"""
+    """Both held levels at both slews and both levels of Q for the cell, and the toggling frequency of each cell"""
     common = dict(netlist=netlist, header=header, vdd=vdd, corner=corner, program=program)
-    jobs = [Job(cell, slew=slew, level=level, folder=str(folder / f"{cell}_{'high' if level else 'low'}_"
-                                                                      f"{slew * 1e12:g}ps"), **common)
-            for slew in SLEWS for level in LEVELS]
+    jobs = []
+    for slew in SLEWS:
+        for level in LEVELS:
+            for before in AHEAD:
+                name = f"{cell}_{'high' if level else 'low'}_{slew * 1e12:g}ps_after{before}"
+                jobs.append(Job(cell, slew=slew, level=level, before=before, folder=str(folder / name), **common))
     for name in dict.fromkeys([cell, reference] if reference else [cell]):
         jobs.append(Job(name, folder=str(folder / f"{name}_toggle"), **common))
     return jobs
@@ -493,13 +520,14 @@ def main(argv=None):
 
     # Run every search, one ngspice process each
     started = time.monotonic()
-    results = {}
+    results, levels = {}, {}
     try:
-        for key, bracket in fan_out(run_job, jobs, size):
-            results[key] = bracket
-            cell, search, slew = key
+        for key, bracket, held in fan_out(run_job, jobs, size):
+            results[key], levels[key] = bracket, held
+            cell, search, slew, _ = key
             scale, unit = (1e-6, "MHz") if search == "toggle" else (1e9, "ns")
-            print(f"phases: {args.corner} {cell} {search} at {slew * 1e12:g} ps: "
+            state = "" if search == "toggle" else f", Q held at {held}"
+            print(f"phases: {args.corner} {cell} {search} at {slew * 1e12:g} ps{state}: "
                   f"{describe(bracket, scale, unit)} in {bracket.runs} runs", file=sys.stderr)
     except (SimulationError, ValueError, OSError) as error:
         print(f"phases: the bench failed: {error}", file=sys.stderr)
@@ -509,19 +537,28 @@ def main(argv=None):
     runs = sum(bracket.runs for bracket in results.values())
     print(f"phases: {args.corner}: {runs} runs in {time.monotonic() - started:.1f} s", file=sys.stderr)
 
+    # Check that each phase was held at both levels of Q
+    for slew in SLEWS:
+        for level in LEVELS:
+            found = sorted(str(levels[(args.cell, "high" if level else "low", slew, before)]) for before in AHEAD)
+            if found != ["0", "1"]:
+                print(f"phases: the bench failed: {args.cell} held CLK {'high' if level else 'low'} at "
+                      f"{slew * 1e12:g} ps with Q at {', '.join(found)}, not once at each level", file=sys.stderr)
+                return 1
+
     # Bound the ratio before any figure is printed
-    toggling = results[(args.cell, "toggle", TOGGLE_SLEW)]
-    reference = results[(args.reference, "toggle", TOGGLE_SLEW)] if args.reference else None
+    toggling = results[(args.cell, "toggle", TOGGLE_SLEW, None)]
+    reference = results[(args.reference, "toggle", TOGGLE_SLEW, None)] if args.reference else None
     try:
         ratio = toggle_ratio(toggling, reference) if reference else None
     except SearchError as error:
         print(f"phases: the bench failed: {error}", file=sys.stderr)
         return 1
 
-    # Print the longest phases, the toggling frequencies and their ratio
+    # Print the shorter longest phase of the two levels of Q, the toggling frequencies and their ratio
     for slew in SLEWS:
         for level in LEVELS:
-            held = results[(args.cell, "high" if level else "low", slew)]
+            held = least([results[(args.cell, "high" if level else "low", slew, before)] for before in AHEAD])
             print(f"{figure_name(level, slew)} = {held.low * 1e9:.4f}")
     print(f"fmax_mhz = {toggling.low * 1e-6:.3f}")
     if reference:
