@@ -435,3 +435,18 @@ def test_the_verdict_names_the_level_of_q_through_the_held_phase(tmp_path, befor
     verdict = phases.judge(made_up(tmp_path / "waves.txt", schedule), schedule, VDD)
     print(f"{before} periods ahead: {verdict}")
     assert verdict.passed and verdict.held == (before + 1) % 2
+
+
+def test_real_leaky_stand_in_loses_a_long_held_phase(tmp_path, monkeypatch):
+    if not os.environ.get("PDK_ROOT"):
+        pytest.fail("PDK_ROOT is not set")
+    monkeypatch.chdir(ROOT)
+    from blaze_divider.corners import own_header
+    header, vdd = own_header("slow")
+    print("tspc_leaky: CLK held high for 10 ns and for 20 us at slow with 2 ns edges")
+    with phases.Runs("tspc_leaky", str(CASES / "tspc_stand_in.spice"), header, vdd, tmp_path) as runs:
+        verdicts = [phases.judge(runs.waves(schedule), schedule, vdd)
+                    for schedule in (Schedule(2e-9, level=1, stretch=stretch) for stretch in (10e-9, 20e-6))]
+    print(verdicts)
+    assert verdicts[0].passed
+    assert not verdicts[1].passed and "after the held phase" in verdicts[1].reason
