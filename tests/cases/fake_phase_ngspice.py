@@ -62,7 +62,7 @@ def waves(path):
     corners = q_corners(points)
     q_times = np.array([time for time, _ in corners] + [stop])
     q_levels = np.array([volts for _, volts in corners] + [corners[-1][1]])
-    grid = np.union1d(np.linspace(0, stop, 2001), np.concatenate([times, q_times]))
+    grid = np.union1d(np.linspace(0, stop, 201), np.concatenate([times, q_times]))
     grid = grid[grid <= stop]
     clk = np.interp(grid, times, levels)
     q = np.interp(grid, q_times, q_levels)
@@ -73,7 +73,8 @@ def waves(path):
     rows = ["time v(CLK) v(Q)"]
     rows += [f"{t:.12e} {c:.6e} {v:.6e}" for t, c, v in zip(grid, clk, q)]
     if fault == "garbled":
-        rows[500] = rows[500][:12] + "#@!" + rows[500][15:]
+        middle = len(rows) // 2
+        rows[middle] = rows[middle][:12] + "#@!" + rows[middle][15:]
     Path(path).write_text("\n".join(rows) + "\n")
 
 
