@@ -45,10 +45,24 @@ class Target:
     supply: str = "VDD"
     ground: str = "VSS"
     pairs: list = field(default_factory=list)  # (x, y) paths that must differ
+    # A dynamic cell is clocked on after the strike, so it is read at its own times and
+    # judged at each read on other nets or levels than those set before the strike
+    reads: tuple = READS  # s after the strike
+    after: tuple = None  # {node path: 0 or 1} at each read, the same nets at every read; None reads expected
+
+    def __post_init__(self):
+        if self.after is not None and (len(self.after) != len(self.reads)
+                                       or any(set(levels) != set(self.after[0]) for levels in self.after)):
+            raise ValueError(f"{self.name}: the levels after the strike must name the same nets at each of "
+                             f"the {len(self.reads)} reads")
 
     @property
     def level(self) -> int:
         return self.expected[self.struck]
+
+    def judged(self, index: int) -> dict:
+        """The nets read at one read-out and the level that each must have there to hold"""
+        return self.expected if self.after is None else self.after[index]
 
 
 def transient(session, setup: list, stop: float, measures: list, first_step: str = MAX_STEP) -> tuple:
@@ -119,21 +133,30 @@ class Striker:
         self.retries = 0
 
     def levels(self, charge: float, reads: int = 1) -> dict:
-        """Volts on every expected net before the strike and at the first reads read-outs"""
+        """Volts on every expected net before the strike and on every judged net at the first reads read-outs.
+
+        Each net maps to (volts before, volts at each read); a net that is not
+        expected has None before, and one that is not judged has no reads.
+        """
         self.runs += 1
-        before, end = STRIKE - BEFORE, STRIKE + READS[reads - 1]
+        target = self.target
+        judged = target.judged(0)
+        before, end = STRIKE - BEFORE, STRIKE + target.reads[reads - 1]
         measures = []
-        for node in self.target.expected:
+        for node in target.expected:
             measures.append(f"meas tran b_{label(node)} find v({node}) at={before * 1e9:g}n")
-            for index, read in enumerate(READS[:reads]):
+        for node in judged:
+            for index, read in enumerate(target.reads[:reads]):
                 measures.append(f"meas tran r{index}_{label(node)} find v({node}) "
                                 f"at={(STRIKE + read) * 1e9:g}n")
         values, retries = transient(self.session, [f"alter vcharge dc={charge:.6g}"], end, measures)
         self.retries += retries
         read = {}
-        for node in self.target.expected:
-            after = tuple(number(values, f"r{index}_{label(node)}") for index in range(reads))
-            read[node] = (number(values, f"b_{label(node)}"), after)
+        for node in {**target.expected, **judged}:
+            first = number(values, f"b_{label(node)}") if node in target.expected else None
+            after = tuple(number(values, f"r{index}_{label(node)}") for index in range(reads)) \
+                if node in judged else ()
+            read[node] = (first, after)
         return read
 
     def unsettled(self, volts: dict) -> list:
@@ -141,7 +164,7 @@ class Striker:
         return unsettled(volts, self.target.vdd, self.target.pairs)
 
     def flips(self, charge: float) -> bool:
-        """Whether this charge leaves any expected net in the other state"""
+        """Whether this charge leaves any judged net at the other level than it should have"""
         read = self.levels(charge)
         half = self.target.vdd / 2
         for node, level in self.target.expected.items():
@@ -151,13 +174,14 @@ class Striker:
                     f"but the state needs {level}")
 
         # Decide at the first read with every net near a rail, running longer only where needed
-        for index, time in enumerate(READS):
+        for index, time in enumerate(self.target.reads):
             if index == 1:
-                read = self.levels(charge, len(READS))
-            volts = {node: values[1][index] for node, values in read.items()}
+                read = self.levels(charge, len(self.target.reads))
+            judged = self.target.judged(index)
+            volts = {node: read[node][1][index] for node in judged}
             reasons = self.unsettled(volts)
             if not reasons:
-                return any((volts[node] > half) != bool(level) for node, level in self.target.expected.items())
+                return any((volts[node] > half) != bool(level) for node, level in judged.items())
         raise Undecided(
             f"{self.target.name}: at {charge:.3f} fC, {time * 1e9:g} ns after the strike, "
             f"{', '.join(reasons)}, with {SETTLED:.0%} of VDD from a rail needed")
