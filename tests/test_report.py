@@ -17,6 +17,7 @@ from blaze_divider.qcrit.divider import states_of
 from blaze_divider.states import levels
 
 ROOT = Path(__file__).resolve().parents[1]
+CASES = Path(__file__).resolve().parent / "cases"
 NODES = {PLAIN: ("m_x", "m_y", "s_x", "s_y")}
 MODELS = {corner: {cell: {"rise": 0.5, "fall": 0.6, "energy": 0.53, "leakage": 2.5} for cell in (PLAIN, *HARDENED)}
           for corner in report.CORNERS}
@@ -497,10 +498,23 @@ def write_benches(base, groups=("clock", "latch"), spoil=None):
     return places
 
 
+def write_tspc(run, spoil=None):
+    """The TSPC bench's CSV at each corner from tests/cases, with spoil(corner, lines) changing its lines"""
+    for corner in report.CORNERS:
+        lines = (CASES / f"qcrit_tspc_{corner}.csv").read_text().splitlines()
+        if spoil:
+            lines = spoil(corner, lines)
+        path = run / "spec" / report.TSPC_BENCH / corner / "qcrit_tspc.csv"
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text("\n".join(lines) + "\n")
+    return run
+
+
 def signoff_run(tmp_path):
-    """A run folder with the static benches, the phase-slip benches and their figures, and a configuration"""
+    """A run folder with the static benches, the TSPC's and the phase-slip benches and their figures, and a configuration"""
     (tmp_path / "run").mkdir()
     run = write_run(tmp_path / "run")
+    write_tspc(run)
     write_benches(run / "spec")
     data = json.loads((run / "report.json").read_text())
     data["figures"] |= expected_figures(ALL)
@@ -645,3 +659,65 @@ def test_slip_benches_match_the_signoff_configuration(monkeypatch):
             assert benches[name]["cell"] == [PLAIN, row["cell"]]
             assert f"--cell {row['cell']} " in benches[name]["command"]
             assert '--share "$SIGNOFF_DIR/../../slip_plain"' in benches[name]["command"]
+
+
+def test_tspc_section_gives_every_bracket_beside_plain(tmp_path):
+    run = write_tspc(write_run(tmp_path, weak=("slow", PLAIN, "s_x", (1, 0), "dexp")))
+    _, brackets = report.read_run(run)
+    page = report.tspc_text(report.read_tspc(run), brackets)
+    print(page)
+    assert "no pass mark" in page
+    for bracket in ("above 2000", "2.3-2.5", "9.4-9.6", "18.9-19.1", "2.7-2.9"):
+        assert bracket in page
+
+    # The least of each divider at each corner, whether it comes early or late in its CSV
+    assert "typ     2.3 (a, Q=1 CLK=1, study)  50.0 (m_x, Q=0 CLK=1, study)" in page
+    assert "slow    2.7 (qb, Q=1 CLK=0, dexp)  45.0 (s_x, Q=1 CLK=0, dexp)" in page
+    assert "took 132 ngspice runs\nat typ and 132 at slow" in page
+
+
+def test_report_puts_the_tspc_between_the_static_brackets_and_phase_slip(tmp_path, monkeypatch):
+    run, config = signoff_run(tmp_path)
+    out = tmp_path / "qcrit.rst"
+    monkeypatch.chdir(ROOT)
+    assert report.main(["--run", str(run), "--config", str(config), "--out", str(out)]) == 0
+    page = out.read_text()
+    assert page.index("Brackets") < page.index("TSPC divider") < page.index("Phase slip")
+
+
+def drop_row(number):
+    return lambda corner, lines: lines[:number] + lines[number + 1:] if corner == "slow" else lines
+
+
+def change_row(number, column, value):
+    def spoil(corner, lines):
+        if corner != "typ":
+            return lines
+        fields = lines[number].split(",")
+        fields[COLUMNS.index(column)] = value
+        return lines[:number] + [",".join(fields)] + lines[number + 1:]
+    return spoil
+
+
+@pytest.mark.parametrize("spoil, message", [
+    (drop_row(12), "no bracket of qb at slow Q=1 CLK=0 dexp"),
+    (change_row(3, "low_fc", "many"), "garbled"),
+    (change_row(3, "cell", "bd33_div2_1"), "does not strike"),
+    (change_row(9, "clk", "1"), "does not strike"),
+    (change_row(5, "corner", "slow"), "does not strike"),
+    (change_row(5, "pulse", "square"), "does not strike"),
+    (lambda corner, lines: lines[:1] if corner == "typ" else lines, "holds no bracket"),
+])
+def test_missing_or_garbled_tspc_csv_fails(tmp_path, spoil, message):
+    run = write_tspc(write_run(tmp_path), spoil)
+    with pytest.raises(report.ReportError, match=message):
+        report.read_tspc(run)
+
+
+def test_report_without_the_tspc_csv_fails(tmp_path, monkeypatch):
+    run, config = signoff_run(tmp_path)
+    (run / "spec" / report.TSPC_BENCH / "slow" / "qcrit_tspc.csv").unlink()
+    out = tmp_path / "qcrit.rst"
+    monkeypatch.chdir(ROOT)
+    assert report.main(["--run", str(run), "--config", str(config), "--out", str(out)]) == 1
+    assert not out.exists()

@@ -10,9 +10,11 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+from .cells.tspc import NAME as TSPC, STORING_NETS
 from .characterise import reader
 from .characterise.grid import SLEWS, LOADS, VERILOG_POINT
-from .qcrit import search
+from .qcrit import search, strike
+from .qcrit import tspc as tspc_bench
 from .rst import commit, table
 from .qcrit.bench import HARDENED, PLAIN, PULSE_NAMES, tag
 from .qcrit.divider import compared, states_of
@@ -28,6 +30,8 @@ CSV = "qcrit_div2"
 CORNERS = ("typ", "slow")
 PULSES = PULSE_NAMES
 CONFIG = Path("signoff/bd33.toml")
+# The TSPC's bench strikes its storing nodes alone, with no pass mark
+TSPC_BENCH = "qcrit_tspc"
 
 # The phase-slip bench runs in signoff with the study's pulse, as a bench for each hardened
 # cell and net group that strikes plain too, and in make qcrit-all with both pulses
@@ -225,6 +229,81 @@ def text(figures: dict, brackets: dict, name: str = "signoff's last run", models
                     rows.append([corner, node, f"Q={state[0]} CLK={state[1]}", pulse, _bracket(plain),
                                  *(_bracket(b) for b in hard)])
     lines += [table(["Corner", "Node", "State", "Pulse", "plain", "h10", "h15", "h20"], rows), ""]
+    return "\n".join(lines)
+
+
+def read_tspc(run: Path) -> dict:
+    """Every bracket of the TSPC's bench at every corner, which must cover each node's states and pulses"""
+    brackets = {}
+    for corner in CORNERS:
+        path = run / "spec" / TSPC_BENCH / corner / f"{tspc_bench.CSV}.csv"
+        found = read_brackets(path)
+        for row_corner, cell, node, state, pulse in found:
+            if (row_corner != corner or cell != TSPC or node not in STORING_NETS
+                    or state not in tspc_bench.states_of(node) or pulse not in PULSES):
+                raise ReportError(f"{path} holds {cell} {node} Q={state[0]} CLK={state[1]} {pulse} at {row_corner}, "
+                                  f"which the TSPC's bench at {corner} does not strike")
+        brackets |= found
+    for corner in CORNERS:
+        for node in STORING_NETS:
+            for state in tspc_bench.states_of(node):
+                for pulse in PULSES:
+                    if (corner, TSPC, node, state, pulse) not in brackets:
+                        raise ReportError(f"the TSPC's bench has no bracket of {node} at {corner} "
+                                          f"Q={state[0]} CLK={state[1]} {pulse}")
+    return brackets
+
+
+def _weak(entry) -> str:
+    low, node, state, pulse = entry
+    return f"{low:.1f} ({node}, Q={state[0]} CLK={state[1]}, {pulse})"
+
+
+def tspc_text(tspc: dict, brackets: dict, name: str = "signoff's last run") -> str:
+    """The TSPC section of doc/qcrit.rst, beside the plain divider's weakest node"""
+    runs = {corner: sum(b.runs for (c, *_), b in tspc.items() if c == corner) for corner in CORNERS}
+    first = tspc_bench.EDGE * 1e9
+    lines = [
+        "TSPC divider",
+        "------------",
+        "",
+        f"The TSPC divider ``{TSPC}`` keeps its state on floating nodes. ``a`` and ``b`` float while CLK is",
+        "high and ``qb`` while CLK is low, so the bench qcrit_tspc strikes each of them in the two states",
+        "of that CLK level, with the same pulses, search and run limits as the divide-by-2 bench.",
+        "With CLK held, a node that a strike partly discharges stays between the rails, because nothing",
+        "restores it. The bench therefore lets CLK run after the strike. The first CLK edge comes",
+        f"{first:g} ns after the strike, and CLK then runs with {tspc_bench.PHASE * 1e9:g} ns levels. Q and ``qb``, which the",
+        f"CLK-high phase drives, are read {tspc_bench.SAMPLE * 1e9:g} ns after each rising edge. A run holds when Q has",
+        "toggled once on every rising edge. Where Q or ``qb`` stands more than",
+        f"{strike.SETTLED:.0%} of VDD from both rails, the run is read again one CLK period later, up to",
+        f"{tspc_bench.READS} reads, and a run that no read decides fails the bench. ``a`` is driven from ``qb``",
+        "while Q is 0, so in that state it holds up to the search's ceiling.",
+        "",
+        "These figures have no pass mark, because the library has no hardened TSPC divider. They are",
+        f"given beside the weakest node of the static plain divider ``{PLAIN}`` from the benches above.",
+        f"The TSPC's figures come from the bench {TSPC_BENCH} in {name}. It took {runs['typ']} ngspice runs",
+        f"at typ and {runs['slow']} at slow.",
+        "",
+        "Every bracket of the TSPC divider in fC.",
+        "",
+    ]
+    rows = []
+    for node in STORING_NETS:
+        for state in tspc_bench.states_of(node):
+            rows.append([node, f"Q={state[0]} CLK={state[1]}",
+                         *(_bracket(tspc[(corner, TSPC, node, state, pulse)]) for corner in CORNERS for pulse in PULSES)])
+    lines += [table(["Node", "State", *(f"{corner} {pulse}" for corner in CORNERS for pulse in PULSES)], rows), ""]
+
+    # Set the TSPC's least beside plain's weakest node
+    rows = []
+    for corner in CORNERS:
+        ours = {key: bracket for key, bracket in tspc.items() if key[0] == corner}
+        plain = {key: bracket for key, bracket in brackets.items() if key[0] == corner and key[1] == PLAIN}
+        if not plain:
+            raise ReportError(f"no bracket of {PLAIN} at {corner} to set beside the TSPC divider")
+        rows.append([corner, _weak(weakest(ours)[(corner, TSPC)]), _weak(weakest(plain)[(corner, PLAIN)])])
+    lines += ["The least lower bracket of each divider at each corner in fC, with its node, state and pulse.", "",
+              table(["Corner", TSPC, PLAIN], rows), ""]
     return "\n".join(lines)
 
 
@@ -649,11 +728,13 @@ def main(argv=None):
         out = Path(args.out or "doc/qcrit.rst")
         run = Path(args.run)
         figures, brackets = read_run(run)
+        tspc = read_tspc(run)
         models = read_models()
         leasts = read_slip_runs({corner: [run / "spec" / bench / corner for bench in SLIP_BENCHES]
                                  for corner in CORNERS}, (PLAIN, *HARDENED), SLIP_PULSES)
         name = run_name(run / "report.json")
-        page = text(figures, brackets, name, models) + "\n" + slip_text(figures, spec_rows(Path(args.config)), leasts, name)
+        page = "\n".join([text(figures, brackets, name, models), tspc_text(tspc, brackets, name),
+                          slip_text(figures, spec_rows(Path(args.config)), leasts, name)])
         out.write_text(page)
     except (ReportError, search.SearchError) as error:
         print(f"report: {error}", file=sys.stderr)
