@@ -748,6 +748,10 @@ In the signoff run of the spec group at commit cd6a29d, on the denser layouts, e
 
 The figures are lower brackets. ``doc/qcrit.rst`` lists every bracket, plain beside hardened, with each cell's area. ``make report`` writes it from the last signoff run and simulates nothing, so run it after ``make test``. ``make qcrit-all`` runs the same bench outside signoff with the open latch's nodes too, which have no pass mark, and writes them to ``doc/qcrit_open.rst``. It also runs the phase-slip bench below with both pulses and writes ``doc/phase_slip.rst``. ``make sizing`` reruns the sizing sweep on the schematics and writes ``doc/sizing.rst`` and ``doc/clock_buffer.rst``.
 
+The TSPC divider ``bd33_div2t_1`` has a bench of its own, ``python -m blaze_divider.qcrit.tspc``, which takes the same settings from signoff as the divide-by-2 bench (or ``--own --corner typ`` outside it). Its storing nodes ``a`` and ``b`` are struck in the two states with CLK high and ``qb`` in the two states with CLK low, with both pulses and the same search, ceiling, resolution and run limit as the static dividers. The static read-out does not fit a node that floats. A strike that partly discharges such a node leaves it between the rails, because nothing restores it while CLK stands still, so every run near the critical charge would be undecided. The bench therefore holds CLK for 2 ns after the strike, as long as the static bench waits for its first read, and then clocks the cell on. A state with CLK low gets a rising edge, and a state with CLK high gets a falling edge and a rising edge 5 ns later. CLK then runs with 5 ns levels and 20 ps edges.
+
+Q and ``qb`` are driven while CLK is high, so the bench reads them 4 ns after each rising edge. A run holds when Q has toggled once on every rising edge since the state was set, and it counts as a flip when the divider has lost or gained a toggle. A read decides the run only when Q and ``qb`` are within 10% of VDD of opposite rails. Otherwise the run is read again one CLK period later, up to four reads. Each period passes the state once more through the first stage and the third stage, which brings a level that a partly discharged ``b`` left between the rails back to a rail. A run that no read decides fails the bench, and so does a control run with no strike in which Q does not toggle on every rising edge. The bench prints the run count and one figure per node, the least lower bracket over its states and pulses, and writes every bracket to ``qcrit_tspc.csv`` in its run folder. These figures have no pass mark, because the library has no hardened TSPC divider. ``doc/qcrit.rst`` gives them beside the plain divider's weakest node.
+
 This bench strikes while CLK stands still. The strikes that reach the divider's phase while CLK runs are the phase-slip bench's, in the next section.
 
 Phase slip

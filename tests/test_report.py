@@ -673,7 +673,7 @@ def test_tspc_section_gives_every_bracket_beside_plain(tmp_path):
     # The least of each divider at each corner, whether it comes early or late in its CSV
     assert "typ     2.3 (a, Q=1 CLK=1, study)  50.0 (m_x, Q=0 CLK=1, study)" in page
     assert "slow    2.7 (qb, Q=1 CLK=0, dexp)  45.0 (s_x, Q=1 CLK=0, dexp)" in page
-    assert "took 132 ngspice runs\nat typ and 132 at slow" in page
+    assert "took 132 ngspice runs at typ and 132 at slow" in page
 
 
 def test_report_puts_the_tspc_between_the_static_brackets_and_phase_slip(tmp_path, monkeypatch):
@@ -683,6 +683,7 @@ def test_report_puts_the_tspc_between_the_static_brackets_and_phase_slip(tmp_pat
     assert report.main(["--run", str(run), "--config", str(config), "--out", str(out)]) == 0
     page = out.read_text()
     assert page.index("Brackets") < page.index("TSPC divider") < page.index("Phase slip")
+    assert "come from the bench qcrit_tspc in the signoff run of" in page
 
 
 def drop_row(number):

@@ -259,7 +259,7 @@ def _weak(entry) -> str:
     return f"{low:.1f} ({node}, Q={state[0]} CLK={state[1]}, {pulse})"
 
 
-def tspc_text(tspc: dict, brackets: dict, name: str = "signoff's last run") -> str:
+def tspc_text(tspc: dict, brackets: dict, name: str = f"the bench {TSPC_BENCH} in signoff's last run") -> str:
     """The TSPC section of doc/qcrit.rst, beside the plain divider's weakest node"""
     runs = {corner: sum(b.runs for (c, *_), b in tspc.items() if c == corner) for corner in CORNERS}
     first = tspc_bench.EDGE * 1e9
@@ -281,8 +281,7 @@ def tspc_text(tspc: dict, brackets: dict, name: str = "signoff's last run") -> s
         "",
         "These figures have no pass mark, because the library has no hardened TSPC divider. They are",
         f"given beside the weakest node of the static plain divider ``{PLAIN}`` from the benches above.",
-        f"The TSPC's figures come from the bench {TSPC_BENCH} in {name}. It took {runs['typ']} ngspice runs",
-        f"at typ and {runs['slow']} at slow.",
+        f"The TSPC's figures come from {name}. It took {runs['typ']} ngspice runs at typ and {runs['slow']} at slow.",
         "",
         "Every bracket of the TSPC divider in fC.",
         "",
@@ -733,7 +732,7 @@ def main(argv=None):
         leasts = read_slip_runs({corner: [run / "spec" / bench / corner for bench in SLIP_BENCHES]
                                  for corner in CORNERS}, (PLAIN, *HARDENED), SLIP_PULSES)
         name = run_name(run / "report.json")
-        page = "\n".join([text(figures, brackets, name, models), tspc_text(tspc, brackets, name),
+        page = "\n".join([text(figures, brackets, name, models), tspc_text(tspc, brackets, f"the bench {TSPC_BENCH} in {name}"),
                           slip_text(figures, spec_rows(Path(args.config)), leasts, name)])
         out.write_text(page)
     except (ReportError, search.SearchError) as error:
