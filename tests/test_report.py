@@ -673,7 +673,7 @@ def test_tspc_section_gives_every_bracket_beside_plain(tmp_path):
     # The least of each divider at each corner, whether it comes early or late in its CSV
     assert "typ     2.3 (a, Q=1 CLK=1, study)  50.0 (m_x, Q=0 CLK=1, study)" in page
     assert "slow    2.7 (qb, Q=1 CLK=0, dexp)  45.0 (s_x, Q=1 CLK=0, dexp)" in page
-    assert "took 132 ngspice runs at typ and 132 at slow" in page
+    assert "took 132 ngspice runs at typ\nand 132 at slow" in page
 
 
 def test_report_puts_the_tspc_between_the_static_brackets_and_phase_slip(tmp_path, monkeypatch):
