@@ -179,11 +179,12 @@ def test_a_clean_stand_in_run(stand_in, tmp_path, monkeypatch, capsys):
     out, err = capsys.readouterr()
     print(out + err)
     assert figures(out) == pytest.approx({"div2_1": 15.152, "div2h10_1": 15.152,
-                                          "div2h15_1": 15.152, "div2h20_1": 15.152}, abs=0.002)
-    assert "quiet: typ: 16 runs" in err
+                                          "div2h15_1": 15.152, "div2h20_1": 15.152,
+                                          "div2t_1": 15.152}, abs=0.002)
+    assert "quiet: typ: 20 runs" in err
     with open(tmp_path / "run" / "quiet.csv") as stream:
         rows = list(csv.DictReader(stream))
-    assert len(rows) == 32
+    assert len(rows) == 40
     assert {(row["slew_ps"], row["load_ff"], row["q"]) for row in rows if row["cell"] == "bd33_div2_1"} == {
         (slew, load, level) for slew in ("20", "2000") for load in ("2", "80") for level in ("0", "1")}
     smallest = [row for row in rows if row["slew_ps"] == "2000" and row["load_ff"] == "80" and row["q"] == "0"]

@@ -18,9 +18,12 @@ CSV = "qcrit_tspc"
 # A floating node that a strike half discharges stays between the rails with CLK held, so
 # the cell is clocked on after the strike and judged on Q and qb, which the CLK-high phase
 # drives. Each read comes late in a CLK-high phase, one period after the one before, and Q
-# must have toggled once per rising edge. The first edge comes where the static bench
-# reads, after the pulse has ended, and the clock runs at 100 MHz.
-EDGE = strike.READ  # s from the strike to the first CLK edge
+# must have toggled once per rising edge. After the first edge the clock runs at 100 MHz.
+
+# Hold CLK 20 ns after the strike before its first edge. A partly raised a leaks b down for
+# as long as CLK stays high, and a 2 ns hold gave a bracket 0.4 fC above those of 20 ns and
+# 200 ns.
+EDGE = 20e-9
 PHASE = 5e-9  # s of each CLK level, edges included
 TRANSITION = 20e-12  # s, 0 to 100% of each CLK edge
 SAMPLE = 4e-9  # s from the start of a rising edge to its read, 1 ns before CLK falls
