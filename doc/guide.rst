@@ -183,7 +183,7 @@ Run ``make`` to create the files under ``build/``. The committed views in ``spic
 Routing in OpenROAD-flow-scripts
 --------------------------------
 
-The block ``prescaler45`` in ``flow/prescaler45/`` shows how bd33 cells are placed and routed with OpenROAD-flow-scripts on the kit's ihp-sg13g2 platform. In its first form, it chains the four static dividers from CLK, each Q driving the next divider's CLK and an output port. The flow adds ``bd33_tap_1`` at both ends of each row and fills the gaps with ``bd33_fill_1``, ``_2`` and ``_4``, so the block uses every row cell of the library. Its two 4/5 prescalers, clock buffer and tie cells follow once the 2/3 stages, buffers and tie cells exist.
+The block ``prescaler45`` in ``flow/prescaler45/`` shows how bd33 cells are placed and routed with OpenROAD-flow-scripts on the kit's ihp-sg13g2 platform. In its first form, it chains the five dividers from CLK, the TSPC divider first and then the four static ones, each Q driving the next divider's CLK and an output port (``MON[0]`` to ``MON[4]``). The flow adds ``bd33_tap_1`` at both ends of each row and fills the gaps with ``bd33_fill_1``, ``_2`` and ``_4``, so the block uses every row cell of the library. Its two 4/5 prescalers, clock buffer and tie cells follow once the 2/3 stages, buffers and tie cells exist.
 
 .. list-table::
    :header-rows: 1
@@ -486,7 +486,28 @@ In the first and the third stage, the clocked device of the series pair sits nex
 
 signoff's ``start`` key sets ``qb`` to VDD, ``a`` to 0 and ``b`` to VDD, which is state 0 (Q = 0 with CLK low). ``python -m blaze_divider.tspc_run`` runs the schematic from a VDD ramp at power-up at both corners, with 20 ps and 2 ns CLK edges, 2 fF and 80 fF on Q and a 100 MHz and a 10 MHz clock, and checks over 24 CLK cycles that Q toggles on every rising edge and holds over every falling edge. In the run at commit 5841815, all 16 combinations divided.
 
-The TSPC divider is not characterised yet, so the Liberty files and the Verilog models do not contain it. Its longest clock phase, which a divider that stores on floating nodes has as well as a shortest, is not measured yet either.
+The TSPC divider is characterised like the static dividers, and its figures stand beside theirs under Timing and power models. A divider that stores on floating nodes has a longest clock phase as well as a shortest, and Liberty has no attribute for it, so it is given here beside the minimum period. The bench ``tspc_phases`` (``python -m blaze_divider.tspc.phases``) runs CLK at a 20 ns period from Q = 0, holds it high or low for a time T, and runs it again for four periods. The cell passes when Q has toggled exactly once on every rising edge, counted from the start, and stands within 10% of VDD of the rail that the count predicts before each rising edge. T doubles from 10 ns until a run fails and is then halved down to 5% of its lower end, with at most 30 runs, up to a ceiling of 100 us. Each phase is held with 20 ps and with 2 ns CLK edges and with Q at 0 and at 1, and the shorter of the two levels of Q is stated. A row for each phase and edge requires at least 1 us at both corners, so the cell serves any clock above 500 kHz.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 30 30
+
+   * - Corner
+     - Minimum period (ns)
+     - Longest CLK high, 20 ps and 2 ns edges
+     - Longest CLK low, 20 ps and 2 ns edges
+   * - typ
+     - 0.324
+     - at least 100 us
+     - at least 100 us
+   * - slow
+     - 0.476
+     - at least 100 us
+     - at least 100 us
+
+The longest phases come from ``signoff sim`` of ``tspc_phases`` at both corners at 86680ac. Every search reached the ceiling, so the cell held each phase for at least 100 us. A corner took about 9.5 minutes on one core. The minimum periods are at 0.02 ns slew and 2 fF, from the Liberty files.
+
+The same bench finds the highest CLK frequency at which each divider still divides, with 20 ps edges and 2 fF on Q, and prints the TSPC's over plain's as the stretch row ``tspc_toggle``, whose target at slow is twice. In the same runs the TSPC divided up to 1,862 MHz at slow and 2,768 MHz at typ, and plain up to 1,004 MHz and 1,600 MHz, so the ratio came out at 1.82 at slow, short of the target. The ratio takes the TSPC's highest passing frequency over plain's lowest failing one.
 
 The layout places Q and the output inverter first, then the three stages and then the clock buffer, so CLK is near the cell's right side and Q at its left side. ``qb`` runs back from the third stage to the first stage and the output inverter along the middle poly row. The columns that it crosses keep their NMOS gates on the two lower poly rows and their PMOS gates on the two upper rows.
 
@@ -530,7 +551,7 @@ Every figure is measured from state 0 with an ideal source on CLK whose edges ar
    * - Pin capacitance
      - The charge that the CLK source delivers over the swing, with a 50 ps edge and 2 fF on Q.
    * - Leakage
-     - The DC power of the supply and CLK in each of the four states of CLK and Q, at gmin 1e-15. ``cell_leakage_power`` is their mean.
+     - The DC power of the supply and CLK in each of the four states of CLK and Q, at gmin 1e-15. ``cell_leakage_power`` is their mean. An operating point lets the TSPC divider's floating nets drift to either rail, so its states are held with ``.ic`` through the operating point and the currents are read 10 ns later. On the static plain divider, that method and the operating point agreed within 0.01% in all four states at both corners.
    * - Minimum pulse width
      - The shortest high (``rise_constraint``) and low (``fall_constraint``) CLK pulse, from 50% to 50%, after which Q has toggled and every latch net lies within 10% of its rail. It is searched from both levels of Q, and the longer is stated. Where the cell works even with a pulse as short as its edges allow, that pulse is stated.
    * - Minimum period
@@ -538,7 +559,7 @@ Every figure is measured from state 0 with an ideal source on CLK whose edges ar
 
 The pulse width and period tables have three slews (0.02, 0.3 and 2 ns) by three loads (2, 15 and 80 fF). Each search starts from the result next to it and stops within 1 ps or 2%. Q's ``max_capacitance`` is the last load, 80 fF. The tap and fill cells appear with their area and rails only, and are marked ``dont_use`` and ``dont_touch``.
 
-The table below gives each divider's figures at 0.1 ns input slew and 6 fF load. Delay is CLK to Q rise / fall. Energy is the internal energy of one CLK period (a Q toggle and a CLK fall), without the load's own. Pulse widths and periods are at 0.02 ns slew and 2 fF. The figures come from the Liberty files committed with the denser layouts (merged at cd6a29d), which ``make liberty-typ`` and ``make liberty-slow`` wrote from those cells and that characteriser.
+The table below gives each divider's figures at 0.1 ns input slew and 6 fF load. Delay is CLK to Q rise / fall. Energy is the internal energy of one CLK period (a Q toggle and a CLK fall), without the load's own. Pulse widths and periods are at 0.02 ns slew and 2 fF. The static dividers' figures come from the Liberty files committed with the denser layouts (merged at cd6a29d), which ``make liberty-typ`` and ``make liberty-slow`` wrote from those cells and that characteriser. The TSPC divider's come from the Liberty files that the same targets wrote at b2e42b9, in which the static dividers' figures did not change.
 
 .. list-table::
    :header-rows: 1
@@ -616,6 +637,22 @@ The table below gives each divider's figures at 0.1 ns input slew and 6 fF load.
      - 0.424
      - 0.505
      - 1.083
+   * - ``bd33_div2t_1``
+     - typ
+     - 0.343 / 0.351
+     - 0.340
+     - 1.96
+     - 0.164
+     - 0.180
+     - 0.324
+   * - ``bd33_div2t_1``
+     - slow
+     - 0.519 / 0.530
+     - 0.271
+     - 249
+     - 0.255
+     - 0.279
+     - 0.476
 
 At 100 MHz and typ, with 0.1 ns edges and 2 fF on Q, ``bd33_div2_1`` draws 59 uW from VDD and ``bd33_div2h20_1`` draws 85 uW. These figures come from one ngspice run of each cell in ``tests/test_liberty_figures.py``, which requires them to agree with the power built from the energies above within 3% (they agreed within 0.2% at both corners in a run at 45aebf8). ``tests/test_power.py`` holds the plain cell's power with no load against C V\ :sup:`2` f from its extracted capacitance, and in the same run the simulation lay 12% above the hand figure.
 
@@ -748,7 +785,7 @@ In the signoff run of the spec group at commit cd6a29d, on the denser layouts, e
 
 The figures are lower brackets. ``doc/qcrit.rst`` lists every bracket, plain beside hardened, with each cell's area. ``make report`` writes it from the last signoff run and simulates nothing, so run it after ``make test``. ``make qcrit-all`` runs the same bench outside signoff with the open latch's nodes too, which have no pass mark, and writes them to ``doc/qcrit_open.rst``. It also runs the phase-slip bench below with both pulses and writes ``doc/phase_slip.rst``. ``make sizing`` reruns the sizing sweep on the schematics and writes ``doc/sizing.rst`` and ``doc/clock_buffer.rst``.
 
-The TSPC divider ``bd33_div2t_1`` has a bench of its own, ``python -m blaze_divider.qcrit.tspc``, which takes the same settings from signoff as the divide-by-2 bench (or ``--own --corner typ`` outside it). Its storing nodes ``a`` and ``b`` are struck in the two states with CLK high and ``qb`` in the two states with CLK low, with both pulses and the same search, ceiling, resolution and run limit as the static dividers. The static read-out does not fit a node that floats. A strike that partly discharges such a node leaves it between the rails, because nothing restores it while CLK stands still, so every run near the critical charge would be undecided. The bench therefore holds CLK for 2 ns after the strike, as long as the static bench waits for its first read, and then clocks the cell on. A state with CLK low gets a rising edge, and a state with CLK high gets a falling edge and a rising edge 5 ns later. CLK then runs with 5 ns levels and 20 ps edges.
+The TSPC divider ``bd33_div2t_1`` has a bench of its own, ``python -m blaze_divider.qcrit.tspc``, which takes the same settings from signoff as the divide-by-2 bench (or ``--own --corner typ`` outside it). Its storing nodes ``a`` and ``b`` are struck in the two states with CLK high and ``qb`` in the two states with CLK low, with both pulses and the same search, ceiling, resolution and run limit as the static dividers. The static read-out does not fit a node that floats. A strike that partly discharges such a node leaves it between the rails, because nothing restores it while CLK stands still, so every run near the critical charge would be undecided. The bench therefore holds CLK for 20 ns after the strike and then clocks the cell on. The hold is that long because a partly raised ``a`` keeps pulling ``b`` down for as long as CLK stays high. In a trial at typ with the study's pulse, a 2 ns hold gave ``a`` a bracket 0.4 fC higher than 20 ns or 200 ns did. A state with CLK low gets a rising edge, and a state with CLK high gets a falling edge and a rising edge 5 ns later. CLK then runs with 5 ns levels and 20 ps edges.
 
 Q and ``qb`` are driven while CLK is high, so the bench reads them 4 ns after each rising edge. A run holds when Q has toggled once on every rising edge since the state was set, and it counts as a flip when the divider has lost or gained a toggle. A read decides the run only when Q and ``qb`` are within 10% of VDD of opposite rails. Otherwise the run is read again one CLK period later, up to four reads. Each period passes the state once more through the first stage and the third stage, which brings a level that a partly discharged ``b`` left between the rails back to a rail. A run that no read decides fails the bench, and so does a control run with no strike in which Q does not toggle on every rising edge. The bench prints the run count and one figure per node, the least lower bracket over its states and pulses, and writes every bracket to ``qcrit_tspc.csv`` in its run folder. These figures have no pass mark, because the library has no hardened TSPC divider. ``doc/qcrit.rst`` gives them beside the plain divider's weakest node.
 
@@ -906,4 +943,4 @@ The generator stops with a message and writes nothing on bad input. This happens
 What is not built yet
 ---------------------
 
-The library is not finished. The inverter, buffer and tie cells, the TSPC divider's Liberty and Verilog models and its benches, the 2/3 prescaler stages with their critical-charge bench, the ratio bench, the prescaler part of the routed block and the datasheet are still to come. ``signoff/pending`` lists every open item with its reason, and the last line of ``signoff run signoff/bd33.toml`` tells you whether the library is signed off (SIGNOFF PASS) or still open (SIGNOFF OPEN).
+The library is not finished. The inverter, buffer and tie cells, the 2/3 prescaler stages with their critical-charge bench, the ratio bench, the prescaler part of the routed block and the datasheet are still to come. ``signoff/pending`` lists every open item with its reason, and the last line of ``signoff run signoff/bd33.toml`` tells you whether the library is signed off (SIGNOFF PASS) or still open (SIGNOFF OPEN).

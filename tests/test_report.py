@@ -147,7 +147,7 @@ def test_committed_liberty_files_give_every_divider():
     models = report.read_models({corner: ROOT / path for corner, path in report.LIBS.items()})
     print(models)
     for corner in report.CORNERS:
-        assert set(models[corner]) == {PLAIN, *HARDENED}
+        assert set(models[corner]) == {PLAIN, *HARDENED, "bd33_div2t_1"}
         for found in models[corner].values():
             assert 0 < found["rise"] < 5 and 0 < found["fall"] < 5
             assert found["energy"] > 0 and found["leakage"] > 0

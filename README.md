@@ -1,6 +1,6 @@
 # blaze-divider
 
-bd33 is a library of 3.3 V clock-divider cells for IHP SG13G2, built on the thick-oxide devices (sg13_hv_nmos, sg13_hv_pmos). Its static divide-by-2 cells come plain and hardened against single-event upsets, and the tap and fill cells complete a row. The Python package `blaze_divider` generates every cell's schematic, layout and LEF from one circuit description, and characterises the extracted cells into Liberty files and Verilog models with delays. OpenROAD-flow-scripts places and routes the row cells in a small block, `prescaler45`, which shows that they abut and route.
+bd33 is a library of 3.3 V clock-divider cells for IHP SG13G2, built on the thick-oxide devices (sg13_hv_nmos, sg13_hv_pmos). Its static divide-by-2 cells come plain and hardened against single-event upsets, a true single-phase clock (TSPC) divide-by-2 serves where speed matters more, and the tap and fill cells complete a row. The Python package `blaze_divider` generates every cell's schematic, layout and LEF from one circuit description, and characterises the extracted cells into Liberty files and Verilog models with delays. OpenROAD-flow-scripts places and routes the row cells in a small block, `prescaler45`, which shows that they abut and route.
 
 ## Build and test
 
