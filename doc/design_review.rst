@@ -189,7 +189,7 @@ Findings of the third review
      - Without buffers on CLK, a slow edge keeps both clocked devices of a TSPC stage on, and the review's run toggled on both CLK edges at slow with a 2 ns edge.
      - high
      - The TSPC buffers CLK through two inverters inside the cell, and its benches run with 2 ns edges as well as 20 ps.
-     - planned: the TSPC cell ``bd33_div2t_1`` with its quiet-output, toggling and longest-phase rows at 2 ns.
+     - ``bd33_div2t_1`` buffers CLK through ``clkb`` and ``clkp``, and ``python -m blaze_divider.tspc_run`` divided on the schematic at both corners with 20 ps and 2 ns edges (run at 5841815). In ``signoff/bd33.toml``, the TSPC's quiet-output row runs at 20 ps and 2 ns, and the rows ``tspc_high_2ns`` and ``tspc_low_2ns`` hold each CLK phase for at least 1 us with 2 ns edges (at least 100 us at both corners in ``signoff sim`` at 86680ac). The toggling row runs with 20 ps edges only.
    * - T3. The rival as first defined was the plain cell
      - Any scale factor above 0.81/0.76 makes every NMOS two fingers, so the largest factor whose layout was no wider than h15 gave a cell of 59% of h15's area.
      - medium
