@@ -194,7 +194,7 @@ Findings of the third review
      - Any scale factor above 0.81/0.76 makes every NMOS two fingers, so the largest factor whose layout was no wider than h15 gave a cell of 59% of h15's area.
      - medium
      - The rival is the smallest factor whose layout is at least as large as h15's, chosen by drawn area, with both areas printed beside its row.
-     - ``cells/rival.py`` picks the factor by drawing (1.07, two fingers, 48 sites against h15's 37), with ``tests/test_rival.py``. In ``signoff/bd33_steps.toml`` the goal ``rival_area_over_h15`` requires the rival to be at least h15's area (1.30 in its run at 3812109), and the stretch row ``rival`` holds h15's weakest node against the rival's. In that run h15 lost by 7.4 to 11.7 fC, which ``signoff/pending`` lists.
+     - ``cells/rival.py`` picks the factor by drawing (1.07, two fingers, 48 sites against h15's 37), with ``tests/test_rival.py``. In ``signoff/bd33_steps.toml`` the goal ``rival_area_over_h15`` requires the rival to be at least h15's area (1.30 in the clean-clone CI run at 9d2678a), and the stretch row ``rival`` holds h15's weakest node against the rival's. In that run h15 lost by 7.4 to 11.7 fC, which ``signoff/pending`` lists.
    * - T4. Half of the quiet-output cases could not be set up
      - Every rising CLK edge toggles a divide-by-2, so a rising edge with Q held cannot be produced, and those cases would fail to run or be dropped.
      - medium

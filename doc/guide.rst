@@ -917,7 +917,7 @@ Each switch is held to its own node and state, the one that the switch alone rai
      - Q = 0, CLK = 0
      - ``step_stacked``
 
-The bench ``steps`` runs the static critical-charge search of the divide-by-2 bench on these nodes, with the study's pulse, at every corner. A row holds when h15's lower bracket exceeds the upper bracket of h15 without the switch. In the signoff run of ``signoff/bd33_steps.toml`` at 3812109 on two cores, every row held at every corner, with least margins of 6.8 fC for ``step_split``, 26.0 fC for ``step_parallel`` and 23.7 fC for ``step_stacked``, all at slow. The planted fault ``no_parallel_pmos`` takes the parallel PMOS out of every circuit, so h15 becomes the same circuit as h15 without it, and its ``[[fault]]`` in this configuration expects ``step_parallel`` to fail. In that run it did, at -0.58 to -0.38 fC. The library's configuration cannot catch the same fault, because its pass mark only asks that hardened beat plain, and h15's ``m_y`` still beats plain without the parallel PMOS.
+The bench ``steps`` runs the static critical-charge search of the divide-by-2 bench on these nodes, with the study's pulse, at every corner. A row holds when h15's lower bracket exceeds the upper bracket of h15 without the switch. In the clean-clone CI run at 9d2678a, on two cores, every row held at every corner, with least margins of 6.8 fC for ``step_split``, 26.0 fC for ``step_parallel`` and 23.7 fC for ``step_stacked``, all at slow. The planted fault ``no_parallel_pmos`` takes the parallel PMOS out of every circuit, so h15 becomes the same circuit as h15 without it, and its ``[[fault]]`` in this configuration expects ``step_parallel`` to fail. In that run it did, at -0.58 to -0.38 fC. The library's configuration cannot catch the same fault, because its pass mark only asks that hardened beat plain, and h15's ``m_y`` still beats plain without the parallel PMOS.
 
 The rival answers whether the hardening beats plain upsizing of the same area. It is the plain circuit with every width scaled by the smallest factor, on a grid of 0.01, whose drawn layout is at least as wide as h15's. Any factor above 1.06 makes every NMOS two fingers, so the factor is chosen by drawn width and not by the factor alone, and 1.07 is the first factor that needs two fingers. The rival is drawn as two copies of the plain layout side by side, one finger of every device in each, and each latch's feedback stack keeps an inner node per finger. Nine nets (CLK, Q, ``clkb``, ``clkp``, ``qm``, ``m_x``, ``m_y``, ``s_x`` and ``s_y``) join the two copies on Metal2 tracks, which the rival's LEF covers with OBS. No Metal1-only drawing of two interleaved fingers was found. The rival is a study cell and is never placed in a block, so its Metal2 is not in the router's way. The bench ``rival`` strikes every storing node of h15 and of the rival, and the stretch row ``rival`` asks that h15's least lower bracket exceed the rival's least upper bracket. The goal ``rival_area_over_h15`` requires the rival's area to be at least h15's (154.83 um2 against 119.35 um2 in that run).
 
