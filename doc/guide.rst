@@ -507,7 +507,7 @@ The TSPC divider is characterised like the static dividers, and its figures stan
 
 The longest phases come from ``signoff sim`` of ``tspc_phases`` at both corners at 86680ac. Every search reached the ceiling, so the cell held each phase for at least 100 us. A corner took about 9.5 minutes on one core. The minimum periods are at 0.02 ns slew and 2 fF, from the Liberty files.
 
-The same bench finds the highest CLK frequency at which each divider still divides, with 20 ps edges and 2 fF on Q, and prints the TSPC's over plain's as the stretch row ``tspc_toggle``, whose target at slow is twice. In the same runs the TSPC divided up to 1,862 MHz at slow and 2,768 MHz at typ, and plain up to 1,004 MHz and 1,600 MHz, so the ratio came out at 1.82 at slow, short of the target. The ratio takes the TSPC's highest passing frequency over plain's lowest failing one.
+The same bench finds the highest CLK frequency at which each divider still divides, with 20 ps edges and 2 fF on Q, and prints the TSPC's over plain's as the stretch row ``tspc_toggle``, whose target at slow is twice. In the same runs the TSPC divided up to 1,862 MHz at slow and 2,768 MHz at typ, and plain up to 1,004 MHz and 1,600 MHz, so the ratio came out at 1.82 at slow, short of the target. The ratio takes the TSPC's highest passing frequency over plain's lowest failing one. The frequency search runs with 20 ps edges only, because 2 ns edges bound the clock's frequency by themselves. With 2 ns edges the cell is held to the same toggling rule in every regular period of the phase searches, which is where a bare TSPC failed (see the design review's finding T2).
 
 The layout places Q and the output inverter first, then the three stages and then the clock buffer, so CLK is near the cell's right side and Q at its left side. ``qb`` runs back from the third stage to the first stage and the output inverter along the middle poly row. The columns that it crosses keep their NMOS gates on the two lower poly rows and their PMOS gates on the two upper rows.
 
