@@ -551,7 +551,7 @@ Every figure is measured from state 0 with an ideal source on CLK whose edges ar
    * - Pin capacitance
      - The charge that the CLK source delivers over the swing, with a 50 ps edge and 2 fF on Q.
    * - Leakage
-     - The DC power of the supply and CLK in each of the four states of CLK and Q, at gmin 1e-15. ``cell_leakage_power`` is their mean. An operating point lets the TSPC divider's floating nets drift to either rail, so its states are held with ``.ic`` through the operating point and the currents are read 10 ns later. On the static plain divider, that method and the operating point agreed within 0.01% in all four states at both corners.
+     - The DC power of the supply and CLK in each of the four states of CLK and Q, at gmin 1e-15. ``cell_leakage_power`` is their mean. An operating point lets the TSPC divider's floating nets drift to either rail, so its states are held with ``.ic`` through the operating point and the currents are read 10 ns later. On the static plain divider, that method and the operating point agreed within 0.01% in all four states at both corners. signoff's arcs check takes its own leakage from an operating point, which loses two of the TSPC divider's states to a current through a stage whose floating input settles between the rails, so its TSPC leakage items stand in ``signoff/pending`` as a tool item. ``tests/test_floating_leakage.py`` repeats the comparison on the static plain divider and checks that the TSPC divider keeps every state.
    * - Minimum pulse width
      - The shortest high (``rise_constraint``) and low (``fall_constraint``) CLK pulse, from 50% to 50%, after which Q has toggled and every latch net lies within 10% of its rail. It is searched from both levels of Q, and the longer is stated. Where the cell works even with a pulse as short as its edges allow, that pulse is stated.
    * - Minimum period
@@ -787,7 +787,7 @@ The figures are lower brackets. ``doc/qcrit.rst`` lists every bracket, plain bes
 
 The TSPC divider ``bd33_div2t_1`` has a bench of its own, ``python -m blaze_divider.qcrit.tspc``, which takes the same settings from signoff as the divide-by-2 bench (or ``--own --corner typ`` outside it). Its storing nodes ``a`` and ``b`` are struck in the two states with CLK high and ``qb`` in the two states with CLK low, with both pulses and the same search, ceiling, resolution and run limit as the static dividers. The static read-out does not fit a node that floats. A strike that partly discharges such a node leaves it between the rails, because nothing restores it while CLK stands still, so every run near the critical charge would be undecided. The bench therefore holds CLK for 20 ns after the strike and then clocks the cell on. The hold is that long because a partly raised ``a`` keeps pulling ``b`` down for as long as CLK stays high. In a trial at typ with the study's pulse, a 2 ns hold gave ``a`` a bracket 0.4 fC higher than 20 ns or 200 ns did. A state with CLK low gets a rising edge, and a state with CLK high gets a falling edge and a rising edge 5 ns later. CLK then runs with 5 ns levels and 20 ps edges.
 
-Q and ``qb`` are driven while CLK is high, so the bench reads them 4 ns after each rising edge. A run holds when Q has toggled once on every rising edge since the state was set, and it counts as a flip when the divider has lost or gained a toggle. A read decides the run only when Q and ``qb`` are within 10% of VDD of opposite rails. Otherwise the run is read again one CLK period later, up to four reads. Each period passes the state once more through the first stage and the third stage, which brings a level that a partly discharged ``b`` left between the rails back to a rail. A run that no read decides fails the bench, and so does a control run with no strike in which Q does not toggle on every rising edge. The bench prints the run count and one figure per node, the least lower bracket over its states and pulses, and writes every bracket to ``qcrit_tspc.csv`` in its run folder. These figures have no pass mark, because the library has no hardened TSPC divider. ``doc/qcrit.rst`` gives them beside the plain divider's weakest node.
+Q and ``qb`` are driven while CLK is high, so the bench reads them 4 ns after each rising edge. A run holds when Q has toggled once on every rising edge since the state was set, and it counts as a flip when the divider has lost or gained a toggle. A read decides the run only when Q and ``qb`` are within 10% of VDD of opposite rails. Otherwise the run is read again one CLK period later, up to four reads. Each period passes the state once more through the first stage and the third stage, which brings a level that a partly discharged ``b`` left between the rails back to a rail. A run that no read decides fails the bench, and so does a control run with no strike in which Q does not toggle on every rising edge. The bench prints the run count and one figure per node, the least lower bracket over its states and pulses, and writes every bracket to ``qcrit_tspc.csv`` in its run folder. These figures have no pass mark, because the library has no hardened TSPC divider. ``doc/qcrit.rst`` gives them beside the plain divider's weakest node. In the signoff run of the TSPC's branch at 85d86a2, the least lower brackets were 2.0 fC on ``a`` (Q = 1 with CLK high) at both corners, 9.2 fC on ``b`` and 14.1 fC on ``qb`` at slow, against 28.3 fC for the static plain divider's weakest node. A strike of about 2 fC on ``a`` while CLK is high and Q is 1 costs the TSPC divider its phase, so use it where speed matters more than upsets, and a static divider where a strike must not slip the phase.
 
 This bench strikes while CLK stands still. The strikes that reach the divider's phase while CLK runs are the phase-slip bench's, in the next section.
 
