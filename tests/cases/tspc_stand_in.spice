@@ -1,4 +1,4 @@
-* Stand-in TSPC dividers for the longest-phase bench, written by hand with the
+* Stand-in TSPC dividers for the longest-phase bench, written directly in SPICE with the
 * library's device size; not drawn cells. D is the third stage's output, so the
 * flip-flop toggles on each rising edge, and two inverters buffer CLK as the
 * library's TSPC does. The leaky copy adds 2 GOhm from the floating nodes out
