@@ -783,7 +783,7 @@ In the signoff run of the spec group at commit cd6a29d, on the denser layouts, e
      - 61.5
      - 51.3
 
-The figures are lower brackets. ``doc/qcrit.rst`` lists every bracket, plain beside hardened, with each cell's area. ``make report`` writes it from the last signoff run and simulates nothing, so run it after ``make test``. ``make qcrit-all`` runs the same bench outside signoff with the open latch's nodes too, which have no pass mark, and writes them to ``doc/qcrit_open.rst``. It also runs the phase-slip bench below with both pulses and writes ``doc/phase_slip.rst``. ``make sizing`` reruns the sizing sweep on the schematics and writes ``doc/sizing.rst`` and ``doc/clock_buffer.rst``.
+The figures are lower brackets. ``doc/qcrit.rst`` lists every bracket, plain beside hardened, with each cell's area. ``make report`` writes it from the last signoff run and simulates nothing, so run it after ``make test``. ``make qcrit-all`` runs the same bench outside signoff with the open latch's nodes too, which have no pass mark, and writes them to ``doc/qcrit_open.rst``. It also runs the phase-slip bench below with both pulses and writes ``doc/phase_slip.rst``. The committed copies of these two pages are for the divider layouts at 9e90744, which the denser layouts merged at cd6a29d replaced, so they are not the shipped cells' figures. For the shipped cells, ``doc/qcrit.rst`` gives the critical charge in the states in which each latch is opaque, and the phase slip with the study's pulse. ``make sizing`` reruns the sizing sweep on the schematics and writes ``doc/sizing.rst`` and ``doc/clock_buffer.rst``.
 
 The TSPC divider ``bd33_div2t_1`` has a bench of its own, ``python -m blaze_divider.qcrit.tspc``, which takes the same settings from signoff as the divide-by-2 bench (or ``--own --corner typ`` outside it). Its storing nodes ``a`` and ``b`` are struck in the two states with CLK high and ``qb`` in the two states with CLK low, with both pulses and the same search, ceiling, resolution and run limit as the static dividers. The static read-out does not fit a node that floats. A strike that partly discharges such a node leaves it between the rails, because nothing restores it while CLK stands still, so every run near the critical charge would be undecided. The bench therefore holds CLK for 20 ns after the strike and then clocks the cell on. The hold is that long because a partly raised ``a`` keeps pulling ``b`` down for as long as CLK stays high. In a trial at typ with the study's pulse, a 2 ns hold gave ``a`` a bracket 0.4 fC higher than 20 ns or 200 ns did. A state with CLK low gets a rising edge, and a state with CLK high gets a falling edge and a rising edge 5 ns later. CLK then runs with 5 ns levels and 20 ps edges.
 

@@ -69,8 +69,7 @@ The Liberty files are written, and read back for the Verilog delays and the repo
 
 - `doc/guide.rst` is the user guide: the row, placing and routing the cells in OpenROAD-flow-scripts, the cells, the divider's behaviour, its timing and power models, the hardening steps, the critical-charge bench and how to generate a variant.
 - `doc/qcrit.rst` gives the critical charge of every storage node, plain beside hardened, with each divider's delay, energy and leakage from the Liberty files, and the least phase-slip charge of every struck net. `make report` writes it.
-- `doc/qcrit_open.rst` gives the critical charge of the open latch's nodes, which have no pass mark. `make qcrit-all` writes it.
-- `doc/phase_slip.rst` gives the least phase-slip charge of every struck net with both pulses, the clock nets struck across each phase too. `make qcrit-all` writes it.
+- `doc/qcrit_open.rst` gives the critical charge of the open latch's nodes, which have no pass mark, and `doc/phase_slip.rst` the least phase-slip charge of every struck net with both pulses, the clock nets struck across each phase too. `make qcrit-all` writes both. Their figures are for the divider layouts at 9e90744, which the denser layouts merged at cd6a29d replaced, so they are not the shipped cells' figures. For the shipped cells, `doc/qcrit.rst` gives the critical charge in the states in which each latch is opaque, and the phase slip with the study's pulse.
 - `doc/steps.rst` gives the hardening-step study: the critical charge of every storing node with each step alone and each step removed, and h15 beside a plain cell upsized to the same area. `make steps` writes it.
 - `doc/sizing.rst` gives the sizing sweep that set the hardened latch's widths. `make sizing` writes it.
 - `doc/clock_buffer.rst` gives the clock-buffer sweep that chose the hardened dividers' clock buffer. `make sizing` and `make sizing-clock` write it.
